@@ -1,0 +1,48 @@
+# Tutbrick build
+
+PYTHON ?= python3
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SOURCES := $(shell find tutbrick -name '*.py') design/layout_check.toml
+CELLS := $(shell $(PYTHON) -m tutbrick.build list)
+CHECKED := input_pair pfet_pair ptap_ring ntap_ring
+
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CHECKS := $(CHECKED:%=build/check/%.txt)
+
+.DELETE_ON_ERROR:
+.PHONY: all views layouts netlists check test signoff clean
+all: layouts netlists check
+
+# views: Magic Tcl, symbols and schematics
+views: build/views.stamp
+build/views.stamp: $(SOURCES)
+	$(PYTHON) -m tutbrick.build views --out build
+	@touch $@
+
+# layouts
+layouts: $(GDS)
+build/gds/%.gds: build/views.stamp
+	@mkdir -p build/gds build/log
+	cd build/mag && $(MAGIC) $*.tcl > ../log/magic_$*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@, see build/log/magic_$*.log"; exit 1; }
+
+# netlists
+netlists: $(NETLISTS)
+build/netlist/%.spice: build/views.stamp xschem/xschemrc
+	@mkdir -p build/netlist build/log
+	$(PYTHON) -c "from tutbrick import xschem; xschem.netlist('build/xschem/$*.sch', 'build/netlist', 'xschem/xschemrc', 'build/log/xschem_$*.log')"
+
+# own layout check
+check: $(CHECKS)
+build/check/%.txt: build/gds/%.gds design/layout_check.toml
+	@mkdir -p build/check
+	$(PYTHON) -m tutbrick.check.layout --gds $< --cell $* --list design/layout_check.toml --out $@
+
+# unit tests, then sign-off on what was built
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/chopamp.toml
+
+clean:
+	rm -rf build

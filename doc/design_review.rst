@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan of the chopamp block was reviewed before any design work. The first review (R1 to R12) worked concrete cases through the plan at the worst corners and recomputed its budgets. The second review (S1 and S2) read the plan and the specification again, without simulation. Every case below held, and the fix is part of the plan or of ``doc/chopamp.rst``. Where the part is not built yet, the last column names the planned test and the row of ``signoff/pending`` that holds it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - Stage 1 and stage 2 each invert, so with Rf returned to the same side the loop gain is about +A/11 in both phases and the block latches to a rail.
+     - Rf returns from the opposite output (outn to sa, outp to sb). The gain stays +10.
+     - planned: the stability bench (negative loop in each static phase) and the gain row; pending ``chopamp:spec:gain``
+   * - R2
+     - serious
+     - A pfet_01v8 split load holds the stage-1 output near 0.36 V at ss, 1.6 V, -40 C, which leaves the input pair about 60 mV and the tail nothing.
+     - The load is pfet_01v8_lvt, which puts the stage-1 output near 0.8 V there. The sizing code checks every branch's headroom at every corner and crossing.
+     - planned: the sizing code's headroom table and the crossing runs; pending ``chopamp:lvs:ota``
+   * - R3
+     - serious
+     - An LVT stage 2 driven from a regular-Vt load runs at gm/Id near 3 /V, puts the second pole near 8 MHz against 4 pF per half circuit, and draws about 800 uA at ff_cold.
+     - Stage 2 has the load's flavour and length, so its current is a width ratio. The second pole is placed against 4 pF per half circuit.
+     - planned: the stability bench; pending ``chopamp:spec:bandwidth`` and ``chopamp:spec:supply_current``
+   * - R4
+     - serious
+     - With ph2 stuck low, the open phase acts as a linear track-and-hold whose products miss the harmonic bins, so the thd row would not catch the planted fault.
+     - The fault holds ph2 low and ph2b high and is caught by the gain row, whose phase-2 figure comes from a transient.
+     - planned: the ``one_sided_chopper`` fault (``spec:gain``); pending ``chopamp:faults:one_sided_chopper``
+   * - R5
+     - serious
+     - The input switch's 6.5 kOhm (ss_hot) to 19 kOhm (ss, 1.6 V, -40 C) in series with the OTA input capacitance moves the feedback pole to 10 to 16 MHz and takes 25 to 45 degrees at the crossover.
+     - The sizing code includes Ron at every corner and about 2.2 times the Rf capacitance at the summing node, and sizes the input switches from noise, injection and this pole together.
+     - planned: the stability bench at every corner and the crossing runs; pending ``chopamp:spec:bandwidth``
+   * - R6
+     - serious
+     - The stage-2 offset is never chopped and reaches the input as 1.1 x Vos2 / A1. With A1 near 40 dB and 13.9 mV um for pfet_01v8_lvt, its 3 sigma alone is 100 to 200 uV.
+     - The offset budget is the root sum of the stage-2, clock-asymmetry and injection terms. The sizing code sets floors on A1 and on the stage-2 area, and cascodes the stage-1 load where A1 falls short.
+     - planned: the offset row over 30 mismatch samples and the sizing code's offset table; pending ``chopamp:spec:offset``
+   * - R7
+     - serious
+     - The CI budget left out the fault copies, the supply row's corner transients and the 60 mismatch ac runs, and with 500 us fft records sign-off alone came to about 60 minutes on 2 cores.
+     - Every run is counted. The fft short form settles for 10 chopping periods and records two signal periods. One chop and one fft run are timed on 2 cores before the record lengths are fixed.
+     - the CI run time on 2 cores; the chop and fft timings are open with ``chopamp:spec:offset`` and ``chopamp:spec:thd``
+   * - R8
+     - minor
+     - A cascoded tail has no room at ss, 1.6 V, -40 C, where the tail node sits near 0.2 V to 0.3 V.
+     - The tail is one wide device whose saturation voltage stays below 0.1 V there, and the CMFB pair at vcm gets the same check.
+     - planned: the sizing code's headroom table; pending ``chopamp:lvs:ota``
+   * - R9
+     - minor
+     - A centroid tolerance of one grid step passes a pair whose single finger moved by one grid step, since its centroid moves by only 5/N nm.
+     - Centroids are compared exactly, as integer area moments in database units.
+     - ``tests/test_layout_check.py``: ``test_finger_moved_one_grid_fails``, ``test_finger_moved_one_dbu_fails``, ``test_device_moved_one_dbu_fails``, ``test_offset_matches_hand_calculation``; ``make check`` on ``input_pair`` and ``pfet_pair``
+   * - R10
+     - minor
+     - A guard-ring check that reads only the GDS cannot tell a broken ring from no ring.
+     - The check reads the expected rings and their enclosed devices from ``design/layout_check.toml``, and a listed ring that is missing or open fails.
+     - ``tests/test_layout_check.py``: ``test_ring_gap_fails``, ``test_ring_missing_fails``, ``test_ring_beside_devices_fails``; the ``broken_guard_ring`` fault in ``signoff run``
+   * - R11
+     - minor
+     - The chop bench has zero input, so there is no measured gain to refer its offset through.
+     - The offset is referred through the nominal gain of ten, which the gain row holds within 2.3 %.
+     - planned: the chop bench; pending ``chopamp:spec:offset``
+   * - R12
+     - minor
+     - Ladder units of 1.41 um by 43 um mismatch by about 0.5 %, which limits the unchopped CMRR to about 60 dB in the worst of 30 samples against the 80 dB stretch row.
+     - The sizing code reports the predicted CMRR and makes the ladder's unit size a stated trade-off.
+     - planned: the cmrr stretch row and the sizing report; pending ``chopamp:drc:ladder``
+   * - S1
+     - serious
+     - With the one-sided fault planted, clk low and +5 mV at the input, the output settles at 50 mV. When clk goes high, ph1 opens and nothing closes, so g2a and g2b float and Cc holds the output. The input has not changed, so the phase-2 gain still reads about 20 dB and the row passes. A real phase 2 that fails to close at a corner would pass the same way.
+     - The gain bench steps the differential input after clk goes high, takes the phase-2 gain as the output change over the input change, and reports as gain_db the phase value farthest from 20 dB (``doc/chopamp.rst``).
+     - planned: the gain bench and the ``one_sided_chopper`` fault; pending ``chopamp:spec:gain`` and ``chopamp:faults:one_sided_chopper``
+   * - S2
+     - serious
+     - The port table asked only for 50 % duty, and the phases follow clk. A 45 % clock gives phases that differ by 10 % of the period, about 120 uV of offset by the plan's own 12 uV for each 1 %, which alone breaks the 100 uV limit. The chop bench drove an exact 50 % clock, so the offset row never saw this term.
+     - The clk port is specified at 49.5 % to 50.5 % duty (``doc/chopamp.rst``), which keeps the phases within 1 % of the period, and the chop bench drives clk at 49.5 %.
+     - planned: the chop bench at 49.5 % duty; pending ``chopamp:spec:offset``
+
+Two points of the plan were checked in the first review and held. A short across one Rf unit of one side moves the gain by -0.45 dB to -0.47 dB, below 19.8 dB at every corner, and the chopper polarity is the same in both phases once R1 is fixed.

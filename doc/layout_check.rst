@@ -1,0 +1,54 @@
+Layout check
+============
+
+The layout check proves two properties that DRC and LVS do not: that matched devices share one centroid, and that guard rings are closed around the devices they protect. It reads the GDS of one cell with KLayout's Python module, flattens it, and traces the nets through diff, tap, poly, licon, li, mcon, metal 1, via, metal 2, via2 and metal 3 from the labels. It never reads the generator's data, so a layout drawn by hand is checked in the same way.
+
+What it checks comes from ``design/layout_check.toml``:
+
+.. code-block:: toml
+
+   [[group]]
+   cell = "input_pair"
+   name = "input_pair"
+   nets = ["ga", "gb"]
+
+   [[ring]]
+   cell = "input_pair"
+   name = "input_pair_ring"
+   net = "vss"
+   kind = "ptap"
+   encloses = ["ga", "gb"]
+
+Centroids
+---------
+
+Each net of a group forms one device, whose gate region is the poly of that net over diffusion. The area and the first moments of every gate region are summed as integers in database units, and two devices pass only when their centroids coincide exactly in x and in y. There is no tolerance, so a single finger moved by one database unit fails. The report gives the offset in nm and names the group with the worst offset.
+
+Guard rings
+-----------
+
+The ring's net is traced from its label. On each of tap, li and metal 1 the net must form a closed loop whose inside holds every gate region of the nets in ``encloses``. A strap of the ring's own net across the inside is allowed. A ``ptap`` ring must lie outside N-well under psdm, and an ``ntap`` ring inside N-well under nsdm.
+
+Running it
+----------
+
+``make`` runs the check on every listed cell and writes ``build/check/CELL.txt``. You can run it on one cell:
+
+.. code-block:: sh
+
+   python3 -m tutbrick.check.layout --gds build/gds/input_pair.gds --cell input_pair \
+       --list design/layout_check.toml --out build/check/input_pair.txt
+
+.. list-table::
+   :header-rows: 1
+
+   * - Exit code
+     - Meaning
+   * - 0
+     - every listed check passed (``LAYOUT CHECK PASS``)
+   * - 1
+     - a check failed (``LAYOUT CHECK FAIL``), for example ``ring input_pair_ring met1 open FAIL``
+   * - 2
+     - the check could not run (``LAYOUT CHECK ERROR``): a missing or unreadable GDS, a missing cell, a missing or garbled list, a cell with nothing listed, a listed net without a label or without gate area
+
+Two listed nets that trace to one net fail, and so does a label found on two unconnected pieces, because either would hide a short or an open.

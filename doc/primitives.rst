@@ -1,0 +1,87 @@
+Primitives
+==========
+
+Each primitive is a Python class in ``tutbrick/primitives/``. You give it its parameters, it checks them against the kit's limits and the limits of its own routing, and it paints its geometry as a list of rectangles on Magic layers. From that list it writes three views: a Magic Tcl script that paints the layout, an xschem symbol, and an xschem schematic of the kit's device symbols. Every written view carries a banner that names its generator. Lengths are given in whole nanometres on the 5 nm grid.
+
+The rules the primitives draw to are named constants in ``tutbrick/tech.py``, each with the name of its rule. ``tests/test_tech.py`` reads the kit's KLayout deck and Magic technology file and checks every constant against them.
+
+Differential pair
+-----------------
+
+``DiffPair`` draws two matched devices A and B with a common source in a common-centroid layout. Each unit is two fingers around one drain, so every finger of a side shares its source with its neighbours. You can choose between two orders:
+
+* ``abba``: one row in the order ABBA, repeated.
+* ``quad``: two rows, AB.. over BA.., which share the A gate bar between them.
+
+Dummy fingers close both ends of every row. Their diffusion is on the source and their gates are tied to the bulk pin ``b``, so they are off. The gate bars run above and below the rows in poly with a strap of li and metal 1. The drains and the source are collected by metal-2 buses over the fingers, and five metal-3 columns at the centre of the array carry ``ga``, ``da``, ``s``, ``db`` and ``gb``. Every net is labelled on its metal-3 column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Legal values
+   * - ``flavour``
+     - device
+     - ``nfet_01v8``, ``nfet_01v8_lvt``, ``pfet_01v8``, ``pfet_01v8_lvt``
+   * - ``w``
+     - width of one finger
+     - 1.5 um to 100 um (three buses must fit over the finger)
+   * - ``l``
+     - gate length
+     - the flavour's minimum (0.15 um, or 0.35 um for ``pfet_01v8_lvt``) to 100 um
+   * - ``fingers``
+     - fingers per side
+     - a multiple of 4 from 4 to 400
+   * - ``dummies``
+     - dummy fingers at each row end
+     - 1 to 4
+   * - ``pattern``
+     - finger order
+     - ``abba`` or ``quad``
+
+A refused parameter raises ``ParameterError`` with the parameter's name and its legal range. A pair whose active row is too short for the five routing columns is refused too, which happens for a quad of 4 fingers per side at minimum length.
+
+The schematic holds one device per side (W is the total width, nf the finger count) and one device for all the dummies. LVS merges the drawn fingers into these.
+
+Guard ring
+----------
+
+``GuardRing`` draws a closed ring of tap around a clear inner box, with licon, li, mcon and metal 1 along it. The contacts stop short of the corners. A ``ptap`` ring is P+ tap in the substrate and its net defaults to ``vss``. An ``ntap`` ring is N+ tap, and an N-well covers the ring and everything inside it, so a PMOS device placed inside sits in that well. The net defaults to ``vdd``. The ring is labelled on metal 1 at its lower left corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Legal values
+   * - ``kind``
+     - tap type
+     - ``ptap`` or ``ntap``
+   * - ``inner``
+     - clear box inside the ring
+     - a ``Rect`` at least 0.54 um on each side
+   * - ``width``
+     - ring width
+     - 0.41 um to 5 um
+   * - ``net``
+     - net name
+     - any label
+
+Cells
+-----
+
+``tutbrick/cells.py`` places a pair inside its ring with a 0.6 um gap, and ties the dummy gate pads to the ring in metal 1. Every cell that ``all_cells()`` returns is drawn by ``make``, listed in ``signoff/chopamp.toml``, and signed off on its own.
+
+Example
+-------
+
+.. code-block:: python
+
+   from tutbrick.primitives.diffpair import DiffPair
+   from tutbrick.cells import pair_in_ring
+
+   pair = DiffPair(name="my_pair_dp", flavour="nfet_01v8_lvt", w=5000, l=1000,
+                   fingers=24, pattern="quad")
+   cell = pair_in_ring("my_pair", pair, "ptap")
+   print(cell.schematic())

@@ -1,0 +1,392 @@
+# Layout check tests
+
+import importlib.util
+import subprocess
+import sys
+from fractions import Fraction
+from math import hypot
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = REPO / "tests" / "cases"
+CHECK_LIST = CASES / "layout_check_cases.toml"
+
+sys.path.insert(0, str(REPO))
+from tutbrick.check.layout import CheckError, check_cell  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("layout_cases", CASES / "layout_cases.py")
+cases = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(cases)
+
+
+def run(gds, cell, check_list=CHECK_LIST):
+    print(f"\n--- check {cell} from {gds.name}")
+    return check_cell(gds, cell, check_list, log=print)
+
+
+def run_cli(*args):
+    command = [sys.executable, "-m", "tutbrick.check.layout", *map(str, args)]
+    print(f"\n--- {' '.join(command[1:])}")
+    result = subprocess.run(command, cwd=REPO, capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    return result
+
+
+def only_centroid(report):
+    assert len(report.centroids) == 1
+    return report.centroids[0]
+
+
+def ring_status(report, layer, ring="input_pair_ring"):
+    result = report.ring_result(ring, layer)
+    assert result is not None, f"no {layer} result for {ring}"
+    return result
+
+
+# Matched pair
+
+def test_clean_pair_passes(tmp_path):
+    report = run(cases.pair(tmp_path / "clean.gds"), "pair_abba")
+    centroid = only_centroid(report)
+    assert centroid.ok
+    assert (centroid.dx_nm, centroid.dy_nm, centroid.offset_nm) == (0.0, 0.0, 0.0)
+    assert report.worst_offset_nm == 0.0 and report.worst_group == "input_pair"
+    assert report.passed and report.exit_code == 0
+    assert report.lines[-1] == "LAYOUT CHECK PASS"
+
+
+def test_pin_label_is_found(tmp_path):
+    report = run(cases.pair(tmp_path / "pin.gds", pin_label=True), "pair_abba")
+    assert report.passed
+
+
+@pytest.mark.parametrize("finger", [1, 2, 3, 4])
+def test_finger_moved_one_grid_fails(tmp_path, finger):
+    gds = cases.pair(tmp_path / "moved.gds", moves={finger: cases.GRID})
+    report = run(gds, "pair_abba")
+    centroid = only_centroid(report)
+    assert not centroid.ok
+    assert centroid.offset_nm == pytest.approx(cases.GRID / 2, abs=1e-9)
+    assert report.exit_code == 1
+    assert report.lines[-1] == "LAYOUT CHECK FAIL"
+    assert "centroid input_pair ga~gb offset 2.500 nm FAIL" in report.lines
+
+
+def test_device_moved_fails(tmp_path):
+    shift = 10 * cases.GRID
+    gds = cases.pair(tmp_path / "device.gds", moves={2: shift, 3: shift})
+    report = run(gds, "pair_abba")
+    centroid = only_centroid(report)
+    assert not centroid.ok
+    assert centroid.dx_nm == pytest.approx(shift, abs=1e-9)
+    assert report.exit_code == 1
+
+
+def test_device_moved_one_dbu_fails(tmp_path):
+    gds = cases.pair(tmp_path / "dbu.gds", moves={2: 1, 3: 1})
+    report = run(gds, "pair_abba")
+    centroid = only_centroid(report)
+    assert not centroid.ok
+    assert centroid.offset_nm == pytest.approx(cases.DBU * 1000, abs=1e-9)
+    assert report.exit_code == 1
+
+
+@pytest.mark.parametrize("pattern", ["DABBAD", "DABBAABBAD"])
+def test_finger_moved_one_dbu_fails(tmp_path, pattern):
+    fingers = len(cases.fingers(cases.Row(pattern=pattern), "B"))
+    gds = cases.pair(tmp_path / "dbu.gds", pattern=pattern, moves={2: 1})
+    report = run(gds, "pair_abba")
+    centroid = only_centroid(report)
+    assert not centroid.ok
+    assert centroid.offset_nm == pytest.approx(1 / fingers, abs=1e-9)
+    assert report.exit_code == 1
+
+
+def test_shorted_gates_fail(tmp_path):
+    report = run(cases.pair(tmp_path / "short.gds", cell_name="pair_shorted", short=True), "pair_shorted")
+    assert "short ga~gb one net FAIL" in report.lines
+    assert report.exit_code == 1
+
+
+# Hand calculation
+
+@pytest.mark.parametrize("pattern", ["DABBAD", "DABBAABBAD"])
+@pytest.mark.parametrize("role", ["A", "B"])
+@pytest.mark.parametrize("move", [5, -5, 35])
+def test_offset_matches_hand_calculation(tmp_path, pattern, role, move):
+    row = cases.Row(pattern=pattern)
+    moved = cases.fingers(row, role)[0]
+    count = len(cases.fingers(row, role))
+    gds = cases.pair(tmp_path / "hand.gds", pattern=pattern, moves={moved: move})
+    centroid = only_centroid(run(gds, "pair_abba"))
+
+    # Shift of the second centroid (gb) relative to the first (ga)
+    expected = move / count if role == "B" else -move / count
+    print(f"expected dx {expected} nm, got {centroid.dx_nm} nm")
+    assert abs(centroid.dx_nm - expected) < 1e-9
+    assert abs(centroid.dy_nm) < 1e-9
+    assert abs(centroid.offset_nm - abs(expected)) < 1e-9
+    assert not centroid.ok
+
+
+def test_notch_offset_matches_hand_calculation(tmp_path):
+    length, width, pitch, depth = cases.FINGER_LENGTH, cases.FINGER_WIDTH, cases.PITCH, 200
+    gds = cases.pair(tmp_path / "notch.gds", notches={1: depth})
+    centroid = only_centroid(run(gds, "pair_abba"))
+
+    # Fingers of ga at 1 (notched from the top) and 4, gb at 2 and 3
+    def centre(index):
+        return Fraction(index * pitch + length, 1) - Fraction(length, 2)
+
+    areas_a = [(width - depth, centre(1), Fraction(width - depth, 2)), (width, centre(4), Fraction(width, 2))]
+    total_a = sum(height for height, _, _ in areas_a)
+    x_a = sum(height * x for height, x, _ in areas_a) / total_a
+    y_a = sum(height * y for height, _, y in areas_a) / total_a
+    x_b, y_b = (centre(2) + centre(3)) / 2, Fraction(width, 2)
+    dx, dy = float(x_b - x_a), float(y_b - y_a)
+    print(f"expected dx {dx} dy {dy} nm, got {centroid.dx_nm} {centroid.dy_nm} nm")
+
+    assert abs(centroid.dx_nm - dx) < 1e-9
+    assert abs(centroid.dy_nm - dy) < 1e-9
+    assert abs(centroid.offset_nm - hypot(dx, dy)) < 1e-9
+    assert not centroid.ok
+
+
+@pytest.mark.parametrize("depth", [1, 200])
+def test_vertical_offset_alone_fails(tmp_path, depth):
+    gds = cases.pair(tmp_path / "notch.gds", notches={1: depth, 4: depth})
+    centroid = only_centroid(run(gds, "pair_abba"))
+
+    # Both ga fingers lose the same height at the top, so only y moves
+    assert centroid.dx_nm == 0.0
+    assert abs(centroid.dy_nm - depth / 2) < 1e-9
+    assert not centroid.ok
+
+
+# Two groups
+
+@pytest.mark.parametrize("cell", ["two_pairs", "two_pairs_reversed"])
+@pytest.mark.parametrize("worse", ["first_pair", "second_pair"])
+def test_worse_group_is_reported(tmp_path, cell, worse):
+    small, large = {2: 5}, {2: 10}
+    first, second = (large, small) if worse == "first_pair" else (small, large)
+    report = run(cases.two_pairs(tmp_path / "two.gds", cell, first, second), cell)
+    offsets = {result.group: result.offset_nm for result in report.centroids}
+    assert offsets["first_pair"] == pytest.approx(first[2] / 2, abs=1e-9)
+    assert offsets["second_pair"] == pytest.approx(second[2] / 2, abs=1e-9)
+    assert report.worst_group == worse
+    assert report.worst_offset_nm == pytest.approx(5.0, abs=1e-9)
+    assert f"worst centroid offset 5.000 nm (group {worse})" in report.lines
+    assert report.exit_code == 1
+
+
+def test_two_clean_pairs_pass(tmp_path):
+    report = run(cases.two_pairs(tmp_path / "two.gds", "two_pairs", {}, {}), "two_pairs")
+    assert report.passed
+    assert report.worst_group == "first_pair"
+
+
+# Guard ring
+
+def test_closed_ring_passes(tmp_path):
+    report = run(cases.pair(tmp_path / "ring.gds"), "pair_abba")
+    for layer in ("tap", "li", "met1", "nwell", "psdm"):
+        assert ring_status(report, layer).ok
+    assert "ring input_pair_ring met1 closed ok" in report.lines
+
+
+def test_ntap_ring_in_nwell_passes(tmp_path):
+    report = run(cases.pair(tmp_path / "ntap.gds", cell_name="pair_nwell", ring="ntap"), "pair_nwell")
+    assert report.passed
+    assert "ring input_pair_ring tap inside nwell ok" in report.lines
+
+
+def test_ring_without_devices_passes(tmp_path):
+    report = run(cases.pair(tmp_path / "bare.gds", cell_name="ring_alone"), "ring_alone")
+    assert report.passed
+    assert report.worst_group is None
+
+
+@pytest.mark.parametrize("layer", ["tap", "li", "met1"])
+def test_ring_gap_fails(tmp_path, layer):
+    report = run(cases.pair(tmp_path / "gap.gds", gap=layer), "pair_abba")
+    for other in ("tap", "li", "met1"):
+        result = ring_status(report, other)
+        assert result.ok == (other != layer)
+    assert ring_status(report, layer).status == "open"
+    assert f"ring input_pair_ring {layer} open FAIL" in report.lines
+    assert report.exit_code == 1
+
+
+def test_ntap_listed_as_ptap_fails(tmp_path):
+    gds = cases.pair(tmp_path / "kind.gds", cell_name="pair_ntap_as_ptap", ring="ntap")
+    report = run(gds, "pair_ntap_as_ptap")
+    assert ring_status(report, "tap").ok
+    assert not ring_status(report, "nwell").ok
+    assert not ring_status(report, "psdm").ok
+    assert report.exit_code == 1
+
+
+def test_ptap_listed_as_ntap_fails(tmp_path):
+    gds = cases.pair(tmp_path / "kind.gds", cell_name="pair_ptap_as_ntap", ring="ptap")
+    report = run(gds, "pair_ptap_as_ntap")
+    assert not ring_status(report, "nwell").ok
+    assert not ring_status(report, "nsdm").ok
+    assert report.exit_code == 1
+
+
+def test_ring_beside_devices_fails(tmp_path):
+    gds = cases.pair(tmp_path / "beside.gds", cell_name="pair_ring_beside", shift=8000)
+    report = run(gds, "pair_ring_beside")
+    for layer in ("tap", "li", "met1"):
+        result = ring_status(report, layer)
+        assert not result.ok
+        assert result.status == "closed, ga,gb not enclosed"
+    assert report.exit_code == 1
+
+
+def test_ring_missing_fails(tmp_path):
+    report = run(cases.pair(tmp_path / "noring.gds", cell_name="ring_alone", ring=None,
+                            pattern="DABBAD", dummy="vss"), "ring_alone")
+    for layer in ("tap", "met1"):
+        assert ring_status(report, layer, "bare_ring").status == "absent"
+    assert ring_status(report, "li", "bare_ring").status == "open"
+    assert report.exit_code == 1
+
+
+# Cannot run
+
+def expect_error(gds, cell, check_list, words):
+    with pytest.raises(CheckError) as caught:
+        run(gds, cell, check_list)
+    print(f"error: {caught.value}")
+    assert words in str(caught.value)
+    report = caught.value.report
+    assert report is not None and not report.passed and report.exit_code == 2
+    assert report.lines[-1] == "LAYOUT CHECK ERROR"
+
+    result = run_cli("--gds", gds, "--cell", cell, "--list", check_list)
+    assert result.returncode == 2
+    assert result.stdout.splitlines()[-1] == "LAYOUT CHECK ERROR"
+
+
+def test_missing_gds_errors(tmp_path):
+    expect_error(tmp_path / "absent.gds", "pair_abba", CHECK_LIST, "not found")
+
+
+def test_unreadable_gds_errors(tmp_path):
+    gds = tmp_path / "junk.gds"
+    gds.write_bytes(b"not a stream file\n" * 8)
+    expect_error(gds, "pair_abba", CHECK_LIST, "cannot be read")
+
+
+def test_missing_cell_errors(tmp_path):
+    gds = cases.pair(tmp_path / "other.gds", cell_name="pair_nwell")
+    expect_error(gds, "pair_abba", CHECK_LIST, "cell pair_abba not found")
+
+
+def test_unlisted_cell_errors(tmp_path):
+    gds = cases.pair(tmp_path / "unlisted.gds", cell_name="pair_unlisted")
+    expect_error(gds, "pair_unlisted", CHECK_LIST, "no group or ring listed")
+
+
+def test_missing_list_errors(tmp_path):
+    expect_error(cases.pair(tmp_path / "clean.gds"), "pair_abba", tmp_path / "absent.toml", "not found")
+
+
+GARBLED_LISTS = {
+    "syntax": ('[[group]\ncell = "pair_abba"\n', "not valid TOML"),
+    "unknown_key": ('[[group]]\ncell = "pair_abba"\nname = "p"\nnets = ["ga", "gb"]\ntolerance = 0.1\n',
+                    "unknown key tolerance"),
+    "plain_table": ('[group]\ncell = "pair_abba"\nname = "p"\nnets = ["ga", "gb"]\n', "array of tables"),
+    "unknown_table": ('[[pair]]\ncell = "pair_abba"\n', "unknown key pair"),
+    "missing_key": ('[[ring]]\ncell = "pair_abba"\nname = "r"\nnet = "vss"\nkind = "ptap"\n',
+                    "missing key encloses"),
+    "wrong_kind": ('[[ring]]\ncell = "pair_abba"\nname = "r"\nnet = "vss"\nkind = "nokit"\nencloses = []\n',
+                   "neither ptap nor ntap"),
+    "one_net": ('[[group]]\ncell = "pair_abba"\nname = "p"\nnets = ["ga"]\n', "at least two nets"),
+    "nets_text": ('[[group]]\ncell = "pair_abba"\nname = "p"\nnets = "ga gb"\n', "list of net names"),
+    "twice": ('[[group]]\ncell = "pair_abba"\nname = "p"\nnets = ["ga", "gb"]\n' * 2, "listed twice"),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(GARBLED_LISTS))
+def test_garbled_list_errors(tmp_path, fault):
+    text, words = GARBLED_LISTS[fault]
+    check_list = tmp_path / "garbled.toml"
+    check_list.write_text(text)
+    expect_error(cases.pair(tmp_path / "clean.gds"), "pair_abba", check_list, words)
+
+
+def test_unlabelled_net_errors(tmp_path):
+    gds = cases.pair(tmp_path / "unlabelled.gds", cell_name="pair_unlabelled")
+    expect_error(gds, "pair_unlabelled", CHECK_LIST, "net gx has no label")
+
+
+def test_net_without_gate_area_errors(tmp_path):
+    gds = cases.pair(tmp_path / "nogate.gds", cell_name="pair_no_gate")
+    expect_error(gds, "pair_no_gate", CHECK_LIST, "net vss has no gate area")
+
+
+# Command line
+
+def test_cli_pass_writes_report(tmp_path):
+    gds = cases.pair(tmp_path / "clean.gds")
+    out = tmp_path / "check" / "pair_abba.txt"
+    result = run_cli("--gds", gds, "--cell", "pair_abba", "--list", CHECK_LIST, "--out", out)
+    assert result.returncode == 0
+    assert out.read_text() == result.stdout
+    assert result.stdout.splitlines()[-2:] == [
+        "worst centroid offset 0.000 nm (group input_pair)",
+        "LAYOUT CHECK PASS",
+    ]
+
+
+def test_cli_open_ring_fails(tmp_path):
+    gds = cases.pair(tmp_path / "gap.gds", gap="met1")
+    out = tmp_path / "gap.txt"
+    result = run_cli("--gds", gds, "--cell", "pair_abba", "--list", CHECK_LIST, "--out", out)
+    assert result.returncode == 1
+    assert "ring input_pair_ring met1 open FAIL" in out.read_text().splitlines()
+    assert out.read_text().splitlines()[-1] == "LAYOUT CHECK FAIL"
+
+
+def test_cli_error_writes_report(tmp_path):
+    out = tmp_path / "missing.txt"
+    result = run_cli("--gds", tmp_path / "absent.gds", "--cell", "pair_abba", "--list", CHECK_LIST, "--out", out)
+    assert result.returncode == 2
+    assert out.read_text().splitlines()[-1] == "LAYOUT CHECK ERROR"
+
+
+# Cases found by reasoning
+
+def test_label_on_unconnected_piece_fails(tmp_path):
+    gds = cases.pair(tmp_path / "split.gds")
+    layout = cases.db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell("pair_abba")
+    far = cell.bbox().right + 3000
+
+    # add a labelled ga piece that touches nothing
+    cell.shapes(layout.layer(68, 20)).insert(cases.db.Box(far, 0, far + 600, 600))
+    cell.shapes(layout.layer(68, 5)).insert(cases.db.Text("ga", cases.db.Trans(cases.db.Vector(far + 300, 300))))
+    layout.write(str(gds))
+    report = run(gds, "pair_abba")
+    assert "net ga labelled on 2 separate pieces FAIL" in report.lines
+    assert report.exit_code == 1
+
+
+def test_ring_with_inner_strap_passes(tmp_path):
+    gds = cases.two_pairs(tmp_path / "strap.gds", "two_pairs_strapped", {}, {})
+    layout = cases.db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell("two_pairs_strapped")
+    box = cell.bbox()
+
+    # join the left and right sides of the ring in met1 between the two pairs
+    cell.shapes(layout.layer(68, 20)).insert(cases.db.Box(box.left + 100, 2400, box.right - 100, 2700))
+    layout.write(str(gds))
+    report = run(gds, "two_pairs_strapped")
+    assert report.passed

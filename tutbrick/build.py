@@ -1,0 +1,44 @@
+# View writer for the build
+
+import argparse
+import os
+import sys
+
+from . import magic
+from .cells import all_cells
+
+
+def write(path, text):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(text)
+
+
+def views(out):
+    """Write every cell's Magic Tcl, symbol and schematic, and its primitives' views."""
+    for cell in all_cells():
+        print(f"views: {cell.name}", flush=True)
+        write(os.path.join(out, "mag", f"{cell.name}.tcl"),
+              magic.script(cell.name, cell.shapes, "tutbrick.build", ".", f"../gds/{cell.name}.gds"))
+        write(os.path.join(out, "xschem", f"{cell.name}.sch"), cell.schematic())
+        write(os.path.join(out, "xschem", f"{cell.name}.sym"), cell.symbol())
+        for primitive in cell.primitives:
+            write(os.path.join(out, "xschem", f"{primitive.name}.sch"), primitive.schematic())
+            write(os.path.join(out, "xschem", f"{primitive.name}.sym"), primitive.symbol())
+            write(os.path.join(out, "primitives", f"{primitive.name}.tcl"), primitive.magic_tcl("."))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tutbrick.build")
+    parser.add_argument("action", choices=["views", "list"])
+    parser.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+    if args.action == "list":
+        print(" ".join(cell.name for cell in all_cells()))
+    else:
+        views(args.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

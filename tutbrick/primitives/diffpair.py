@@ -1,0 +1,251 @@
+# Common-centroid differential pair
+
+from dataclasses import dataclass
+
+from .. import tech
+from ..geometry import Rect, Shapes
+from .base import Primitive, check_choice, check_length, ParameterError
+
+# Strip and bar geometry, from the rules in tech
+STRIP = tech.LICON + 2 * tech.LICON_GATE_SPACE  # diffusion between two gates
+END = tech.DIFF_ENCLOSE_LICON_END + tech.LICON + tech.LICON_GATE_SPACE  # outer strip
+CONTACT_INSET = tech.DIFF_ENCLOSE_LICON_END  # contact to diffusion edge, along the finger
+STRIP_METAL = tech.VIA + 2 * tech.M1_ENCLOSE_VIA  # metal-1 strip on each contact
+BAR_GAP = tech.POLY_ENDCAP + tech.POLY_SPACE  # diffusion edge to gate bar
+BAR = tech.LICON + 2 * tech.POLY_ENCLOSE_LICON  # gate bar height
+PAD = tech.LICON + 2 * tech.LI_ENCLOSE_LICON_END  # dummy gate pad
+BUS = 300  # metal-2 bus height
+BUS_MARGIN = 100  # bus to diffusion edge
+ROUTING_WMIN = 1500  # three buses over the finger
+COLUMN = tech.VIA2 + 2 * tech.M3_ENCLOSE_VIA2  # metal-3 column width
+COLUMN_PITCH = COLUMN + tech.M3_SPACE
+COLUMN_MIN = 800  # m3.6 minimum area
+VIA1_OFFSET = 400  # via1 beside via2 on a gate patch
+PATTERNS = ("abba", "quad")
+
+
+@dataclass
+class DiffPair(Primitive):
+    """Two matched devices A and B with a shared source, in a common-centroid layout.
+
+    Each unit is two fingers around one drain. The row order is ABBA repeated,
+    or, for the quad, AB.. over BA.. in two rows sharing the A gate bar.
+    Dummy fingers at both row ends have their gates on the bulk pin b and
+    their diffusion on the source.
+    """
+
+    name: str
+    flavour: str = "nfet_01v8_lvt"
+    w: int = 5000  # per finger, nm
+    l: int = 1000  # nm
+    fingers: int = 8  # per side
+    dummies: int = 1  # per row end
+    pattern: str = "abba"
+
+    pins = ("da", "db", "ga", "gb", "s", "b")
+
+    def __post_init__(self):
+        check_choice("flavour", self.flavour, tech.FLAVOURS)
+        limits = tech.FLAVOURS[self.flavour]
+        check_length("l", self.l, limits["lmin"], tech.LMAX)
+        check_length("w", self.w, max(limits["wmin"], ROUTING_WMIN), tech.WMAX)
+        check_choice("pattern", self.pattern, PATTERNS)
+        if not isinstance(self.fingers, int) or self.fingers < 4 or self.fingers % 4 or self.fingers > 400:
+            raise ParameterError(
+                f"fingers = {self.fingers} is not legal: fingers per side must be even, a multiple of 4 "
+                "(two-finger units in a centroid order), from 4 to 400")
+        if not isinstance(self.dummies, int) or not 1 <= self.dummies <= 4:
+            raise ParameterError(f"dummies = {self.dummies} is not legal: 1 to 4 per row end")
+        self.polarity = limits["polarity"]
+        self.shapes = Shapes()
+        self.ties = []
+        self._draw()
+
+    # rows of units
+    def rows(self):
+        units = self.fingers // 2
+        if self.pattern == "abba":
+            return [list("ABBA" * (units // 2))]
+        first = ["A" if index % 2 == 0 else "B" for index in range(units)]
+        second = ["B" if unit == "A" else "A" for unit in first]
+        return [first, second]
+
+    # gate left edges and strip nets of one row
+    def row_plan(self, units):
+        fingers = ["D"] * self.dummies + [unit for unit in units for _ in range(2)] + ["D"] * self.dummies
+        strips = ["s"] * (self.dummies + 1)
+        for unit in units:
+            strips += ["d" + unit.lower(), "s"]
+        strips += ["s"] * self.dummies
+        pitch = self.l + STRIP
+        gates = [END + index * pitch for index in range(len(fingers))]
+        return fingers, strips, gates
+
+    def _draw(self):
+        rows = self.rows()
+        diff = "ndiff" if self.polarity == "n" else "pdiff"
+        contact = "ndiffc" if self.polarity == "n" else "pdiffc"
+        gate_layer = tech.FLAVOURS[self.flavour]["magic"]
+        paint = self.shapes.paint
+        w = self.w
+
+        # place rows; quad rows share the A bar between them
+        row_y = [0]
+        if len(rows) == 2:
+            row_y.append(w + 2 * BAR_GAP + BAR)
+        if len(rows) == 1:
+            row_bars_all = [{"top": "a", "bottom": "b"}]
+        else:
+            row_bars_all = [{"bottom": "b", "top": "a"}, {"bottom": "a", "top": "b"}]
+        bus_order = [["da", "s", "db"], ["db", "s", "da"]]
+
+        bus_rects = {}  # net -> list of bus rects
+        bar_rects = []  # (net, metal rect)
+        pad_sides = []
+        active_x = None
+        for row_index, units in enumerate(rows):
+            y0 = row_y[row_index]
+            fingers, strips, gates = self.row_plan(units)
+            x1 = gates[-1] + self.l + END
+            paint(diff, Rect(0, y0, x1, y0 + w))
+            first_active = gates[self.dummies]
+            last_active = gates[-self.dummies - 1] + self.l
+            active_x = (first_active, last_active)
+
+            # strips: contact, li, mcon, metal 1
+            centers = []
+            for index in range(len(strips)):
+                left = CONTACT_INSET if index == 0 else gates[index - 1] + self.l + tech.LICON_GATE_SPACE
+                cut = Rect(left, y0 + CONTACT_INSET, left + tech.LICON, y0 + w - CONTACT_INSET)
+                paint(contact, cut)
+                paint("locali", cut.grown(0, tech.LI_ENCLOSE_LICON_END))
+                paint("viali", cut)
+                center = left + tech.LICON // 2
+                paint("metal1", Rect(center - STRIP_METAL // 2, y0, center + STRIP_METAL // 2, y0 + w))
+                centers.append(center)
+
+            # metal-2 buses over the fingers, vias on their own strips
+            order = bus_order[row_index]
+            for slot, net in enumerate(order):
+                middle = y0 + tech.snap_down(w * (2 * slot + 1) // 6)
+                bus = Rect(centers[0] - STRIP_METAL // 2 - 30, middle - BUS // 2,
+                           centers[-1] + STRIP_METAL // 2 + 30, middle + BUS // 2)
+                paint("metal2", bus)
+                bus_rects.setdefault(net, []).append(bus)
+                for center, strip_net in zip(centers, strips):
+                    if strip_net == net:
+                        paint("via1", Rect(center - tech.VIA // 2, middle - tech.VIA // 2,
+                                           center + tech.VIA // 2, middle + tech.VIA // 2))
+
+            # gate fingers, to their bar or to the dummy pad
+            row_bars = row_bars_all[row_index]
+            top_y = y0 + w + BAR_GAP
+            bottom_y = y0 - BAR_GAP
+            pad_side = "bottom" if row_index == 0 else "top"
+            pad_y = (bottom_y - BAR - tech.POLY_SPACE - PAD) if pad_side == "bottom" else (top_y + BAR + tech.POLY_SPACE)
+            for finger, gate in zip(fingers, gates):
+                low, high = y0 - tech.POLY_ENDCAP, y0 + w + tech.POLY_ENDCAP
+                if finger == "D":
+                    if pad_side == "bottom":
+                        low = pad_y
+                    else:
+                        high = pad_y + PAD
+                elif row_bars.get("top") == finger.lower():
+                    high = top_y + BAR
+                elif row_bars.get("bottom") == finger.lower():
+                    low = bottom_y - BAR
+                else:
+                    raise AssertionError("finger without a bar")
+                paint("poly", Rect(gate, low, gate + self.l, high))
+                paint(gate_layer, Rect(gate, y0, gate + self.l, y0 + w))
+
+            # gate bars with contacts, li and metal 1
+            for side, net in row_bars.items():
+                if len(rows) == 2 and row_index == 1 and side == "bottom":
+                    continue  # shared with row 0
+                bar_y = top_y if side == "top" else bottom_y - BAR
+                bar = Rect(first_active, bar_y, last_active, bar_y + BAR)
+                paint("poly", bar)
+                cut = Rect(bar.x0 + tech.POLY_ENCLOSE_LICON_END, bar.y0 + tech.POLY_ENCLOSE_LICON,
+                           bar.x1 - tech.POLY_ENCLOSE_LICON_END, bar.y1 - tech.POLY_ENCLOSE_LICON)
+                paint("polycont", cut)
+                paint("locali", Rect(bar.x0, cut.y0, bar.x1, cut.y1))
+                paint("viali", cut)
+                metal = Rect(cut.x0 - tech.M1_ENCLOSE_MCON_END, cut.center_y - STRIP_METAL // 2,
+                             cut.x1 + tech.M1_ENCLOSE_MCON_END, cut.center_y + STRIP_METAL // 2)
+                paint("metal1", metal)
+                bar_rects.append(("g" + net, metal))
+
+            # dummy pads, one merged pad for each row end
+            dummy_gates = [gate for finger, gate in zip(fingers, gates) if finger == "D"]
+            for side, group in (("left", dummy_gates[:self.dummies]), ("right", dummy_gates[self.dummies:])):
+                x_low, x_high = group[0], group[-1] + self.l
+                if x_high - x_low < PAD:
+                    middle = tech.snap_down((x_low + x_high) // 2)
+                    x_low, x_high = middle - PAD // 2, middle + PAD // 2
+                pad = Rect(x_low, pad_y, x_high, pad_y + PAD)
+                paint("poly", pad)
+                cut = Rect(pad.center_x - tech.LICON // 2, pad.center_y - tech.LICON // 2,
+                           pad.center_x + tech.LICON // 2, pad.center_y + tech.LICON // 2)
+                paint("polycont", cut)
+                paint("locali", cut.grown(tech.LI_ENCLOSE_LICON_END))
+                paint("viali", cut)
+                metal = paint("metal1", cut.grown(tech.M1_ENCLOSE_MCON_END))
+                self.ties.append((side, metal))
+
+        self._columns(bus_rects, bar_rects, active_x)
+
+    # metal-3 columns, one per net, centred on the array
+    def _columns(self, bus_rects, bar_rects, active_x):
+        paint = self.shapes.paint
+        nets = ["ga", "da", "s", "db", "gb"]
+        middle = tech.snap_down((active_x[0] + active_x[1]) // 2)
+        half = tech.VIA2 // 2
+        for slot, net in enumerate(nets):
+            center = middle + (slot - 2) * COLUMN_PITCH
+            vias = []
+
+            # vias onto the buses
+            for bus in bus_rects.get(net, []):
+                vias.append(Rect(center - half, bus.center_y - half, center + half, bus.center_y + half))
+
+            # patches onto the gate bars
+            side = 1 if slot < 2 else -1
+            for bar_net, metal in bar_rects:
+                if bar_net != net:
+                    continue
+                via1_x = center + side * VIA1_OFFSET
+                if not (metal.x0 + tech.M1_ENCLOSE_VIA_END + tech.VIA // 2 <= via1_x
+                        <= metal.x1 - tech.M1_ENCLOSE_VIA_END - tech.VIA // 2):
+                    raise ParameterError(
+                        f"the pair is too narrow for its routing columns: active row "
+                        f"{(active_x[1] - active_x[0]) / 1000:.3f} um; use more fingers or a longer l")
+                y = metal.center_y
+                left = min(center - half, via1_x - tech.VIA // 2) - tech.M2_ENCLOSE_VIA_END
+                right = max(center + half, via1_x + tech.VIA // 2) + tech.M2_ENCLOSE_VIA_END
+                paint("metal2", Rect(left, y - BUS // 2, right, y + BUS // 2))
+                paint("via1", Rect(via1_x - tech.VIA // 2, y - tech.VIA // 2, via1_x + tech.VIA // 2, y + tech.VIA // 2))
+                vias.append(Rect(center - half, y - half, center + half, y + half))
+
+            for via in vias:
+                if not (min(b.x0 for b in bus_rects["s"]) + tech.M2_ENCLOSE_VIA2_END <= via.x0):
+                    raise ParameterError("the pair is too narrow for its routing columns; use more fingers")
+                paint("via2", via)
+            low = min(via.y0 for via in vias) - tech.M3_ENCLOSE_VIA2_END
+            high = max(via.y1 for via in vias) + tech.M3_ENCLOSE_VIA2_END
+            if high - low < COLUMN_MIN:
+                low = tech.snap_down((low + high - COLUMN_MIN) // 2)
+                high = low + COLUMN_MIN
+            column = paint("metal3", Rect(center - COLUMN // 2, low, center + COLUMN // 2, high))
+            self.shapes.label(net, "metal3", column)
+
+    # views
+    def devices(self):
+        """Schematic devices: (name, flavour, d, g, s, b, w_total, l, nf)."""
+        total = self.w * self.fingers
+        dummy_count = 2 * self.dummies * len(self.rows())
+        return [
+            ("MA", self.flavour, "da", "ga", "s", "b", total, self.l, self.fingers),
+            ("MB", self.flavour, "db", "gb", "s", "b", total, self.l, self.fingers),
+            ("MD", self.flavour, "s", "b", "s", "b", self.w * dummy_count, self.l, dummy_count),
+        ]

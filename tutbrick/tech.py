@@ -1,0 +1,104 @@
+# sky130A layout rules
+
+import os
+
+# Lengths are in nm. Each comment names the rule in the kit's KLayout deck, or
+# in Magic's technology file where the deck gives no value.
+GRID = 5  # manufacturing grid
+
+# diffusion and tap
+DIFF_WIDTH = 150  # difftap.1
+DIFF_SPACE = 270  # difftap.3
+NWELL_ENCLOSE_PDIFF = 180  # difftap.8
+NWELL_ENCLOSE_NTAP = 180  # difftap.10
+NWELL_WIDTH = 840  # nwell.1
+
+# poly
+POLY_WIDTH = 150  # poly.1a
+POLY_SPACE = 210  # poly.2
+POLY_ENDCAP = 130  # poly.8, poly past diffusion
+DIFF_PAST_GATE = 250  # poly.7, diffusion past the gate
+
+# local interconnect contact (licon)
+LICON = 170  # licon.1
+LICON_SPACE = 170  # licon.2
+LICON_GATE_SPACE = 55  # licon.11
+DIFF_ENCLOSE_LICON = 40  # licon.5a
+DIFF_ENCLOSE_LICON_END = 60  # licon.5c, on two opposite sides
+TAP_ENCLOSE_LICON = 120  # licon.7, in one direction
+POLY_ENCLOSE_LICON = 50  # licon.8
+POLY_ENCLOSE_LICON_END = 80  # licon.8a, on two opposite sides
+
+# local interconnect (li)
+LI_WIDTH = 170  # li.1
+LI_SPACE = 170  # li.3
+LI_ENCLOSE_LICON_END = 80  # li.5
+
+# mcon and metal 1
+MCON = 170  # ct.1
+MCON_SPACE = 190  # ct.2
+M1_WIDTH = 140  # m1.1
+M1_SPACE = 140  # m1.2
+M1_ENCLOSE_MCON = 30  # m1.4 in Magic's rules
+M1_ENCLOSE_MCON_END = 60  # m1.5
+
+# via and metal 2
+VIA = 150  # via.1a
+VIA_SPACE = 170  # via.2
+M1_ENCLOSE_VIA = 55  # via.4a
+M1_ENCLOSE_VIA_END = 85  # via.5a
+M2_WIDTH = 140  # m2.1
+M2_SPACE = 140  # m2.2
+M2_ENCLOSE_VIA = 55  # m2.4
+M2_ENCLOSE_VIA_END = 85  # m2.5
+
+# via2 and metal 3
+VIA2 = 200  # via2.1a
+VIA2_SPACE = 200  # via2.2
+M2_ENCLOSE_VIA2 = 40  # via2.4
+M2_ENCLOSE_VIA2_END = 85  # via2.5 is for met3; Magic asks the same of met2
+M3_WIDTH = 300  # m3.1
+M3_SPACE = 300  # m3.2
+M3_ENCLOSE_VIA2 = 65  # m3.4
+M3_ENCLOSE_VIA2_END = 85  # via2.5
+
+# device limits of the 1.8 V models (sky130_fd_pr, per finger, in nm)
+FLAVOURS = {
+    "nfet_01v8": {"polarity": "n", "lmin": 150, "wmin": 420, "magic": "nmos"},
+    "nfet_01v8_lvt": {"polarity": "n", "lmin": 150, "wmin": 420, "magic": "nmoslvt"},
+    "pfet_01v8": {"polarity": "p", "lmin": 150, "wmin": 420, "magic": "pmos"},
+    "pfet_01v8_lvt": {"polarity": "p", "lmin": 350, "wmin": 420, "magic": "pmoslvt"},
+}
+LMAX = 100000
+WMAX = 100000
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    return root
+
+
+def magic_rc():
+    return os.path.join(pdk_root(), "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+
+
+def klayout_deck():
+    return os.path.join(pdk_root(), "sky130A", "libs.tech", "klayout", "drc", "sky130A_mr.drc")
+
+
+def magic_tech():
+    return os.path.join(pdk_root(), "sky130A", "libs.tech", "magic", "sky130A.tech")
+
+
+def on_grid(value):
+    return value % GRID == 0
+
+
+def snap_up(value):
+    return -(-value // GRID) * GRID
+
+
+def snap_down(value):
+    return (value // GRID) * GRID

@@ -1,0 +1,50 @@
+# Tutbrick
+
+Tutbrick is a Python library of analog layout primitives for the SkyWater 130 nm process (sky130A). Each primitive paints its own geometry as a Magic Tcl script from the kit's rules, and writes an xschem symbol and a schematic built from the kit's sky130_fd_pr 1.8 V device symbols. The first block built from the primitives is `chopamp`, the gain-of-ten chopper-stabilised stage of the sensor PGA in "Design of High Accuracy Power Scalable MEMS Sensor Interface" (chapter 4).
+
+This release contains the common-centroid differential pair and the guard ring, four signed-off cells built from them, and the project's own layout check. The rest of the block is listed as open in `signoff/pending`.
+
+## Set-up
+
+You need a machine with the sky130A kit under `$PDK_ROOT`, Magic, xschem, ngspice, Netgen and KLayout on the path, Python 3.11 with the `klayout` module, and the sign-off command `signoff`. Install the package and its test tools once with `python3 -m pip install -e ".[test]"`. xschem writes no netlist unless `$HOME/.xschem` exists, so create that folder first.
+
+| Command | What it does |
+| --- | --- |
+| `make` | writes every view from the Python sources, draws every layout with Magic (`build/gds/`), netlists every schematic with xschem (`build/netlist/`) and runs the layout check (`build/check/`) |
+| `make test` | runs the unit tests, then `signoff run signoff/chopamp.toml` on what `make` built, and fails when sign-off fails |
+
+`signoff` is a tool that the project needs. It runs the kit's DRC decks, LVS and extraction on every cell listed in `signoff/chopamp.toml`, holds the testbench figures against the specification in `signoff/chopamp.limits.toml`, and plants the listed faults. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row.
+
+CI runs `.ci/run` on a fresh clone. It installs the package, runs `make` and `make test`, and prints `signoff/pending`.
+
+## Cells
+
+| Cell | Contents | Ports |
+| --- | --- | --- |
+| input_pair | nfet_01v8_lvt pair, 24 fingers of 5 um x 1 um per side (120 um), two-row cross-coupled quad, one dummy at each row end, in a P+ ring | da, db, ga, gb, s, vss |
+| pfet_pair | pfet_01v8_lvt pair, 8 fingers of 4 um x 1 um per side, ABBA row, in an N+ ring in N-well | da, db, ga, gb, s, vdd |
+| ptap_ring | P+ tap ring around a 10 um x 8 um box | vss |
+| ntap_ring | N+ tap ring in N-well around a 10 um x 8 um box | vdd |
+
+The cells are defined in `tutbrick/cells.py`. The primitives are described in `doc/primitives.rst`, the layout check in `doc/layout_check.rst`, the block in `doc/chopamp.rst`, and the review of the plan in `doc/design_review.rst`.
+
+## Layout check
+
+The layout check reads a cell's GDS with KLayout and traces its nets from the labels. It checks that the gate-area centroids of every matched group in `design/layout_check.toml` coincide exactly, compared as integer area moments in database units, and that every listed guard ring is one closed loop on tap, li and metal 1 that encloses the listed devices. You can run it on one cell:
+
+```
+python3 -m tutbrick.check.layout --gds build/gds/input_pair.gds --cell input_pair --list design/layout_check.toml
+```
+
+It exits with 0 when every check passes, 1 when a check fails and 2 when it cannot run.
+
+## Repository
+
+| Path | Contents |
+| --- | --- |
+| tutbrick/ | kit rules, geometry, Magic and xschem writers, primitives, cells, layout check |
+| xschem/ | the project's xschemrc, and testbenches in xschem/tb/ |
+| design/ | matched groups and guard rings for the layout check |
+| signoff/ | chopamp.toml, the copied specification, pending |
+| tests/ | unit tests, tests/cases/ for inputs the project writes, tests/fixtures/ for files taken from elsewhere, tests/faults/ for planted faults |
+| doc/ | the user guides and the review table |
