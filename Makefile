@@ -4,7 +4,10 @@ PYTHON ?= python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SOURCES := $(shell find tutbrick -name '*.py') design/layout_check.toml
 CELLS := $(shell $(PYTHON) -m tutbrick.build list)
-CHECKED := input_pair pfet_pair ptap_ring ntap_ring
+ifeq ($(strip $(CELLS)),)
+$(error no cells listed: '$(PYTHON) -m tutbrick.build list' failed)
+endif
+CHECKED := input_pair pfet_pair ptap_ring ntap_ring pair_nfet_min pair_pfet_min
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

@@ -11,9 +11,9 @@ Differential pair
 ``DiffPair`` draws two matched devices A and B with a common source in a common-centroid layout. Each unit is two fingers around one drain, so every finger of a side shares its source with its neighbours. You can choose between two orders:
 
 * ``abba``: one row in the order ABBA, repeated.
-* ``quad``: two rows, AB.. over BA.., which share the A gate bar between them.
+* ``quad``: two rows, AB.. over BA.., each with its A gate bar below and its B gate bar above.
 
-Dummy fingers close both ends of every row. Their diffusion is on the source and their gates are tied to the bulk pin ``b``, so they are off. The gate bars run above and below the rows in poly with a strap of li and metal 1. The drains and the source are collected by metal-2 buses over the fingers, and five metal-3 columns at the centre of the array carry ``ga``, ``da``, ``s``, ``db`` and ``gb``. Every net is labelled on its metal-3 column.
+Dummy fingers close both ends of every row. Their diffusion is on the source and their gates are tied to the bulk pin ``b``, so they are off. The gate bars run above and below the rows in poly with a strap of li and metal 1. In the quad, each gate net has one outer and one inner bar, and the dummy pads lie outside the outer bars, so the two gates see the same wiring. A single row has its two dummy pads on opposite sides for the same reason. The drains and the source are collected by metal-2 buses over the fingers, and five metal-3 columns at the centre of the array carry ``ga``, ``da``, ``s``, ``db`` and ``gb``. Every net is labelled on its metal-3 column.
 
 .. list-table::
    :header-rows: 1

@@ -114,4 +114,4 @@ def test_rect_grid():
 def test_cells_build():
     names = [cell.name for cell in all_cells()]
     print(f"cells: {names}")
-    assert names == ["input_pair", "pfet_pair", "ptap_ring", "ntap_ring"]
+    assert names == ["input_pair", "pfet_pair", "ptap_ring", "ntap_ring", "pair_nfet_min", "pair_pfet_min"]

@@ -63,9 +63,17 @@ def all_cells():
                           fingers=24, dummies=1, pattern="quad")
     pfet_pair = DiffPair(name="pfet_pair_dp", flavour="pfet_01v8_lvt", w=4000, l=1000,
                          fingers=8, dummies=1, pattern="abba")
+
+    # smallest legal sizes of the two regular-Vt flavours, to hold the generator to its range
+    nfet_min = DiffPair(name="pair_nfet_min_dp", flavour="nfet_01v8", w=1500, l=150,
+                        fingers=8, dummies=2, pattern="quad")
+    pfet_min = DiffPair(name="pair_pfet_min_dp", flavour="pfet_01v8", w=1500, l=150,
+                        fingers=4, dummies=3, pattern="abba")
     return [
         pair_in_ring("input_pair", input_pair, "ptap"),
         pair_in_ring("pfet_pair", pfet_pair, "ntap"),
         ring_alone("ptap_ring", "ptap", 10, 8),
         ring_alone("ntap_ring", "ntap", 10, 8),
+        pair_in_ring("pair_nfet_min", nfet_min, "ptap"),
+        pair_in_ring("pair_pfet_min", pfet_min, "ntap"),
     ]

@@ -35,6 +35,7 @@ def symbol(pins, generator):
         lines.append(f"T {{{pin}}} 5 {y - 5} 0 0 0.2 0.2 {{}}")
     lines.append("T {@symname} 10 -25 0 0 0.25 0.25 {}")
     lines.append("T {@name} 10 -45 0 0 0.25 0.25 {}")
+    lines.append(banner(generator).rstrip("\n").replace(" 0 -60 ", f" 0 {height + 20} "))
     return "\n".join(lines) + "\n"
 
 

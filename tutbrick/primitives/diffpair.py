@@ -14,6 +14,7 @@ STRIP_METAL = tech.VIA + 2 * tech.M1_ENCLOSE_VIA  # metal-1 strip on each contac
 BAR_GAP = tech.POLY_ENDCAP + tech.POLY_SPACE  # diffusion edge to gate bar
 BAR = tech.LICON + 2 * tech.POLY_ENCLOSE_LICON  # gate bar height
 PAD = tech.LICON + 2 * tech.LI_ENCLOSE_LICON_END  # dummy gate pad
+MIDDLE_GAP = 300  # between the two inner bars of a quad
 BUS = 300  # metal-2 bus height
 BUS_MARGIN = 100  # bus to diffusion edge
 ROUTING_WMIN = 1500  # three buses over the finger
@@ -29,7 +30,7 @@ class DiffPair(Primitive):
     """Two matched devices A and B with a shared source, in a common-centroid layout.
 
     Each unit is two fingers around one drain. The row order is ABBA repeated,
-    or, for the quad, AB.. over BA.. in two rows sharing the A gate bar.
+    or, for the quad, AB.. over BA.. in two rows.
     Dummy fingers at both row ends have their gates on the bulk pin b and
     their diffusion on the source.
     """
@@ -89,19 +90,22 @@ class DiffPair(Primitive):
         paint = self.shapes.paint
         w = self.w
 
-        # place rows; quad rows share the A bar between them
+        # Place the rows. Both quad rows have A below and B above, so each gate
+        # net gets one outer and one inner bar and the same wiring around it.
         row_y = [0]
         if len(rows) == 2:
-            row_y.append(w + 2 * BAR_GAP + BAR)
+            row_y.append(w + 2 * BAR_GAP + 2 * BAR + MIDDLE_GAP)
+        row_bars_all = [{"bottom": "b", "top": "a"}] if len(rows) == 1 else [{"bottom": "a", "top": "b"}] * 2
+        bus_order = ["da", "s", "db"]
+
+        # dummy pads: outward in a quad, on opposite sides in a single row
         if len(rows) == 1:
-            row_bars_all = [{"top": "a", "bottom": "b"}]
+            pad_sides_all = [{"left": "top", "right": "bottom"}]
         else:
-            row_bars_all = [{"bottom": "b", "top": "a"}, {"bottom": "a", "top": "b"}]
-        bus_order = [["da", "s", "db"], ["db", "s", "da"]]
+            pad_sides_all = [{"left": "bottom", "right": "bottom"}, {"left": "top", "right": "top"}]
 
         bus_rects = {}  # net -> list of bus rects
         bar_rects = []  # (net, metal rect)
-        pad_sides = []
         active_x = None
         for row_index, units in enumerate(rows):
             y0 = row_y[row_index]
@@ -125,8 +129,7 @@ class DiffPair(Primitive):
                 centers.append(center)
 
             # metal-2 buses over the fingers, vias on their own strips
-            order = bus_order[row_index]
-            for slot, net in enumerate(order):
+            for slot, net in enumerate(bus_order):
                 middle = y0 + tech.snap_down(w * (2 * slot + 1) // 6)
                 bus = Rect(centers[0] - STRIP_METAL // 2 - 30, middle - BUS // 2,
                            centers[-1] + STRIP_METAL // 2 + 30, middle + BUS // 2)
@@ -139,20 +142,21 @@ class DiffPair(Primitive):
 
             # gate fingers, to their bar or to the dummy pad
             row_bars = row_bars_all[row_index]
+            pad_sides = pad_sides_all[row_index]
             top_y = y0 + w + BAR_GAP
             bottom_y = y0 - BAR_GAP
-            pad_side = "bottom" if row_index == 0 else "top"
-            pad_y = (bottom_y - BAR - tech.POLY_SPACE - PAD) if pad_side == "bottom" else (top_y + BAR + tech.POLY_SPACE)
-            for finger, gate in zip(fingers, gates):
+            pad_y = {"bottom": bottom_y - BAR - tech.POLY_SPACE - PAD, "top": top_y + BAR + tech.POLY_SPACE}
+            dummy_side = ["left"] * self.dummies + [None] * (len(fingers) - 2 * self.dummies) + ["right"] * self.dummies
+            for finger, gate, end in zip(fingers, gates, dummy_side):
                 low, high = y0 - tech.POLY_ENDCAP, y0 + w + tech.POLY_ENDCAP
                 if finger == "D":
-                    if pad_side == "bottom":
-                        low = pad_y
+                    if pad_sides[end] == "bottom":
+                        low = pad_y["bottom"]
                     else:
-                        high = pad_y + PAD
-                elif row_bars.get("top") == finger.lower():
+                        high = pad_y["top"] + PAD
+                elif row_bars["top"] == finger.lower():
                     high = top_y + BAR
-                elif row_bars.get("bottom") == finger.lower():
+                elif row_bars["bottom"] == finger.lower():
                     low = bottom_y - BAR
                 else:
                     raise AssertionError("finger without a bar")
@@ -161,8 +165,6 @@ class DiffPair(Primitive):
 
             # gate bars with contacts, li and metal 1
             for side, net in row_bars.items():
-                if len(rows) == 2 and row_index == 1 and side == "bottom":
-                    continue  # shared with row 0
                 bar_y = top_y if side == "top" else bottom_y - BAR
                 bar = Rect(first_active, bar_y, last_active, bar_y + BAR)
                 paint("poly", bar)
@@ -183,7 +185,7 @@ class DiffPair(Primitive):
                 if x_high - x_low < PAD:
                     middle = tech.snap_down((x_low + x_high) // 2)
                     x_low, x_high = middle - PAD // 2, middle + PAD // 2
-                pad = Rect(x_low, pad_y, x_high, pad_y + PAD)
+                pad = Rect(x_low, pad_y[pad_sides[side]], x_high, pad_y[pad_sides[side]] + PAD)
                 paint("poly", pad)
                 cut = Rect(pad.center_x - tech.LICON // 2, pad.center_y - tech.LICON // 2,
                            pad.center_x + tech.LICON // 2, pad.center_y + tech.LICON // 2)

@@ -2,7 +2,7 @@
 
 Tutbrick is a Python library of analog layout primitives for the SkyWater 130 nm process (sky130A). Each primitive paints its own geometry as a Magic Tcl script from the kit's rules, and writes an xschem symbol and a schematic built from the kit's sky130_fd_pr 1.8 V device symbols. The first block built from the primitives is `chopamp`, the gain-of-ten chopper-stabilised stage of the sensor PGA in "Design of High Accuracy Power Scalable MEMS Sensor Interface" (chapter 4).
 
-This release contains the common-centroid differential pair and the guard ring, four signed-off cells built from them, and the project's own layout check. The rest of the block is listed as open in `signoff/pending`.
+This release contains the common-centroid differential pair and the guard ring, six cells built from them for sign-off, and the project's own layout check. The rest of the block is listed as open in `signoff/pending`.
 
 ## Set-up
 
@@ -25,6 +25,8 @@ CI runs `.ci/run` on a fresh clone. It installs the package, runs `make` and `ma
 | pfet_pair | pfet_01v8_lvt pair, 8 fingers of 4 um x 1 um per side, ABBA row, in an N+ ring in N-well | da, db, ga, gb, s, vdd |
 | ptap_ring | P+ tap ring around a 10 um x 8 um box | vss |
 | ntap_ring | N+ tap ring in N-well around a 10 um x 8 um box | vdd |
+| pair_nfet_min | nfet_01v8 pair at the generator's smallest sizes (8 fingers of 1.5 um x 0.15 um per side, quad, two dummies at each row end), in a P+ ring | da, db, ga, gb, s, vss |
+| pair_pfet_min | pfet_01v8 pair at the generator's smallest sizes (4 fingers of 1.5 um x 0.15 um per side, ABBA, three dummies at each row end), in an N+ ring | da, db, ga, gb, s, vdd |
 
 The cells are defined in `tutbrick/cells.py`. The primitives are described in `doc/primitives.rst`, the layout check in `doc/layout_check.rst`, the block in `doc/chopamp.rst`, and the review of the plan in `doc/design_review.rst`.
 
