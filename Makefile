@@ -2,19 +2,23 @@
 
 PYTHON ?= python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-SOURCES := $(shell find tutbrick -name '*.py') design/layout_check.toml
+SOURCES := $(shell find tutbrick -name '*.py')
 CELLS := $(shell $(PYTHON) -m tutbrick.build list)
 ifeq ($(strip $(CELLS)),)
 $(error no cells listed: '$(PYTHON) -m tutbrick.build list' failed)
 endif
 CHECKED := input_pair pfet_pair ptap_ring ntap_ring pair_nfet_min pair_pfet_min
 
+SYMMETRIC := input_pair pfet_pair pair_nfet_min pair_pfet_min
+
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CHECKS := $(CHECKED:%=build/check/%.txt)
+SYMMETRY := $(SYMMETRIC:%=build/check/%.symmetry.txt)
 
 .DELETE_ON_ERROR:
-.PHONY: all views layouts netlists check test signoff clean
+.SECONDARY:
+.PHONY: all views layouts netlists check symmetry test clean
 all: layouts netlists check
 
 # views: Magic Tcl, symbols and schematics
@@ -42,9 +46,18 @@ build/check/%.txt: build/gds/%.gds design/layout_check.toml
 	@mkdir -p build/check
 	$(PYTHON) -m tutbrick.check.layout --gds $< --cell $* --list design/layout_check.toml --out $@
 
-# unit tests, then sign-off on what was built
+# parasitic symmetry of the extracted pairs
+symmetry: $(SYMMETRY)
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
+	signoff extract signoff/chopamp.toml $*
+build/check/%.symmetry.txt: build/extracted/%.spice design/symmetry.toml
+	@mkdir -p build/check
+	$(PYTHON) -m tutbrick.check.symmetry --netlist $< --cell $* --list design/symmetry.toml --out $@
+
+# unit tests, own checks on the extracted pairs, then sign-off on what was built
 test: all
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) symmetry
 	signoff run signoff/chopamp.toml
 
 clean:

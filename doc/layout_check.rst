@@ -52,3 +52,46 @@ Running it
      - the check could not run (``LAYOUT CHECK ERROR``): a missing or unreadable GDS, a missing cell, a missing or garbled list, a cell with nothing listed, a listed net without a label or without gate area
 
 Two listed nets that trace to one net fail, and so does a label found on two unconnected pieces, because either would hide a short or an open.
+
+Parasitic symmetry
+------------------
+
+A second check reads the netlist that ``signoff extract`` writes for a pair and compares the wiring capacitance of its two halves, because an imbalance between ``ga`` and ``gb``, or between ``da`` and ``db``, turns chopper clock charge into offset. ``design/symmetry.toml`` names the mirrored nets of each cell. Every capacitance between two nets is compared with the capacitance between their mirror images (for example ga to vss with gb to vss, and da to gb with db to ga), and a couple passes when the two differ by no more than 2 % of the larger or 0.05 fF, whichever is larger. The report names the couple that comes nearest to its allowed difference.
+
+``make test`` extracts each listed pair and runs the check before ``signoff run``. You can run it on one cell once it is extracted:
+
+.. code-block:: sh
+
+   signoff extract signoff/chopamp.toml input_pair
+   python3 -m tutbrick.check.symmetry --netlist build/extracted/input_pair.spice --cell input_pair \
+       --list design/symmetry.toml
+
+It exits with 0, 1 or 2 in the same way as the layout check, and ends with ``SYMMETRY CHECK PASS``, ``FAIL`` or ``ERROR``.
+
+``make symmetry`` reported these worst couples for the pairs of this release (``build/check/CELL.symmetry.txt``, Magic extraction, capacitance only):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Worst couple
+     - Mismatch
+     - Share of the allowed difference
+   * - input_pair
+     - da-gb ~ db-ga (1.573 fF, 1.602 fF)
+     - 1.84 %
+     - 59 %
+   * - pfet_pair
+     - da-ga ~ db-gb (2.198 fF, 2.166 fF)
+     - 1.46 %
+     - 64 %
+   * - pair_nfet_min
+     - da-gb ~ db-ga (0.276 fF, 0.269 fF)
+     - 2.77 %
+     - 15 %
+   * - pair_pfet_min
+     - ga-vdd ~ gb-vdd (0.971 fF, 0.926 fF)
+     - 4.71 %
+     - 92 %
+
+The first quad layout (commit b29d3b0), whose two rows shared one A gate bar, gave gb 14.0 fF to vss against 4.4 fF on ga in ``signoff extract``. Each gate net now has one outer and one inner bar, and the check holds the layout to that.

@@ -1,0 +1,3 @@
+# A table header left open
+[[symmetry]
+cell = "clean"

@@ -1,0 +1,6 @@
+# A negative limit
+[[symmetry]]
+cell = "clean"
+swap = [["ga", "gb"], ["da", "db"]]
+limit_percent = -2.0
+floor_ff = 0.05

@@ -11,7 +11,7 @@ You need a machine with the sky130A kit under `$PDK_ROOT`, Magic, xschem, ngspic
 | Command | What it does |
 | --- | --- |
 | `make` | writes every view from the Python sources, draws every layout with Magic (`build/gds/`), netlists every schematic with xschem (`build/netlist/`) and runs the layout check (`build/check/`) |
-| `make test` | runs the unit tests, then `signoff run signoff/chopamp.toml` on what `make` built, and fails when sign-off fails |
+| `make test` | runs the unit tests, extracts the pairs with `signoff extract` and runs the symmetry check on them, then runs `signoff run signoff/chopamp.toml` on what `make` built, and fails when any of these fails |
 
 `signoff` is a tool that the project needs. It runs the kit's DRC decks, LVS and extraction on every cell listed in `signoff/chopamp.toml`, holds the testbench figures against the specification in `signoff/chopamp.limits.toml`, and plants the listed faults. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row.
 
@@ -40,13 +40,15 @@ python3 -m tutbrick.check.layout --gds build/gds/input_pair.gds --cell input_pai
 
 It exits with 0 when every check passes, 1 when a check fails and 2 when it cannot run.
 
+A second own check, run by `make test`, compares the extracted wiring capacitance of the two halves of every pair listed in `design/symmetry.toml` (`python3 -m tutbrick.check.symmetry`). Both checks are described in `doc/layout_check.rst`.
+
 ## Repository
 
 | Path | Contents |
 | --- | --- |
 | tutbrick/ | kit rules, geometry, Magic and xschem writers, primitives, cells, layout check |
 | xschem/ | the project's xschemrc, and testbenches in xschem/tb/ |
-| design/ | matched groups and guard rings for the layout check |
+| design/ | matched groups, guard rings and mirrored nets for the own checks |
 | signoff/ | chopamp.toml, the copied specification, pending |
 | tests/ | unit tests, tests/cases/ for inputs the project writes, tests/fixtures/ for files taken from elsewhere, tests/faults/ for planted faults |
 | doc/ | the user guides and the review table |
