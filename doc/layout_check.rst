@@ -94,4 +94,4 @@ It exits with 0, 1 or 2 in the same way as the layout check, and ends with ``SYM
      - 4.71 %
      - 92 %
 
-The first quad layout (commit b29d3b0), whose two rows shared one A gate bar, gave gb 14.0 fF to vss against 4.4 fF on ga in ``signoff extract``. Each gate net now has one outer and one inner bar, and the check holds the layout to that.
+The first quad layout (commit b29d3b0), whose two rows shared one A gate bar, gave gb 14.0 fF to vss against 4.4 fF on ga in ``signoff extract``. Each gate net now has one outer and one inner bar, and the check holds the layout to that. The planted fault ``flipped_quad_bars`` puts the old arrangement back in a copy, which keeps its centroid, and ``signoff run`` confirms that the symmetry check fails on it.
