@@ -1,6 +1,5 @@
 # Matched-device and guard-ring layout check
 
-import argparse
 import itertools
 import math
 import sys
@@ -8,9 +7,11 @@ import tomllib
 from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
-from typing import Callable
 
 import klayout.db as db
+
+from . import report as reporting
+from .report import CheckError
 
 # sky130 layers
 NWELL = (64, 20)
@@ -60,14 +61,6 @@ RING_LAYERS = ("tap", "li", "met1")
 RING_IMPLANTS = {"ptap": "psdm", "ntap": "nsdm"}
 GROUP_KEYS = {"cell", "name", "nets"}
 RING_KEYS = {"cell", "name", "net", "kind", "encloses"}
-
-
-class CheckError(Exception):
-    """The check could not run. Never read this as a pass."""
-
-    def __init__(self, message, report=None):
-        super().__init__(message)
-        self.report = report
 
 
 # List entries
@@ -343,55 +336,18 @@ class RingResult:
 
 
 @dataclass
-class Report:
-    cell: str
-    log: Callable = field(default=None, repr=False)
-    lines: list = field(default_factory=list)
+class Report(reporting.Report):
     centroids: list = field(default_factory=list)
     rings: list = field(default_factory=list)
-    failures: list = field(default_factory=list)
     worst_offset_nm: float = None
     worst_group: str = None
-    error: str = None
-    finished: bool = False
-
-    def say(self, line):
-        self.lines.append(line)
-        if self.log is not None:
-            self.log(line)
-
-    def verdict(self, line, ok):
-        self.say(f"{line} {'ok' if ok else 'FAIL'}")
-        if not ok:
-            self.failures.append(line)
-
-    @property
-    def passed(self):
-        return self.finished and self.error is None and not self.failures
-
-    @property
-    def status(self):
-        if self.error is not None or not self.finished:
-            return "ERROR"
-        return "PASS" if not self.failures else "FAIL"
-
-    @property
-    def exit_code(self):
-        return {"PASS": 0, "FAIL": 1, "ERROR": 2}[self.status]
-
-    def text(self):
-        return "\n".join(self.lines) + "\n"
+    title = "LAYOUT CHECK"
 
     def ring_result(self, ring, layer):
         for result in self.rings:
             if result.ring == ring and result.layer == layer:
                 return result
         return None
-
-    def abort(self, message):
-        self.error = message
-        self.say(f"error: {message}")
-        self.say("LAYOUT CHECK ERROR")
 
 
 # Checks
@@ -527,51 +483,19 @@ def run_checks(report, gds_path, cell, list_path):
         report.say("worst centroid offset none (no group listed)")
     else:
         report.say(f"worst centroid offset {format_nm(report.worst_offset_nm)} nm (group {report.worst_group})")
-    report.finished = True
-    report.say(f"LAYOUT CHECK {report.status}")
+    report.close()
     return report
 
 
 def check_cell(gds_path, cell, list_path, log=None):
     """Check one cell; return the Report, or raise CheckError carrying it."""
-    report = Report(cell=cell, log=log)
-    try:
-        run_checks(report, Path(gds_path), cell, Path(list_path))
-    except CheckError as exc:
-        report.abort(str(exc))
-        exc.report = report
-        raise
-    return report
+    return reporting.run(Report(cell=cell, log=log), run_checks, Path(gds_path), cell, Path(list_path))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m tutbrick.check.layout",
-        description="Check centroid matching and guard rings of one cell in a GDS file.",
-    )
-    parser.add_argument("--gds", required=True, type=Path, help="GDS file")
-    parser.add_argument("--cell", required=True, help="cell to check")
-    parser.add_argument("--list", required=True, type=Path, help="check list (TOML)")
-    parser.add_argument("--out", type=Path, help="also write the report here")
-    args = parser.parse_args(argv)
-
-    report = Report(cell=args.cell, log=lambda line: print(line, flush=True))
-    try:
-        run_checks(report, args.gds, args.cell, args.list)
-    except CheckError as exc:
-        report.abort(str(exc))
-    except Exception as exc:  # noqa: BLE001
-        # A crash in the check must read as "could not run", not as a failed layout.
-        report.abort(f"internal error: {type(exc).__name__}: {exc}")
-
-    if args.out is not None:
-        try:
-            args.out.parent.mkdir(parents=True, exist_ok=True)
-            args.out.write_text(report.text(), encoding="utf-8")
-        except OSError as exc:
-            print(f"error: cannot write {args.out}: {exc}", file=sys.stderr)
-            return 2
-    return report.exit_code
+    return reporting.command(argv, "python3 -m tutbrick.check.layout",
+                             "Check centroid matching and guard rings of one cell in a GDS file.",
+                             "gds", "GDS file", Report, run_checks)
 
 
 if __name__ == "__main__":

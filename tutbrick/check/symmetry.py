@@ -1,13 +1,14 @@
 # Parasitic symmetry check
 
-import argparse
 import re
 import sys
 import tomllib
 from dataclasses import dataclass, field
 from decimal import Decimal, localcontext
 from pathlib import Path
-from typing import Callable
+
+from . import report as reporting
+from .report import CheckError
 
 ENTRY_KEYS = {"cell", "swap", "limit_percent", "floor_ff"}
 
@@ -17,14 +18,6 @@ VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?"
 
 # Sums of a few hundred extracted values stay exact at this precision.
 PRECISION = 60
-
-
-class CheckError(Exception):
-    """The check could not run. Never read this as a pass."""
-
-    def __init__(self, message, report=None):
-        super().__init__(message)
-        self.report = report
 
 
 # Symmetry list
@@ -268,49 +261,17 @@ class CoupleResult:
 
 
 @dataclass
-class Report:
-    cell: str
-    log: Callable = field(default=None, repr=False)
-    lines: list = field(default_factory=list)
+class Report(reporting.Report):
     couples: list = field(default_factory=list)
-    failures: list = field(default_factory=list)
     worst_percent: float = None
     worst_couple: str = None
-    error: str = None
-    finished: bool = False
-
-    def say(self, line):
-        self.lines.append(line)
-        if self.log is not None:
-            self.log(line)
-
-    @property
-    def passed(self):
-        return self.finished and self.error is None and not self.failures
-
-    @property
-    def status(self):
-        if self.error is not None or not self.finished:
-            return "ERROR"
-        return "PASS" if not self.failures else "FAIL"
-
-    @property
-    def exit_code(self):
-        return {"PASS": 0, "FAIL": 1, "ERROR": 2}[self.status]
-
-    def text(self):
-        return "\n".join(self.lines) + "\n"
+    title = "SYMMETRY CHECK"
 
     def couple(self, first, second):
         for result in self.couples:
             if {result.first, result.second} == {first, second}:
                 return result
         return None
-
-    def abort(self, message):
-        self.error = message
-        self.say(f"error: {message}")
-        self.say("SYMMETRY CHECK ERROR")
 
 
 # Comparison
@@ -394,58 +355,19 @@ def run_checks(report, netlist_path, cell, list_path):
     report.worst_percent, report.worst_couple = worst[1].percent, worst[1].name
     report.say(f"worst symmetry mismatch {report.worst_percent:.2f} % ({report.worst_couple}), "
                f"{float(worst[0]) * 100:.0f} % of its allowed difference")
-    report.finished = True
-    report.say(f"SYMMETRY CHECK {report.status}")
+    report.close()
     return report
 
 
 def check_cell(netlist_path, cell, list_path, log=None):
     """Check one cell; return the Report, or raise CheckError carrying it."""
-    report = Report(cell=cell, log=log)
-    try:
-        run_checks(report, Path(netlist_path), cell, Path(list_path))
-    except CheckError as exc:
-        report.abort(str(exc))
-        exc.report = report
-        raise
-    except Exception as exc:
-        # A crash must read as "could not run", never as a verdict on the layout.
-        message = f"internal error: {type(exc).__name__}: {exc}"
-        report.abort(message)
-        raise CheckError(message, report) from exc
-    return report
+    return reporting.run(Report(cell=cell, log=log), run_checks, Path(netlist_path), cell, Path(list_path))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m tutbrick.check.symmetry",
-        description="Compare the wiring capacitance of mirrored nets in one extracted cell.",
-    )
-    parser.add_argument("--netlist", required=True, type=Path, help="extracted netlist (SPICE)")
-    parser.add_argument("--cell", required=True, help="subcircuit to check")
-    parser.add_argument("--list", required=True, type=Path, help="symmetry list (TOML)")
-    parser.add_argument("--out", type=Path, help="also write the report here")
-    args = parser.parse_args(argv)
-
-    def echo(line):
-        print(line, flush=True)
-
-    try:
-        report = check_cell(args.netlist, args.cell, args.list, log=echo)
-    except CheckError as exc:
-        report = exc.report
-    except Exception as exc:  # noqa: BLE001
-        report = Report(cell=args.cell, log=echo)
-        report.abort(f"internal error: {type(exc).__name__}: {exc}")
-
-    if args.out is not None:
-        try:
-            args.out.parent.mkdir(parents=True, exist_ok=True)
-            args.out.write_text(report.text(), encoding="utf-8")
-        except OSError as exc:
-            print(f"error: cannot write {args.out}: {exc}", file=sys.stderr)
-            return 2
-    return report.exit_code
+    return reporting.command(argv, "python3 -m tutbrick.check.symmetry",
+                             "Compare the wiring capacitance of mirrored nets in one extracted cell.",
+                             "netlist", "extracted netlist (SPICE)", Report, run_checks)
 
 
 if __name__ == "__main__":
