@@ -16,7 +16,6 @@ BAR = tech.LICON + 2 * tech.POLY_ENCLOSE_LICON  # gate bar height
 PAD = tech.LICON + 2 * tech.LI_ENCLOSE_LICON_END  # dummy gate pad
 MIDDLE_GAP = 300  # between the two inner bars of a quad
 BUS = 300  # metal-2 bus height
-BUS_MARGIN = 100  # bus to diffusion edge
 ROUTING_WMIN = 1500  # three buses over the finger
 COLUMN = tech.VIA2 + 2 * tech.M3_ENCLOSE_VIA2  # metal-3 column width
 COLUMN_PITCH = COLUMN + tech.M3_SPACE
