@@ -7,9 +7,16 @@ CELLS := $(shell $(PYTHON) -m tutbrick.build list)
 ifeq ($(strip $(CELLS)),)
 $(error no cells listed: '$(PYTHON) -m tutbrick.build list' failed)
 endif
-CHECKED := input_pair pfet_pair ptap_ring ntap_ring pair_nfet_min pair_pfet_min
 
-SYMMETRIC := input_pair pfet_pair pair_nfet_min pair_pfet_min
+# cells of the own checks, as their lists name them
+CHECKED := $(shell $(PYTHON) -m tutbrick.build listed --file design/layout_check.toml)
+SYMMETRIC := $(shell $(PYTHON) -m tutbrick.build listed --file design/symmetry.toml)
+ifeq ($(strip $(CHECKED)),)
+$(error no cells read from design/layout_check.toml)
+endif
+ifeq ($(strip $(SYMMETRIC)),)
+$(error no cells read from design/symmetry.toml)
+endif
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

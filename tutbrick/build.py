@@ -3,6 +3,7 @@
 import argparse
 import os
 import sys
+import tomllib
 
 from . import magic
 from .cells import all_cells
@@ -28,13 +29,26 @@ def views(out):
             write(os.path.join(out, "primitives", f"{primitive.name}.tcl"), primitive.magic_tcl("."))
 
 
+def listed(path):
+    """Cells named in an own check's list, in order, once each."""
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    cells = [entry["cell"] for entries in data.values() for entry in entries]
+    if not cells:
+        raise SystemExit(f"{path} lists no cell")
+    return list(dict.fromkeys(cells))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tutbrick.build")
-    parser.add_argument("action", choices=["views", "list"])
+    parser.add_argument("action", choices=["views", "list", "listed"])
     parser.add_argument("--out", default="build")
+    parser.add_argument("--file", help="with listed: the own check's list")
     args = parser.parse_args(argv)
     if args.action == "list":
         print(" ".join(cell.name for cell in all_cells()))
+    elif args.action == "listed":
+        print(" ".join(listed(args.file)))
     else:
         views(args.out)
     return 0

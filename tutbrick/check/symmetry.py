@@ -340,12 +340,8 @@ def run_checks(report, netlist_path, cell, list_path):
     for first, second in couples:
         result, margin = compare(netlist, entry, first, second)
         report.couples.append(result)
-        verdict = "ok" if result.ok else "FAIL"
-        line = (f"symmetry {cell} {result.first} {result.first_ff:.3f} fF ~ "
-                f"{result.second} {result.second_ff:.3f} fF {result.percent:.2f} % {verdict}")
-        report.say(line)
-        if not result.ok:
-            report.failures.append(line)
+        report.verdict(f"symmetry {cell} {result.first} {result.first_ff:.3f} fF ~ "
+                       f"{result.second} {result.second_ff:.3f} fF {result.percent:.2f} %", result.ok)
         # Rank by the share of the allowed difference, so that the worst couple
         # named is the one nearest to failing, floor included.
         if worst is None or margin > worst[0]:
