@@ -1,12 +1,15 @@
 # Primitive parameters and views
 
+import random
+
 import pytest
 
-from tutbrick import magic
-from tutbrick.cells import all_cells
+from tutbrick import magic, tech
+from tutbrick.cells import all_cells, pair_in_ring, ring_alone
 from tutbrick.geometry import Rect, Shapes
+from tutbrick.primitives import diffpair
 from tutbrick.primitives.base import ParameterError
-from tutbrick.primitives.diffpair import DiffPair
+from tutbrick.primitives.diffpair import ACTIVE_MIN, ROW_MAX, DiffPair, w_max
 from tutbrick.primitives.guardring import GuardRing
 
 GATES = {"nmos", "nmoslvt", "pmos", "pmoslvt"}
@@ -22,43 +25,191 @@ def pair(**change):
     ({"fingers": 7}, ["fingers = 7", "multiple of 4", "4 to 400"]),
     ({"fingers": 6}, ["fingers = 6", "multiple of 4"]),
     ({"fingers": 0}, ["fingers = 0"]),
+    ({"fingers": 404}, ["fingers = 404", "multiple of 4 from 4 to 400"]),
+    ({"fingers": "8"}, ["fingers = '8' (str)", "give an int", "multiple of 4 from 4 to 400"]),
     ({"flavour": "pfet_01v8_lvt", "l": 300}, ["l = 0.300 um", "0.350 um to 100.000 um"]),
     ({"l": 145}, ["l = 0.145 um", "0.150 um"]),
     ({"w": 5002}, ["w = 5.0020 um", "off the 5 nm grid"]),
-    ({"w": 1495}, ["w = 1.495 um", "1.500 um to 100.000 um"]),
+    ({"w": 1495}, ["w = 1.495 um", "1.500 um to"]),
     ({"w": 100005}, ["w = 100.005 um", "out of range"]),
-    ({"w": 5.0}, ["w = 5.0", "whole nanometres"]),
+    ({"w": 5.0}, ["w = 5.0 (float)", "whole nanometres"]),
+    ({"w": True}, ["w = True (bool)", "whole nanometres"]),
     ({"flavour": "nokit_nfet"}, ["flavour = 'nokit_nfet'", "nfet_01v8_lvt"]),
+    ({"flavour": None}, ["flavour = None (NoneType)", "nfet_01v8_lvt"]),
     ({"pattern": "abab"}, ["pattern = 'abab'", "abba, quad"]),
-    ({"dummies": 0}, ["dummies = 0", "1 to 4"]),
+    ({"dummies": 0}, ["dummies = 0", "from 1 to 4"]),
+    ({"dummies": 5}, ["dummies = 5", "from 1 to 4"]),
+    ({"dummies": True}, ["dummies = True (bool)", "give an int", "from 1 to 4"]),
+    ({"dummies": 1.0}, ["dummies = 1.0 (float)", "give an int"]),
 ])
 def test_pair_refuses(change, words):
     print(f"refusing {change}")
     with pytest.raises(ParameterError) as caught:
         pair(**change)
+    print(caught.value)
     for word in words:
         assert word in str(caught.value)
 
 
 def test_pair_too_narrow_for_columns():
-    with pytest.raises(ParameterError, match="too narrow"):
+    with pytest.raises(ParameterError) as caught:
         pair(l=150, w=1500, fingers=4, pattern="quad")
+    print(caught.value)
+    for word in ("fingers = 4", "l = 0.150 um", "active row 1.440 um", f"at least {ACTIVE_MIN / 1000:.3f} um"):
+        assert word in str(caught.value)
 
+
+def test_routing_edge_draws_or_refuses():
+    # step l by one grid across the columns' edge, where only a quad of 4 fingers has one
+    pattern, fingers = "quad", 4
+    tried = 0
+    for l in range(150, 1500, tech.GRID):
+        active = diffpair.active_length(pattern, fingers, l)
+        if abs(active - ACTIVE_MIN) > 100:
+            continue
+        tried += 1
+        if active >= ACTIVE_MIN:
+            pair(flavour="nfet_01v8", w=1500, l=l, fingers=fingers, pattern=pattern)
+        else:
+            with pytest.raises(ParameterError, match="five routing columns"):
+                pair(flavour="nfet_01v8", w=1500, l=l, fingers=fingers, pattern=pattern)
+    print(f"{pattern} {fingers}: {tried} lengths at the edge")
+    assert tried >= 2
+
+
+# Sets that a random sweep found crashing off the grid
+@pytest.mark.parametrize("values, refused", [
+    (dict(flavour="nfet_01v8", pattern="quad", w=1855, l=195, fingers=28, dummies=3), None),
+    (dict(flavour="pfet_01v8", pattern="quad", w=9460, l=245, fingers=4, dummies=3), "five routing columns"),
+    (dict(flavour="nfet_01v8_lvt", pattern="quad", w=4235, l=4595, fingers=28, dummies=3), None),
+    (dict(flavour="nfet_01v8", pattern="abba", w=91470, l=53085, fingers=24, dummies=3), "LU.2"),
+])
+def test_sweep_crash_sets(values, refused):
+    print(f"drawing {values}")
+    if refused:
+        with pytest.raises(ParameterError, match=refused):
+            DiffPair(name="dp", **values)
+        return
+    dut = DiffPair(name="dp", **values)
+    assert all(tech.on_grid(value) for _, rect in dut.shapes.paints
+               for value in (rect.x0, rect.y0, rect.x1, rect.y1))
+
+    # every dummy-pad contact inside its pad by licon.8a on both sides
+    pads = [rect for layer, rect in dut.shapes.paints if layer == "poly" and rect.height == diffpair.PAD]
+    cuts = [rect for layer, rect in dut.shapes.paints if layer == "polycont" and rect.width == tech.LICON]
+    assert len(pads) == 4
+    for pad in pads:
+        inside = [cut for cut in cuts if pad.x0 <= cut.x0 and cut.x1 <= pad.x1 and pad.y0 <= cut.y0 <= pad.y1]
+        assert len(inside) == 1
+        assert min(inside[0].x0 - pad.x0, pad.x1 - inside[0].x1) >= tech.POLY_ENCLOSE_LICON_END
+
+
+def test_random_legal_sets_draw_or_refuse_clearly():
+    chooser = random.Random(20261221)
+    drawn = 0
+    for _ in range(400):
+        values = dict(flavour=chooser.choice(sorted(tech.FLAVOURS)), pattern=chooser.choice(diffpair.PATTERNS),
+                      w=tech.GRID * chooser.randint(300, 6000), l=tech.GRID * chooser.randint(30, 4000),
+                      fingers=4 * chooser.randint(1, 40), dummies=chooser.randint(1, 4))
+        try:
+            DiffPair(name="dp", **values)
+            drawn += 1
+        except ParameterError as caught:
+            assert "legal" in str(caught), (values, str(caught))
+    print(f"{drawn} of 400 drawn")
+    assert drawn > 100
+
+
+# Latch-up edge
+
+@pytest.mark.parametrize("flavour, rule", [("nfet_01v8", "LU.2"), ("pfet_01v8_lvt", "LU.3")])
+@pytest.mark.parametrize("pattern", diffpair.PATTERNS)
+def test_pair_refuses_fingers_past_tap_reach(pattern, flavour, rule):
+    edge = w_max(pattern)
+    pair(flavour=flavour, pattern=pattern, w=edge, fingers=24)
+    with pytest.raises(ParameterError) as caught:
+        pair(flavour=flavour, pattern=pattern, w=edge + tech.GRID, fingers=24)
+    print(caught.value)
+    for word in (f"w = {(edge + tech.GRID) / 1000:.3f} um", f"to {edge / 1000:.3f} um", rule, f"pattern {pattern}"):
+        assert word in str(caught.value)
+
+
+def farthest_from_taps(cell):
+    """Largest distance from diffusion to a tap contact, in nm, in the square metric of Magic's grow."""
+    diffusion = [rect for layer, rect in cell.shapes.paints if layer in ("ndiff", "pdiff")]
+    contacts = [rect for layer, rect in cell.shapes.paints if layer in ("psubdiffcont", "nsubdiffcont")]
+
+    def distance(x, y):
+        return min(max(contact.x0 - x, x - contact.x1, contact.y0 - y, y - contact.y1, 0) for contact in contacts)
+
+    worst = 0
+    for rect in diffusion:
+        step = max(tech.GRID, (rect.x1 - rect.x0) // 40 // tech.GRID * tech.GRID)
+        xs = [*range(rect.x0, rect.x1, step), rect.x1]
+        ys = [*range(rect.y0, rect.y1, tech.GRID), rect.y1]
+        worst = max(worst, max(distance(x, y) for x in xs for y in ys))
+    return worst
+
+
+@pytest.mark.parametrize("pattern, flavour, kind", [("abba", "nfet_01v8", "ptap"), ("quad", "pfet_01v8", "ntap")])
+def test_tap_reach_edge_is_tight(pattern, flavour, kind):
+    # a row long enough that only the ring's long sides reach its middle
+    dut = pair(flavour=flavour, pattern=pattern, w=w_max(pattern), fingers=24, l=1000)
+    worst = farthest_from_taps(pair_in_ring("edge", dut, kind))
+    print(f"{pattern}: farthest diffusion {worst} nm from a tap contact, reach {tech.TAP_REACH} nm")
+    assert tech.TAP_REACH - tech.GRID < worst <= tech.TAP_REACH
+
+
+def test_pair_refuses_long_rows():
+    with pytest.raises(ParameterError) as caught:
+        pair(flavour="pfet_01v8", pattern="abba", w=20000, l=98940, fingers=40, dummies=3)
+    print(caught.value)
+    for word in ("fingers = 40", "l = 98.940 um", "8.5", f"up to {ROW_MAX / 1e6:.3f} mm", "quad"):
+        assert word in str(caught.value)
+    longest = pair(flavour="nfet_01v8", pattern="abba", w=26090, l=20000, fingers=48)
+    assert longest.shapes.bbox(["ndiff"]).width <= ROW_MAX
+
+
+# Guard ring
 
 @pytest.mark.parametrize("change, words", [
     ({"kind": "nokit"}, ["kind = 'nokit'", "ntap, ptap"]),
     ({"width": 400}, ["width = 0.400 um", "0.410 um"]),
-    ({"inner": Rect(0, 0, 500, 5000)}, ["too small", "0.540 um"]),
-    ({"inner": None}, ["inner must be a Rect"]),
+    ({"width": 410.0}, ["width = 410.0 (float)", "whole nanometres"]),
+    ({"inner": Rect(0, 0, 500, 5000)}, ["inner = ", "0.500 um x 5.000 um", "at least 0.540 um"]),
+    ({"inner": (0, 0, 0, 5000)}, ["inner = (0, 0, 0, 5000)", "0.000 um x 5.000 um", "at least 0.540 um"]),
+    ({"inner": (0, 0, 5000.0, 5000)}, ["inner = ", "5000.0 (float) is not whole nanometres"]),
+    ({"inner": (0, 0, 5002, 5000)}, ["inner = ", "5002 nm is off the 5 nm grid"]),
+    ({"inner": (0, 0, 5000)}, ["inner = (0, 0, 5000) (tuple)", "(x0, y0, x1, y1)"]),
+    ({"inner": None}, ["inner = None (NoneType)", "(x0, y0, x1, y1)"]),
+    ({"net": "v dd"}, ["net = 'v dd' (str)", "label"]),
 ])
 def test_ring_refuses(change, words):
     values = dict(name="ring", kind="ptap", inner=Rect(0, 0, 5000, 5000))
     values.update(change)
     with pytest.raises(ParameterError) as caught:
         GuardRing(**values)
+    print(caught.value)
     for word in words:
         assert word in str(caught.value)
 
+
+@pytest.mark.parametrize("width", [410, 415, 1005, 4995])
+def test_ring_widths_draw_on_grid(width):
+    ring = GuardRing(name="ring", kind="ntap", inner=(0, 0, 5000, 4000), width=width)
+    contacts = [rect for layer, rect in ring.shapes.paints if layer == "nsubdiffcont"]
+    bottom = min(contacts, key=lambda rect: rect.y0)
+    print(f"width {width}: bottom contacts {bottom}")
+    assert bottom.y0 - ring.outer.y0 >= tech.TAP_ENCLOSE_LICON
+    assert ring.inner.y0 - bottom.y1 >= tech.TAP_ENCLOSE_LICON
+
+
+def test_ring_alone_keeps_whole_nanometres():
+    cell = ring_alone("ring", "ptap", 1005, 8000)
+    assert cell.shapes.bbox(["psubdiff"]).width == 1005 + 2 * 410
+
+
+# Layout and views
 
 @pytest.mark.parametrize("pattern, fingers", [("abba", 8), ("abba", 16), ("quad", 8), ("quad", 24)])
 def test_pair_gate_count_and_centroid(pattern, fingers):
@@ -109,9 +260,12 @@ def test_rect_grid():
         Rect(0, 0, 1002, 1000)
     with pytest.raises(ValueError, match="empty"):
         Rect(0, 0, 0, 1000)
+    with pytest.raises(ValueError, match="not whole nanometres"):
+        Rect(0, 0, 1000.0, 1000)
 
 
 def test_cells_build():
     names = [cell.name for cell in all_cells()]
     print(f"cells: {names}")
-    assert names == ["input_pair", "pfet_pair", "ptap_ring", "ntap_ring", "pair_nfet_min", "pair_pfet_min"]
+    assert names == ["input_pair", "pfet_pair", "ptap_ring", "ntap_ring", "pair_nfet_min", "pair_pfet_min",
+                     "pair_abba_wmax", "pair_quad_wmax", "pair_odd_grid"]

@@ -54,3 +54,19 @@ def test_rule_matches_deck(constant, values):
 def test_grid():
     assert tech.on_grid(1000) and not tech.on_grid(1002)
     assert tech.snap_up(1001) == 1005 and tech.snap_down(1004) == 1000
+
+
+def reach_grown(text, layer):
+    """Total grow of a latch-up reach layer in Magic's DRC style, in nm."""
+    block = re.search(rf"templayer {layer} .*?\n(.*?)\n\s*templayer", text, re.S)
+    assert block, f"{layer} is not in Magic's rules"
+    return sum(int(step) for step in re.findall(r"^\s*grow (\d+)", block.group(1), re.M))
+
+
+def test_tap_reach_matches_magic():
+    with open(tech.magic_tech()) as handle:
+        text = handle.read()
+    for layer in ("ptap_reach", "ntap_reach"):
+        total = reach_grown(text, layer)
+        print(f"{layer}: {total} nm")
+        assert total == tech.TAP_REACH

@@ -13,11 +13,13 @@ class Rect:
     y1: int
 
     def __post_init__(self):
+        for value in (self.x0, self.y0, self.x1, self.y1):
+            if not isinstance(value, int) or isinstance(value, bool):
+                raise ValueError(f"rectangle {self} has {value!r}, which is not whole nanometres")
+            if not tech.on_grid(value):
+                raise ValueError(f"rectangle {self} is off the {tech.GRID} nm grid")
         if self.x1 <= self.x0 or self.y1 <= self.y0:
             raise ValueError(f"empty rectangle {self}")
-        for value in (self.x0, self.y0, self.x1, self.y1):
-            if not isinstance(value, int) or not tech.on_grid(value):
-                raise ValueError(f"rectangle {self} is off the {tech.GRID} nm grid")
 
     @property
     def width(self):

@@ -62,6 +62,10 @@ M3_SPACE = 300  # m3.2
 M3_ENCLOSE_VIA2 = 65  # m3.4
 M3_ENCLOSE_VIA2_END = 85  # via2.5
 
+# latch-up: a tap contact reaches diffusion within 15 um of its centre (LU.2,
+# LU.3 in Magic's full rules, which grow the contact's edge by this much)
+TAP_REACH = 14915
+
 # device limits of the 1.8 V models (sky130_fd_pr, per finger, in nm)
 FLAVOURS = {
     "nfet_01v8": {"polarity": "n", "lmin": 150, "wmin": 420, "magic": "nmos"},

@@ -4,7 +4,8 @@ from dataclasses import dataclass
 
 from .. import tech
 from ..geometry import Rect, Shapes
-from .base import Primitive, check_choice, check_length, ParameterError
+from .base import Primitive, check_choice, check_count, check_length, ParameterError
+from .guardring import contact_inset
 
 # Strip and bar geometry, from the rules in tech
 STRIP = tech.LICON + 2 * tech.LICON_GATE_SPACE  # diffusion between two gates
@@ -23,13 +24,55 @@ COLUMN_MIN = 800  # m3.6 minimum area
 VIA1_OFFSET = 400  # via1 beside via2 on a gate patch
 PATTERNS = ("abba", "quad")
 
+# The pair's only taps are the guard ring that cells.pair_in_ring draws
+# RING_GAP outside it, so the ring's contacts set the largest finger width.
+RING_GAP = 600
+RING_WIDTH = 410
+PAD_MARGIN = BAR_GAP + BAR + tech.POLY_SPACE + PAD  # diffusion edge to the pair's outer edge
+LATCHUP_RULE = {"n": "LU.2, N-diff to P-tap", "p": "LU.3, P-diff to N-tap"}
+
+# Magic's extraction overflowed its 8 MB stack on rows of 5.2 mm and more and
+# passed at 4.3 mm, so rows are held well below that.
+ROW_MAX = 2_000_000
+
+
+def w_max(pattern):
+    """Largest finger width whose diffusion lies within tap reach of the ring.
+
+    A single row is reached from above and below, so its middle is the far
+    point. Each quad row is reached from its outer side only.
+    """
+    reach = tech.TAP_REACH - PAD_MARGIN - RING_GAP - contact_inset(RING_WIDTH)
+    return tech.snap_down(2 * reach if pattern == "abba" else reach)
+
+
+# The outer gate columns land a via1 VIA1_OFFSET inward on the gate bar's
+# metal, which starts M1_ENCLOSE_MCON_END - POLY_ENCLOSE_LICON_END inside the row.
+COLUMN_REACH = (2 * COLUMN_PITCH - VIA1_OFFSET + tech.VIA // 2 + tech.M1_ENCLOSE_VIA_END
+                + tech.POLY_ENCLOSE_LICON_END - tech.M1_ENCLOSE_MCON_END)
+ACTIVE_MIN = 2 * COLUMN_REACH + tech.GRID
+
+
+def row_gates(pattern, fingers):
+    return 2 * fingers if pattern == "abba" else fingers
+
+
+def active_length(pattern, fingers, l):
+    gates = row_gates(pattern, fingers)
+    return gates * l + (gates - 1) * STRIP
+
+
+def row_length(pattern, fingers, l, dummies):
+    gates = 2 * dummies + row_gates(pattern, fingers)
+    return 2 * END + gates * l + (gates - 1) * STRIP
+
 
 @dataclass
 class DiffPair(Primitive):
     """Two matched devices A and B with a shared source, in a common-centroid layout.
 
     Each unit is two fingers around one drain. The row order is ABBA repeated,
-    or, for the quad, AB.. over BA.. in two rows.
+    or, for the quad, AB.. over BA.., in two rows.
     Dummy fingers at both row ends have their gates on the bulk pin b and
     their diffusion on the source.
     """
@@ -47,16 +90,27 @@ class DiffPair(Primitive):
     def __post_init__(self):
         check_choice("flavour", self.flavour, tech.FLAVOURS)
         limits = tech.FLAVOURS[self.flavour]
-        check_length("l", self.l, limits["lmin"], tech.LMAX)
-        check_length("w", self.w, max(limits["wmin"], ROUTING_WMIN), tech.WMAX)
-        check_choice("pattern", self.pattern, PATTERNS)
-        if not isinstance(self.fingers, int) or self.fingers < 4 or self.fingers % 4 or self.fingers > 400:
-            raise ParameterError(
-                f"fingers = {self.fingers} is not legal: fingers per side must be even, a multiple of 4 "
-                "(two-finger units in a centroid order), from 4 to 400")
-        if not isinstance(self.dummies, int) or not 1 <= self.dummies <= 4:
-            raise ParameterError(f"dummies = {self.dummies} is not legal: 1 to 4 per row end")
         self.polarity = limits["polarity"]
+        check_choice("pattern", self.pattern, PATTERNS)
+        check_length("l", self.l, limits["lmin"], tech.LMAX)
+        check_count("fingers", self.fingers, 4, 400, step=4,
+                    what=" per side (two-finger units in a centroid order)")
+        check_count("dummies", self.dummies, 1, 4, what=" per row end")
+        check_length("w", self.w, max(limits["wmin"], ROUTING_WMIN), min(tech.WMAX, w_max(self.pattern)),
+                     f" for pattern {self.pattern}, so that the guard ring's taps reach every diffusion "
+                     f"point within 15 um ({LATCHUP_RULE[self.polarity]})")
+        active = active_length(self.pattern, self.fingers, self.l)
+        if active < ACTIVE_MIN:
+            raise ParameterError(
+                f"fingers = {self.fingers} with l = {self.l / 1000:.3f} um give a {self.pattern} active row "
+                f"{active / 1000:.3f} um long, too narrow for the five routing columns; legal: at least "
+                f"{ACTIVE_MIN / 1000:.3f} um. Use more fingers or a longer l")
+        length = row_length(self.pattern, self.fingers, self.l, self.dummies)
+        if length > ROW_MAX:
+            raise ParameterError(
+                f"fingers = {self.fingers} with l = {self.l / 1000:.3f} um and dummies = {self.dummies} give a "
+                f"{self.pattern} row {length / 1e6:.3f} mm long; legal: rows up to {ROW_MAX / 1e6:.3f} mm, "
+                "because Magic's extraction crashes on rows near 5 mm. Use fewer fingers, a shorter l or the quad")
         self.shapes = Shapes()
         self.ties = []
         self._draw()
@@ -186,8 +240,12 @@ class DiffPair(Primitive):
                     x_low, x_high = middle - PAD // 2, middle + PAD // 2
                 pad = Rect(x_low, pad_y[pad_sides[side]], x_high, pad_y[pad_sides[side]] + PAD)
                 paint("poly", pad)
-                cut = Rect(pad.center_x - tech.LICON // 2, pad.center_y - tech.LICON // 2,
-                           pad.center_x + tech.LICON // 2, pad.center_y + tech.LICON // 2)
+
+                # Centre the contact on the grid. A group an odd number of grid
+                # steps wide puts it half a step off, still inside licon.8a.
+                center_x = tech.snap_down(pad.center_x)
+                cut = Rect(center_x - tech.LICON // 2, pad.center_y - tech.LICON // 2,
+                           center_x + tech.LICON // 2, pad.center_y + tech.LICON // 2)
                 paint("polycont", cut)
                 paint("locali", cut.grown(tech.LI_ENCLOSE_LICON_END))
                 paint("viali", cut)
@@ -218,9 +276,7 @@ class DiffPair(Primitive):
                 via1_x = center + side * VIA1_OFFSET
                 if not (metal.x0 + tech.M1_ENCLOSE_VIA_END + tech.VIA // 2 <= via1_x
                         <= metal.x1 - tech.M1_ENCLOSE_VIA_END - tech.VIA // 2):
-                    raise ParameterError(
-                        f"the pair is too narrow for its routing columns: active row "
-                        f"{(active_x[1] - active_x[0]) / 1000:.3f} um; use more fingers or a longer l")
+                    raise AssertionError(f"gate column of {net} misses its bar; ACTIVE_MIN is too small")
                 y = metal.center_y
                 left = min(center - half, via1_x - tech.VIA // 2) - tech.M2_ENCLOSE_VIA_END
                 right = max(center + half, via1_x + tech.VIA // 2) + tech.M2_ENCLOSE_VIA_END
@@ -230,7 +286,7 @@ class DiffPair(Primitive):
 
             for via in vias:
                 if not (min(b.x0 for b in bus_rects["s"]) + tech.M2_ENCLOSE_VIA2_END <= via.x0):
-                    raise ParameterError("the pair is too narrow for its routing columns; use more fingers")
+                    raise AssertionError(f"column of {net} misses the source bus; ACTIVE_MIN is too small")
                 paint("via2", via)
             low = min(via.y0 for via in vias) - tech.M3_ENCLOSE_VIA2_END
             high = max(via.y1 for via in vias) + tech.M3_ENCLOSE_VIA2_END

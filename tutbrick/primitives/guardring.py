@@ -4,22 +4,34 @@ from dataclasses import dataclass
 
 from .. import tech
 from ..geometry import Rect, Shapes, loop
-from .base import Primitive, check_choice, check_length, ParameterError
+from .base import ParameterError, Primitive, check_box, check_choice, check_length, shown
 
 KINDS = {
     "ptap": {"tap": "psubdiff", "contact": "psubdiffcont", "net": "vss"},
     "ntap": {"tap": "nsubdiff", "contact": "nsubdiffcont", "net": "vdd"},
 }
 WIDTH_MIN = tech.LICON + 2 * tech.TAP_ENCLOSE_LICON
+WIDTH_MAX = 5000
+INNER_MIN = 2 * tech.DIFF_SPACE
 CORNER_CLEAR = 100  # contact strips stop short of the corners
+
+
+def contact_offset(width):
+    """Outer edge of a ring of this width to its contact strip, on the grid."""
+    return tech.snap_down((width - tech.LICON) // 2)
+
+
+def contact_inset(width):
+    """Inner edge of a ring of this width to its contact strip."""
+    return width - contact_offset(width) - tech.LICON
 
 
 @dataclass
 class GuardRing(Primitive):
     """A closed ring of tap, licon, li, mcon and metal 1 around an inner box.
 
-    inner is the clear box inside the ring, in nm. An N+ ring sits in an
-    N-well that covers the ring and everything inside it.
+    inner is the clear box inside the ring, a Rect or (x0, y0, x1, y1) in nm.
+    An N+ ring sits in an N-well that covers the ring and everything inside it.
     """
 
     name: str
@@ -30,14 +42,11 @@ class GuardRing(Primitive):
 
     def __post_init__(self):
         check_choice("kind", self.kind, KINDS)
-        check_length("width", self.width, WIDTH_MIN, 5000)
-        if not isinstance(self.inner, Rect):
-            raise ParameterError("inner must be a Rect (the clear box inside the ring, in nm)")
-        if min(self.inner.width, self.inner.height) < 2 * tech.DIFF_SPACE:
-            raise ParameterError(
-                f"inner box {self.inner.width / 1000:.3f} x {self.inner.height / 1000:.3f} um is too small; "
-                f"each side must be at least {2 * tech.DIFF_SPACE / 1000:.3f} um")
+        check_length("width", self.width, WIDTH_MIN, WIDTH_MAX)
+        self.inner = check_box("inner", self.inner, INNER_MIN)
         self.net = self.net or KINDS[self.kind]["net"]
+        if not isinstance(self.net, str) or not self.net.isidentifier():
+            raise ParameterError(f"net = {shown(self.net)} is not legal: give a label of letters, digits and underscores")
         self.pins = (self.net,)
         self.shapes = Shapes()
         self._draw()
@@ -52,7 +61,7 @@ class GuardRing(Primitive):
             paint("metal1", rect)
 
         # contact strips along each side, clear of the corners
-        offset = (self.width - tech.LICON) // 2
+        offset = contact_offset(self.width)
         start = self.width + CORNER_CLEAR
         sides = [
             Rect(outer.x0 + start, outer.y0 + offset, outer.x1 - start, outer.y0 + offset + tech.LICON),
