@@ -26,7 +26,7 @@ Dummy fingers close both ends of every row. Their diffusion is on the source and
      - ``nfet_01v8``, ``nfet_01v8_lvt``, ``pfet_01v8``, ``pfet_01v8_lvt``
    * - ``w``
      - width of one finger
-     - 1.5 um to 100 um (three buses must fit over the finger)
+     - 1.5 um (three buses must fit over the finger) to 26.09 um for ``abba`` or 13.045 um for ``quad`` (latch-up, see below)
    * - ``l``
      - gate length
      - the flavour's minimum (0.15 um, or 0.35 um for ``pfet_01v8_lvt``) to 100 um
@@ -40,7 +40,11 @@ Dummy fingers close both ends of every row. Their diffusion is on the source and
      - finger order
      - ``abba`` or ``quad``
 
-A refused parameter raises ``ParameterError`` with the parameter's name and its legal range. A pair whose active row is too short for the five routing columns is refused too, which happens for a quad of 4 fingers per side at minimum length.
+A refused parameter raises ``ParameterError`` with the parameter's name, the value as you gave it and its legal range. Lengths must be ``int`` nanometres and counts must be ``int``, so ``5.0``, ``"8"`` or ``True`` are refused with their type named. Three limits depend on more than one parameter:
+
+* The active row must be at least 2.085 um long, so that the five routing columns land on the gate bars. Only a quad of 4 fingers per side below l = 0.315 um is that short.
+* The row, dummies included, must be at most 2 mm long. Magic's extraction overflowed its 8 MB stack on rows of 5.2 mm and more (it passed at 4.3 mm), so the limit keeps a wide margin.
+* The finger width is limited by latch-up. The pair's only taps are the guard ring that ``pair_in_ring`` draws 0.6 um outside it, and Magic's full rules ask every point of N diffusion to lie within 15 um of a P tap contact (LU.2) and every point of P diffusion within 15 um of an N tap contact (LU.3). A single row is reached from above and below, and each quad row only from its outer side, which gives the two limits in the table. The cells ``pair_abba_wmax`` and ``pair_quad_wmax`` are drawn at these widths and pass DRC in ``signoff run``. You need more fingers, not wider ones, for a larger device.
 
 The schematic holds one device per side (W is the total width, nf the finger count) and one device for all the dummies. LVS merges the drawn fingers into these.
 
@@ -60,18 +64,20 @@ Guard ring
      - ``ptap`` or ``ntap``
    * - ``inner``
      - clear box inside the ring
-     - a ``Rect`` at least 0.54 um on each side
+     - a ``Rect`` or ``(x0, y0, x1, y1)`` in nm, at least 0.54 um on each side
    * - ``width``
      - ring width
      - 0.41 um to 5 um
    * - ``net``
      - net name
-     - any label
+     - letters, digits and underscores
+
+A ring of any legal width is drawn on the grid. Where the width leaves an odd number of grid steps beside the contacts, the contacts sit half a grid step nearer the outer edge (``ptap_ring`` is drawn 0.415 um wide to hold this case).
 
 Cells
 -----
 
-``tutbrick/cells.py`` places a pair inside its ring with a 0.6 um gap, and ties the dummy gate pads to the ring in metal 1. Every cell that ``all_cells()`` returns is drawn by ``make``, listed in ``signoff/chopamp.toml``, and signed off on its own.
+``tutbrick/cells.py`` places a pair inside its ring with a 0.6 um gap, and ties the dummy gate pads to the ring in metal 1. ``ring_alone(name, kind, width, height)`` draws a ring on its own around a box given in nm. Every cell that ``all_cells()`` returns is drawn by ``make``, listed in ``signoff/chopamp.toml``, and signed off on its own.
 
 Example
 -------

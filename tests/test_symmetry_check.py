@@ -238,6 +238,28 @@ def test_continuation_lines_join():
 
 # Cannot run
 
+# Listed misses
+
+def test_listed_miss_reads_miss_and_exits_0():
+    report = run("listed_miss")
+    assert only_failure(report).name == "ga-vss ~ gb-vss"
+    assert not report.passed and report.status == "MISS" and report.exit_code == 0
+    assert "listed miss: a test case for the listed-miss verdict" in report.lines
+    assert report.lines[-1] == "SYMMETRY CHECK MISS"
+
+
+def test_listed_miss_that_passes_fails():
+    report = run("stale_miss")
+    assert report.status == "FAIL" and report.exit_code == 1
+    assert "symmetry stale_miss is listed as a miss but passes; remove its miss FAIL" in report.lines
+
+
+def test_cli_listed_miss_exits_0():
+    result = run_cli("--netlist", CASES / "listed_miss.spice", "--cell", "listed_miss", "--list", CASE_LIST)
+    assert result.returncode == 0
+    assert result.stdout.splitlines()[-1] == "SYMMETRY CHECK MISS"
+
+
 def test_missing_netlist_is_error():
     message = run_error("clean", CASES / "no_such_cell.spice")
     assert "not found" in message
@@ -279,6 +301,8 @@ def test_cell_without_entry_is_error():
     ("text_limit", "'limit_percent' must be a number"),
     ("infinite_limit", "'limit_percent' must be finite"),
     ("duplicate_cell", "cell clean listed twice"),
+    ("empty_miss", "'miss' must give the reason as text"),
+    ("number_miss", "'miss' must give the reason as text"),
 ])
 def test_bad_list_is_error(name, expected):
     message = run_error("clean", check_list=BAD_LISTS / f"{name}.toml")

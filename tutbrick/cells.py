@@ -4,10 +4,8 @@ from dataclasses import dataclass, field
 
 from . import xschem
 from .geometry import Rect, Shapes
-from .primitives.diffpair import DiffPair
+from .primitives.diffpair import RING_GAP, RING_WIDTH, DiffPair, w_max
 from .primitives.guardring import GuardRing
-
-RING_GAP = 600  # pair to ring, clear of the implant edges
 
 
 @dataclass
@@ -35,7 +33,7 @@ def pair_in_ring(name, pair, kind):
     shapes = Shapes()
     shapes.add(pair.shapes)
     inner = pair.shapes.bbox().grown(RING_GAP)
-    ring = GuardRing(name=f"{name}_ring", kind=kind, inner=inner)
+    ring = GuardRing(name=f"{name}_ring", kind=kind, inner=inner, width=RING_WIDTH)
     shapes.add(ring.shapes)
 
     # tie the dummy gate pads to the ring in metal 1
@@ -52,8 +50,9 @@ def pair_in_ring(name, pair, kind):
     return Cell(name, pins, shapes, blocks=[("x1", pair, nets)], primitives=[pair, ring])
 
 
-def ring_alone(name, kind, width_um, height_um):
-    ring = GuardRing(name=name, kind=kind, inner=Rect(0, 0, int(width_um * 1000), int(height_um * 1000)))
+def ring_alone(name, kind, width, height, ring_width=RING_WIDTH):
+    """A ring on its own around a width x height box, in nm."""
+    ring = GuardRing(name=name, kind=kind, inner=(0, 0, width, height), width=ring_width)
     return Cell(name, ring.pins, ring.shapes, primitives=[ring])
 
 
@@ -69,11 +68,25 @@ def all_cells():
                         fingers=8, dummies=2, pattern="quad")
     pfet_min = DiffPair(name="pair_pfet_min_dp", flavour="pfet_01v8", w=1500, l=150,
                         fingers=4, dummies=3, pattern="abba")
+
+    # Widest fingers each pattern accepts, on rows long enough that only the
+    # ring's long sides reach their middle, so the latch-up edge is held.
+    abba_wmax = DiffPair(name="pair_abba_wmax_dp", flavour="nfet_01v8", w=w_max("abba"), l=1000,
+                         fingers=12, dummies=1, pattern="abba")
+    quad_wmax = DiffPair(name="pair_quad_wmax_dp", flavour="pfet_01v8", w=w_max("quad"), l=1000,
+                         fingers=24, dummies=1, pattern="quad")
+
+    # dummy groups an odd number of grid steps wide
+    odd_grid = DiffPair(name="pair_odd_grid_dp", flavour="nfet_01v8", w=1855, l=195,
+                        fingers=28, dummies=3, pattern="quad")
     return [
         pair_in_ring("input_pair", input_pair, "ptap"),
         pair_in_ring("pfet_pair", pfet_pair, "ntap"),
-        ring_alone("ptap_ring", "ptap", 10, 8),
-        ring_alone("ntap_ring", "ntap", 10, 8),
+        ring_alone("ptap_ring", "ptap", 10000, 8000, ring_width=415),
+        ring_alone("ntap_ring", "ntap", 10000, 8000),
         pair_in_ring("pair_nfet_min", nfet_min, "ptap"),
         pair_in_ring("pair_pfet_min", pfet_min, "ntap"),
+        pair_in_ring("pair_abba_wmax", abba_wmax, "ptap"),
+        pair_in_ring("pair_quad_wmax", quad_wmax, "ntap"),
+        pair_in_ring("pair_odd_grid", odd_grid, "ptap"),
     ]

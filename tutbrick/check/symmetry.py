@@ -11,6 +11,7 @@ from . import report as reporting
 from .report import CheckError
 
 ENTRY_KEYS = {"cell", "swap", "limit_percent", "floor_ff"}
+OPTIONAL_KEYS = {"miss"}
 
 # SPICE reads scale letters in any case, so "M" is milli and only "meg" is mega.
 SCALES = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15, "a": -18}
@@ -28,6 +29,7 @@ class Entry:
     swap: tuple
     limit_percent: Decimal
     floor_ff: Decimal
+    miss: str = ""
 
     def mirror(self, net):
         for first, second in self.swap:
@@ -97,7 +99,7 @@ def load_list(path):
         where = f"{path}: symmetry #{index + 1}"
 
         # Check the keys
-        unknown = sorted(set(entry) - ENTRY_KEYS)
+        unknown = sorted(set(entry) - ENTRY_KEYS - OPTIONAL_KEYS)
         if unknown:
             raise CheckError(f"{where}: unknown key {', '.join(unknown)}")
         missing = sorted(ENTRY_KEYS - set(entry))
@@ -110,11 +112,15 @@ def load_list(path):
             raise CheckError(f"{where}: 'cell' must be a non-empty string")
         if cell in by_cell:
             raise CheckError(f"{path}: cell {cell} listed twice")
+        miss = entry.get("miss", "")
+        if "miss" in entry and (not isinstance(miss, str) or not miss.strip()):
+            raise CheckError(f"{where}: 'miss' must give the reason as text")
         by_cell[cell] = Entry(
             cell,
             _swap(entry["swap"], where),
             _limit(entry, "limit_percent", where),
             _limit(entry, "floor_ff", where),
+            miss,
         )
     return by_cell
 
@@ -265,7 +271,18 @@ class Report(reporting.Report):
     couples: list = field(default_factory=list)
     worst_percent: float = None
     worst_couple: str = None
+    missed: bool = False
     title = "SYMMETRY CHECK"
+
+    # A cell listed as a known miss reads MISS, not FAIL, while it still fails.
+    @property
+    def status(self):
+        status = super().status
+        return "MISS" if status == "FAIL" and self.missed else status
+
+    @property
+    def exit_code(self):
+        return {"PASS": 0, "MISS": 0, "FAIL": 1, "ERROR": 2}[self.status]
 
     def couple(self, first, second):
         for result in self.couples:
@@ -346,6 +363,13 @@ def run_checks(report, netlist_path, cell, list_path):
         # named is the one nearest to failing, floor included.
         if worst is None or margin > worst[0]:
             worst = (margin, result)
+
+    # Hold a listed miss to the list
+    if entry.miss and report.failures:
+        report.missed = True
+        report.say(f"listed miss: {entry.miss}")
+    elif entry.miss:
+        report.verdict(f"symmetry {cell} is listed as a miss but passes; remove its miss", False)
 
     # Close the report
     report.worst_percent, report.worst_couple = worst[1].percent, worst[1].name

@@ -150,3 +150,17 @@ cell = "floor_versus_limit"
 swap = [["ga", "gb"], ["da", "db"]]
 limit_percent = 2.0
 floor_ff = 0.05
+
+[[symmetry]]
+cell = "listed_miss"
+swap = [["ga", "gb"], ["da", "db"]]
+limit_percent = 2.0
+floor_ff = 0.05
+miss = "a test case for the listed-miss verdict"
+
+[[symmetry]]
+cell = "stale_miss"
+swap = [["ga", "gb"], ["da", "db"]]
+limit_percent = 2.0
+floor_ff = 0.05
+miss = "a test case for a miss that no longer fails"

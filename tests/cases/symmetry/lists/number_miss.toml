@@ -1,0 +1,7 @@
+# A miss given as a number
+[[symmetry]]
+cell = "clean"
+swap = [["ga", "gb"], ["da", "db"]]
+limit_percent = 2.0
+floor_ff = 0.05
+miss = 1

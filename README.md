@@ -2,11 +2,11 @@
 
 Tutbrick is a Python library of analog layout primitives for the SkyWater 130 nm process (sky130A). Each primitive paints its own geometry as a Magic Tcl script from the kit's rules, and writes an xschem symbol and a schematic built from the kit's sky130_fd_pr 1.8 V device symbols. The first block built from the primitives is `chopamp`, the gain-of-ten chopper-stabilised stage of the sensor PGA in "Design of High Accuracy Power Scalable MEMS Sensor Interface" (chapter 4).
 
-This release contains the common-centroid differential pair and the guard ring, six cells built from them for sign-off, and the project's own layout check. The rest of the block is listed as open in `signoff/pending`.
+This release contains the common-centroid differential pair and the guard ring, nine cells built from them for sign-off, and the project's own layout check. The rest of the block is listed as open in `signoff/pending`.
 
 ## Set-up
 
-You need a machine with the sky130A kit under `$PDK_ROOT`, Magic, xschem, ngspice, Netgen and KLayout on the path, Python 3.11 with the `klayout` module, and the sign-off command `signoff`. Install the package and its test tools once with `python3 -m pip install -e ".[test]"`. xschem writes no netlist unless `$HOME/.xschem` exists, so create that folder first.
+You need a machine with the sky130A kit under `$PDK_ROOT`, and Magic, xschem, ngspice, Netgen, KLayout and the sign-off command `signoff` on the path, with Python 3.11 or newer as `python3`. The two commands below do the rest of the set-up themselves. `make` stops with a message when one of those tools is missing, installs the package with `python3 -m pip install -e .` when it is not installed, and creates `$HOME/.xschem`, without which xschem writes no netlist. `make test` also installs the test tools (`pytest`) when they are missing.
 
 | Command | What it does |
 | --- | --- |
@@ -15,7 +15,7 @@ You need a machine with the sky130A kit under `$PDK_ROOT`, Magic, xschem, ngspic
 
 `signoff` is a tool that the project needs. It runs the kit's DRC decks, LVS and extraction on every cell listed in `signoff/chopamp.toml`, holds the testbench figures against the specification in `signoff/chopamp.limits.toml`, and plants the listed faults. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row.
 
-CI runs `.ci/run` on a fresh clone. It installs the package, runs `make` and `make test`, and prints `signoff/pending`.
+CI runs `.ci/run` on a fresh clone with an empty HOME. It runs `make` and `make test`, and prints `signoff/pending`.
 
 ## Cells
 
@@ -23,10 +23,13 @@ CI runs `.ci/run` on a fresh clone. It installs the package, runs `make` and `ma
 | --- | --- | --- |
 | input_pair | nfet_01v8_lvt pair, 24 fingers of 5 um x 1 um per side (120 um), two-row cross-coupled quad, one dummy at each row end, in a P+ ring | da, db, ga, gb, s, vss |
 | pfet_pair | pfet_01v8_lvt pair, 8 fingers of 4 um x 1 um per side, ABBA row, in an N+ ring in N-well | da, db, ga, gb, s, vdd |
-| ptap_ring | P+ tap ring around a 10 um x 8 um box | vss |
+| ptap_ring | P+ tap ring 0.415 um wide (an odd number of grid steps) around a 10 um x 8 um box | vss |
 | ntap_ring | N+ tap ring in N-well around a 10 um x 8 um box | vdd |
 | pair_nfet_min | nfet_01v8 pair at the generator's smallest sizes (8 fingers of 1.5 um x 0.15 um per side, quad, two dummies at each row end), in a P+ ring | da, db, ga, gb, s, vss |
 | pair_pfet_min | pfet_01v8 pair at the generator's smallest sizes (4 fingers of 1.5 um x 0.15 um per side, ABBA, three dummies at each row end), in an N+ ring | da, db, ga, gb, s, vdd |
+| pair_abba_wmax | nfet_01v8 pair at the widest finger an ABBA row accepts (12 fingers of 26.09 um x 1 um per side), in a P+ ring, at the edge of LU.2 | da, db, ga, gb, s, vss |
+| pair_quad_wmax | pfet_01v8 pair at the widest finger a quad accepts (24 fingers of 13.045 um x 1 um per side), in an N+ ring, at the edge of LU.3 | da, db, ga, gb, s, vdd |
+| pair_odd_grid | nfet_01v8 quad, 28 fingers of 1.855 um x 0.195 um per side, three dummies at each row end, whose dummy groups are an odd number of grid steps wide, in a P+ ring | da, db, ga, gb, s, vss |
 
 The cells are defined in `tutbrick/cells.py`. The primitives are described in `doc/primitives.rst`, the layout check in `doc/layout_check.rst`, the block in `doc/chopamp.rst`, and the review of the plan in `doc/design_review.rst`.
 
