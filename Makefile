@@ -23,14 +23,28 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CHECKS := $(CHECKED:%=build/check/%.txt)
 SYMMETRY := $(SYMMETRIC:%=build/check/%.symmetry.txt)
 
+PIP = $(PYTHON) -m pip install --quiet --disable-pip-version-check
+TOOLS = magic xschem ngspice netgen klayout signoff
+
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all views layouts netlists check symmetry test clean
+.PHONY: all setup test-setup views layouts netlists check symmetry test clean
 all: layouts netlists check
+
+# set-up: the package where it is missing, and the folder xschem needs
+setup:
+	@for tool in $(TOOLS); do command -v $$tool > /dev/null || { echo "$$tool is not on the path"; exit 1; }; done
+	@$(PYTHON) -c "import importlib.metadata as meta; meta.version('tutbrick'); import klayout.db" 2> /dev/null \
+		|| { echo "installing tutbrick"; $(PIP) -e .; }
+	@mkdir -p "$(HOME)/.xschem"
+
+# test set-up: the test tools too
+test-setup: setup
+	@$(PYTHON) -c "import pytest" 2> /dev/null || { echo "installing the test tools"; $(PIP) -e ".[test]"; }
 
 # views: Magic Tcl, symbols and schematics
 views: build/views.stamp
-build/views.stamp: $(SOURCES)
+build/views.stamp: $(SOURCES) | setup
 	$(PYTHON) -m tutbrick.build views --out build
 	@touch $@
 
@@ -43,7 +57,7 @@ build/gds/%.gds: build/views.stamp
 
 # netlists
 netlists: $(NETLISTS)
-build/netlist/%.spice: build/views.stamp xschem/xschemrc
+build/netlist/%.spice: build/views.stamp xschem/xschemrc | setup
 	@mkdir -p build/netlist build/log
 	$(PYTHON) -c "from tutbrick import xschem; xschem.netlist('build/xschem/$*.sch', 'build/netlist', 'xschem/xschemrc', 'build/log/xschem_$*.log')"
 
@@ -62,7 +76,7 @@ build/check/%.symmetry.txt: build/extracted/%.spice design/symmetry.toml
 	$(PYTHON) -m tutbrick.check.symmetry --netlist $< --cell $* --list design/symmetry.toml --out $@
 
 # unit tests, own checks on the extracted pairs, then sign-off on what was built
-test: all
+test: all test-setup
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) symmetry
 	signoff run signoff/chopamp.toml
