@@ -46,6 +46,8 @@ A refused parameter raises ``ParameterError`` with the parameter's name, the val
 * The row, dummies included, must be at most 2 mm long. Magic's extraction overflowed its 8 MB stack on rows of 5.2 mm and more (it passed at 4.3 mm), so the limit keeps a wide margin.
 * The finger width is limited by latch-up. The pair's only taps are the guard ring that ``pair_in_ring`` draws 0.6 um outside it, and Magic's full rules ask every point of N diffusion to lie within 15 um of a P tap contact (LU.2) and every point of P diffusion within 15 um of an N tap contact (LU.3). A single row is reached from above and below, and each quad row only from its outer side, which gives the two limits in the table. The cells ``pair_abba_wmax`` and ``pair_quad_wmax`` are drawn at these widths and pass DRC in ``signoff run``. You need more fingers, not wider ones, for a larger device.
 
+A sweep of 30 legal sets drawn at seed 20261221 (all four flavours, both patterns, w up to the latch-up limit, l up to 10 um, 4 to 40 fingers, 1 to 4 dummies) was run once outside CI through ``signoff run --only drc,lvs``, and all 30 passed DRC and LVS.
+
 The schematic holds one device per side (W is the total width, nf the finger count) and one device for all the dummies. LVS merges the drawn fingers into these.
 
 Guard ring
