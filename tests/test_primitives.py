@@ -134,6 +134,14 @@ def test_pair_refuses_fingers_past_tap_reach(pattern, flavour, rule):
         assert word in str(caught.value)
 
 
+def test_widest_finger_by_hand():
+    # 15 um from the contact centre, less half the contact, the pad margin, the ring gap and the ring's inset
+    reach = 15000 - 85 - (340 + 270 + 210 + 330) - 600 - 120
+    print(f"reach past the diffusion edge: {reach} nm")
+    assert w_max("quad") == reach == 13045
+    assert w_max("abba") == 2 * reach
+
+
 def farthest_from_taps(cell):
     """Largest distance from diffusion to a tap contact, in nm, in the square metric of Magic's grow."""
     diffusion = [rect for layer, rect in cell.shapes.paints if layer in ("ndiff", "pdiff")]
