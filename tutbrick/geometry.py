@@ -14,7 +14,7 @@ class Rect:
 
     def __post_init__(self):
         for value in (self.x0, self.y0, self.x1, self.y1):
-            if not isinstance(value, int) or isinstance(value, bool):
+            if not tech.whole(value):
                 raise ValueError(f"rectangle {self} has {value!r}, which is not whole nanometres")
             if not tech.on_grid(value):
                 raise ValueError(f"rectangle {self} is off the {tech.GRID} nm grid")

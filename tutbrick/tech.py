@@ -96,6 +96,10 @@ def magic_tech():
     return os.path.join(pdk_root(), "sky130A", "libs.tech", "magic", "sky130A.tech")
 
 
+def whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
 def on_grid(value):
     return value % GRID == 0
 

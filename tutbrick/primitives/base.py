@@ -13,10 +13,6 @@ def shown(value):
     return f"{value!r} ({type(value).__name__})"
 
 
-def whole(value):
-    return isinstance(value, int) and not isinstance(value, bool)
-
-
 def check_choice(name, value, choices):
     if not isinstance(value, str) or value not in choices:
         raise ParameterError(f"{name} = {shown(value)} is not legal: choose one of {', '.join(sorted(choices))}")
@@ -24,7 +20,7 @@ def check_choice(name, value, choices):
 
 def check_length(name, value, low, high, reason=""):
     legal = f"legal: {low / 1000:.3f} um to {high / 1000:.3f} um in {tech.GRID} nm steps{reason}"
-    if not whole(value):
+    if not tech.whole(value):
         raise ParameterError(f"{name} = {shown(value)} is not legal: give whole nanometres as an int; {legal}")
     if not tech.on_grid(value):
         raise ParameterError(f"{name} = {value / 1000:.4f} um is off the {tech.GRID} nm grid; {legal}")
@@ -34,7 +30,7 @@ def check_length(name, value, low, high, reason=""):
 
 def check_count(name, value, low, high, step=1, what=""):
     legal = f"legal: {'a multiple of ' + str(step) + ' ' if step > 1 else ''}from {low} to {high}{what}"
-    if not whole(value):
+    if not tech.whole(value):
         raise ParameterError(f"{name} = {shown(value)} is not legal: give an int; {legal}")
     if not low <= value <= high or value % step:
         raise ParameterError(f"{name} = {value} is not legal; {legal}")
@@ -47,7 +43,7 @@ def check_box(name, value, low):
     if not isinstance(corners, (tuple, list)) or len(corners) != 4:
         raise ParameterError(f"{name} = {shown(value)} is not legal; {legal}")
     for corner in corners:
-        if not whole(corner):
+        if not tech.whole(corner):
             raise ParameterError(f"{name} = {value!r} is not legal: {shown(corner)} is not whole nanometres; {legal}")
         if not tech.on_grid(corner):
             raise ParameterError(f"{name} = {value!r} is not legal: {corner} nm is off the {tech.GRID} nm grid; {legal}")

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from .. import tech
 from ..geometry import Rect, Shapes
 from .base import Primitive, check_choice, check_count, check_length, ParameterError
-from .guardring import contact_inset
+from .guardring import WIDTH_MIN as RING_WIDTH, contact_inset
 
 # Strip and bar geometry, from the rules in tech
 STRIP = tech.LICON + 2 * tech.LICON_GATE_SPACE  # diffusion between two gates
@@ -27,7 +27,6 @@ PATTERNS = ("abba", "quad")
 # The pair's only taps are the guard ring that cells.pair_in_ring draws
 # RING_GAP outside it, so the ring's contacts set the largest finger width.
 RING_GAP = 600
-RING_WIDTH = 410
 PAD_MARGIN = BAR_GAP + BAR + tech.POLY_SPACE + PAD  # diffusion edge to the pair's outer edge
 LATCHUP_RULE = {"n": "LU.2, N-diff to P-tap", "p": "LU.3, P-diff to N-tap"}
 

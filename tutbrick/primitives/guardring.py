@@ -37,7 +37,7 @@ class GuardRing(Primitive):
     name: str
     kind: str = "ptap"
     inner: Rect = None
-    width: int = 410
+    width: int = WIDTH_MIN
     net: str = ""
 
     def __post_init__(self):
