@@ -10,18 +10,20 @@ from . import tech
 ORDER = [
     "nwell",
     "ndiff", "pdiff", "psubdiff", "nsubdiff",
-    "poly",
+    "poly", "xhrpoly",
     "nmos", "nmoslvt", "pmos", "pmoslvt",
-    "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "polycont",
+    "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "polycont", "xpolycontact",
     "locali", "viali",
     "metal1", "via1",
     "metal2", "via2",
-    "metal3",
+    "metal3", "mimcap", "mimcapcontact",
+    "via3",
+    "metal4",
 ]
 
 # Magic draws these vias as the cut plus a fixed metal border (its cifoutput
 # "squares-grid" border), so a cut is painted grown by that border.
-VIA_BORDER = {"via1": 55, "via2": 40}
+VIA_BORDER = {"via1": 55, "via2": 40, "via3": 60, "mimcapcontact": 60}
 
 
 def um(value):

@@ -7,8 +7,10 @@ HEADER = "v {xschem version=3.4.5 file_version=1.2\n}\n"
 PIN_PITCH = 20
 DEVICE_PITCH = 200
 
-# pin offsets of the kit's MOS symbols (sky130_fd_pr/*fet*.sym)
+# pin offsets of the kit's symbols (sky130_fd_pr/*fet*.sym, res_high_po_*.sym, cap_mim_m3_1.sym)
 MOS_PINS = {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)}
+RES_PINS = {"p": (0, -30), "m": (0, 30), "b": (-20, 0)}
+CAP_PINS = {"c0": (0, -30), "c1": (0, 30)}
 
 
 def um(value):
@@ -44,10 +46,34 @@ def pin_position(pins, pin, x, y):
     return x - 20, y + PIN_PITCH * (pins.index(pin) + 1)
 
 
-def schematic(pins, devices, blocks, generator):
-    """A schematic of kit MOS devices and own blocks, joined by net labels.
+def kit_instance(device):
+    """Instance attributes and {pin offset: net} of one kit device.
 
-    devices: (name, flavour, d, g, s, b, w_total, l, nf) with lengths in nm.
+    A device is one of these tuples, with lengths in nm:
+      MOS: (name, flavour, d, g, s, b, w_total, l, nf)
+      res_high_po: (name, "res_high_po_0p35" and so on, p, m, b, l)
+      cap_mim_m3_1: (name, "cap_mim_m3_1", top, bottom, w, l)
+    """
+    name, model = device[0], device[1]
+    if model.startswith("res_high_po_") and len(device) == 6:
+        _, _, p, m, b, l = device
+        attributes = f"name={name}\nL={um(l)}\nmodel={model}\nspiceprefix=X\nmult=1\n"
+        return attributes, {RES_PINS[pin]: net for pin, net in zip(("p", "m", "b"), (p, m, b))}
+    if model == "cap_mim_m3_1" and len(device) == 6:
+        _, _, top, bottom, w, l = device
+        attributes = f"name={name} model={model} W={um(w)} L={um(l)} MF=1 spiceprefix=X"
+        return attributes, {CAP_PINS["c0"]: top, CAP_PINS["c1"]: bottom}
+    if len(device) == 9:
+        _, flavour, d, g, s, b, w, l, nf = device
+        attributes = f"name={name}\nL={um(l)}\nW={um(w)}\nnf={nf}\nmult=1\nmodel={flavour}\nspiceprefix=X\n"
+        return attributes, {MOS_PINS[pin]: net for pin, net in zip("dgsb", (d, g, s, b))}
+    raise ValueError(f"device {device!r} is neither a MOS, a res_high_po nor a cap_mim_m3_1 tuple")
+
+
+def schematic(pins, devices, blocks, generator):
+    """A schematic of kit devices and own blocks, joined by net labels.
+
+    devices: tuples as kit_instance() takes them.
     blocks: (name, symbol_file, symbol_pins, {pin: net}).
     """
     lines = [HEADER.rstrip("\n"), "G {}", "K {}", "V {}", "S {}", "E {}", banner(generator)]
@@ -58,12 +84,11 @@ def schematic(pins, devices, blocks, generator):
         lines.append(f"C {{iopin.sym}} -200 {index * PIN_PITCH} 0 0 {{name=p{index + 1} lab={pin}}}")
 
     # kit devices, each pin labelled with its net
-    for index, (name, flavour, d, g, s, b, w, l, nf) in enumerate(devices):
+    for index, device in enumerate(devices):
         x, y = index * DEVICE_PITCH, 0
-        lines.append(f"C {{sky130_fd_pr/{flavour}.sym}} {x} {y} 0 0 {{name={name}\nL={um(l)}\nW={um(w)}\n"
-                     f"nf={nf}\nmult=1\nmodel={flavour}\nspiceprefix=X\n}}")
-        for pin, net in zip("dgsb", (d, g, s, b)):
-            dx, dy = MOS_PINS[pin]
+        attributes, nets = kit_instance(device)
+        lines.append(f"C {{sky130_fd_pr/{device[1]}.sym}} {x} {y} 0 0 {{{attributes}}}")
+        for (dx, dy), net in nets.items():
             label += 1
             lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 0 {{name=l{label} sig_type=std_logic lab={net}}}")
 
