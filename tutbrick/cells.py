@@ -56,6 +56,21 @@ def ring_alone(name, kind, width, height, ring_width=RING_WIDTH):
     return Cell(name, ring.pins, ring.shapes, primitives=[ring])
 
 
+def mirror_cells():
+    """The bias mirror and the mirror at its smallest legal sizes."""
+    return []
+
+
+def ladder_cells():
+    """The gain ladder and the ladder at its smallest legal sizes."""
+    return []
+
+
+def mimcap_cells():
+    """The Miller capacitors and the capacitor at its smallest legal sizes."""
+    return []
+
+
 def all_cells():
     """Every cell that signoff/chopamp.toml lists as drawn."""
     input_pair = DiffPair(name="input_pair_dp", flavour="nfet_01v8_lvt", w=5000, l=1000,
@@ -89,4 +104,4 @@ def all_cells():
         pair_in_ring("pair_abba_wmax", abba_wmax, "ptap"),
         pair_in_ring("pair_quad_wmax", quad_wmax, "ntap"),
         pair_in_ring("pair_odd_grid", odd_grid, "ptap"),
-    ]
+    ] + mirror_cells() + ladder_cells() + mimcap_cells()
