@@ -1,7 +1,13 @@
 Layout check
 ============
 
-The layout check proves two properties that DRC and LVS do not: that matched devices share one centroid, and that guard rings are closed around the devices they protect. It reads the GDS of one cell with KLayout's Python module, flattens it, and traces the nets through diff, tap, poly, licon, li, mcon, metal 1, via, metal 2, via2 and metal 3 from the labels. It never reads the generator's data, so a layout drawn by hand is checked in the same way.
+The layout check proves properties that DRC and LVS do not: that matched devices share one centroid and stand in the listed ratio of area, and that guard rings are closed around the devices they protect. It reads the GDS of one cell with KLayout's Python module, flattens it, and traces the nets from the labels through diffusion, tap, poly, licon, li, mcon, metal 1, via, metal 2, via2, metal 3, via3, the MIM top plate (capm) and metal 4. It never reads the generator's data, so a layout drawn by hand is checked in the same way.
+
+Three rules of the tracing matter when you read a report:
+
+* Diffusion conducts only as source and drain. The check cuts it at every gate, so the two sides of a channel are two nets.
+* Poly conducts through a res_high_po body. A label at either end of a series group of resistors therefore finds the whole group.
+* A via3 cut over capm joins the top plate to metal 4 and nothing else. A via3 cut away from capm joins metal 3 to metal 4. A top plate is therefore never traced onto the metal 3 plate beneath it.
 
 What it checks comes from ``design/layout_check.toml``:
 
@@ -12,6 +18,13 @@ What it checks comes from ``design/layout_check.toml``:
    name = "input_pair"
    nets = ["ga", "gb"]
 
+   [[group]]
+   cell = "mirror"
+   name = "mirror_branches"
+   kind = "channel"
+   nets = ["iref", "out1", "out2"]
+   ratio = [1, 2, 2]
+
    [[ring]]
    cell = "input_pair"
    name = "input_pair_ring"
@@ -19,15 +32,77 @@ What it checks comes from ``design/layout_check.toml``:
    kind = "ptap"
    encloses = ["ga", "gb"]
 
-Centroids
----------
+Groups
+------
 
-Each net of a group forms one device, whose gate region is the poly of that net over diffusion. The area and the first moments of every gate region are summed as integers in database units, and two devices pass only when their centroids coincide exactly in x and in y. There is no tolerance, so a single finger moved by one database unit fails. The report gives the offset in nm and names the group with the worst offset.
+A group names a cell, a name unique within the cell, and at least two nets. Each net stands for one device, made of the regions that the group's ``kind`` finds on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Value
+     - Default
+   * - ``cell``, ``name``
+     - text
+     - required
+   * - ``nets``
+     - list of at least two net labels
+     - required
+   * - ``kind``
+     - ``gate``, ``channel``, ``resistor`` or ``mim``
+     - ``gate``
+   * - ``ratio``
+     - list of positive whole numbers, one per net
+     - all ones
+   * - ``miss``
+     - the reason, as non-empty text
+     - none
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Device region of a net
+     - Label the net by
+   * - ``gate``
+     - poly of the net over diffusion (65/20)
+     - the gate net, for example ``ga``
+   * - ``channel``
+     - every gate region (poly over diffusion) that touches a source or drain of the net
+     - a drain or source node, for example ``iref_x`` or ``out1``
+   * - ``resistor``
+     - the res_high_po body marker (66/13) on the poly of the net
+     - either end of a series group, for example ``rf_a_p``
+   * - ``mim``
+     - the MIM top plate (capm, 89/44) of the net
+     - the metal 4 net of the top plates, for example ``ca``
+
+A ``channel`` net counts every channel beside it, whatever its gate. A dummy that shares a diffusion strip with the net is counted, and an internal node of a cascode counts the mirror device below it and the cascode device above it together. Label the output instead of the internal node when you want the cascode devices alone.
+
+A ``resistor`` region includes the 80 nm by which Magic grows 66/13 into each head. A series group must be joined through its links, because a unit cut off from its group is on another net and shows up as a difference in area.
+
+Centroids and ratio
+-------------------
+
+The area and the first moments of every device region are summed as integers in database units. Two devices pass only when their centroids coincide exactly in x and in y. There is no tolerance, so a single finger, resistor or plate moved by one database unit fails. The report gives the offset in nm and names the group with the worst offset.
+
+The areas must also stand exactly in the listed ``ratio``. Without ``ratio`` every net must have the same area, so a group of unequal devices fails until you list its ratio. The report prints each net's area in um2 and a line such as ``ratio mirror_branches iref:out1:out2 listed 1:2:2 drawn 1.0000:2.0000:2.0000 ok``, where the drawn ratio is scaled to the first listed number.
+
+Listed misses
+-------------
+
+A group that is known to fail can carry ``miss = "reason"``. The check still prints each of its failures, then ``group NAME listed miss: reason``. When every failure of the cell belongs to listed misses, the report ends with ``LAYOUT CHECK MISS`` and exits with 0, so the known miss stays visible without stopping ``make``. A failure outside the listed groups still fails the cell. A group listed as a miss that passes fails, because its entry is out of date, and you must remove the ``miss`` key. A ``miss`` that is empty, blank or not text is refused as a garbled list. A miss never turns an error into a pass.
 
 Guard rings
 -----------
 
-The ring's net is traced from its label. On each of tap, li and metal 1 the net must form a closed loop whose inside holds every gate region of the nets in ``encloses``. A strap of the ring's own net across the inside is allowed. A ``ptap`` ring must lie outside N-well under psdm, and an ``ntap`` ring inside N-well under nsdm.
+The ring's net is traced from its label. On each of tap, li and metal 1 the net must form a closed loop whose inside holds every device region of the nets in ``encloses``. A name there stands for everything the four kinds find on that net: its gates, the channels beside it, its resistor bodies and its MIM top plates. The report names what it found for each, for example ``ring ladder_ring encloses rf_a_p: 4 resistors``. A strap of the ring's own net across the inside is allowed. A ``ptap`` ring must lie outside N-well under psdm, and an ``ntap`` ring inside N-well under nsdm.
+
+What it does not prove
+----------------------
+
+The check compares drawn areas and centroids. It does not compare widths, lengths, finger counts, resistor head contacts or the wiring resistance and capacitance between devices. Two devices with the same area and centroid but different shapes pass. It does not check that the devices of a group are of one flavour or one model, and it does not replace DRC or LVS. The parasitic symmetry check below covers wiring capacitance for the pairs.
 
 Running it
 ----------
@@ -45,11 +120,11 @@ Running it
    * - Exit code
      - Meaning
    * - 0
-     - every listed check passed (``LAYOUT CHECK PASS``)
+     - every listed check passed (``LAYOUT CHECK PASS``), or every failure belongs to a group listed as a miss (``LAYOUT CHECK MISS``)
    * - 1
      - a check failed (``LAYOUT CHECK FAIL``), for example ``ring input_pair_ring met1 open FAIL``
    * - 2
-     - the check could not run (``LAYOUT CHECK ERROR``): a missing or unreadable GDS, a missing cell, a missing or garbled list, a cell with nothing listed, a listed net without a label or without gate area
+     - the check could not run (``LAYOUT CHECK ERROR``): a missing or unreadable GDS, a missing cell, a missing or garbled list, a cell with nothing listed, a listed net without a label, or a listed net on which its kind finds nothing, such as a resistor net without 66/13 or a MIM net without capm
 
 Two listed nets that trace to one net fail, and so does a label found on two unconnected pieces, because either would hide a short or an open.
 

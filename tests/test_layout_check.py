@@ -14,7 +14,7 @@ CASES = REPO / "tests" / "cases"
 CHECK_LIST = CASES / "layout_check_cases.toml"
 
 sys.path.insert(0, str(REPO))
-from tutbrick.check.layout import CheckError, check_cell  # noqa: E402
+from tutbrick.check.layout import CellNets, CheckError, check_cell  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("layout_cases", CASES / "layout_cases.py")
 cases = importlib.util.module_from_spec(_spec)
@@ -309,6 +309,24 @@ GARBLED_LISTS = {
     "one_net": ('[[group]]\ncell = "pair_abba"\nname = "p"\nnets = ["ga"]\n', "at least two nets"),
     "nets_text": ('[[group]]\ncell = "pair_abba"\nname = "p"\nnets = "ga gb"\n', "list of net names"),
     "twice": ('[[group]]\ncell = "pair_abba"\nname = "p"\nnets = ["ga", "gb"]\n' * 2, "listed twice"),
+    "group_kind": ('[[group]]\ncell = "pair_abba"\nname = "p"\nnets = ["ga", "gb"]\nkind = "diode"\n',
+                   "kind 'diode' is not one of gate, channel, resistor, mim"),
+    "ratio_length": ('[[group]]\ncell = "pair_abba"\nname = "p"\nnets = ["ga", "gb"]\nratio = [1]\n',
+                     "'ratio' must be a list of 2 positive whole numbers"),
+    "ratio_zero": ('[[group]]\ncell = "pair_abba"\nname = "p"\nnets = ["ga", "gb"]\nratio = [1, 0]\n',
+                   "'ratio' must be a list of 2 positive whole numbers"),
+    "ratio_float": ('[[group]]\ncell = "pair_abba"\nname = "p"\nnets = ["ga", "gb"]\nratio = [1, 2.0]\n',
+                    "'ratio' must be a list of 2 positive whole numbers"),
+    "ratio_bool": ('[[group]]\ncell = "pair_abba"\nname = "p"\nnets = ["ga", "gb"]\nratio = [true, 1]\n',
+                   "'ratio' must be a list of 2 positive whole numbers"),
+    "ratio_text": ('[[group]]\ncell = "pair_abba"\nname = "p"\nnets = ["ga", "gb"]\nratio = "1:2"\n',
+                   "'ratio' must be a list of 2 positive whole numbers"),
+    "miss_empty": ('[[group]]\ncell = "pair_abba"\nname = "p"\nnets = ["ga", "gb"]\nmiss = ""\n',
+                   "'miss' must give the reason as text"),
+    "miss_blank": ('[[group]]\ncell = "pair_abba"\nname = "p"\nnets = ["ga", "gb"]\nmiss = "  "\n',
+                   "'miss' must give the reason as text"),
+    "miss_number": ('[[group]]\ncell = "pair_abba"\nname = "p"\nnets = ["ga", "gb"]\nmiss = 1\n',
+                    "'miss' must give the reason as text"),
 }
 
 
@@ -390,3 +408,221 @@ def test_ring_with_inner_strap_passes(tmp_path):
     layout.write(str(gds))
     report = run(gds, "two_pairs_strapped")
     assert report.passed
+
+
+def test_unequal_gate_area_fails_ratio(tmp_path):
+    report = run(cases.pair(tmp_path / "notch.gds", notches={1: 200}), "pair_abba")
+    assert not report.ratio_result("input_pair").ok
+    assert "ratio input_pair ga:gb listed 1:1 drawn 1.0000:1.1111 FAIL" in report.lines
+    assert report.exit_code == 1
+
+
+# Resistor ladder
+
+def test_clean_ladder_passes(tmp_path):
+    report = run(cases.ladder(tmp_path / "ladder.gds"), "ladder")
+    centroid = only_centroid(report)
+    assert centroid.ok and centroid.offset_nm == 0.0
+    assert report.ratio_result("feedback").ok
+    assert "resistors feedback rf_a_p 2 regions 2.9120 um2" in report.lines
+    assert "ring ladder_ring encloses rf_a_p: 2 resistors" in report.lines
+    for layer in ("tap", "li", "met1", "psdm"):
+        assert ring_status(report, layer, "ladder_ring").ok
+    assert report.passed and report.lines[-1] == "LAYOUT CHECK PASS"
+
+
+def test_ladder_found_from_far_ends(tmp_path):
+    report = run(cases.ladder(tmp_path / "ladder.gds", cell_name="ladder_far_ends"), "ladder_far_ends")
+    assert "resistors feedback rf_a_m 2 regions 2.9120 um2" in report.lines
+    assert report.passed
+
+
+@pytest.mark.parametrize("unit", [1, 4])
+@pytest.mark.parametrize("move", [(cases.GRID, 0), (0, cases.GRID)])
+def test_ladder_unit_moved_one_grid_fails(tmp_path, unit, move):
+    report = run(cases.ladder(tmp_path / "moved.gds", moves={unit: move}), "ladder")
+    centroid = only_centroid(report)
+    assert not centroid.ok
+    assert centroid.offset_nm == pytest.approx(cases.GRID / 2, abs=1e-9)
+    assert report.ratio_result("feedback").ok
+    assert report.exit_code == 1
+
+
+@pytest.mark.parametrize("pattern, drawn", [("DABABAD", "1.0000:0.6667"), ("DBABABD", "1.0000:1.5000")])
+def test_ladder_extra_unit_fails(tmp_path, pattern, drawn):
+    report = run(cases.ladder(tmp_path / "extra.gds", pattern=pattern), "ladder")
+
+    # The extra unit sits in the middle, so only the areas differ
+    assert only_centroid(report).ok
+    assert f"ratio feedback rf_a_p:rf_b_p listed 1:1 drawn {drawn} FAIL" in report.lines
+    assert report.exit_code == 1 and report.lines[-1] == "LAYOUT CHECK FAIL"
+
+
+def test_resistor_offset_matches_hand_calculation(tmp_path):
+    gds = cases.ladder(tmp_path / "hand.gds", moves={1: (15, 20)})
+    centroid = only_centroid(run(gds, "ladder"))
+
+    # Pattern DABBAD at a 1500 nm pitch, each body marker 350 nm wide from y -80
+    # to 4080. rf_a is units 1 and 4, unit 1 moved by (15, 20): centres
+    # x (1690 + 6175) / 2 = 3932.5, y (2020 + 2000) / 2 = 2010. rf_b is units
+    # 2 and 3: x (3175 + 4675) / 2 = 3925, y 2000. From rf_a to rf_b the shift
+    # is dx -7.5, dy -10, length 12.5 nm.
+    print(f"expected dx -7.5 dy -10.0 offset 12.5 nm, got {centroid.dx_nm} {centroid.dy_nm} {centroid.offset_nm}")
+    assert (centroid.dx_nm, centroid.dy_nm, centroid.offset_nm) == (-7.5, -10.0, 12.5)
+    assert not centroid.ok
+
+
+def test_ring_leaving_resistor_outside_fails(tmp_path):
+    gds = cases.ladder(tmp_path / "short_ring.gds", cell_name="ladder_ring_short",
+                       ring_left=cases.ladder_gap_left(1))
+    report = run(gds, "ladder_ring_short")
+    for layer in ("tap", "li", "met1"):
+        assert ring_status(report, layer, "ladder_ring").status == "closed, rf_a_p not enclosed"
+    assert report.exit_code == 1
+
+
+def test_ladder_without_body_marker_errors(tmp_path):
+    gds = cases.ladder(tmp_path / "nomarker.gds", polyres=False)
+    expect_error(gds, "ladder", CHECK_LIST, "net rf_a_p has no resistor body (66/13)")
+
+
+def test_ladder_listed_as_gates_errors(tmp_path):
+    gds = cases.ladder(tmp_path / "gates.gds", cell_name="ladder_as_gates")
+    expect_error(gds, "ladder_as_gates", CHECK_LIST, "net rf_a_p has no gate area")
+
+
+def test_net_missing_from_layout_errors(tmp_path):
+    check_list = tmp_path / "absent_net.toml"
+    check_list.write_text('[[group]]\ncell = "ladder"\nname = "feedback"\nkind = "resistor"\n'
+                          'nets = ["rf_a_p", "rf_c_p"]\n')
+    expect_error(cases.ladder(tmp_path / "ladder.gds"), "ladder", check_list, "net rf_c_p has no label")
+
+
+def test_group_missing_from_list_errors(tmp_path):
+    gds = cases.ladder(tmp_path / "unlisted.gds", cell_name="ladder_unlisted")
+    expect_error(gds, "ladder_unlisted", CHECK_LIST, "no group or ring listed for cell ladder_unlisted")
+
+
+# Listed miss
+
+def test_listed_miss_that_fails_is_reported(tmp_path):
+    gds = cases.ladder(tmp_path / "miss.gds", cell_name="ladder_miss", moves={1: (cases.GRID, 0)})
+    report = run(gds, "ladder_miss")
+    assert not only_centroid(report).ok
+    assert "centroid feedback rf_a_p~rf_b_p offset 2.500 nm FAIL" in report.lines
+    assert "group feedback listed miss: rf_a unit drawn one grid step off" in report.lines
+    assert report.status == "MISS" and report.exit_code == 0 and not report.passed
+    assert report.lines[-1] == "LAYOUT CHECK MISS"
+
+    result = run_cli("--gds", gds, "--cell", "ladder_miss", "--list", CHECK_LIST)
+    assert result.returncode == 0
+    assert result.stdout.splitlines()[-1] == "LAYOUT CHECK MISS"
+
+
+def test_listed_miss_that_passes_fails(tmp_path):
+    report = run(cases.ladder(tmp_path / "stale.gds", cell_name="ladder_miss"), "ladder_miss")
+    assert "group feedback is listed as a miss but passes; remove its miss FAIL" in report.lines
+    assert report.exit_code == 1 and report.lines[-1] == "LAYOUT CHECK FAIL"
+
+
+def test_listed_miss_excuses_only_its_group(tmp_path):
+    gds = cases.mirror(tmp_path / "miss.gds", cell_name="mirror_miss", moves={(0, 2): cases.GRID})
+    report = run(gds, "mirror_miss")
+    assert report.status == "MISS" and report.exit_code == 0
+
+    gds = cases.mirror(tmp_path / "both.gds", cell_name="mirror_miss", moves={(1, 2): cases.GRID})
+    report = run(gds, "mirror_miss")
+    assert "group mirror_nodes listed miss: mirror row drawn one grid step off" in report.lines
+    assert "centroid mirror_outputs iref~out1 offset 2.500 nm FAIL" in report.lines
+    assert report.status == "FAIL" and report.exit_code == 1
+
+
+# Cascoded mirror
+
+def centroid_of(report, group):
+    results = [result for result in report.centroids if result.group == group]
+    assert len(results) == 1
+    return results[0]
+
+
+def test_clean_mirror_passes(tmp_path):
+    report = run(cases.mirror(tmp_path / "mirror.gds"), "mirror")
+    assert "channels mirror_nodes iref_x 4 regions 0.6000 um2" in report.lines
+    assert "ratio mirror_nodes iref_x:out1_x listed 1:2 drawn 1.0000:2.0000 ok" in report.lines
+    assert "ring mirror_ring encloses gm: 6 gates" in report.lines
+    assert report.passed
+
+
+def test_mirror_listed_in_reverse_passes(tmp_path):
+    report = run(cases.mirror(tmp_path / "mirror.gds", cell_name="mirror_reversed"), "mirror_reversed")
+    assert "ratio mirror_nodes out1_x:iref_x listed 2:1 drawn 2.0000:1.0000 ok" in report.lines
+    assert report.passed
+
+
+@pytest.mark.parametrize("row, nodes, outputs", [(0, 1.25, 0.0), (1, 1.25, 2.5)])
+def test_mirror_unit_moved_one_grid_fails(tmp_path, row, nodes, outputs):
+    report = run(cases.mirror(tmp_path / "moved.gds", moves={(row, 2): cases.GRID}), "mirror")
+
+    # A unit of iref in row 0 touches iref_x; in row 1 it touches iref_x and iref
+    assert centroid_of(report, "mirror_nodes").offset_nm == pytest.approx(nodes, abs=1e-9)
+    assert centroid_of(report, "mirror_outputs").offset_nm == pytest.approx(outputs, abs=1e-9)
+    assert report.ratio_result("mirror_nodes").ok and report.ratio_result("mirror_outputs").ok
+    assert report.exit_code == 1
+
+
+@pytest.mark.parametrize("cell", ["mirror", "mirror_reversed"])
+@pytest.mark.parametrize("pattern", ["DBABABABD", "DBABBBABD"])
+def test_mirror_extra_unit_fails(tmp_path, cell, pattern):
+    report = run(cases.mirror(tmp_path / "extra.gds", cell_name=cell, rows=(pattern, pattern)), cell)
+    assert centroid_of(report, "mirror_nodes").ok
+    assert not report.ratio_result("mirror_nodes").ok
+    assert report.exit_code == 1
+
+
+def test_mirror_listed_without_ratio_fails(tmp_path):
+    report = run(cases.mirror(tmp_path / "mirror.gds", cell_name="mirror_unit_ratio"), "mirror_unit_ratio")
+    assert "ratio mirror_nodes iref_x:out1_x listed 1:1 drawn 1.0000:2.0000 FAIL" in report.lines
+    assert report.exit_code == 1
+
+
+# MIM capacitors
+
+def test_clean_mim_array_passes(tmp_path):
+    report = run(cases.mim(tmp_path / "mim.gds"), "mim")
+    assert "plates caps ca 2 regions 32.0000 um2" in report.lines
+    assert "ring mim_ring encloses cb: 2 plates" in report.lines
+    assert report.passed
+
+
+def test_top_plate_not_shorted_to_bottom_plate(tmp_path):
+    nets = CellNets(cases.mim(tmp_path / "mim.gds"), "mim")
+    ids = {name: nets.net_ids(name) for name in ("ca", "cb", "cbot", "vss")}
+    print(f"net ids {ids}")
+    assert all(len(found) == 1 for found in ids.values())
+    assert len(set().union(*ids.values())) == 4
+
+
+@pytest.mark.parametrize("unit, move", [((0, 0), (cases.GRID, 0)), ((1, 1), (0, cases.GRID))])
+def test_mim_unit_moved_one_grid_fails(tmp_path, unit, move):
+    report = run(cases.mim(tmp_path / "moved.gds", moves={unit: move}), "mim")
+    centroid = only_centroid(report)
+    assert not centroid.ok
+    assert centroid.offset_nm == pytest.approx(cases.GRID / 2, abs=1e-9)
+    assert report.exit_code == 1
+
+
+@pytest.mark.parametrize("rows, drawn", [(("ABA", "BA"), "1.0000:0.6667"), (("AB", "BAB"), "1.0000:1.5000")])
+def test_mim_extra_unit_fails(tmp_path, rows, drawn):
+    report = run(cases.mim(tmp_path / "extra.gds", rows=rows), "mim")
+    assert f"ratio caps ca:cb listed 1:1 drawn {drawn} FAIL" in report.lines
+    assert report.exit_code == 1
+
+
+def test_mim_without_capm_errors(tmp_path):
+    gds = cases.mim(tmp_path / "nocapm.gds", capm=False)
+    with pytest.raises(CheckError) as caught:
+        run(gds, "mim")
+
+    # Without capm every via3 lands on metal 3, so the plates short first
+    assert "short ca~cb one net FAIL" in caught.value.report.lines
+    expect_error(gds, "mim", CHECK_LIST, "net ca has no MIM top plate (89/44)")

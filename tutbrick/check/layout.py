@@ -16,10 +16,14 @@ from .report import CheckError
 # sky130 layers
 NWELL = (64, 20)
 DIFF = (65, 20)
+POLY = (66, 20)
+POLYRES = (66, 13)
 NSDM = (93, 44)
 PSDM = (94, 20)
 
 # Magic writes port boxes on xx/16; they conduct like the drawing layer.
+# Diffusion conducts only as source and drain, cut at the gates, and via3 is
+# split at the MIM top plates (see CellNets).
 CONDUCTORS = {
     "diff": [(65, 20)],
     "tap": [(65, 44)],
@@ -32,9 +36,13 @@ CONDUCTORS = {
     "met2": [(69, 20), (69, 16)],
     "via2": [(69, 44)],
     "met3": [(70, 20), (70, 16)],
+    "capm": [(89, 44)],
+    "via3": [(70, 44)],
+    "met4": [(71, 20), (71, 16)],
 }
 
-# Poly and diff meet only through licon; a gate does not join them.
+# Poly and diff meet only through licon; a gate does not join them. A via3
+# cut over capm contacts the top plate, any other cut contacts metal 3.
 CONNECTIONS = [
     ("diff", "licon"),
     ("tap", "licon"),
@@ -46,6 +54,10 @@ CONNECTIONS = [
     ("via", "met2"),
     ("met2", "via2"),
     ("via2", "met3"),
+    ("via3_top", "capm"),
+    ("via3_top", "met4"),
+    ("via3_bottom", "met3"),
+    ("via3_bottom", "met4"),
 ]
 
 # Magic puts port labels on xx/16 and plain labels on xx/5.
@@ -55,11 +67,21 @@ LABELS = {
     "met1": [(68, 5), (68, 16)],
     "met2": [(69, 5), (69, 16)],
     "met3": [(70, 5), (70, 16)],
+    "met4": [(71, 5), (71, 16)],
+}
+
+# Device regions a group can match: report noun and what an empty net lacks
+KINDS = {
+    "gate": ("gates", "gate area"),
+    "channel": ("channels", "channel beside its source or drain"),
+    "resistor": ("resistors", "resistor body (66/13)"),
+    "mim": ("plates", "MIM top plate (89/44)"),
 }
 
 RING_LAYERS = ("tap", "li", "met1")
 RING_IMPLANTS = {"ptap": "psdm", "ntap": "nsdm"}
 GROUP_KEYS = {"cell", "name", "nets"}
+GROUP_OPTIONAL_KEYS = {"kind", "ratio", "miss"}
 RING_KEYS = {"cell", "name", "net", "kind", "encloses"}
 
 
@@ -70,6 +92,13 @@ class Group:
     cell: str
     name: str
     nets: tuple
+    kind: str = "gate"
+    ratio: tuple = None
+    miss: str = ""
+
+    @property
+    def weights(self):
+        return self.ratio or (1,) * len(self.nets)
 
 
 @dataclass(frozen=True)
@@ -112,13 +141,35 @@ def _names(entry, key, where):
     return tuple(value)
 
 
-def _entries(data, kind, keys, path):
+def _ratio(entry, nets, where):
+    value = entry["ratio"]
+    if (not isinstance(value, list) or len(value) != len(nets)
+            or not all(isinstance(item, int) and not isinstance(item, bool) and item > 0 for item in value)):
+        raise CheckError(f"{where}: 'ratio' must be a list of {len(nets)} positive whole numbers, one per net")
+    return tuple(value)
+
+
+def _group(entry, where):
+    nets = _names(entry, "nets", where)
+    if len(nets) < 2:
+        raise CheckError(f"{where}: a group needs at least two nets")
+    kind = entry.get("kind", "gate")
+    if kind not in KINDS:
+        raise CheckError(f"{where}: kind {kind!r} is not one of {', '.join(KINDS)}")
+    ratio = _ratio(entry, nets, where) if "ratio" in entry else None
+    miss = entry.get("miss", "")
+    if "miss" in entry and (not isinstance(miss, str) or not miss.strip()):
+        raise CheckError(f"{where}: 'miss' must give the reason as text")
+    return Group(_text(entry, "cell", where), _text(entry, "name", where), nets, kind, ratio, miss)
+
+
+def _entries(data, kind, keys, path, optional=frozenset()):
     entries = data.get(kind, [])
     if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
         raise CheckError(f"{path}: '{kind}' must be an array of tables ([[{kind}]])")
     for index, entry in enumerate(entries):
         where = f"{path}: {kind} #{index + 1}"
-        unknown = sorted(set(entry) - keys)
+        unknown = sorted(set(entry) - keys - optional)
         if unknown:
             raise CheckError(f"{where}: unknown key {', '.join(unknown)}")
         missing = sorted(keys - set(entry))
@@ -143,11 +194,8 @@ def load_list(path):
 
     # Parse groups
     groups = []
-    for where, entry in _entries(data, "group", GROUP_KEYS, path):
-        nets = _names(entry, "nets", where)
-        if len(nets) < 2:
-            raise CheckError(f"{where}: a group needs at least two nets")
-        groups.append(Group(_text(entry, "cell", where), _text(entry, "name", where), nets))
+    for where, entry in _entries(data, "group", GROUP_KEYS, path, GROUP_OPTIONAL_KEYS):
+        groups.append(_group(entry, where))
 
     # Parse rings
     rings = []
@@ -174,7 +222,7 @@ def load_list(path):
     return CheckList(groups, rings)
 
 
-# Gate-area moments
+# Area moments
 
 @dataclass(frozen=True)
 class Moments:
@@ -189,7 +237,7 @@ class Moments:
                 and self.my2 * other.area == other.my2 * self.area)
 
 
-def gate_moments(region):
+def area_moments(region):
     area = mx2 = my2 = 0
     for polygon in region.each_merged():
         for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
@@ -197,7 +245,7 @@ def gate_moments(region):
             if piece.area2() == 0:
                 continue
             if not piece.is_box():
-                raise CheckError(f"gate region near {box} is not Manhattan")
+                raise CheckError(f"device region near {box} is not Manhattan")
             size = box.width() * box.height()
             area += size
             mx2 += size * (box.left + box.right)
@@ -236,17 +284,32 @@ class CellNets:
         self.dbu = layout.dbu
         self.nm_per_dbu = Fraction(repr(layout.dbu)) * 1000
 
-        # Trace conductors
+        # Read conductors
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
         self.layers = {}
         for name, specs in CONDUCTORS.items():
-            regions = [self.l2n.make_polygon_layer(layout.layer(*spec), f"{name}_{spec[0]}_{spec[1]}")
-                       for spec in specs]
+            self.layers[name] = [self.l2n.make_polygon_layer(layout.layer(*spec), f"{name}_{spec[0]}_{spec[1]}")
+                                 for spec in specs]
+
+        # Cut diffusion at the gates, so that source and drain are apart
+        poly = self.layers["poly"][0] + self.layers["poly"][1]
+        source_drain = self.layers["diff"][0] - poly
+        self.l2n.register(source_drain, "source_drain")
+        self.layers["diff"] = [source_drain]
+
+        # Split via3 into top-plate contacts and metal 3 vias
+        via3, capm = self.layers.pop("via3")[0], self.layers["capm"][0]
+        self.layers["via3_top"] = [via3.interacting(capm)]
+        self.layers["via3_bottom"] = [via3.not_interacting(capm)]
+        self.l2n.register(self.layers["via3_top"][0], "via3_top")
+        self.l2n.register(self.layers["via3_bottom"][0], "via3_bottom")
+
+        # Trace conductors
+        for name, regions in self.layers.items():
             for region in regions:
                 self.l2n.connect(region)
             for region in regions[1:]:
                 self.l2n.connect(regions[0], region)
-            self.layers[name] = regions
         for lower, upper in CONNECTIONS:
             for region_a in self.layers[lower]:
                 for region_b in self.layers[upper]:
@@ -274,6 +337,8 @@ class CellNets:
 
         # Collect unconnected layers
         self.diff = self._flat(layout, cell, DIFF)
+        self.gate_area = (self._flat(layout, cell, POLY) & self.diff).merged()
+        self.polyres = self._flat(layout, cell, POLYRES)
         self.nwell = self._flat(layout, cell, NWELL)
         self.implants = {"nsdm": self._flat(layout, cell, NSDM), "psdm": self._flat(layout, cell, PSDM)}
 
@@ -307,6 +372,29 @@ class CellNets:
     def gates(self, label):
         return (self.shapes(label, "poly") & self.diff).merged()
 
+    def channels(self, label):
+        return self.gate_area.interacting(self.shapes(label, "diff"))
+
+    def resistors(self, label):
+        return (self.polyres & self.shapes(label, "poly")).merged()
+
+    def plates(self, label):
+        return self.shapes(label, "capm")
+
+    def devices(self, label, kind):
+        finders = {"gate": self.gates, "channel": self.channels, "resistor": self.resistors, "mim": self.plates}
+        return finders[kind](label)
+
+    def all_devices(self, label):
+        """Every device region a ring can enclose, counted by kind."""
+        region, counts = db.Region(), {}
+        for kind in KINDS:
+            found = self.devices(label, kind)
+            if not found.is_empty():
+                counts[KINDS[kind][0]] = found.count()
+                region += found
+        return region.merged(), counts
+
 
 # Report
 
@@ -328,6 +416,15 @@ class CentroidResult:
 
 
 @dataclass
+class RatioResult:
+    group: str
+    nets: tuple
+    listed: tuple
+    areas: tuple
+    ok: bool
+
+
+@dataclass
 class RingResult:
     ring: str
     layer: str
@@ -338,10 +435,30 @@ class RingResult:
 @dataclass
 class Report(reporting.Report):
     centroids: list = field(default_factory=list)
+    ratios: list = field(default_factory=list)
     rings: list = field(default_factory=list)
+    excused: list = field(default_factory=list)
     worst_offset_nm: float = None
     worst_group: str = None
     title = "LAYOUT CHECK"
+
+    # Failures that all belong to groups listed as misses read MISS, not FAIL.
+    @property
+    def status(self):
+        status = super().status
+        if status == "FAIL" and all(line in self.excused for line in self.failures):
+            return "MISS"
+        return status
+
+    @property
+    def exit_code(self):
+        return {"PASS": 0, "MISS": 0, "FAIL": 1, "ERROR": 2}[self.status]
+
+    def ratio_result(self, group):
+        for result in self.ratios:
+            if result.group == group:
+                return result
+        return None
 
     def ring_result(self, ring, layer):
         for result in self.rings:
@@ -359,14 +476,15 @@ def _check_shorts(report, nets, names):
 
 
 def _check_group(report, nets, group):
+    noun, lack = KINDS[group.kind]
     moments = {}
     for net in group.nets:
-        gates = nets.gates(net)
-        if gates.is_empty():
-            raise CheckError(f"group {group.name}: net {net} has no gate area")
-        moments[net] = gate_moments(gates)
+        devices = nets.devices(net, group.kind)
+        if devices.is_empty():
+            raise CheckError(f"group {group.name}: net {net} has no {lack}")
+        moments[net] = area_moments(devices)
         area_um2 = float(Fraction(moments[net].area) * (nets.nm_per_dbu / 1000) ** 2)
-        report.say(f"gates {group.name} {net} {gates.count()} regions {area_um2:.4f} um2")
+        report.say(f"{noun} {group.name} {net} {devices.count()} regions {area_um2:.4f} um2")
 
     worst = 0.0
     for first, second in itertools.combinations(group.nets, 2):
@@ -375,11 +493,21 @@ def _check_group(report, nets, group):
         report.centroids.append(CentroidResult(group.name, first, second, dx, dy, offset, ok))
         report.verdict(f"centroid {group.name} {first}~{second} offset {format_nm(offset)} nm", ok)
         worst = max(worst, offset)
+
+    # Compare areas with the listed ratio
+    weights = group.weights
+    areas = tuple(moments[net].area for net in group.nets)
+    ok = all(areas[first] * weights[second] == areas[second] * weights[first]
+             for first, second in itertools.combinations(range(len(areas)), 2))
+    drawn = ":".join(f"{float(Fraction(area * weights[0], areas[0])):.4f}" for area in areas)
+    report.ratios.append(RatioResult(group.name, group.nets, weights, areas, ok))
+    report.verdict(f"ratio {group.name} {':'.join(group.nets)} listed {':'.join(map(str, weights))} "
+                   f"drawn {drawn}", ok)
     return worst
 
 
-def _enclosing_loop(loops, gates, encloses):
-    """First loop whose holes hold all listed gates, else the nets it leaves out.
+def _enclosing_loop(loops, devices, encloses):
+    """First loop whose holes hold all listed devices, else the nets it leaves out.
 
     The holes are taken together, so a strap of the ring's own net across the
     inside, which splits the hole, still counts as one closed ring.
@@ -389,7 +517,7 @@ def _enclosing_loop(loops, gates, encloses):
         holes = db.Region()
         for index in range(loop.holes()):
             holes.insert(db.Polygon(list(loop.each_point_hole(index))))
-        missing = [name for name in encloses if not (gates[name] - holes).is_empty()]
+        missing = [name for name in encloses if not (devices[name] - holes).is_empty()]
         if not missing:
             return loop, []
         if len(missing) < len(best_missing):
@@ -398,11 +526,13 @@ def _enclosing_loop(loops, gates, encloses):
 
 
 def _check_ring(report, nets, ring):
-    gates = {}
+    devices = {}
     for name in ring.encloses:
-        gates[name] = nets.gates(name)
-        if gates[name].is_empty():
-            raise CheckError(f"ring {ring.name}: net {name} has no gate area")
+        devices[name], counts = nets.all_devices(name)
+        if devices[name].is_empty():
+            raise CheckError(f"ring {ring.name}: net {name} has no gate, channel, resistor body or MIM plate")
+        found = ", ".join(f"{count} {noun}" for noun, count in counts.items())
+        report.say(f"ring {ring.name} encloses {name}: {found}")
 
     tap_loop = None
     for layer in RING_LAYERS:
@@ -411,7 +541,7 @@ def _check_ring(report, nets, ring):
             status, ok = "absent", False
         else:
             loops = [polygon for polygon in shapes.each() if polygon.holes() > 0]
-            loop, missing = _enclosing_loop(loops, gates, ring.encloses)
+            loop, missing = _enclosing_loop(loops, devices, ring.encloses)
             if not loops:
                 status, ok = "open", False
             elif loop is None:
@@ -471,9 +601,18 @@ def run_checks(report, gds_path, cell, list_path):
     _check_shorts(report, nets, names)
 
     for group in checks.groups:
+        start = len(report.failures)
         offset = _check_group(report, nets, group)
         if report.worst_group is None or offset > report.worst_offset_nm:
             report.worst_offset_nm, report.worst_group = offset, group.name
+
+        # Hold a listed miss to the list
+        failed = report.failures[start:]
+        if group.miss and failed:
+            report.excused.extend(failed)
+            report.say(f"group {group.name} listed miss: {group.miss}")
+        elif group.miss:
+            report.verdict(f"group {group.name} is listed as a miss but passes; remove its miss", False)
 
     for ring in checks.rings:
         _check_ring(report, nets, ring)
