@@ -21,6 +21,7 @@ RULES = {
     "M2_WIDTH": "m2.1", "M2_SPACE": "m2.2", "M2_ENCLOSE_VIA": "m2.4", "M2_ENCLOSE_VIA_END": "m2.5",
     "VIA2": "via2.1a", "VIA2_SPACE": "via2.2", "M2_ENCLOSE_VIA2": "via2.4",
     "M3_WIDTH": "m3.1", "M3_SPACE": "m3.2", "M3_ENCLOSE_VIA2": "m3.4", "M3_ENCLOSE_VIA2_END": "via2.5",
+    "RES_HEAD": "licon.1c", "RES_SPACE": "poly.2", "RES_DIFF_SPACE": "poly.9",
 }
 
 
@@ -70,3 +71,30 @@ def test_tap_reach_matches_magic():
         total = reach_grown(text, layer)
         print(f"{layer}: {total} nm")
         assert total == tech.TAP_REACH
+
+
+def test_resistor_rules_match_magic():
+    with open(tech.magic_tech()) as handle:
+        text = handle.read().replace("\\\n", " ")
+    print("reading the xhrpoly rules and devices in Magic's technology file")
+    assert re.search(rf"^\s*width xhrpoly {tech.RES_BODY_MIN}\s", text, re.M)
+    assert re.search(rf"^\s*extend\s+xpc/a xhrpoly,uhrpoly {tech.RES_HEAD}\s", text, re.M)
+    for width, model in tech.RES_MODELS.items():
+        device = re.search(rf"device rsubcircuit sky130_fd_pr__{model}\s+xhrpoly\s+xpc\s+\S+\s+error\s+"
+                           rf"w>([0-9.]+) w<([0-9.]+) l=l\+([0-9.]+)", text)
+        assert device, f"{model} is not extracted from xhrpoly"
+        low, high, extra = (round(float(value) * 1000) for value in device.groups())
+        print(f"{model}: w from {low} to {high} nm, l plus {extra} nm")
+        assert low < width < high
+        assert extra == tech.RES_CONTACT_LENGTH
+
+
+def test_resistor_length_minimum_matches_kit():
+    path = tech.magic_rc().replace("sky130A.magicrc", "sky130A.tcl")
+    with open(path) as handle:
+        text = handle.read()
+    for model in tech.RES_MODELS.values():
+        defaults = re.search(rf"proc sky130::sky130_fd_pr__{model}_defaults .*?lmin ([0-9.]+)", text, re.S)
+        assert defaults, f"{model} has no defaults in {path}"
+        print(f"{model}: lmin {defaults.group(1)} um")
+        assert round(float(defaults.group(1)) * 1000) == tech.RES_LENGTH_MIN

@@ -2,10 +2,11 @@
 
 from dataclasses import dataclass, field
 
-from . import xschem
+from . import tech, xschem
 from .geometry import Rect, Shapes
 from .primitives.diffpair import RING_GAP, RING_WIDTH, DiffPair, w_max
 from .primitives.guardring import GuardRing
+from .primitives.ladder import Ladder
 
 
 @dataclass
@@ -61,9 +62,44 @@ def mirror_cells():
     return []
 
 
+def ladder_in_ring(name, ladder):
+    """A resistor ladder inside a ptap guard ring, its dummies and body tied to the ring."""
+    # copy the ladder, leaving its body label to the ring's net
+    shapes = Shapes()
+    shapes.add(ladder.shapes, labels=False)
+    for label in ladder.shapes.labels:
+        if label.text != "b":
+            shapes.label(label.text, label.layer, label.rect, label.port)
+
+    # ring it clear of the resistors by poly.9
+    inner = ladder.shapes.bbox().grown(max(RING_GAP, tech.RES_DIFF_SPACE))
+    ring = GuardRing(name=f"{name}_ring", kind="ptap", inner=inner, width=RING_WIDTH)
+    shapes.add(ring.shapes)
+
+    # tie the dummy heads to the ring in metal 1
+    reach = ring.width // 2
+    for side, metal in ladder.ties:
+        if side == "left":
+            shapes.paint("metal1", Rect(inner.x0 - reach, metal.y0, metal.x1, metal.y1))
+        else:
+            shapes.paint("metal1", Rect(metal.x0, metal.y0, inner.x1 + reach, metal.y1))
+
+    pins = ladder.pins[:-1] + (ring.net,)
+    nets = {pin: pin for pin in ladder.pins}
+    nets["b"] = ring.net
+    return Cell(name, pins, shapes, blocks=[("x1", ladder, nets)], primitives=[ladder, ring])
+
+
 def ladder_cells():
     """The gain ladder and the ladder at its smallest legal sizes."""
-    return []
+    # The 1.41 um width is provisional until the sizing code sets the unit.
+    # A body of 42.19 um (L = 42.35 um) is 10 kOhm at tt and 27 C in ngspice.
+    gain = Ladder(name="ladder_units", w=1410, l=42190,
+                  groups=(("rin_a", 1), ("rin_b", 1), ("rf_a", 10), ("rf_b", 10)),
+                  twins=(("rin_a", "rin_b"), ("rf_a", "rf_b")), dummies=2)
+    smallest = Ladder(name="ladder_min_units", w=350, l=350,
+                      groups=(("ra", 1), ("rb", 1)), twins=(("ra", "rb"),), dummies=1)
+    return [ladder_in_ring("ladder", gain), ladder_in_ring("ladder_min", smallest)]
 
 
 def mimcap_cells():

@@ -62,6 +62,22 @@ M3_SPACE = 300  # m3.2
 M3_ENCLOSE_VIA2 = 65  # m3.4
 M3_ENCLOSE_VIA2_END = 85  # via2.5
 
+# precision poly resistor (res_high_po), drawn as Magic's xhrpoly body
+# between two xpolycontact heads, with its model for each fixed body width
+RES_MODELS = {
+    350: "res_high_po_0p35",
+    690: "res_high_po_0p69",
+    1410: "res_high_po_1p41",
+    2850: "res_high_po_2p85",
+    5730: "res_high_po_5p73",
+}
+RES_HEAD = 2160  # licon.1c + li.5, head past the body, Magic's "extend xpc/a xhrpoly"
+RES_SPACE = 210  # poly.2, between precision resistors in Magic's rules
+RES_DIFF_SPACE = 480  # poly.9, resistor to diffusion
+RES_BODY_MIN = 350  # poly.1a for P+ poly, Magic's "width xhrpoly"
+RES_LENGTH_MIN = 500  # lmin of the kit's res_high_po parameters in sky130A.tcl, on the models' L
+RES_CONTACT_LENGTH = 160  # Magic extracts l as the body plus 80 nm into each head
+
 # latch-up: a tap contact reaches diffusion within 15 um of its centre (LU.2,
 # LU.3 in Magic's full rules, which grow the contact's edge by this much)
 TAP_REACH = 14915
