@@ -5,7 +5,7 @@ import random
 import pytest
 
 from tutbrick import magic, tech
-from tutbrick.cells import all_cells, pair_in_ring, ring_alone
+from tutbrick.cells import all_cells, ladder_cells, mimcap_cells, mirror_cells, pair_in_ring, ring_alone
 from tutbrick.geometry import Rect, Shapes
 from tutbrick.primitives import diffpair
 from tutbrick.primitives.base import ParameterError
@@ -275,5 +275,8 @@ def test_rect_grid():
 def test_cells_build():
     names = [cell.name for cell in all_cells()]
     print(f"cells: {names}")
-    assert names == ["input_pair", "pfet_pair", "ptap_ring", "ntap_ring", "pair_nfet_min", "pair_pfet_min",
-                     "pair_abba_wmax", "pair_quad_wmax", "pair_odd_grid"]
+    assert names[:9] == ["input_pair", "pfet_pair", "ptap_ring", "ntap_ring", "pair_nfet_min", "pair_pfet_min",
+                         "pair_abba_wmax", "pair_quad_wmax", "pair_odd_grid"]
+    added = mirror_cells() + ladder_cells() + mimcap_cells()
+    assert names[9:] == [cell.name for cell in added]
+    assert {"mimcap", "mimcap_min"} <= set(names)

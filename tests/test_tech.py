@@ -21,6 +21,11 @@ RULES = {
     "M2_WIDTH": "m2.1", "M2_SPACE": "m2.2", "M2_ENCLOSE_VIA": "m2.4", "M2_ENCLOSE_VIA_END": "m2.5",
     "VIA2": "via2.1a", "VIA2_SPACE": "via2.2", "M2_ENCLOSE_VIA2": "via2.4",
     "M3_WIDTH": "m3.1", "M3_SPACE": "m3.2", "M3_ENCLOSE_VIA2": "m3.4", "M3_ENCLOSE_VIA2_END": "via2.5",
+    "VIA3": "via3.1", "VIA3_SPACE": "via3.2", "M3_ENCLOSE_VIA3": "via3.4", "M3_ENCLOSE_VIA3_END": "via3.5",
+    "M4_WIDTH": "m4.1", "M4_SPACE": "m4.2", "M4_ENCLOSE_VIA3": "m4.3", "M4_WIDE_SPACE": "m4.5ab",
+    "CAPM_WIDTH": "capm.1", "CAPM_SPACE": "capm.2a", "CAPM_PLATE_SPACE": "capm.2b", "M3_ENCLOSE_CAPM": "capm.3",
+    "CAPM_ENCLOSE_VIA3": "capm.4", "CAPM_VIA2_SPACE": "capm.8", "CAPM_M3_SPACE": "capm.11",
+    "MIMCC_WIDTH": "via3.1",
 }
 
 

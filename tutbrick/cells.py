@@ -6,6 +6,7 @@ from . import xschem
 from .geometry import Rect, Shapes
 from .primitives.diffpair import RING_GAP, RING_WIDTH, DiffPair, w_max
 from .primitives.guardring import GuardRing
+from .primitives.mimcap import MimCap
 
 
 @dataclass
@@ -66,9 +67,19 @@ def ladder_cells():
     return []
 
 
+def mim_alone(name, mim):
+    """A MIM array on its own, its pins as the cell's."""
+    shapes = Shapes()
+    shapes.add(mim.shapes)
+    return Cell(name, mim.pins, shapes, blocks=[("x1", mim, {pin: pin for pin in mim.pins})], primitives=[mim])
+
+
 def mimcap_cells():
     """The Miller capacitors and the capacitor at its smallest legal sizes."""
-    return []
+    # Four 11 um units give 0.997 pF a side at tt.
+    miller = MimCap(name="mimcap_mc", w=11000, l=11000, groups={"ca": 4, "cb": 4})
+    smallest = MimCap(name="mimcap_min_mc", w=2000, l=2000, groups={"ca": 1, "cb": 1})
+    return [mim_alone("mimcap", miller), mim_alone("mimcap_min", smallest)]
 
 
 def all_cells():

@@ -62,6 +62,26 @@ M3_SPACE = 300  # m3.2
 M3_ENCLOSE_VIA2 = 65  # m3.4
 M3_ENCLOSE_VIA2_END = 85  # via2.5
 
+# via3 and metal 4
+VIA3 = 200  # via3.1
+VIA3_SPACE = 200  # via3.2
+M3_ENCLOSE_VIA3 = 60  # via3.4
+M3_ENCLOSE_VIA3_END = 90  # via3.5
+M4_WIDTH = 300  # m4.1
+M4_SPACE = 300  # m4.2
+M4_ENCLOSE_VIA3 = 65  # m4.3
+M4_WIDE_SPACE = 400  # m4.5ab, beside metal 4 wider than 3 um
+
+# MIM capacitor (capm over metal 3)
+CAPM_WIDTH = 1000  # capm.1
+CAPM_SPACE = 840  # capm.2a
+CAPM_PLATE_SPACE = 1200  # capm.2b, bottom plate to bottom plate
+M3_ENCLOSE_CAPM = 140  # capm.3
+CAPM_ENCLOSE_VIA3 = 140  # capm.4, Magic asks 80 of mimcc, which carries the 60 nm border
+CAPM_VIA2_SPACE = 100  # capm.8 in Magic's rules, to via2 drawn with its 40 nm border
+CAPM_M3_SPACE = 1340  # capm.11 in Magic's rules, to metal 3 that does not surround the capm
+MIMCC_WIDTH = 320  # via3.1 + 2 * via3.4, Magic's width of mimcc
+
 # latch-up: a tap contact reaches diffusion within 15 um of its centre (LU.2,
 # LU.3 in Magic's full rules, which grow the contact's edge by this much)
 TAP_REACH = 14915
