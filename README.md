@@ -30,6 +30,10 @@ CI runs `.ci/run` on a fresh clone with an empty HOME. It runs `make` and `make 
 | pair_abba_wmax | nfet_01v8 pair at the widest finger an ABBA row accepts (12 fingers of 26.09 um x 1 um per side), in a P+ ring, at the edge of LU.2 | da, db, ga, gb, s, vss |
 | pair_quad_wmax | pfet_01v8 pair at the widest finger a quad accepts (24 fingers of 13.045 um x 1 um per side), in an N+ ring, at the edge of LU.3 | da, db, ga, gb, s, vdd |
 | pair_odd_grid | nfet_01v8 quad, 28 fingers of 1.855 um x 0.195 um per side, three dummies at each row end, whose dummy groups are an odd number of grid steps wide, in a P+ ring | da, db, ga, gb, s, vss |
+| ladder | the gain ladder: res_high_po units of 1.41 um x 42.19 um (10 kOhm at tt), rin_a and rin_b of one unit, rf_a and rf_b of ten units in series, two dummies at each end, in a P+ ring. The unit size is provisional until the sizing code sets it | rin_a_p, rin_a_m, rin_b_p, rin_b_m, rf_a_p, rf_a_m, rf_b_p, rf_b_m, vss |
+| ladder_min | ladder at the generator's smallest sizes: two res_high_po units of 0.35 um x 0.35 um, one dummy at each end, in a P+ ring | ra_p, ra_m, rb_p, rb_m, vss |
+| mimcap | two matched Miller capacitors ca and cb of 0.997 pF at tt, each four cap_mim_m3_1 units of 11 um x 11 um, AB over BA | ca_top, ca_bot, cb_top, cb_bot |
+| mimcap_min | MIM array at the generator's smallest sizes: one 2 um x 2 um unit in each of ca and cb | ca_top, ca_bot, cb_top, cb_bot |
 
 The cells are defined in `tutbrick/cells.py`. The primitives are described in `doc/primitives.rst`, the layout check in `doc/layout_check.rst`, the block in `doc/chopamp.rst`, and the review of the plan in `doc/design_review.rst`.
 
