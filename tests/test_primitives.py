@@ -276,4 +276,4 @@ def test_cells_build():
     names = [cell.name for cell in all_cells()]
     print(f"cells: {names}")
     assert names == ["input_pair", "pfet_pair", "ptap_ring", "ntap_ring", "pair_nfet_min", "pair_pfet_min",
-                     "pair_abba_wmax", "pair_quad_wmax", "pair_odd_grid"]
+                     "pair_abba_wmax", "pair_quad_wmax", "pair_odd_grid", "mirror", "mirror_min"]

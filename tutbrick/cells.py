@@ -2,10 +2,11 @@
 
 from dataclasses import dataclass, field
 
-from . import xschem
-from .geometry import Rect, Shapes
+from . import tech, xschem
+from .geometry import Label, Rect, Shapes
 from .primitives.diffpair import RING_GAP, RING_WIDTH, DiffPair, w_max
 from .primitives.guardring import GuardRing
+from .primitives.mirror import Mirror
 
 
 @dataclass
@@ -56,9 +57,52 @@ def ring_alone(name, kind, width, height, ring_width=RING_WIDTH):
     return Cell(name, ring.pins, ring.shapes, primitives=[ring])
 
 
+def mirror_in_ring(name, mirror, kind):
+    """A cascoded mirror inside its guard ring, with rail, bulk and dummy gates on the ring."""
+    shapes = Shapes()
+    shapes.add(mirror.shapes, labels=False)
+    for label in mirror.shapes.labels:
+        if label.text not in ("rail", "b"):
+            shapes.labels.append(Label(label.text, label.layer, label.rect, label.port))
+    inner = mirror.shapes.bbox().grown(RING_GAP)
+    ring = GuardRing(name=f"{name}_ring", kind=kind, inner=inner, width=RING_WIDTH)
+    shapes.add(ring.shapes)
+
+    # tie the dummy bars to the ring in metal 1
+    reach = ring.width // 2
+    for side, metal in mirror.ties:
+        if side == "left":
+            shapes.paint("metal1", Rect(inner.x0 - reach, metal.y0, metal.x1, metal.y1))
+        else:
+            shapes.paint("metal1", Rect(metal.x0, metal.y0, inner.x1 + reach, metal.y1))
+
+    # run the rail bus out to both sides of the ring in metal 2
+    bus = mirror.rail_bus
+    half = tech.VIA // 2
+    for center in (inner.x0 - ring.width // 2, inner.x1 + ring.width // 2):
+        shapes.paint("via1", Rect(center - half, bus.center_y - half, center + half, bus.center_y + half))
+        end = tech.M2_ENCLOSE_VIA_END + half
+        shapes.paint("metal2", Rect(min(center - end, bus.x0), bus.y0, max(center + end, bus.x1), bus.y1))
+
+    pins = tuple(mirror.branches) + ("gm", "gc", ring.net)
+    nets = {pin: pin for pin in mirror.pins}
+    nets["rail"] = ring.net
+    nets["b"] = ring.net
+    return Cell(name, pins, shapes, blocks=[("x1", mirror, nets)], primitives=[mirror, ring])
+
+
 def mirror_cells():
     """The bias mirror and the mirror at its smallest legal sizes."""
-    return []
+    # Provisional sizes for 10 uA per unit at about 0.2 V overdrive at tt;
+    # the sizing code sets the final values.
+    bias = Mirror(name="mirror_cm", flavour="nfet_01v8", w_mirror=2200, l_mirror=2000,
+                  w_cascode=900, l_cascode=1000, ratios=(1, 2, 4), dummies=1)
+    smallest = Mirror(name="mirror_min_cm", flavour="pfet_01v8", w_mirror=420, l_mirror=150,
+                      w_cascode=420, l_cascode=150, ratios=(1, 1), dummies=1)
+    return [
+        mirror_in_ring("mirror", bias, "ptap"),
+        mirror_in_ring("mirror_min", smallest, "ntap"),
+    ]
 
 
 def ladder_cells():
