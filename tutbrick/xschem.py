@@ -9,6 +9,7 @@ DEVICE_PITCH = 200
 
 # pin offsets of the kit's symbols (sky130_fd_pr/*fet*.sym, res_high_po_*.sym, cap_mim_m3_1.sym)
 MOS_PINS = {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)}
+PMOS_PINS = {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)}
 RES_PINS = {"p": (0, -30), "m": (0, 30), "b": (-20, 0)}
 CAP_PINS = {"c0": (0, -30), "c1": (0, 30)}
 
@@ -66,7 +67,9 @@ def kit_instance(device):
     if len(device) == 9:
         _, flavour, d, g, s, b, w, l, nf = device
         attributes = f"name={name}\nL={um(l)}\nW={um(w)}\nnf={nf}\nmult=1\nmodel={flavour}\nspiceprefix=X\n"
-        return attributes, {MOS_PINS[pin]: net for pin, net in zip("dgsb", (d, g, s, b))}
+        # The kit's pfet symbols have the source on top, the nfets the drain.
+        pins = PMOS_PINS if flavour.startswith("pfet") else MOS_PINS
+        return attributes, {pins[pin]: net for pin, net in zip("dgsb", (d, g, s, b))}
     raise ValueError(f"device {device!r} is neither a MOS, a res_high_po nor a cap_mim_m3_1 tuple")
 
 
