@@ -76,13 +76,13 @@ Guard ring
 
 A ring of any legal width is drawn on the grid. Where the width leaves an odd number of grid steps beside the contacts, the contacts sit half a grid step nearer the outer edge (``ptap_ring`` is drawn 0.415 um wide to hold this case).
 
-Cells
------
+Pair and ring cells
+-------------------
 
 ``tutbrick/cells.py`` places a pair inside its ring with a 0.6 um gap, and ties the dummy gate pads to the ring in metal 1. ``ring_alone(name, kind, width, height)`` draws a ring on its own around a box given in nm. Every cell that ``all_cells()`` returns is drawn by ``make``, listed in ``signoff/chopamp.toml``, and signed off on its own.
 
-Example
--------
+Pair example
+------------
 
 .. code-block:: python
 
@@ -93,3 +93,279 @@ Example
                    fingers=24, pattern="quad")
    cell = pair_in_ring("my_pair", pair, "ptap")
    print(cell.schematic())
+
+Cascoded current mirror
+-----------------------
+
+``Mirror`` draws a cascoded current mirror with one reference branch and one or more output branches. Each branch is a mirror device in series with its cascode device, and the branches are sized in whole units by ``ratios``. For example, ``ratios=(1, 2, 4)`` gives the reference one unit, ``out1`` two units and ``out2`` four units.
+
+A unit is two fingers around one drain on a diffusion island of its own. The cascode's source is its branch's internal node, so no two branches may share a diffusion strip, and the mirror row is built the same way so that every unit in both rows sees the same surroundings. The mirror units lie in a lower row and the cascode units in an upper row. Each cascode unit sits directly above the mirror unit it is joined to, at one pitch for both rows. The order of the units is a palindrome, so every branch's gate area has its centroid at the middle of its row, exactly, in both rows.
+
+A palindrome has room for only one branch with an odd number of units. When more than one ratio is odd, as in ``(1, 1)`` or ``(1, 3)``, every ratio step is drawn as two units, and the schematic and the finger counts double with it. ``step_units(ratios)`` tells you which case applies. A dummy island of ``dummies`` fingers closes each end of both rows at the same spacing as the units. Dummy gates and dummy diffusion are on the bulk pin ``b``, so the dummies are off.
+
+The gate bar ``gm`` runs below the mirror row in poly, strapped with li and metal 1 along its length. The rail is a metal-2 bus over the mirror row. Between the rows, each unit has a metal-1 plate that joins its mirror drain to its two cascode sources, and one metal-2 track per branch joins the plates of that branch. The cascode gate bar ``gc`` runs above the cascode row in poly and li. It has a metal-1 strap only at its two ends, because every cascode drain crosses the bar in metal 1 on the way to its branch's metal-2 track above the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Net
+     - Where
+   * - ``iref``
+     - drain of the reference cascode, where the reference current enters
+     - metal-2 track above the cascode row
+   * - ``out1`` to ``outN``
+     - drain of each output cascode
+     - metal-2 tracks above the cascode row
+   * - ``gm``
+     - mirror gates
+     - metal 1 on the bar below the mirror row
+   * - ``gc``
+     - cascode gates
+     - metal-1 strap at the right end of the bar above the cascode row
+   * - ``rail``
+     - mirror sources
+     - metal-2 bus over the mirror row
+   * - ``b``
+     - bulk and dummies
+     - metal 1 on the left dummy bar of the cascode row
+
+Each branch's internal node (mirror drain and cascode source) carries a plain label, not a port, on one of its metal-1 plates: ``iref_x``, ``out1_x`` and so on. The layout check finds each branch's mirror and cascode devices together by these labels, and the cascodes alone by the outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Legal values
+   * - ``flavour``
+     - device
+     - ``nfet_01v8``, ``nfet_01v8_lvt``, ``pfet_01v8``, ``pfet_01v8_lvt``
+   * - ``w_mirror``, ``w_cascode``
+     - width of one finger
+     - 0.42 um to 13.585 um (latch-up, see below)
+   * - ``l_mirror``, ``l_cascode``
+     - gate length
+     - the flavour's minimum (0.15 um, or 0.35 um for ``pfet_01v8_lvt``) to 100 um
+   * - ``ratios``
+     - units of each branch, the reference first
+     - a tuple of 2 to 8 ints (one reference and 1 to 7 outputs), each from 1 to 16
+   * - ``dummies``
+     - dummy fingers at each row end
+     - 1 to 4
+
+A refused parameter raises ``ParameterError`` with the parameter's name, the value as you gave it and its legal range. A bad entry of ``ratios`` is named by its index, for example ``ratios[1] = 2.0 (float)``. Two limits depend on more than one parameter:
+
+* The row, dummies included, must be at most 2 mm long, for the same reason as the pair's rows. The unit pitch follows the longer of the two gate lengths, so many units with long gates are refused.
+* The finger width is limited by latch-up. The mirror's only taps are the guard ring that ``mirror_in_ring`` draws 0.6 um outside it. Each row must be reached from its own side of the ring within 15 um (LU.2 for N diffusion, LU.3 for P diffusion), which gives 13.585 um for either row. A mirror drawn in its ring at this width passed Magic's DRC, and the same mirror 50 nm wider failed LU.2 as an nfet and LU.3 as a pfet.
+
+The schematic holds one mirror device ``MM_<branch>`` and one cascode device ``MC_<branch>`` per branch, with W the total width and nf the finger count, and one device for the dummies of each row. LVS merges the drawn fingers into these.
+
+Mirror cells
+~~~~~~~~~~~~
+
+``mirror_in_ring(name, mirror, kind)`` places a mirror inside a guard ring with a 0.6 um gap. The dummy bars are tied to the ring in metal 1, and the rail bus runs out in metal 2 to both sides of the ring, so ``rail`` and ``b`` both join the ring's net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Mirror
+     - Pins
+   * - ``mirror``
+     - the block's bias mirror, ``nfet_01v8`` in a ``ptap`` ring, ratios (1, 2, 4), mirror 2.2 um / 2 um and cascode 0.9 um / 1 um per finger, one dummy. These sizes are provisional and give about 0.2 V overdrive at 10 uA per unit at tt.
+     - ``iref``, ``out1``, ``out2``, ``gm``, ``gc``, ``vss``
+   * - ``mirror_min``
+     - the smallest legal sizes, ``pfet_01v8`` in an ``ntap`` ring, 0.42 um / 0.15 um for both devices, ratios (1, 1), one dummy
+     - ``iref``, ``out1``, ``gm``, ``gc``, ``vdd``
+
+Both cells pass DRC, LVS and PEX in ``signoff run signoff/chopamp.toml``, which ``make test`` runs. A further 15 sets were drawn in their rings and run once outside CI through ``signoff run --only drc,lvs,pex``, and all 15 passed: 12 random legal sets at seed 20261221 (``nfet_01v8``, ``nfet_01v8_lvt`` and ``pfet_01v8_lvt``, 2 to 5 branches with ratios up to 8, l up to 10 um, 1 to 4 dummies), both widths at 13.585 um with 0.15 um gates and four dummies, a ``pfet_01v8_lvt`` mirror with ratios (3, 1, 4, 1, 5), and eight branches.
+
+Example
+~~~~~~~
+
+.. code-block:: python
+
+   from tutbrick.primitives.mirror import Mirror
+   from tutbrick.cells import mirror_in_ring
+
+   bias = Mirror(name="my_mirror_cm", flavour="nfet_01v8", w_mirror=2200, l_mirror=2000,
+                 w_cascode=900, l_cascode=1000, ratios=(1, 2, 4))
+   cell = mirror_in_ring("my_mirror", bias, "ptap")
+   print(bias.order)   # [2, 1, 2, 0, 2, 1, 2]
+   print(cell.pins)    # ('iref', 'out1', 'out2', 'gm', 'gc', 'vss')
+
+Resistor ladder
+---------------
+
+``Ladder`` draws named groups of ``res_high_po`` units in one row. Every unit has the same width and body length, so the units match, and the units of each group are joined in series. You pair the groups as twins, and twins share a centroid.
+
+Each unit is a body of P+ poly (Magic's ``xhrpoly``) between its own two contact heads (``xpolycontact``). Magic cuts the licon slots in the heads and writes the poly, POLYRES, RPM, NPC and PSDM layers. The bodies run vertically at the 0.21 um spacing that the kit allows between precision resistors. Every head is covered in li and metal 1, and no head is shared between units. A metal-1 strap that you draw across the two heads of one unit therefore shorts that unit and no other. The series links run on metal-2 tracks above and below the row, reached through metal 1 that rises from each head.
+
+The row is a mirror image about its centre. Twins with equal even counts alternate on both halves, so each group's centroid lies at the centre of the row, and the centroids of the twins are equal. The first pair in ``twins`` is innermost. Two separate equal bodies never share a centre, so a pair of twins of one unit each cannot share a centroid. Such a pair is placed side by side at the centre of the row, one pitch apart, and only one such pair is accepted. Dummy units close both ends of the row with both heads on the body pin ``b``, and LVS drops them as shorted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Legal values
+   * - ``w``
+     - body width, which selects the model
+     - 0.35, 0.69, 1.41, 2.85 or 5.73 um (``sky130_fd_pr__res_high_po_0p35`` to ``_5p73``)
+   * - ``l``
+     - body length between the heads
+     - 0.35 um to 100 um in 5 nm steps
+   * - ``groups``
+     - ``(name, count)`` pairs, one for each group
+     - names of letters, digits and underscores, each used once; counts of 1 or an even number from 2 to 128
+   * - ``twins``
+     - ``(name, name)`` pairs of groups
+     - every group in exactly one pair, twins of equal count, at most one pair of one unit each
+   * - ``dummies``
+     - dummy units at each row end
+     - 1 to 4
+
+The shortest body is 0.35 um, the minimum width of ``xhrpoly`` in Magic's rules. The kit's own minimum of 0.5 um applies to the model's L, which is 0.16 um longer than the body. An array holds at most 256 units, dummies included. The largest array that was tried, 256 units of 5.73 um by 100 um, passed DRC, LVS and PEX in a ``signoff run --only drc,lvs,pex`` of that one array, run once outside CI. ``ladder`` and ``ladder_min`` pass DRC, LVS and PEX in ``signoff run signoff/chopamp.toml``, which ``make test`` runs.
+
+A refused parameter raises ``ParameterError`` with the parameter's name, the value as you gave it and its legal range. ``w`` and ``l`` must be ``int`` nanometres and counts must be ``int``, so ``1410.0``, ``"2"`` or ``True`` are refused with their type named.
+
+Magic extracts a unit's length as the body plus 0.16 um, which is the distance between the licon slots in the two heads. The schematic therefore gives every unit ``L = l + 0.16 um``. With ``L = l``, LVS of ``ladder_min`` fails on the size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Net
+   * - ``{group}_p``
+     - first end of the group, on the metal 1 of the first unit's upper head
+   * - ``{group}_m``
+     - last end of the group, on the metal 1 of the last unit's free head
+   * - ``b``
+     - body: the substrate under the resistors, and the dummy heads
+
+The schematic holds one device for each unit, with the series nodes named ``{group}_n1``, ``{group}_n2`` and so on, and one device for each dummy with all three pins on ``b``.
+
+Ladder cells
+~~~~~~~~~~~~
+
+``ladder_in_ring(name, ladder)`` places a ladder in a ``ptap`` guard ring 0.6 um outside it, and ties the dummy heads to the ring in metal 1. The ring's net ``vss`` is the body, so the cell's pins are the group ends and ``vss``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Units
+     - Groups
+     - Dummies
+   * - ``ladder``
+     - 1.41 um by 42.19 um, 10 kOhm at tt and 27 C
+     - ``rin_a`` and ``rin_b`` of one unit, ``rf_a`` and ``rf_b`` of ten units
+     - 2 at each end
+   * - ``ladder_min``
+     - 0.35 um by 0.35 um
+     - ``ra`` and ``rb`` of one unit
+     - 1 at each end
+
+The unit width of ``ladder`` is provisional until the sizing code sets it. Its body length comes from an ngspice operating point of the kit's model at tt and 27 C. ``tests/test_ladder.py`` compares that operating point with a hand calculation from the model's sheet and end resistance.
+
+Example
+~~~~~~~
+
+.. code-block:: python
+
+   from tutbrick.primitives.ladder import Ladder
+   from tutbrick.cells import ladder_in_ring
+
+   ladder = Ladder(name="my_ladder_units", w=1410, l=42190,
+                   groups=(("rin_a", 1), ("rin_b", 1), ("rf_a", 10), ("rf_b", 10)),
+                   twins=(("rin_a", "rin_b"), ("rf_a", "rf_b")), dummies=2)
+   cell = ladder_in_ring("my_ladder", ladder)
+   print(cell.schematic())
+
+MIM capacitor array
+-------------------
+
+``MimCap`` draws matched ``cap_mim_m3_1`` units of one size in named groups. Each unit is a capm rectangle on its own metal-3 bottom plate. The top plate is contacted over nearly its whole area through mimcc to a metal-4 plate of the same size. Groups come in twin pairs, in the order you give them: the first and second group are twins, the third and fourth, and so on.
+
+The units form one full array, as square as the unit count allows. Array positions that are mirror images about the centre are given out in pairs and in turn, so the groups interleave. A group of two units or more always gets both positions of a pair, so its centroid is the centre of the array, and twins share it exactly. For two groups of four this is a checkerboard, AB over BA. Twins of one unit each cannot share a centroid, so they take the two positions of one pair and sit opposite each other about the centre.
+
+Every unit has a stub in metal 4 from its top plate and a stub in metal 2 from a row of via2 cuts beside its capm. These stubs run into the channels between rows and then right, as tracks, to one metal-3 trunk per pin beside the array. The first twin of each pair takes its top plate up and its bottom plate down, and the second twin does the opposite. As a result, each channel carries a band of one twin's tracks next to a band of the other's, rather than alternating tracks. The MIM sits on field oxide and has no substrate device, so it needs no guard ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Legal values
+   * - ``w``
+     - capm width of one unit, along x
+     - 2 um to 30 um
+   * - ``l``
+     - capm length of one unit, along y
+     - 2 um to 30 um
+   * - ``groups``
+     - group names and unit counts, in twin pairs
+     - a dict, or ``(name, count)`` pairs, with 2 to 8 groups
+   * - ``model``
+     - device
+     - ``cap_mim_m3_1``
+
+Group names are 1 to 16 lower-case letters, digits and underscores, starting with a letter, and each name is used once. A count is 1, or an even number from 2 to 32. Twins have equal counts, and the array holds at most 64 units in all. The unit limits are those of the kit's device table for ``cap_mim_m3_1`` in Magic (``sky130A.tcl``), which lie inside the 1 um minimum width of capm.1. A refused parameter raises ``ParameterError``, which names the parameter, shows the value you gave (with its type if the type is wrong) and states the legal range. A model other than ``cap_mim_m3_1``, such as ``nokit_cap_mim``, is refused in the same way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Net
+     - Label
+   * - ``GROUP_top``
+     - top plates of the group (the kit symbol's c0, capm)
+     - metal 4, on the track end over its trunk
+   * - ``GROUP_bot``
+     - bottom plates of the group (c1, metal 3)
+     - metal 3, on its trunk
+
+The schematic holds one ``cap_mim_m3_1`` instance per unit, with the top plate first and no ``m``. Magic reports w along x and l along y, as the schematic does. LVS compares the area of each MIM, so it would also accept w and l exchanged. The rules are constants in ``tutbrick/tech.py`` (capm.1, capm.2a, capm.2b, capm.3, capm.4, capm.8, capm.11, via3.1 to via3.5, m4.1 to m4.5ab). Every plate stays 1.34 um from any other capm (capm.11 in Magic's rules), which also keeps the 1.2 um between bottom plates (capm.2b).
+
+Example
+~~~~~~~
+
+.. code-block:: python
+
+   from tutbrick.primitives.mimcap import MimCap
+   from tutbrick.cells import mim_alone
+
+   caps = MimCap(name="my_caps_mc", w=11000, l=11000, groups={"ca": 4, "cb": 4})
+   cell = mim_alone("my_caps", caps)
+   print(caps.plan)  # [['ca', 'cb', 'ca', 'cb'], ['cb', 'ca', 'cb', 'ca']]
+
+Capacitor cells
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Units
+     - Capacitance per group at tt
+   * - ``mimcap``
+     - ``ca`` and ``cb``, four 11 um x 11 um units each, AB over BA
+     - 0.99697 pF
+   * - ``mimcap_min``
+     - ``ca`` and ``cb``, one 2 um x 2 um unit each
+     - 9.302 fF
+
+For ``mimcap``, the capacitance is the model's tt value (camimc 2.00 fF/um², cpmimc 0.19 fF/um, m3_dw -0.025 um, so 249.24 fF for each unit). ngspice 45 ran an AC analysis at 1 MHz, in batch with one thread, on the kit's ``sky130.lib.spice`` section ``tt``. It gave 996.97 fF for ``ca`` and for ``cb``, which matches the hand value. ``tests/test_mimcap.py`` repeats this run, together with an 8 um x 20 um unit, and fails if ngspice is missing. The same run on one 2 um x 2 um unit gave 9.302 fF, which is also the hand value. That run is not part of the tests.
+
+Both cells pass DRC, LVS and PEX in ``signoff run signoff/chopamp.toml``, which ``make test`` runs. The extracted netlist of ``mimcap`` (parasitics ``"c"``) holds 160 fF of wiring capacitance. About 45 fF of that lies between each group's top and bottom, because Magic counts the metal 4 over metal 3 across each capm and does not treat the capm as a shield between them. About 18 fF lies from each bottom to the substrate. Between the twins, the coupling is 10 fF from top to top and 8.4 fF from bottom to bottom.
+
+Beyond the two cells, five more sets were signed off once with ``--only drc,lvs,pex`` and passed. They are not kept as cells, and no other sets were run through signoff:
+
+* 3.005 um x 4 um units in groups of 2, 2, 1 and 1.
+* Two 30 um units.
+* 2 um x 9.995 um units in groups of 6, 6, 2 and 2.
+* 64 units of 2 um.
+* Eight single units of 2.5 um x 2 um.
+
+The unit tests draw 60 random legal sets at a fixed seed. For each set, they check the grid, capm.3, capm.4, capm.8, capm.11 and the spacing between plates on the painted rectangles.
