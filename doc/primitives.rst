@@ -173,7 +173,7 @@ Mirror cells
      - Mirror
      - Pins
    * - ``mirror``
-     - the block's bias mirror, ``nfet_01v8`` in a ``ptap`` ring, ratios (1, 2, 4), mirror 2.2 um / 2 um and cascode 0.9 um / 1 um per finger, one dummy. These sizes are provisional and give about 0.2 V overdrive at 10 uA per unit at tt.
+     - the block's bias mirror, ``nfet_01v8`` in a ``ptap`` ring, ratios (1, 2, 4), mirror 2.2 um / 2 um and cascode 0.9 um / 1 um per finger, one dummy. These sizes are provisional. The reference device runs at 0.206 V overdrive at 10 uA, tt and 27 C, in the ngspice operating point of ``tests/test_mirror.py::test_bias_mirror_overdrive``.
      - ``iref``, ``out1``, ``out2``, ``gm``, ``gc``, ``vss``
    * - ``mirror_min``
      - the smallest legal sizes, ``pfet_01v8`` in an ``ntap`` ring, 0.42 um / 0.15 um for both devices, ratios (1, 1), one dummy
