@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from . import tech, xschem
-from .geometry import Label, Rect, Shapes
+from .geometry import Rect, Shapes
 from .primitives.diffpair import RING_GAP, RING_WIDTH, DiffPair, w_max
 from .primitives.guardring import GuardRing
 from .primitives.ladder import Ladder
@@ -31,22 +31,32 @@ class Cell:
         return xschem.symbol(self.pins, "tutbrick.cells")
 
 
-def pair_in_ring(name, pair, kind):
-    """A differential pair inside its guard ring, dummy gates tied to the ring."""
+def in_ring(name, primitive, kind, gap=RING_GAP, dropped=()):
+    """A primitive inside a guard ring, its dummy ties run out to the ring.
+
+    Labels named in dropped are left out, because their nets join the ring's.
+    Returns the shapes, the ring and the box inside the ring.
+    """
     shapes = Shapes()
-    shapes.add(pair.shapes)
-    inner = pair.shapes.bbox().grown(RING_GAP)
+    shapes.add(primitive.shapes, labels=False)
+    shapes.labels += [label for label in primitive.shapes.labels if label.text not in dropped]
+    inner = primitive.shapes.bbox().grown(gap)
     ring = GuardRing(name=f"{name}_ring", kind=kind, inner=inner, width=RING_WIDTH)
     shapes.add(ring.shapes)
 
-    # tie the dummy gate pads to the ring in metal 1
+    # tie the dummies to the ring in metal 1
     reach = ring.width // 2
-    for side, metal in pair.ties:
+    for side, metal in primitive.ties:
         if side == "left":
             shapes.paint("metal1", Rect(inner.x0 - reach, metal.y0, metal.x1, metal.y1))
         else:
             shapes.paint("metal1", Rect(metal.x0, metal.y0, inner.x1 + reach, metal.y1))
+    return shapes, ring, inner
 
+
+def pair_in_ring(name, pair, kind):
+    """A differential pair inside its guard ring, dummy gates tied to the ring."""
+    shapes, ring, _ = in_ring(name, pair, kind)
     pins = ("da", "db", "ga", "gb", "s", ring.net)
     nets = {pin: pin for pin in pair.pins}
     nets["b"] = ring.net
@@ -61,22 +71,7 @@ def ring_alone(name, kind, width, height, ring_width=RING_WIDTH):
 
 def mirror_in_ring(name, mirror, kind):
     """A cascoded mirror inside its guard ring, with rail, bulk and dummy gates on the ring."""
-    shapes = Shapes()
-    shapes.add(mirror.shapes, labels=False)
-    for label in mirror.shapes.labels:
-        if label.text not in ("rail", "b"):
-            shapes.labels.append(Label(label.text, label.layer, label.rect, label.port))
-    inner = mirror.shapes.bbox().grown(RING_GAP)
-    ring = GuardRing(name=f"{name}_ring", kind=kind, inner=inner, width=RING_WIDTH)
-    shapes.add(ring.shapes)
-
-    # tie the dummy bars to the ring in metal 1
-    reach = ring.width // 2
-    for side, metal in mirror.ties:
-        if side == "left":
-            shapes.paint("metal1", Rect(inner.x0 - reach, metal.y0, metal.x1, metal.y1))
-        else:
-            shapes.paint("metal1", Rect(metal.x0, metal.y0, inner.x1 + reach, metal.y1))
+    shapes, ring, inner = in_ring(name, mirror, kind, dropped=("rail", "b"))
 
     # run the rail bus out to both sides of the ring in metal 2
     bus = mirror.rail_bus
@@ -109,25 +104,8 @@ def mirror_cells():
 
 def ladder_in_ring(name, ladder):
     """A resistor ladder inside a ptap guard ring, its dummies and body tied to the ring."""
-    # copy the ladder, leaving its body label to the ring's net
-    shapes = Shapes()
-    shapes.add(ladder.shapes, labels=False)
-    for label in ladder.shapes.labels:
-        if label.text != "b":
-            shapes.label(label.text, label.layer, label.rect, label.port)
-
     # ring it clear of the resistors by poly.9
-    inner = ladder.shapes.bbox().grown(max(RING_GAP, tech.RES_DIFF_SPACE))
-    ring = GuardRing(name=f"{name}_ring", kind="ptap", inner=inner, width=RING_WIDTH)
-    shapes.add(ring.shapes)
-
-    # tie the dummy heads to the ring in metal 1
-    reach = ring.width // 2
-    for side, metal in ladder.ties:
-        if side == "left":
-            shapes.paint("metal1", Rect(inner.x0 - reach, metal.y0, metal.x1, metal.y1))
-        else:
-            shapes.paint("metal1", Rect(metal.x0, metal.y0, inner.x1 + reach, metal.y1))
+    shapes, ring, _ = in_ring(name, ladder, "ptap", gap=max(RING_GAP, tech.RES_DIFF_SPACE), dropped=("b",))
 
     pins = ladder.pins[:-1] + (ring.net,)
     nets = {pin: pin for pin in ladder.pins}
