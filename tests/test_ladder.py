@@ -59,13 +59,8 @@ def make(**change):
      ["ra/rb, rc/rd are all of one unit", "at most one pair of one unit each"]),
     ({"groups": (("ra", 128), ("rb", 128)), "twins": (("ra", "rb"),)}, ["258 units", "up to 256"]),
 ])
-def test_ladder_refuses(change, words):
-    print(f"refusing {change}")
-    with pytest.raises(ParameterError) as caught:
-        make(**change)
-    print(caught.value)
-    for word in words:
-        assert word in str(caught.value)
+def test_ladder_refuses(refused, change, words):
+    refused(make, change, words)
 
 
 @pytest.mark.parametrize("change", [

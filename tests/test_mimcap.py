@@ -57,13 +57,8 @@ def array(**change):
     ({"groups": None}, ["groups = None (NoneType)"]),
     ({"groups": {"a": 20, "b": 20, "c": 14, "d": 14}}, ["give 68 units", "at most 64 in all"]),
 ])
-def test_refuses(change, words):
-    print(f"refusing {change}")
-    with pytest.raises(ParameterError) as caught:
-        array(**change)
-    print(caught.value)
-    for word in words:
-        assert word in str(caught.value)
+def test_refuses(refused, change, words):
+    refused(array, change, words)
 
 
 # Edges

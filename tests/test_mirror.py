@@ -58,13 +58,8 @@ def corners(shapes):
     ({"dummies": 5}, ["dummies = 5", "from 1 to 4"]),
     ({"dummies": 1.0}, ["dummies = 1.0 (float)", "give an int"]),
 ])
-def test_mirror_refuses(change, words):
-    print(f"refusing {change}")
-    with pytest.raises(ParameterError) as caught:
-        mirror(**change)
-    print(caught.value)
-    for word in words:
-        assert word in str(caught.value)
+def test_mirror_refuses(refused, change, words):
+    refused(mirror, change, words)
 
 
 def test_mirror_refuses_long_rows():

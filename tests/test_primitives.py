@@ -42,13 +42,8 @@ def pair(**change):
     ({"dummies": True}, ["dummies = True (bool)", "give an int", "from 1 to 4"]),
     ({"dummies": 1.0}, ["dummies = 1.0 (float)", "give an int"]),
 ])
-def test_pair_refuses(change, words):
-    print(f"refusing {change}")
-    with pytest.raises(ParameterError) as caught:
-        pair(**change)
-    print(caught.value)
-    for word in words:
-        assert word in str(caught.value)
+def test_pair_refuses(refused, change, words):
+    refused(pair, change, words)
 
 
 def test_pair_too_narrow_for_columns():

@@ -35,6 +35,14 @@ LATCHUP_RULE = {"n": "LU.2, N-diff to P-tap", "p": "LU.3, P-diff to N-tap"}
 ROW_MAX = 2_000_000
 
 
+def check_row(length, given, advice):
+    """Refuse a row longer than ROW_MAX, naming the parameters that gave it."""
+    if length > ROW_MAX:
+        raise ParameterError(
+            f"{given} give a row {length / 1e6:.3f} mm long; legal: rows up to {ROW_MAX / 1e6:.3f} mm, "
+            f"because Magic's extraction crashes on rows near 5 mm. {advice}")
+
+
 def w_max(pattern):
     """Largest finger width whose diffusion lies within tap reach of the ring.
 
@@ -104,12 +112,9 @@ class DiffPair(Primitive):
                 f"fingers = {self.fingers} with l = {self.l / 1000:.3f} um give a {self.pattern} active row "
                 f"{active / 1000:.3f} um long, too narrow for the five routing columns; legal: at least "
                 f"{ACTIVE_MIN / 1000:.3f} um. Use more fingers or a longer l")
-        length = row_length(self.pattern, self.fingers, self.l, self.dummies)
-        if length > ROW_MAX:
-            raise ParameterError(
-                f"fingers = {self.fingers} with l = {self.l / 1000:.3f} um and dummies = {self.dummies} give a "
-                f"{self.pattern} row {length / 1e6:.3f} mm long; legal: rows up to {ROW_MAX / 1e6:.3f} mm, "
-                "because Magic's extraction crashes on rows near 5 mm. Use fewer fingers, a shorter l or the quad")
+        check_row(row_length(self.pattern, self.fingers, self.l, self.dummies),
+                  f"pattern {self.pattern} with fingers = {self.fingers}, l = {self.l / 1000:.3f} um and "
+                  f"dummies = {self.dummies}", "Use fewer fingers, a shorter l or the quad")
         self.shapes = Shapes()
         self.ties = []
         self._draw()

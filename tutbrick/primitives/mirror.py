@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from .. import tech
 from ..geometry import Rect, Shapes
 from .base import ParameterError, Primitive, check_choice, check_count, check_length, shown
-from .diffpair import BAR, BAR_GAP, CONTACT_INSET, END, LATCHUP_RULE, RING_GAP, ROW_MAX, STRIP, STRIP_METAL
+from .diffpair import BAR, BAR_GAP, CONTACT_INSET, END, LATCHUP_RULE, RING_GAP, STRIP, STRIP_METAL, check_row
 from .guardring import WIDTH_MIN as RING_WIDTH, contact_inset
 
 # Island and track geometry, from the rules in tech
@@ -124,13 +124,10 @@ class Mirror(Primitive):
         self.units = [ratio * self.step for ratio in self.ratios]
         self.order = unit_order(self.units)
         self.pitch = unit_pitch(self.l_mirror, self.l_cascode)
-        length = self.row_length()
-        if length > ROW_MAX:
-            raise ParameterError(
-                f"ratios = {self.ratios!r} ({len(self.order)} units) with l_mirror = {self.l_mirror / 1000:.3f} um, "
-                f"l_cascode = {self.l_cascode / 1000:.3f} um and dummies = {self.dummies} give a row "
-                f"{length / 1e6:.3f} mm long; legal: rows up to {ROW_MAX / 1e6:.3f} mm, because Magic's "
-                "extraction crashes on rows near 5 mm. Use smaller ratios or shorter gates")
+        check_row(self.row_length(),
+                  f"ratios = {self.ratios!r} ({len(self.order)} units) with l_mirror = {self.l_mirror / 1000:.3f} um, "
+                  f"l_cascode = {self.l_cascode / 1000:.3f} um and dummies = {self.dummies}",
+                  "Use smaller ratios or shorter gates")
         self.shapes = Shapes()
         self.ties = []
         self._draw()
