@@ -11,7 +11,6 @@ import pytest
 from tutbrick import tech
 from tutbrick.cells import ladder_cells
 from tutbrick.primitives import ladder
-from tutbrick.primitives.base import ParameterError
 from tutbrick.primitives.ladder import Ladder
 
 GAIN = dict(groups=(("rin_a", 1), ("rin_b", 1), ("rf_a", 10), ("rf_b", 10)),
