@@ -9,7 +9,8 @@ from tutbrick import tech
 # constant -> rule name as the decks spell it
 RULES = {
     "DIFF_WIDTH": "difftap.1", "DIFF_SPACE": "difftap.3", "NWELL_ENCLOSE_PDIFF": "difftap.8",
-    "NWELL_ENCLOSE_NTAP": "difftap.10", "NWELL_WIDTH": "nwell.1",
+    "NWELL_ENCLOSE_NTAP": "difftap.10", "NDIFF_NWELL_SPACE": "difftap.9",
+    "NWELL_WIDTH": "nwell.1",
     "POLY_WIDTH": "poly.1a", "POLY_SPACE": "poly.2", "POLY_ENDCAP": "poly.8", "DIFF_PAST_GATE": "poly.7",
     "LICON": "licon.1", "LICON_SPACE": "licon.2", "LICON_GATE_SPACE": "licon.11",
     "DIFF_ENCLOSE_LICON": "licon.5a", "DIFF_ENCLOSE_LICON_END": "licon.5c", "TAP_ENCLOSE_LICON": "licon.7",

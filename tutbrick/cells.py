@@ -4,11 +4,13 @@ from dataclasses import dataclass, field
 
 from . import tech, xschem
 from .geometry import Rect, Shapes
+from .primitives.base import ParameterError
 from .primitives.diffpair import RING_GAP, RING_WIDTH, DiffPair, w_max
 from .primitives.guardring import GuardRing
 from .primitives.ladder import Ladder
 from .primitives.mimcap import MimCap
 from .primitives.mirror import Mirror
+from .primitives.tgate import FINGERS_MAX, RAIL, TRACK, TRACK_END, TRACK_PITCH, TGate
 
 
 @dataclass
@@ -140,6 +142,143 @@ def mimcap_cells():
     return [mim_alone("mimcap", miller), mim_alone("mimcap_min", smallest)]
 
 
+def tgate_alone(name, switch):
+    """A transmission gate on its own, its pins as the cell's."""
+    shapes = Shapes()
+    shapes.add(switch.shapes)
+    return Cell(name, switch.pins, shapes, blocks=[("x1", switch, {pin: pin for pin in switch.pins})],
+                primitives=[switch])
+
+
+# Chopper switches left to right: instance, nets of a, b, g and gb, drawn mirrored
+CHOPPER_SWITCHES = (
+    ("xs1", "ia", "oa", "ph1", "ph1b", False),
+    ("xs3", "ia", "ob", "ph2", "ph2b", False),
+    ("xs4", "ib", "oa", "ph2", "ph2b", True),
+    ("xs2", "ib", "ob", "ph1", "ph1b", True),
+)
+CHOPPER_PINS = ("ia", "ib", "oa", "ob", "ph1", "ph1b", "ph2", "ph2b", "vdd", "vss")
+
+# The output tracks cross at the row's centre, where ob jogs in metal 2 and
+# oa steps over it in metal 3 between two via2 cuts this far either side.
+CROSS = tech.M2_WIDTH // 2 + tech.M2_SPACE + tech.VIA2 // 2 + tech.M2_ENCLOSE_VIA2_END
+OUTPUT_TRACKS = 2 * TRACK + tech.M2_SPACE
+
+
+def placed(rect, x0, width, mirrored):
+    """A rectangle of a cell placed at x0, mirrored about the cell's centre if asked."""
+    if mirrored:
+        return Rect(x0 + width - rect.x1, rect.y0, x0 + width - rect.x0, rect.y1)
+    return rect.moved(x0, 0)
+
+
+def square(x, y, side):
+    return Rect(x - side // 2, y - side // 2, x + side // 2, y + side // 2)
+
+
+def chopper_row(name, switch):
+    """Four transmission gates abutted as S1 S3 S4 S2, the right pair mirrored.
+
+    S1 and S2 close on ph1, S3 and S4 on ph2. The a tracks of each half join
+    into ia and ib. The clock tracks run over the gate straps, one in each
+    slot, and each switch takes its phase through a via1 in its slot. The
+    outputs run over the pfets on two tracks that swap heights at the centre,
+    so that oa and ob are mirror images except for the crossing.
+    """
+    if switch.w_p < OUTPUT_TRACKS + 2 * tech.M2_SPACE:
+        raise ParameterError(
+            f"w_p = {switch.w_p / 1000:.3f} um leaves no room for the chopper's two output tracks over the pfet; "
+            f"legal: at least {(OUTPUT_TRACKS + 2 * tech.M2_SPACE) / 1000:.3f} um")
+    shapes = Shapes()
+    paint = shapes.paint
+    width, height = switch.width, switch.height
+    row = 4 * width
+    center = 2 * width
+    via_x = tech.snap_down(width // 2)
+
+    # place the switches, each taking its phases from its strap slots
+    blocks = []
+    a_tracks = {}
+    b_strips = {}
+    for index, (instance, a, b, g, gb, mirrored) in enumerate(CHOPPER_SWITCHES):
+        x0 = index * width
+        for layer, rect in switch.shapes.paints:
+            paint(layer, placed(rect, x0, width, mirrored))
+        a_tracks.setdefault(a, []).append(placed(switch.tracks["a"], x0, width, mirrored))
+        b_strips[instance] = [placed(strip, x0, width, mirrored).center_x
+                              for net, strip in switch.strips if net == "b"]
+        for pin, phase in (("g", g), ("gb", gb)):
+            outer, inner = switch.slots(pin)
+            y = outer if phase in ("ph1", "ph1b") else inner
+            paint("via1", placed(square(via_x, y, tech.VIA), x0, width, mirrored))
+        nets = {"a": a, "b": b, "g": g, "gb": gb, "vdd": "vdd", "vss": "vss"}
+        blocks.append((instance, switch, nets))
+
+    # Land the outputs only on b strips clear of the crossing, and rely on the
+    # switch's own b track for the rest. One finger leaves no such strip in S3 and S4.
+    clear = CROSS - tech.VIA2 // 2 - tech.M2_ENCLOSE_VIA2_END + TRACK_END
+    for instance in b_strips:
+        b_strips[instance] = [x for x in b_strips[instance] if abs(x - center) >= clear]
+        if not b_strips[instance]:
+            raise ParameterError(
+                f"fingers = {switch.fingers} puts every b strip of {instance} within {clear / 1000:.3f} um of the "
+                f"output crossing at the row's centre; legal: 2 to {FINGERS_MAX} fingers")
+
+    # clock tracks across the row
+    tracks = {}
+    for pin, phases in (("g", ("ph1", "ph2")), ("gb", ("ph1b", "ph2b"))):
+        for phase, y in zip(phases, switch.slots(pin)):
+            tracks[phase] = paint("metal2", Rect(tech.M2_SPACE // 2, y - TRACK // 2,
+                                                 row - tech.M2_SPACE // 2, y + TRACK // 2))
+
+    # join the a tracks of each half
+    for net, rects in a_tracks.items():
+        tracks[net] = paint("metal2", Rect(min(rect.x0 for rect in rects), rects[0].y0,
+                                           max(rect.x1 for rect in rects), rects[0].y1))
+
+    # output tracks over the pfets, lower and upper
+    low = switch.pfet_y[0] + tech.snap_down((switch.w_p - OUTPUT_TRACKS) // 2)
+    high = low + TRACK_PITCH
+    low_y, high_y = low + TRACK // 2, high + TRACK // 2
+    left, right = center - CROSS, center + CROSS
+    via2_end = tech.VIA2 // 2 + tech.M2_ENCLOSE_VIA2_END
+    for instance, y in (("xs1", low_y), ("xs3", high_y), ("xs4", high_y), ("xs2", low_y)):
+        for x in b_strips[instance]:
+            paint("via1", square(x, y, tech.VIA))
+    tracks["oa"] = paint("metal2", Rect(min(b_strips["xs1"]) - TRACK_END, low, left + via2_end, low + TRACK))
+    paint("metal2", Rect(right - via2_end, high, max(b_strips["xs4"]) + TRACK_END, high + TRACK))
+    tracks["ob"] = paint("metal2", Rect(min(b_strips["xs3"]) - TRACK_END, high,
+                                        center + tech.M2_WIDTH // 2, high + TRACK))
+    paint("metal2", Rect(center - tech.M2_WIDTH // 2, low, center + tech.M2_WIDTH // 2, high + TRACK))
+    paint("metal2", Rect(center - tech.M2_WIDTH // 2, low, max(b_strips["xs2"]) + TRACK_END, low + TRACK))
+
+    # step oa over the jog in metal 3
+    paint("via2", square(left, low_y, tech.VIA2))
+    paint("via2", square(right, high_y, tech.VIA2))
+    side = tech.VIA2 // 2 + tech.M3_ENCLOSE_VIA2
+    end = tech.VIA2 // 2 + tech.M3_ENCLOSE_VIA2_END
+    paint("metal3", Rect(left - side, low_y - end, left + side, high_y + side))
+    paint("metal3", Rect(left - side, high_y - side, right + end, high_y + side))
+
+    # ports
+    for net in CHOPPER_PINS[:8]:
+        shapes.label(net, "metal2", tracks[net])
+    shapes.label("vdd", "metal1", Rect(0, height - RAIL, row, height))
+    shapes.label("vss", "metal1", Rect(0, 0, row, RAIL))
+    return Cell(name, CHOPPER_PINS, shapes, blocks=blocks, primitives=[switch])
+
+
+def tgate_cells():
+    """The chopper's switch, the smallest legal switch and the chopper."""
+    # Provisional switch size: 2.57 kOhm at tt and 6.48 kOhm at ss, 1.6 V, 125 C in an ngspice probe.
+    switch = TGate(name="tgate_tg", flavour="01v8_lvt", w_n=1000, w_p=2000, l_n=150, l_p=350, fingers=1)
+    smallest = TGate(name="tgate_min_tg", flavour="01v8", w_n=420, w_p=420, l_n=150, l_p=150, fingers=1)
+
+    # about 2.3 kOhm at ss_hot on the schematic
+    chopper = TGate(name="chopper_tg", flavour="01v8_lvt", w_n=1250, w_p=2500, l_n=150, l_p=350, fingers=2)
+    return [tgate_alone("tgate", switch), tgate_alone("tgate_min", smallest), chopper_row("chopper", chopper)]
+
+
 def all_cells():
     """Every cell that signoff/chopamp.toml lists as drawn."""
     input_pair = DiffPair(name="input_pair_dp", flavour="nfet_01v8_lvt", w=5000, l=1000,
@@ -173,4 +312,4 @@ def all_cells():
         pair_in_ring("pair_abba_wmax", abba_wmax, "ptap"),
         pair_in_ring("pair_quad_wmax", quad_wmax, "ntap"),
         pair_in_ring("pair_odd_grid", odd_grid, "ptap"),
-    ] + mirror_cells() + ladder_cells() + mimcap_cells()
+    ] + mirror_cells() + ladder_cells() + mimcap_cells() + tgate_cells()

@@ -11,6 +11,7 @@ DIFF_WIDTH = 150  # difftap.1
 DIFF_SPACE = 270  # difftap.3
 NWELL_ENCLOSE_PDIFF = 180  # difftap.8
 NWELL_ENCLOSE_NTAP = 180  # difftap.10
+NDIFF_NWELL_SPACE = 340  # difftap.9
 NWELL_WIDTH = 840  # nwell.1
 
 # poly
