@@ -22,14 +22,15 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CHECKS := $(CHECKED:%=build/check/%.txt)
 SYMMETRY := $(SYMMETRIC:%=build/check/%.symmetry.txt)
+BENCHES := $(patsubst xschem/tb/%.sch,build/bench/%.spice,$(wildcard xschem/tb/*.sch))
 
 PIP = $(PYTHON) -m pip install --quiet --disable-pip-version-check
 TOOLS = magic xschem ngspice netgen klayout signoff
 
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all setup test-setup views layouts netlists check symmetry test clean
-all: layouts netlists check
+.PHONY: all setup test-setup views layouts netlists benches check symmetry test clean
+all: layouts netlists benches check
 
 # set-up: the package where it is missing, and the folder xschem needs
 setup:
@@ -60,6 +61,12 @@ netlists: $(NETLISTS)
 build/netlist/%.spice: build/views.stamp xschem/xschemrc | setup
 	@mkdir -p build/netlist build/log
 	$(PYTHON) -c "from tutbrick import xschem; xschem.netlist('build/xschem/$*.sch', 'build/netlist', 'xschem/xschemrc', 'build/log/xschem_$*.log')"
+
+# testbench decks, netlisted as top levels against the cells' symbols
+benches: $(BENCHES)
+build/bench/%.spice: xschem/tb/%.sch build/views.stamp xschem/xschemrc | setup
+	@mkdir -p build/bench build/log
+	$(PYTHON) -c "from tutbrick import xschem; xschem.bench('$<', 'build/bench', 'xschem/xschemrc', 'build/log/xschem_tb_$*.log')"
 
 # own layout check
 check: $(CHECKS)

@@ -39,3 +39,28 @@ def test_resistor_and_capacitor_pins(tmp_path):
 def test_unknown_device_is_refused():
     with pytest.raises(ValueError, match="neither"):
         xschem.kit_instance(("X1", "nokit_res", "a", "b"))
+
+
+def test_bench_holds_instances_only(tmp_path):
+    print("netlisting a testbench around a cell that has a schematic")
+    pins = ("a", "b", "vss")
+    (tmp_path / "cellx.sym").write_text(xschem.symbol(pins, "tests.test_xschem"))
+    (tmp_path / "cellx.sch").write_text(xschem.schematic(
+        pins, [("M1", "nfet_01v8", "a", "b", "vss", "vss", 420, 150, 1)], [], "tests.test_xschem"))
+    labels = "\n".join(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{index} sig_type=std_logic lab={net}}}"
+                       for index, (net, (x, y)) in enumerate(
+                           zip(("in", "out", "GND"), (xschem.pin_position(pins, pin, 0, 0) for pin in pins))))
+    (tmp_path / "tbx.sch").write_text(
+        xschem.HEADER + "G {}\nK {}\nV {}\nS {}\nE {}\nT {Probe bench} 0 -100 0 0 0.4 0.4 {}\n"
+        f"C {{{tmp_path}/cellx.sym}} 0 0 0 0 {{name=xdut}}\n{labels}\n"
+        'C {vsource.sym} -200 0 0 0 {name=Vin value="\\{vdd\\}" savecurrent=false}\n'
+        "C {lab_pin.sym} -200 -30 0 0 {name=l9 sig_type=std_logic lab=in}\n"
+        "C {gnd.sym} -200 30 0 0 {name=l10 lab=GND}\n")
+    path = xschem.bench(str(tmp_path / "tbx.sch"), str(tmp_path / "out"), RCFILE, str(tmp_path / "xschem.log"))
+    text = open(path).read()
+    print(text)
+    lines = text.splitlines()
+    assert lines[0] == "* Probe bench"
+    assert "xdut in out GND cellx" in lines
+    assert "Vin in GND {vdd}" in lines
+    assert not any(line.split()[:1] in ([".subckt"], [".ends"]) or "sky130_fd_pr" in line for line in lines)

@@ -119,3 +119,46 @@ def netlist(schematic_path, out_dir, rcfile, log_path):
     if result.returncode != 0 or not os.path.exists(target):
         raise RuntimeError(f"xschem wrote no netlist for {schematic_path}, see {log_path}")
     return target
+
+
+def title(schematic_path):
+    """The first text of a schematic, as the deck's title."""
+    with open(schematic_path) as handle:
+        for line in handle:
+            if line.startswith("T {"):
+                return line[3:line.index("}")].strip()
+    raise ValueError(f"{schematic_path} holds no title text")
+
+
+def bench(schematic_path, out_dir, rcfile, log_path):
+    """Write NAME.spice from a testbench schematic, netlisted as a top level.
+
+    xschem copies the schematic of every cell it instantiates into the deck. The deck must hold
+    instances only, since signoff supplies the cells, so those copies are dropped here.
+    """
+    name = os.path.splitext(os.path.basename(schematic_path))[0]
+    os.makedirs(out_dir, exist_ok=True)
+    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", rcfile,
+               "--tcl", "set undo_type memory; set top_is_subckt 0",
+               "-o", out_dir, "-N", f"{name}.spice", schematic_path]
+    with open(log_path, "w") as log:
+        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=300)
+    target = os.path.join(out_dir, f"{name}.spice")
+    if result.returncode != 0 or not os.path.exists(target):
+        raise RuntimeError(f"xschem wrote no netlist for {schematic_path}, see {log_path}")
+
+    # drop the cells' copies, then put the title first
+    kept, inside = [], False
+    with open(target) as handle:
+        for line in handle:
+            word = line.split()[0].lower() if line.split() else ""
+            if word == ".subckt":
+                inside = True
+            elif word == ".ends":
+                inside = False
+            elif not inside and not line.startswith(("* expanding", "** sym_path", "** sch_path")):
+                kept.append(line)
+    text = f"* {title(schematic_path)}\n" + "".join(kept).lstrip("\n")
+    with open(target, "w") as handle:
+        handle.write(text)
+    return target
