@@ -7,6 +7,7 @@ from .geometry import Rect, Shapes
 from .primitives.diffpair import RING_GAP, RING_WIDTH, DiffPair, w_max
 from .primitives.guardring import GuardRing
 from .primitives.ladder import Ladder
+from .primitives.logic import Logic
 from .primitives.mimcap import MimCap
 from .primitives.mirror import Mirror
 
@@ -140,6 +141,80 @@ def mimcap_cells():
     return [mim_alone("mimcap", miller), mim_alone("mimcap_min", smallest)]
 
 
+def mirrored(shapes, width):
+    """Shapes flipped left for right inside a cell width wide."""
+    flipped = Shapes()
+    for layer, rect in shapes.paints:
+        flipped.paint(layer, Rect(width - rect.x1, rect.y0, width - rect.x0, rect.y1))
+    for label in shapes.labels:
+        rect = label.rect
+        flipped.label(label.text, label.layer, Rect(width - rect.x1, rect.y0, width - rect.x0, rect.y1), label.port)
+    return flipped
+
+
+@dataclass
+class Placed:
+    """One logic gate in a row: its instance name, primitive, nets, x and side."""
+
+    instance: str
+    gate: Logic
+    nets: dict
+    x: int = 0
+    flipped: bool = False
+
+    def column(self, pin):
+        """The gate's metal-1 pin column where it stands in the row."""
+        rect = self.gate.columns[pin]
+        if self.flipped:
+            rect = Rect(self.gate.width - rect.x1, rect.y0, self.gate.width - rect.x0, rect.y1)
+        return rect.moved(self.x, 0)
+
+
+def logic_row(placements):
+    """Abut logic gates left to right in one row, each (instance, gate, nets, flipped).
+
+    Returns the row's shapes, without the gates' labels, and the placed gates.
+    """
+    shapes = Shapes()
+    placed = []
+    x = 0
+    for instance, gate, nets, flipped in placements:
+        drawn = mirrored(gate.shapes, gate.width) if flipped else gate.shapes
+        shapes.add(drawn, dx=x, labels=False)
+        placed.append(Placed(instance, gate, nets, x, flipped))
+        x += gate.width
+    return shapes, placed
+
+
+def logic_alone(name, gate):
+    """A logic gate on its own, its pins as the cell's."""
+    shapes = Shapes()
+    shapes.add(gate.shapes)
+    return Cell(name, gate.pins, shapes, blocks=[("x1", gate, {pin: pin for pin in gate.pins})], primitives=[gate])
+
+
+def logic_cells():
+    """The inverter and the NAND2 as cells of their own."""
+    inverter = Logic(name="logic_inv_lg", gate="inv", flavour="01v8", w_n=650, w_p=1300)
+    nand = Logic(name="logic_nand2_lg", gate="nand2", flavour="01v8", w_n=840, w_p=1000)
+    return [logic_alone("logic_inv", inverter), logic_alone("logic_nand2", nand)]
+
+
+def logic_abutment_cell():
+    """Three gates abutted, the long-gate inverter mirrored, for a DRC trial of the row edges."""
+    inverter = Logic(name="abut_inv_lg", gate="inv", w_n=420, w_p=420)
+    nand = Logic(name="abut_nand2_lg", gate="nand2", w_n=2000, w_p=4000)
+    delay = Logic(name="abut_delay_lg", gate="inv", w_n=420, w_p=420, l_n=8000, l_p=8000)
+    shapes, placed = logic_row([
+        ("x1", inverter, {"a": "in", "y": "n1", "vdd": "vdd", "vss": "vss"}, False),
+        ("x2", nand, {"a": "n1", "b": "in", "y": "n2", "vdd": "vdd", "vss": "vss"}, False),
+        ("x3", delay, {"a": "n2", "y": "out", "vdd": "vdd", "vss": "vss"}, True),
+    ])
+    return Cell("logic_abutment", ("in", "out", "vdd", "vss"), shapes,
+                blocks=[(item.instance, item.gate, item.nets) for item in placed],
+                primitives=[inverter, nand, delay])
+
+
 def all_cells():
     """Every cell that signoff/chopamp.toml lists as drawn."""
     input_pair = DiffPair(name="input_pair_dp", flavour="nfet_01v8_lvt", w=5000, l=1000,
@@ -173,4 +248,4 @@ def all_cells():
         pair_in_ring("pair_abba_wmax", abba_wmax, "ptap"),
         pair_in_ring("pair_quad_wmax", quad_wmax, "ntap"),
         pair_in_ring("pair_odd_grid", odd_grid, "ptap"),
-    ] + mirror_cells() + ladder_cells() + mimcap_cells()
+    ] + mirror_cells() + ladder_cells() + mimcap_cells() + logic_cells()
