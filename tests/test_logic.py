@@ -1,0 +1,249 @@
+# Logic gates, their cells and the clock generator
+
+import os
+import random
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from tutbrick import tech, xschem
+from tutbrick.cells import logic_abutment_cell, logic_cells
+from tutbrick.primitives.logic import (COLUMN_Y0, COLUMN_Y1, HEIGHT, L_MAX, NWELL_Y0, PITCH, RAIL, W_N_MAX, W_P_MAX,
+                                       Logic)
+
+RCFILE = os.path.join(os.path.dirname(__file__), "..", "xschem", "xschemrc")
+
+
+def logic(**change):
+    values = dict(name="lg", gate="inv", flavour="01v8", w_n=650, w_p=1300)
+    values.update(change)
+    return Logic(**values)
+
+
+def corners(shapes):
+    return [value for _, rect in shapes.paints for value in (rect.x0, rect.y0, rect.x1, rect.y1)]
+
+
+# Refused parameters
+
+@pytest.mark.parametrize("change, words", [
+    ({"gate": "nor2"}, ["gate = 'nor2' (str)", "inv, nand2"]),
+    ({"gate": None}, ["gate = None (NoneType)", "inv, nand2"]),
+    ({"flavour": "nokit"}, ["flavour = 'nokit' (str)", "01v8, 01v8_lvt"]),
+    ({"flavour": "nfet_01v8"}, ["flavour = 'nfet_01v8' (str)", "01v8, 01v8_lvt"]),
+    ({"flavour": 1.8}, ["flavour = 1.8 (float)"]),
+    ({"w_n": 650.0}, ["w_n = 650.0 (float)", "whole nanometres", "0.420 um to 2.000 um"]),
+    ({"w_n": "650"}, ["w_n = '650' (str)", "whole nanometres"]),
+    ({"w_n": True}, ["w_n = True (bool)", "whole nanometres"]),
+    ({"w_n": 652}, ["w_n = 0.6520 um", "off the 5 nm grid", "0.420 um to 2.000 um"]),
+    ({"w_n": 415}, ["w_n = 0.415 um", "out of range", "0.420 um to 2.000 um"]),
+    ({"w_n": W_N_MAX + tech.GRID}, ["w_n = 2.005 um", "out of range", f"cell {HEIGHT / 1000:.3f} um high"]),
+    ({"w_p": 4005}, ["w_p = 4.005 um", "out of range", "0.420 um to 4.000 um"]),
+    ({"w_p": 0}, ["w_p = 0.000 um", "0.420 um to 4.000 um"]),
+    ({"w_p": 1301}, ["w_p = 1.3010 um", "off the 5 nm grid"]),
+    ({"w_p": None}, ["w_p = None (NoneType)", "whole nanometres"]),
+    ({"l_n": 145}, ["l_n = 0.145 um", "0.150 um to 8.000 um", "nfet_01v8"]),
+    ({"l_n": L_MAX + tech.GRID}, ["l_n = 8.005 um", "out of range", "0.150 um to 8.000 um"]),
+    ({"l_n": 151}, ["l_n = 0.1510 um", "off the 5 nm grid"]),
+    ({"l_n": 1e3}, ["l_n = 1000.0 (float)", "whole nanometres"]),
+    ({"l_p": 8005}, ["l_p = 8.005 um", "0.150 um to 8.000 um", "pfet_01v8"]),
+    ({"flavour": "01v8_lvt", "l_p": 345}, ["l_p = 0.345 um", "0.350 um to 8.000 um", "pfet_01v8_lvt"]),
+    ({"flavour": "01v8_lvt", "l_n": 145}, ["l_n = 0.145 um", "0.150 um to 8.000 um", "nfet_01v8_lvt"]),
+])
+def test_logic_refuses(refused, change, words):
+    refused(logic, change, words)
+
+
+def test_defaults_take_the_kit_minimum():
+    for flavour in ("01v8", "01v8_lvt"):
+        dut = logic(flavour=flavour)
+        print(f"{flavour}: l_n {dut.l_n} nm, l_p {dut.l_p} nm")
+        assert dut.l_n == tech.FLAVOURS[f"nfet_{flavour}"]["lmin"]
+        assert dut.l_p == tech.FLAVOURS[f"pfet_{flavour}"]["lmin"]
+
+
+# Sweep of legal sets
+
+def sweep():
+    """Both gates and flavours at the corners of the range, and random sets between."""
+    sets = []
+    for gate in ("inv", "nand2"):
+        for flavour in ("01v8", "01v8_lvt"):
+            lmin_n = tech.FLAVOURS[f"nfet_{flavour}"]["lmin"]
+            lmin_p = tech.FLAVOURS[f"pfet_{flavour}"]["lmin"]
+            for w_n, w_p in ((420, 420), (W_N_MAX, W_P_MAX)):
+                for l_n, l_p in ((lmin_n, lmin_p), (L_MAX, L_MAX), (lmin_n, L_MAX), (L_MAX, lmin_p)):
+                    sets.append(dict(gate=gate, flavour=flavour, w_n=w_n, w_p=w_p, l_n=l_n, l_p=l_p))
+    chooser = random.Random(20261222)
+    for _ in range(24):
+        flavour = chooser.choice(("01v8", "01v8_lvt"))
+        lmin_n = tech.FLAVOURS[f"nfet_{flavour}"]["lmin"]
+        lmin_p = tech.FLAVOURS[f"pfet_{flavour}"]["lmin"]
+        sets.append(dict(gate=chooser.choice(("inv", "nand2")), flavour=flavour,
+                         w_n=tech.GRID * chooser.randint(84, W_N_MAX // tech.GRID),
+                         w_p=tech.GRID * chooser.randint(84, W_P_MAX // tech.GRID),
+                         l_n=tech.GRID * chooser.randint(lmin_n // tech.GRID, 600),
+                         l_p=tech.GRID * chooser.randint(lmin_p // tech.GRID, 600)))
+    return sets
+
+
+SWEEP = sweep()
+
+
+def test_sweep_draws_on_grid_in_a_fixed_frame():
+    for values in SWEEP:
+        dut = Logic(name="lg", **values)
+        box = dut.shapes.bbox()
+        print(f"{values}: {dut.width} nm wide")
+        assert all(tech.whole(value) and tech.on_grid(value) for value in corners(dut.shapes))
+        assert dut.width % PITCH == 0
+        assert (box.x0, box.y0, box.x1, box.y1) == (0, 0, dut.width, HEIGHT)
+
+
+def test_sweep_keeps_rails_wells_and_columns_in_place():
+    for values in SWEEP:
+        dut = Logic(name="lg", **values)
+        width = dut.width
+        metal = {rect for layer, rect in dut.shapes.paints if layer == "metal1"}
+        wells = [rect for layer, rect in dut.shapes.paints if layer == "nwell"]
+        print(f"{values}: rails, well and {sorted(dut.columns)} columns")
+        assert any((rect.x0, rect.y0, rect.x1, rect.y1) == (0, 0, width, RAIL) for rect in metal)
+        assert any((rect.x0, rect.y0, rect.x1, rect.y1) == (0, HEIGHT - RAIL, width, HEIGHT) for rect in metal)
+        assert [(rect.x0, rect.y0, rect.x1, rect.y1) for rect in wells] == [(0, NWELL_Y0, width, HEIGHT)]
+        assert sorted(dut.columns) == sorted(pin for pin in dut.pins if pin not in ("vdd", "vss"))
+        for rect in dut.columns.values():
+            assert (rect.y0, rect.y1) == (COLUMN_Y0, COLUMN_Y1)
+
+
+def test_sweep_keeps_diffusion_off_the_side_edges():
+    # the n-well must enclose the pdiff by 180 nm in a cell on its own
+    for values in SWEEP:
+        dut = Logic(name="lg", **values)
+        for layer, rect in dut.shapes.paints:
+            if layer in ("ndiff", "pdiff", "nsubdiff"):
+                assert rect.x0 >= tech.NWELL_ENCLOSE_PDIFF and rect.x1 <= dut.width - tech.NWELL_ENCLOSE_PDIFF
+
+
+def farthest_from_taps(shapes):
+    """Largest distance from diffusion to a tap contact, in nm, in the square metric of Magic's grow."""
+    diffusion = [rect for layer, rect in shapes.paints if layer in ("ndiff", "pdiff")]
+    contacts = [rect for layer, rect in shapes.paints if layer in ("psubdiffcont", "nsubdiffcont")]
+
+    def distance(x, y):
+        return min(max(contact.x0 - x, x - contact.x1, contact.y0 - y, y - contact.y1, 0) for contact in contacts)
+
+    return max(distance(x, y) for rect in diffusion for x in (rect.x0, rect.x1) for y in (rect.y0, rect.y1))
+
+
+def test_taps_reach_every_diffusion():
+    worst = max(farthest_from_taps(Logic(name="lg", **values).shapes) for values in SWEEP)
+    print(f"farthest diffusion corner {worst} nm from a tap contact, reach {tech.TAP_REACH} nm")
+    assert worst < tech.TAP_REACH
+
+
+def test_long_inverter_width_by_hand():
+    # a column, source strip and gate start, an 8 um gate, drain contact and the edge, in whole pitches
+    dut = logic(l_n=8000, l_p=8000)
+    print(f"long inverter {dut.width} nm wide")
+    assert dut.plan()["gate_a"] == 765
+    assert dut.width == 9660 == 21 * PITCH
+
+
+# Views
+
+def test_pins_and_devices():
+    inverter = logic()
+    nand = logic(gate="nand2", w_n=840, w_p=1000, flavour="01v8_lvt")
+    print(f"pins {inverter.pins} and {nand.pins}")
+    assert inverter.pins == ("a", "y", "vdd", "vss")
+    assert nand.pins == ("a", "b", "y", "vdd", "vss")
+    assert inverter.devices() == [("MN", "nfet_01v8", "y", "a", "vss", "vss", 650, 150, 1),
+                                  ("MP", "pfet_01v8", "y", "a", "vdd", "vdd", 1300, 150, 1)]
+    assert nand.devices() == [("MNA", "nfet_01v8_lvt", "stack", "a", "vss", "vss", 840, 150, 1),
+                              ("MNB", "nfet_01v8_lvt", "y", "b", "stack", "vss", 840, 150, 1),
+                              ("MPA", "pfet_01v8_lvt", "y", "a", "vdd", "vdd", 1000, 350, 1),
+                              ("MPB", "pfet_01v8_lvt", "y", "b", "vdd", "vdd", 1000, 350, 1)]
+    ports = {label.text for label in nand.shapes.labels if label.port}
+    assert ports == set(nand.pins)
+
+
+def netlist_cell(tmp_path, cell):
+    """Netlist a cell's schematic with its primitives' views in tmp_path, and return the text."""
+    for primitive in cell.primitives:
+        (tmp_path / f"{primitive.name}.sch").write_text(primitive.schematic())
+        (tmp_path / f"{primitive.name}.sym").write_text(primitive.symbol())
+    (tmp_path / f"{cell.name}.sch").write_text(cell.schematic())
+
+    # put tmp_path first, ahead of any built symbols of the same name
+    rcfile = tmp_path / "xschemrc"
+    rcfile.write_text(f"source {os.path.abspath(RCFILE)}\nset XSCHEM_LIBRARY_PATH {tmp_path}:$XSCHEM_LIBRARY_PATH\n")
+    path = xschem.netlist(str(tmp_path / f"{cell.name}.sch"), str(tmp_path), str(rcfile), str(tmp_path / "xschem.log"))
+    text = open(path).read()
+    print(text)
+    return text
+
+
+def subcircuit_pins(text, name):
+    found = re.search(rf"^\.subckt {name} (.*)$", text, re.MULTILINE)
+    assert found, f"no subcircuit {name}"
+    return found.group(1).split()
+
+
+def test_cells_netlist_in_pin_order(tmp_path):
+    for cell in logic_cells():
+        text = netlist_cell(tmp_path, cell)
+        gate = cell.primitives[0]
+        assert subcircuit_pins(text, cell.name) == list(gate.pins)
+        assert subcircuit_pins(text, gate.name) == list(gate.pins)
+        assert f"x1 {' '.join(gate.pins)} {gate.name}" in text
+        assert text.count("sky130_fd_pr__nfet_01v8 ") == text.count("sky130_fd_pr__pfet_01v8 ") == len(gate.devices()) // 2
+
+
+def test_abutment_trial_abuts():
+    cell = logic_abutment_cell()
+    xs = [rect.x1 for layer, rect in cell.shapes.paints if layer == "nwell"]
+    print(f"abutment trial: well ends at {sorted(set(xs))}")
+    assert all(tech.on_grid(value) for value in corners(cell.shapes))
+    assert cell.shapes.bbox().height == HEIGHT
+
+
+# Logic levels in ngspice
+
+def test_logic_levels(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on the path"
+    cells = {cell.name: cell for cell in logic_cells()}
+    vectors = {"logic_inv": [(0,), (1,)], "logic_nand2": [(0, 0), (0, 1), (1, 0), (1, 1)]}
+    expected = {"logic_inv": [1, 0], "logic_nand2": [1, 1, 1, 0]}
+
+    # one instance for each input vector, all in one operating point
+    lines = []
+    for name, cell in cells.items():
+        (tmp_path / f"{name}.spice").write_text(netlist_cell(tmp_path, cell))
+        lines.append(f".include {tmp_path / f'{name}.spice'}")
+        inputs = [pin for pin in cell.pins if pin not in ("y", "vdd", "vss")]
+        for index, vector in enumerate(vectors[name]):
+            nets = {pin: f"{pin}_{name}_{index}" for pin in inputs}
+            nets.update(y=f"y_{name}_{index}", vdd="vdd", vss="0")
+            lines += [f"V{nets[pin]} {nets[pin]} 0 {1.8 * bit}" for pin, bit in zip(inputs, vector)]
+            lines.append(f"X{name}_{index} {' '.join(nets[pin] for pin in cell.pins)} {name}")
+    library = os.path.join(tech.pdk_root(), "sky130A", "libs.tech", "ngspice", "sky130.lib.spice")
+    deck = tmp_path / "levels.spice"
+    deck.write_text("* logic levels\n" f".lib {library} tt\n.temp 27\nVdd vdd 0 1.8\n" + "\n".join(lines) +
+                    "\n.control\nset num_threads=1\nop\nprint all\n.endc\n.end\n")
+    print(f"simulating {deck} at tt, 27 C and 1.8 V")
+    result = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True, timeout=300,
+                            cwd=tmp_path, env={**os.environ, "OMP_NUM_THREADS": "1"})
+
+    for name in cells:
+        for index, vector in enumerate(vectors[name]):
+            found = re.search(rf"^y_{name}_{index} = ([-+0-9.eE]+)", result.stdout, re.MULTILINE)
+            assert found, result.stdout + result.stderr
+            level = float(found.group(1))
+            print(f"ngspice: {name} inputs {vector} give y = {level:.4f} V")
+            if expected[name][index]:
+                assert level > 1.79
+            else:
+                assert level < 0.01
