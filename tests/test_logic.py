@@ -147,7 +147,7 @@ def test_long_inverter_width_by_hand():
     # a column, source strip and gate start, an 8 um gate, drain contact and the edge, in whole pitches
     dut = logic(l_n=8000, l_p=8000)
     print(f"long inverter {dut.width} nm wide")
-    assert dut.plan()["gate_a"] == 765
+    assert dut.plan()["gate_left"] == 765
     assert dut.width == 9660 == 21 * PITCH
 
 
@@ -161,8 +161,8 @@ def test_pins_and_devices():
     assert nand.pins == ("a", "b", "y", "vdd", "vss")
     assert inverter.devices() == [("MN", "nfet_01v8", "y", "a", "vss", "vss", 650, 150, 1),
                                   ("MP", "pfet_01v8", "y", "a", "vdd", "vdd", 1300, 150, 1)]
-    assert nand.devices() == [("MNA", "nfet_01v8_lvt", "stack", "a", "vss", "vss", 840, 150, 1),
-                              ("MNB", "nfet_01v8_lvt", "y", "b", "stack", "vss", 840, 150, 1),
+    assert nand.devices() == [("MNA", "nfet_01v8_lvt", "y", "a", "stack", "vss", 840, 150, 1),
+                              ("MNB", "nfet_01v8_lvt", "stack", "b", "vss", "vss", 840, 150, 1),
                               ("MPA", "pfet_01v8_lvt", "y", "a", "vdd", "vdd", 1000, 350, 1),
                               ("MPB", "pfet_01v8_lvt", "y", "b", "vdd", "vdd", 1000, 350, 1)]
     ports = {label.text for label in nand.shapes.labels if label.port}

@@ -7,7 +7,7 @@ from .geometry import Rect, Shapes
 from .primitives.diffpair import RING_GAP, RING_WIDTH, DiffPair, w_max
 from .primitives.guardring import GuardRing
 from .primitives.ladder import Ladder
-from .primitives.logic import Logic
+from .primitives.logic import COLUMN_Y0, COLUMN_Y1, HEIGHT, RAIL, Logic
 from .primitives.mimcap import MimCap
 from .primitives.mirror import Mirror
 
@@ -200,19 +200,187 @@ def logic_cells():
     return [logic_alone("logic_inv", inverter), logic_alone("logic_nand2", nand)]
 
 
+# Metal-2 tracks over a row of logic gates, with a via1 onto each pin column
+TRACK = tech.VIA + 2 * tech.M2_ENCLOSE_VIA
+TRACK_PITCH = TRACK + tech.M2_SPACE
+TRACK_VIA_Y0 = COLUMN_Y0 + tech.M1_ENCLOSE_VIA_END + tech.VIA // 2  # centre of the lowest via
+TRACK_LEVELS = (COLUMN_Y1 - tech.M1_ENCLOSE_VIA_END - tech.VIA // 2 - TRACK_VIA_Y0) // TRACK_PITCH + 1
+
+
+def track_y(level):
+    """Centre of a track level's vias."""
+    return TRACK_VIA_Y0 + level * TRACK_PITCH
+
+
+def net_pins(placed):
+    """Pin column centres of every signal net in a row, in row order."""
+    pins = {}
+    for item in placed:
+        for pin, net in item.nets.items():
+            if pin not in ("vdd", "vss"):
+                pins.setdefault(net, []).append(item.column(pin).center_x)
+    return pins
+
+
+def track_span(xs):
+    reach = tech.VIA // 2 + tech.M2_ENCLOSE_VIA_END
+    return min(xs) - reach, max(xs) + reach
+
+
+def assign_tracks(pins, twins, order):
+    """A track level for every net, twins on one level where their spans allow.
+
+    Nets are taken in the given order, each with its twin, and put on the
+    first level in `order` where neither meets a track already there.
+    """
+    taken = {level: [] for level in order}
+    levels = {}
+
+    def free(level, span, also=()):
+        x0, x1 = span
+        return all(x1 + tech.M2_SPACE <= other0 or other1 + tech.M2_SPACE <= x0
+                   for other0, other1 in list(taken[level]) + list(also))
+
+    for net in pins:
+        if net in levels:
+            continue
+        group = [net] + [twin for twin in twins.get(net, ()) if twin not in levels]
+        spans = [track_span(pins[member]) for member in group]
+        for level in order:
+            if all(free(level, span) for span in spans) and (len(spans) == 1 or free(level, spans[0], spans[1:])):
+                for member, span in zip(group, spans):
+                    levels[member] = level
+                    taken[level].append(span)
+                break
+        else:
+            # no level holds the twins together, so place each on its own
+            for member, span in zip(group, spans):
+                level = next((level for level in order if free(level, span)), None)
+                if level is None:
+                    raise ValueError(f"no track level is free for net {member}")
+                levels[member] = level
+                taken[level].append(span)
+    return levels
+
+
+def route_row(shapes, placed, twins, order, ports):
+    """Join each signal net's pin columns along one metal-2 track and label it."""
+    pins = net_pins(placed)
+    levels = assign_tracks(pins, twins, order)
+    half = tech.VIA // 2
+    tracks = {}
+    for net, xs in pins.items():
+        y = track_y(levels[net])
+        x0, x1 = track_span(xs)
+        tracks[net] = shapes.paint("metal2", Rect(x0, y - TRACK // 2, x1, y + TRACK // 2))
+        for x in xs:
+            shapes.paint("via1", Rect(x - half, y - half, x + half, y + half))
+        shapes.label(net, "metal2", tracks[net], port=net in ports)
+    return tracks
+
+
+# The clock generator's gates as /work/notes/clkgen_design.md sets them:
+# instance, gate, w_n, w_p, l_n, l_p (nm), input a, input b and output.
+CLKGEN_GATES = (
+    ("xclkb", "inv", 420, 840, 150, 150, "clk", None, "clkb"),
+    ("xnand1", "nand2", 840, 840, 150, 150, "clkb", "ph2b", "n1"),
+    ("xdelay1a", "inv", 420, 420, 2500, 2500, "n1", None, "d1a"),
+    ("xdelay1b", "inv", 420, 420, 2500, 2500, "d1a", None, "d1b"),
+    ("xdrive1", "inv", 1000, 2000, 150, 150, "d1b", None, "ph1"),
+    ("xbar1", "inv", 1000, 2000, 150, 150, "ph1", None, "ph1b"),
+    ("xnand2", "nand2", 840, 840, 150, 150, "clk", "ph1b", "n2"),
+    ("xdelay2a", "inv", 420, 420, 2500, 2500, "n2", None, "d2a"),
+    ("xdelay2b", "inv", 420, 420, 2500, 2500, "d2a", None, "d2b"),
+    ("xdrive2", "inv", 1000, 2000, 150, 150, "d2b", None, "ph2"),
+    ("xbar2", "inv", 1000, 2000, 150, 150, "ph2", None, "ph2b"),
+)
+CLKGEN_PINS = ("clk", "ph1", "ph1b", "ph2", "ph2b", "vdd", "vss")
+
+# The phase 1 half runs leftward from the middle, mirrored, and the phase 2
+# half rightward, so the halves are mirror images about the input inverter.
+CLKGEN_ROW = ("xbar1", "xdrive1", "xdelay1b", "xdelay1a", "xnand1", "xclkb",
+              "xnand2", "xdelay2a", "xdelay2b", "xdrive2", "xbar2")
+CLKGEN_FLIPPED = ("xbar1", "xdrive1", "xdelay1b", "xdelay1a", "xnand1", "xclkb")
+
+
+def clkgen_nets(row):
+    """{pin: net} of one row of CLKGEN_GATES."""
+    _, gate, _, _, _, _, a, b, y = row
+    nets = {"a": a, "y": y, "vdd": "vdd", "vss": "vss"}
+    if gate == "nand2":
+        nets["b"] = b
+    return nets
+
+
+def twin(name):
+    """The phase 2 name of a phase 1 name and back, or None."""
+    swapped = name.translate(str.maketrans("12", "21"))
+    return swapped if swapped != name else None
+
+
+def clkgen_cell():
+    """The non-overlapping clock generator: one row of logic gates routed in metal 2."""
+    # one primitive for each set of sizes
+    primitives = {}
+    gates = {}
+    for row in CLKGEN_GATES:
+        instance, gate, w_n, w_p, l_n, l_p = row[:6]
+        key = (gate, w_n, w_p, l_n, l_p)
+        if key not in primitives:
+            count = sum(1 for other in primitives if other[0] == gate) + 1
+            primitives[key] = Logic(name=f"clkgen_{gate}_{count}", gate=gate, w_n=w_n, w_p=w_p, l_n=l_n, l_p=l_p)
+        gates[instance] = (primitives[key], clkgen_nets(row))
+
+    # abut the row and route it, twins on one level where they fit
+    shapes, placed = logic_row([(instance, *gates[instance], instance in CLKGEN_FLIPPED)
+                                for instance in CLKGEN_ROW])
+    twins = {net: (twin(net),) for net in net_pins(placed) if twin(net)}
+    middle = TRACK_LEVELS // 2
+    order = sorted(range(TRACK_LEVELS), key=lambda level: (abs(level - middle), level))
+    route_row(shapes, placed, twins, order, CLKGEN_PINS)
+    width = placed[-1].x + placed[-1].gate.width
+    shapes.label("vss", "metal1", Rect(0, 0, width, RAIL))
+    shapes.label("vdd", "metal1", Rect(0, HEIGHT - RAIL, width, HEIGHT))
+
+    return Cell("clkgen", CLKGEN_PINS, shapes,
+                blocks=[(item.instance, item.gate, item.nets) for item in placed],
+                primitives=list(primitives.values()))
+
+
+def routed_row(name, pins, placements):
+    """A row of logic gates routed on metal-2 tracks, for trials outside all_cells."""
+    shapes, placed = logic_row(placements)
+    route_row(shapes, placed, {}, range(TRACK_LEVELS), pins)
+    width = placed[-1].x + placed[-1].gate.width
+    shapes.label("vss", "metal1", Rect(0, 0, width, RAIL))
+    shapes.label("vdd", "metal1", Rect(0, HEIGHT - RAIL, width, HEIGHT))
+    primitives = list({id(item.gate): item.gate for item in placed}.values())
+    return Cell(name, pins, shapes, blocks=[(item.instance, item.gate, item.nets) for item in placed],
+                primitives=primitives)
+
+
 def logic_abutment_cell():
-    """Three gates abutted, the long-gate inverter mirrored, for a DRC trial of the row edges."""
+    """An inverter, a NAND2 and a mirrored long-gate inverter abutted, as a trial of the cell edges."""
     inverter = Logic(name="abut_inv_lg", gate="inv", w_n=420, w_p=420)
     nand = Logic(name="abut_nand2_lg", gate="nand2", w_n=2000, w_p=4000)
     delay = Logic(name="abut_delay_lg", gate="inv", w_n=420, w_p=420, l_n=8000, l_p=8000)
-    shapes, placed = logic_row([
+    return routed_row("logic_abutment", ("in", "out", "vdd", "vss"), [
         ("x1", inverter, {"a": "in", "y": "n1", "vdd": "vdd", "vss": "vss"}, False),
         ("x2", nand, {"a": "n1", "b": "in", "y": "n2", "vdd": "vdd", "vss": "vss"}, False),
         ("x3", delay, {"a": "n2", "y": "out", "vdd": "vdd", "vss": "vss"}, True),
     ])
-    return Cell("logic_abutment", ("in", "out", "vdd", "vss"), shapes,
-                blocks=[(item.instance, item.gate, item.nets) for item in placed],
-                primitives=[inverter, nand, delay])
+
+
+def logic_abutment_lvt_cell():
+    """Low-Vt gates abutted with each other and a regular one, as a trial of the implant edges."""
+    inverter = Logic(name="abut_lvt_inv_lg", gate="inv", flavour="01v8_lvt", w_n=420, w_p=420)
+    nand = Logic(name="abut_lvt_nand2_lg", gate="nand2", flavour="01v8_lvt", w_n=420, w_p=420)
+    regular = Logic(name="abut_regular_inv_lg", gate="inv", w_n=420, w_p=420)
+    return routed_row("logic_abutment_lvt", ("in", "out", "vdd", "vss"), [
+        ("x1", inverter, {"a": "in", "y": "n1", "vdd": "vdd", "vss": "vss"}, True),
+        ("x2", nand, {"a": "n1", "b": "in", "y": "n2", "vdd": "vdd", "vss": "vss"}, True),
+        ("x3", regular, {"a": "n2", "y": "out", "vdd": "vdd", "vss": "vss"}, False),
+    ])
 
 
 def all_cells():
@@ -248,4 +416,4 @@ def all_cells():
         pair_in_ring("pair_abba_wmax", abba_wmax, "ptap"),
         pair_in_ring("pair_quad_wmax", quad_wmax, "ntap"),
         pair_in_ring("pair_odd_grid", odd_grid, "ptap"),
-    ] + mirror_cells() + ladder_cells() + mimcap_cells() + logic_cells()
+    ] + mirror_cells() + ladder_cells() + mimcap_cells() + logic_cells() + [clkgen_cell()]

@@ -46,10 +46,10 @@ BAR_Y1 = CUT_Y0 + tech.LICON + tech.POLY_ENCLOSE_LICON_END
 JOG_Y0 = N_TOP + 140
 JOG_Y1 = JOG_Y0 + COLUMN
 
-# Columns from the left edge: the a column, then the source strip and the first gate
+# Columns from the left edge: the left input, then the source strip and the first gate
 PAD_HALF = tech.LICON // 2 + tech.POLY_ENCLOSE_LICON
-A_CENTER = tech.POLY_SPACE // 2 + PAD_HALF
-SOURCE_CENTER = A_CENTER + COLUMN // 2 + tech.M1_SPACE + STRIP // 2
+LEFT_INPUT = tech.POLY_SPACE // 2 + PAD_HALF
+SOURCE_CENTER = LEFT_INPUT + COLUMN // 2 + tech.M1_SPACE + STRIP // 2
 CONTACT_TO_GATE = tech.LICON // 2 + tech.LICON_GATE_SPACE
 DIFF_PAST_CONTACT = tech.LICON // 2 + tech.DIFF_ENCLOSE_LICON_END
 CONTACT_PITCH = tech.LICON + 2 * tech.LICON_GATE_SPACE  # gate edge to the next gate edge across a contact
@@ -68,6 +68,10 @@ class Logic(Primitive):
     poly bar out to its input column. The input and output pins are metal-1
     columns from COLUMN_Y0 to COLUMN_Y1 that take a via1 at any height, so
     metal-2 tracks can cross the cell at any height.
+
+    In the NAND2 the nfets share their middle diffusion, input a drives the
+    nfet next to the output and b the nfet next to vss. The b column is on
+    the left, y in the middle and a on the right.
     """
 
     name: str
@@ -102,19 +106,19 @@ class Logic(Primitive):
     def plan(self):
         """x of every contact centre, gate left edge and pin column, and the cell width."""
         l = max(self.l_n, self.l_p)
-        gate_a = SOURCE_CENTER + CONTACT_TO_GATE
-        plan = {"a": A_CENTER, "source": SOURCE_CENTER, "gate_a": gate_a}
+        first = SOURCE_CENTER + CONTACT_TO_GATE
+        plan = {"input_left": LEFT_INPUT, "source": SOURCE_CENTER, "gate_left": first}
         if self.gate == "inv":
-            plan["drain"] = gate_a + l + CONTACT_TO_GATE
+            plan["drain"] = first + l + CONTACT_TO_GATE
             right = max(plan["drain"] + DIFF_PAST_CONTACT + EDGE,
                         plan["drain"] + COLUMN // 2 + tech.M1_SPACE // 2)
         else:
-            plan["middle"] = gate_a + l + CONTACT_TO_GATE
-            plan["gate_b"] = gate_a + l + CONTACT_PITCH
-            plan["right"] = plan["gate_b"] + l + CONTACT_TO_GATE
-            plan["b"] = plan["right"] + COLUMN + tech.M1_SPACE
-            right = max(plan["b"] + PAD_HALF + tech.POLY_SPACE // 2,
-                        plan["b"] + COLUMN // 2 + tech.M1_SPACE // 2,
+            plan["middle"] = first + l + CONTACT_TO_GATE
+            plan["gate_right"] = first + l + CONTACT_PITCH
+            plan["right"] = plan["gate_right"] + l + CONTACT_TO_GATE
+            plan["input_right"] = plan["right"] + COLUMN + tech.M1_SPACE
+            right = max(plan["input_right"] + PAD_HALF + tech.POLY_SPACE // 2,
+                        plan["input_right"] + COLUMN // 2 + tech.M1_SPACE // 2,
                         plan["right"] + DIFF_PAST_CONTACT + EDGE)
         plan["width"] = -(-right // PITCH) * PITCH
         return plan
@@ -193,13 +197,14 @@ class Logic(Primitive):
         self._contact(plan["source"], P_BOTTOM, p_top, "pdiffc", (P_BOTTOM, HEIGHT))
 
         # draw the gates and the output
-        self._gate(plan["gate_a"], plan["a"], "a")
+        # In the NAND2, a drives the nfet next to the output and b the nfet next to vss.
+        self._gate(plan["gate_left"], plan["input_left"], "a" if self.gate == "inv" else "b")
         if self.gate == "inv":
             self._contact(plan["drain"], n_bottom, N_TOP, "ndiffc")
             self._contact(plan["drain"], P_BOTTOM, p_top, "pdiffc")
             self._column("y", plan["drain"])
         else:
-            self._gate(plan["gate_b"], plan["b"], "b")
+            self._gate(plan["gate_right"], plan["input_right"], "a")
 
             # The nfets share the middle diffusion with no contact. The y
             # column runs over it from the pfets' shared drain, and a jog in
@@ -218,7 +223,7 @@ class Logic(Primitive):
         if self.gate == "inv":
             return [("MN", n, "y", "a", "vss", "vss", self.w_n, self.l_n, 1),
                     ("MP", p, "y", "a", "vdd", "vdd", self.w_p, self.l_p, 1)]
-        return [("MNA", n, "stack", "a", "vss", "vss", self.w_n, self.l_n, 1),
-                ("MNB", n, "y", "b", "stack", "vss", self.w_n, self.l_n, 1),
+        return [("MNA", n, "y", "a", "stack", "vss", self.w_n, self.l_n, 1),
+                ("MNB", n, "stack", "b", "vss", "vss", self.w_n, self.l_n, 1),
                 ("MPA", p, "y", "a", "vdd", "vdd", self.w_p, self.l_p, 1),
                 ("MPB", p, "y", "b", "vdd", "vdd", self.w_p, self.l_p, 1)]
