@@ -9,7 +9,8 @@ import subprocess
 import pytest
 
 from tutbrick import tech, xschem
-from tutbrick.cells import logic_abutment_cell, logic_cells
+from tutbrick.cells import (CLKGEN_GATES, CLKGEN_PINS, MIDDLE_LEVEL, all_cells, clkgen_cell, clkgen_nets,
+                            logic_abutment_cell, logic_abutment_lvt_cell, logic_cells, track_y, twin)
 from tutbrick.primitives.logic import (COLUMN_Y0, COLUMN_Y1, HEIGHT, L_MAX, NWELL_Y0, PITCH, RAIL, W_N_MAX, W_P_MAX,
                                        Logic)
 
@@ -201,12 +202,14 @@ def test_cells_netlist_in_pin_order(tmp_path):
         assert text.count("sky130_fd_pr__nfet_01v8 ") == text.count("sky130_fd_pr__pfet_01v8 ") == len(gate.devices()) // 2
 
 
-def test_abutment_trial_abuts():
-    cell = logic_abutment_cell()
-    xs = [rect.x1 for layer, rect in cell.shapes.paints if layer == "nwell"]
-    print(f"abutment trial: well ends at {sorted(set(xs))}")
+@pytest.mark.parametrize("build", [logic_abutment_cell, logic_abutment_lvt_cell])
+def test_abutment_trials_share_one_frame(build):
+    cell = build()
+    wells = sorted((rect.x0, rect.x1) for layer, rect in cell.shapes.paints if layer == "nwell")
+    print(f"{cell.name}: wells {wells}")
     assert all(tech.on_grid(value) for value in corners(cell.shapes))
     assert cell.shapes.bbox().height == HEIGHT
+    assert wells[0][0] == 0 and all(left[1] == right[0] for left, right in zip(wells, wells[1:]))
 
 
 # Logic levels in ngspice
@@ -247,3 +250,72 @@ def test_logic_levels(tmp_path):
                 assert level > 1.79
             else:
                 assert level < 0.01
+
+
+# Clock generator
+
+def test_clkgen_netlist_follows_the_table(tmp_path):
+    cell = clkgen_cell()
+    text = netlist_cell(tmp_path, cell)
+    assert subcircuit_pins(text, "clkgen") == list(CLKGEN_PINS)
+    instances = {line.split()[0]: line.split()[1:] for line in text.split(".ends")[0].splitlines()
+                 if line.startswith("x")}
+    assert sorted(instances) == sorted(row[0] for row in CLKGEN_GATES)
+    for row in CLKGEN_GATES:
+        instance, gate, w_n, w_p, l_n, l_p = row[:6]
+        nets = clkgen_nets(row)
+        *connected, symbol = instances[instance]
+        pins = subcircuit_pins(text, symbol)
+        print(f"{instance}: {dict(zip(pins, connected))} on {symbol}")
+        assert dict(zip(pins, connected)) == nets
+        primitive = next(primitive for primitive in cell.primitives if primitive.name == symbol)
+        assert (primitive.gate, primitive.w_n, primitive.w_p, primitive.l_n, primitive.l_p) == (gate, w_n, w_p, l_n, l_p)
+    assert " m=" not in text.split(".ends")[0]
+
+
+def test_clkgen_table_closes_the_loop():
+    outputs = {row[8]: row[0] for row in CLKGEN_GATES}
+    inputs = {net for row in CLKGEN_GATES for net in row[6:8] if net}
+    print(f"outputs {sorted(outputs)}, inputs {sorted(inputs)}")
+    assert len(outputs) == len(CLKGEN_GATES)
+    assert inputs - set(outputs) == {"clk"}
+    assert {"ph1", "ph1b", "ph2", "ph2b"} <= set(outputs)
+
+
+def test_clkgen_halves_are_mirror_images():
+    cell = clkgen_cell()
+    width = cell.shapes.bbox().x1
+    places = {item.instance: (item.x, item.x + item.gate.width, item.flipped) for item in cell.placed}
+    for instance, (x0, x1, flipped) in places.items():
+        other = twin(instance)
+        if other is None:
+            print(f"{instance} at {x0} to {x1}, in the middle")
+            assert x0 + x1 == width
+            continue
+        print(f"{instance} at {x0} to {x1}, its twin {other} at {places[other][:2]}")
+        assert (width - x1, width - x0) == places[other][:2]
+        assert flipped != places[other][2]
+
+    # twin nets run mirrored, and on one level unless they cross the middle
+    tracks = {label.text: label.rect for label in cell.shapes.labels if label.layer == "metal2"}
+    for net, rect in tracks.items():
+        other = twin(net)
+        if other is None:
+            continue
+        mirrored = tracks[other]
+        print(f"{net} {rect.x0}..{rect.x1} at {rect.y0}, {other} {mirrored.x0}..{mirrored.x1} at {mirrored.y0}")
+        assert (width - rect.x1, width - rect.x0) == (mirrored.x0, mirrored.x1)
+        if rect.x1 < width // 2 or rect.x0 > width // 2:
+            assert rect.y0 == mirrored.y0
+        else:
+            assert rect.center_y + mirrored.center_y == 2 * track_y(MIDDLE_LEVEL)
+
+
+def test_clkgen_ports_on_metal():
+    cell = clkgen_cell()
+    ports = {label.text: label.layer for label in cell.shapes.labels if label.port}
+    print(f"ports {ports}")
+    assert set(ports) == set(CLKGEN_PINS)
+    assert all(layer.startswith("metal") for layer in ports.values())
+    assert all(tech.on_grid(value) for value in corners(cell.shapes))
+    assert "clkgen" in {cell.name for cell in all_cells()}

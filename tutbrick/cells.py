@@ -22,6 +22,7 @@ class Cell:
     blocks: list = field(default_factory=list)  # (instance, primitive, {pin: net})
     primitives: list = field(default_factory=list)
     devices: list = field(default_factory=list)
+    placed: list = field(default_factory=list)  # logic gates of a row, as Placed
 
     def schematic(self):
         blocks = [(instance, f"{primitive.name}.sym", primitive.pins, nets)
@@ -205,6 +206,7 @@ TRACK = tech.VIA + 2 * tech.M2_ENCLOSE_VIA
 TRACK_PITCH = TRACK + tech.M2_SPACE
 TRACK_VIA_Y0 = COLUMN_Y0 + tech.M1_ENCLOSE_VIA_END + tech.VIA // 2  # centre of the lowest via
 TRACK_LEVELS = (COLUMN_Y1 - tech.M1_ENCLOSE_VIA_END - tech.VIA // 2 - TRACK_VIA_Y0) // TRACK_PITCH + 1
+MIDDLE_LEVEL = TRACK_LEVELS // 2
 
 
 def track_y(level):
@@ -227,46 +229,62 @@ def track_span(xs):
     return min(xs) - reach, max(xs) + reach
 
 
-def assign_tracks(pins, twins, order):
-    """A track level for every net, twins on one level where their spans allow.
+def assign_tracks(pins, pairs=()):
+    """A track level for every net, with each pair of twin nets placed mirror-wise.
 
-    Nets are taken in the given order, each with its twin, and put on the
-    first level in `order` where neither meets a track already there.
+    A level's tracks seen mirrored left for right match the mirror level's,
+    2 * MIDDLE_LEVEL - level, only if twins share the middle level or sit on
+    a level and its mirror. So a pair shares the middle level where both
+    fit, or else takes the nearest pair of mirror levels, the left net of
+    the pair below. Other nets take the free level nearest the middle.
     """
-    taken = {level: [] for level in order}
+    taken = {level: [] for level in range(TRACK_LEVELS)}
     levels = {}
 
-    def free(level, span, also=()):
+    def free(level, span):
         x0, x1 = span
-        return all(x1 + tech.M2_SPACE <= other0 or other1 + tech.M2_SPACE <= x0
-                   for other0, other1 in list(taken[level]) + list(also))
+        return all(x1 + tech.M2_SPACE <= other0 or other1 + tech.M2_SPACE <= x0 for other0, other1 in taken[level])
 
+    def place(net, level):
+        levels[net] = level
+        taken[level].append(track_span(pins[net]))
+
+    # twins first, from the middle out
+    for left, right in pairs:
+        spans = [track_span(pins[left]), track_span(pins[right])]
+        if spans[0][0] > spans[1][0]:
+            left, right = right, left
+            spans.reverse()
+        middle_free = free(MIDDLE_LEVEL, spans[0]) and free(MIDDLE_LEVEL, spans[1])
+        if middle_free and (spans[0][1] + tech.M2_SPACE <= spans[1][0]):
+            place(left, MIDDLE_LEVEL)
+            place(right, MIDDLE_LEVEL)
+            continue
+        for distance in range(1, MIDDLE_LEVEL + 1):
+            low, high = MIDDLE_LEVEL - distance, MIDDLE_LEVEL + distance
+            if high < TRACK_LEVELS and free(low, spans[0]) and free(high, spans[1]):
+                place(left, low)
+                place(right, high)
+                break
+        else:
+            raise ValueError(f"no pair of mirror levels is free for nets {left} and {right}")
+
+    # the rest nearest the middle
+    order = sorted(range(TRACK_LEVELS), key=lambda level: (abs(level - MIDDLE_LEVEL), level))
     for net in pins:
         if net in levels:
             continue
-        group = [net] + [twin for twin in twins.get(net, ()) if twin not in levels]
-        spans = [track_span(pins[member]) for member in group]
-        for level in order:
-            if all(free(level, span) for span in spans) and (len(spans) == 1 or free(level, spans[0], spans[1:])):
-                for member, span in zip(group, spans):
-                    levels[member] = level
-                    taken[level].append(span)
-                break
-        else:
-            # no level holds the twins together, so place each on its own
-            for member, span in zip(group, spans):
-                level = next((level for level in order if free(level, span)), None)
-                if level is None:
-                    raise ValueError(f"no track level is free for net {member}")
-                levels[member] = level
-                taken[level].append(span)
+        level = next((level for level in order if free(level, track_span(pins[net]))), None)
+        if level is None:
+            raise ValueError(f"no track level is free for net {net}")
+        place(net, level)
     return levels
 
 
-def route_row(shapes, placed, twins, order, ports):
+def route_row(shapes, placed, ports, pairs=()):
     """Join each signal net's pin columns along one metal-2 track and label it."""
     pins = net_pins(placed)
-    levels = assign_tracks(pins, twins, order)
+    levels = assign_tracks(pins, pairs)
     half = tech.VIA // 2
     tracks = {}
     for net, xs in pins.items():
@@ -334,29 +352,29 @@ def clkgen_cell():
     # abut the row and route it, twins on one level where they fit
     shapes, placed = logic_row([(instance, *gates[instance], instance in CLKGEN_FLIPPED)
                                 for instance in CLKGEN_ROW])
-    twins = {net: (twin(net),) for net in net_pins(placed) if twin(net)}
-    middle = TRACK_LEVELS // 2
-    order = sorted(range(TRACK_LEVELS), key=lambda level: (abs(level - middle), level))
-    route_row(shapes, placed, twins, order, CLKGEN_PINS)
+    # Pair each phase 1 net with its phase 2 twin, and the clock with its
+    # complement, which feed the two NANDs from the middle.
+    pairs = [(net, twin(net)) for net in net_pins(placed) if "1" in net] + [("clkb", "clk")]
+    route_row(shapes, placed, CLKGEN_PINS, pairs)
     width = placed[-1].x + placed[-1].gate.width
     shapes.label("vss", "metal1", Rect(0, 0, width, RAIL))
     shapes.label("vdd", "metal1", Rect(0, HEIGHT - RAIL, width, HEIGHT))
 
     return Cell("clkgen", CLKGEN_PINS, shapes,
                 blocks=[(item.instance, item.gate, item.nets) for item in placed],
-                primitives=list(primitives.values()))
+                primitives=list(primitives.values()), placed=placed)
 
 
 def routed_row(name, pins, placements):
     """A row of logic gates routed on metal-2 tracks, for trials outside all_cells."""
     shapes, placed = logic_row(placements)
-    route_row(shapes, placed, {}, range(TRACK_LEVELS), pins)
+    route_row(shapes, placed, pins)
     width = placed[-1].x + placed[-1].gate.width
     shapes.label("vss", "metal1", Rect(0, 0, width, RAIL))
     shapes.label("vdd", "metal1", Rect(0, HEIGHT - RAIL, width, HEIGHT))
     primitives = list({id(item.gate): item.gate for item in placed}.values())
     return Cell(name, pins, shapes, blocks=[(item.instance, item.gate, item.nets) for item in placed],
-                primitives=primitives)
+                primitives=primitives, placed=placed)
 
 
 def logic_abutment_cell():
