@@ -169,13 +169,14 @@ class Logic(Primitive):
 
         # Draw the rails over their tap strips, with contacts on the inner
         # pitch lines. The ntap strip stops EDGE short of the side edges, as
-        # the n-well must enclose it there in a cell on its own.
+        # the n-well must enclose it there in a cell on its own. The ptap's
+        # li runs down to the edge to merge with a row flipped below.
         for tap, contact, y0, inset, net in (("psubdiff", "psubdiffcont", 0, 0, "vss"),
                                              ("nsubdiff", "nsubdiffcont", NTAP_Y0, EDGE, "vdd")):
             paint(tap, Rect(inset, y0, width - inset, y0 + TAP))
             cut_y0 = y0 + tech.TAP_ENCLOSE_LICON
-            paint("locali", Rect(0, cut_y0 - tech.LI_ENCLOSE_LICON_END, width,
-                                 cut_y0 + tech.LICON + tech.LI_ENCLOSE_LICON_END))
+            li_y0 = 0 if net == "vss" else cut_y0 - tech.LI_ENCLOSE_LICON_END
+            paint("locali", Rect(0, li_y0, width, cut_y0 + tech.LICON + tech.LI_ENCLOSE_LICON_END))
             for line in range(1, width // PITCH):
                 center = line * PITCH
                 cut = Rect(center - tech.LICON // 2, cut_y0, center + tech.LICON // 2, cut_y0 + tech.LICON)
