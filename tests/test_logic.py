@@ -10,7 +10,7 @@ import pytest
 
 from tutbrick import tech, xschem
 from tutbrick.cells import (CLKGEN_GATES, CLKGEN_PINS, MIDDLE_LEVEL, all_cells, clkgen_cell, clkgen_nets,
-                            logic_abutment_cell, logic_abutment_lvt_cell, logic_cells, track_y, twin)
+                            logic_abutment_cell, logic_abutment_lvt_cell, logic_cells, logic_corner_cell, track_y, twin)
 from tutbrick.primitives.logic import (COLUMN_Y0, COLUMN_Y1, HEIGHT, L_MAX, NWELL_Y0, PITCH, RAIL, W_N_MAX, W_P_MAX,
                                        Logic)
 
@@ -202,7 +202,7 @@ def test_cells_netlist_in_pin_order(tmp_path):
         assert text.count("sky130_fd_pr__nfet_01v8 ") == text.count("sky130_fd_pr__pfet_01v8 ") == len(gate.devices()) // 2
 
 
-@pytest.mark.parametrize("build", [logic_abutment_cell, logic_abutment_lvt_cell])
+@pytest.mark.parametrize("build", [logic_abutment_cell, logic_abutment_lvt_cell, logic_corner_cell])
 def test_abutment_trials_share_one_frame(build):
     cell = build()
     wells = sorted((rect.x0, rect.x1) for layer, rect in cell.shapes.paints if layer == "nwell")

@@ -201,6 +201,34 @@ def logic_cells():
     return [logic_alone("logic_inv", inverter), logic_alone("logic_nand2", nand)]
 
 
+# corners of the logic range for the trial row: gate, flavour, w_n, w_p, l_n, l_p
+LOGIC_CORNERS = (
+    ("inv", "01v8", 2000, 4000, 150, 8000),
+    ("inv", "01v8", 420, 4000, 8000, 150),
+    ("nand2", "01v8", 420, 420, 8000, 8000),
+    ("nand2", "01v8", 2000, 4000, 150, 8000),
+    ("nand2", "01v8_lvt", 2000, 4000, 8000, 350),
+    ("inv", "01v8_lvt", 2000, 4000, 150, 350),
+    ("nand2", "01v8", 425, 1995, 155, 195),
+    ("inv", "01v8_lvt", 425, 425, 8000, 8000),
+)
+
+
+def logic_corner_cell():
+    """The corners of the logic range abutted in one routed row, every other one mirrored, as a trial."""
+    placements = []
+    net = "in"
+    for index, (gate, flavour, w_n, w_p, l_n, l_p) in enumerate(LOGIC_CORNERS):
+        primitive = Logic(name=f"corner_{index}_lg", gate=gate, flavour=flavour, w_n=w_n, w_p=w_p, l_n=l_n, l_p=l_p)
+        output = "out" if index == len(LOGIC_CORNERS) - 1 else f"n{index}"
+        nets = {"a": net, "y": output, "vdd": "vdd", "vss": "vss"}
+        if gate == "nand2":
+            nets["b"] = "in"
+        placements.append((f"x{index}", primitive, nets, index % 2 == 1))
+        net = output
+    return routed_row("logic_corners", ("in", "out", "vdd", "vss"), placements)
+
+
 # Metal-2 tracks over a row of logic gates, with a via1 onto each pin column
 TRACK = tech.VIA + 2 * tech.M2_ENCLOSE_VIA
 TRACK_PITCH = TRACK + tech.M2_SPACE
