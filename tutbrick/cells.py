@@ -187,48 +187,6 @@ def logic_row(placements):
     return shapes, placed
 
 
-def logic_alone(name, gate):
-    """A logic gate on its own, its pins as the cell's."""
-    shapes = Shapes()
-    shapes.add(gate.shapes)
-    return Cell(name, gate.pins, shapes, blocks=[("x1", gate, {pin: pin for pin in gate.pins})], primitives=[gate])
-
-
-def logic_cells():
-    """The inverter and the NAND2 as cells of their own."""
-    inverter = Logic(name="logic_inv_lg", gate="inv", flavour="01v8", w_n=650, w_p=1300)
-    nand = Logic(name="logic_nand2_lg", gate="nand2", flavour="01v8", w_n=840, w_p=1000)
-    return [logic_alone("logic_inv", inverter), logic_alone("logic_nand2", nand)]
-
-
-# corners of the logic range for the trial row: gate, flavour, w_n, w_p, l_n, l_p
-LOGIC_CORNERS = (
-    ("inv", "01v8", 2000, 4000, 150, 8000),
-    ("inv", "01v8", 420, 4000, 8000, 150),
-    ("nand2", "01v8", 420, 420, 8000, 8000),
-    ("nand2", "01v8", 2000, 4000, 150, 8000),
-    ("nand2", "01v8_lvt", 2000, 4000, 8000, 350),
-    ("inv", "01v8_lvt", 2000, 4000, 150, 350),
-    ("nand2", "01v8", 425, 1995, 155, 195),
-    ("inv", "01v8_lvt", 425, 425, 8000, 8000),
-)
-
-
-def logic_corner_cell():
-    """The corners of the logic range abutted in one routed row, every other one mirrored, as a trial."""
-    placements = []
-    net = "in"
-    for index, (gate, flavour, w_n, w_p, l_n, l_p) in enumerate(LOGIC_CORNERS):
-        primitive = Logic(name=f"corner_{index}_lg", gate=gate, flavour=flavour, w_n=w_n, w_p=w_p, l_n=l_n, l_p=l_p)
-        output = "out" if index == len(LOGIC_CORNERS) - 1 else f"n{index}"
-        nets = {"a": net, "y": output, "vdd": "vdd", "vss": "vss"}
-        if gate == "nand2":
-            nets["b"] = "in"
-        placements.append((f"x{index}", primitive, nets, index % 2 == 1))
-        net = output
-    return routed_row("logic_corners", ("in", "out", "vdd", "vss"), placements)
-
-
 # Metal-2 tracks over a row of logic gates, with a via1 onto each pin column
 TRACK = tech.VIA + 2 * tech.M2_ENCLOSE_VIA
 TRACK_PITCH = TRACK + tech.M2_SPACE
@@ -325,8 +283,86 @@ def route_row(shapes, placed, ports, pairs=()):
     return tracks
 
 
-# The clock generator's gates as /work/notes/clkgen_design.md sets them:
-# instance, gate, w_n, w_p, l_n, l_p (nm), input a, input b and output.
+def routed_row(name, pins, placements, pairs=()):
+    """A cell of logic gates abutted in one row and routed on metal-2 tracks."""
+    shapes, placed = logic_row(placements)
+    route_row(shapes, placed, pins, pairs)
+    width = placed[-1].x + placed[-1].gate.width
+    shapes.label("vss", "metal1", Rect(0, 0, width, RAIL))
+    shapes.label("vdd", "metal1", Rect(0, HEIGHT - RAIL, width, HEIGHT))
+    primitives = list({item.gate.name: item.gate for item in placed}.values())
+    return Cell(name, pins, shapes, blocks=[(item.instance, item.gate, item.nets) for item in placed],
+                primitives=primitives, placed=placed)
+
+
+def logic_alone(name, gate):
+    """A logic gate on its own, its pins as the cell's."""
+    shapes = Shapes()
+    shapes.add(gate.shapes)
+    return Cell(name, gate.pins, shapes, blocks=[("x1", gate, {pin: pin for pin in gate.pins})], primitives=[gate])
+
+
+def logic_cells():
+    """The inverter and the NAND2 as cells of their own."""
+    inverter = Logic(name="logic_inv_lg", gate="inv", flavour="01v8", w_n=650, w_p=1300)
+    nand = Logic(name="logic_nand2_lg", gate="nand2", flavour="01v8", w_n=840, w_p=1000)
+    return [logic_alone("logic_inv", inverter), logic_alone("logic_nand2", nand)]
+
+
+def logic_abutment_cell():
+    """An inverter, a NAND2 and a mirrored long-gate inverter abutted, as a trial of the cell edges."""
+    inverter = Logic(name="abut_inv_lg", gate="inv", w_n=420, w_p=420)
+    nand = Logic(name="abut_nand2_lg", gate="nand2", w_n=2000, w_p=4000)
+    delay = Logic(name="abut_delay_lg", gate="inv", w_n=420, w_p=420, l_n=8000, l_p=8000)
+    return routed_row("logic_abutment", ("in", "out", "vdd", "vss"), [
+        ("x1", inverter, {"a": "in", "y": "n1", "vdd": "vdd", "vss": "vss"}, False),
+        ("x2", nand, {"a": "n1", "b": "in", "y": "n2", "vdd": "vdd", "vss": "vss"}, False),
+        ("x3", delay, {"a": "n2", "y": "out", "vdd": "vdd", "vss": "vss"}, True),
+    ])
+
+
+def logic_abutment_lvt_cell():
+    """Low-Vt gates abutted with each other and a regular one, as a trial of the implant edges."""
+    inverter = Logic(name="abut_lvt_inv_lg", gate="inv", flavour="01v8_lvt", w_n=420, w_p=420)
+    nand = Logic(name="abut_lvt_nand2_lg", gate="nand2", flavour="01v8_lvt", w_n=420, w_p=420)
+    regular = Logic(name="abut_regular_inv_lg", gate="inv", w_n=420, w_p=420)
+    return routed_row("logic_abutment_lvt", ("in", "out", "vdd", "vss"), [
+        ("x1", inverter, {"a": "in", "y": "n1", "vdd": "vdd", "vss": "vss"}, True),
+        ("x2", nand, {"a": "n1", "b": "in", "y": "n2", "vdd": "vdd", "vss": "vss"}, True),
+        ("x3", regular, {"a": "n2", "y": "out", "vdd": "vdd", "vss": "vss"}, False),
+    ])
+
+
+# corners of the logic range for the trial row: gate, flavour, w_n, w_p, l_n, l_p
+LOGIC_CORNERS = (
+    ("inv", "01v8", 2000, 4000, 150, 8000),
+    ("inv", "01v8", 420, 4000, 8000, 150),
+    ("nand2", "01v8", 420, 420, 8000, 8000),
+    ("nand2", "01v8", 2000, 4000, 150, 8000),
+    ("nand2", "01v8_lvt", 2000, 4000, 8000, 350),
+    ("inv", "01v8_lvt", 2000, 4000, 150, 350),
+    ("nand2", "01v8", 425, 1995, 155, 195),
+    ("inv", "01v8_lvt", 425, 425, 8000, 8000),
+)
+
+
+def logic_corner_cell():
+    """The corners of the logic range abutted in one routed row, every other one mirrored, as a trial."""
+    placements = []
+    net = "in"
+    for index, (gate, flavour, w_n, w_p, l_n, l_p) in enumerate(LOGIC_CORNERS):
+        primitive = Logic(name=f"corner_{index}_lg", gate=gate, flavour=flavour, w_n=w_n, w_p=w_p, l_n=l_n, l_p=l_p)
+        output = "out" if index == len(LOGIC_CORNERS) - 1 else f"n{index}"
+        nets = {"a": net, "y": output, "vdd": "vdd", "vss": "vss"}
+        if gate == "nand2":
+            nets["b"] = "in"
+        placements.append((f"x{index}", primitive, nets, index % 2 == 1))
+        net = output
+    return routed_row("logic_corners", ("in", "out", "vdd", "vss"), placements)
+
+
+# The clock generator's gates: instance, gate, w_n, w_p, l_n, l_p (nm),
+# input a, input b and output.
 CLKGEN_GATES = (
     ("xclkb", "inv", 420, 840, 150, 150, "clk", None, "clkb"),
     ("xnand1", "nand2", 840, 840, 150, 150, "clkb", "ph2b", "n1"),
@@ -344,6 +380,8 @@ CLKGEN_PINS = ("clk", "ph1", "ph1b", "ph2", "ph2b", "vdd", "vss")
 
 # The phase 1 half runs leftward from the middle, mirrored, and the phase 2
 # half rightward, so the halves are mirror images about the input inverter.
+# That inverter is mirrored too, so that its input faces xnand2, the other
+# gate on clk, and its output faces xnand1.
 CLKGEN_ROW = ("xbar1", "xdrive1", "xdelay1b", "xdelay1a", "xnand1", "xclkb",
               "xnand2", "xdelay2a", "xdelay2b", "xdrive2", "xbar2")
 CLKGEN_FLIPPED = ("xbar1", "xdrive1", "xdelay1b", "xdelay1a", "xnand1", "xclkb")
@@ -377,56 +415,12 @@ def clkgen_cell():
             primitives[key] = Logic(name=f"clkgen_{gate}_{count}", gate=gate, w_n=w_n, w_p=w_p, l_n=l_n, l_p=l_p)
         gates[instance] = (primitives[key], clkgen_nets(row))
 
-    # abut the row and route it, twins on one level where they fit
-    shapes, placed = logic_row([(instance, *gates[instance], instance in CLKGEN_FLIPPED)
-                                for instance in CLKGEN_ROW])
     # Pair each phase 1 net with its phase 2 twin, and the clock with its
-    # complement, which feed the two NANDs from the middle.
-    pairs = [(net, twin(net)) for net in net_pins(placed) if "1" in net] + [("clkb", "clk")]
-    route_row(shapes, placed, CLKGEN_PINS, pairs)
-    width = placed[-1].x + placed[-1].gate.width
-    shapes.label("vss", "metal1", Rect(0, 0, width, RAIL))
-    shapes.label("vdd", "metal1", Rect(0, HEIGHT - RAIL, width, HEIGHT))
-
-    return Cell("clkgen", CLKGEN_PINS, shapes,
-                blocks=[(item.instance, item.gate, item.nets) for item in placed],
-                primitives=list(primitives.values()), placed=placed)
-
-
-def routed_row(name, pins, placements):
-    """A row of logic gates routed on metal-2 tracks, for trials outside all_cells."""
-    shapes, placed = logic_row(placements)
-    route_row(shapes, placed, pins)
-    width = placed[-1].x + placed[-1].gate.width
-    shapes.label("vss", "metal1", Rect(0, 0, width, RAIL))
-    shapes.label("vdd", "metal1", Rect(0, HEIGHT - RAIL, width, HEIGHT))
-    primitives = list({id(item.gate): item.gate for item in placed}.values())
-    return Cell(name, pins, shapes, blocks=[(item.instance, item.gate, item.nets) for item in placed],
-                primitives=primitives, placed=placed)
-
-
-def logic_abutment_cell():
-    """An inverter, a NAND2 and a mirrored long-gate inverter abutted, as a trial of the cell edges."""
-    inverter = Logic(name="abut_inv_lg", gate="inv", w_n=420, w_p=420)
-    nand = Logic(name="abut_nand2_lg", gate="nand2", w_n=2000, w_p=4000)
-    delay = Logic(name="abut_delay_lg", gate="inv", w_n=420, w_p=420, l_n=8000, l_p=8000)
-    return routed_row("logic_abutment", ("in", "out", "vdd", "vss"), [
-        ("x1", inverter, {"a": "in", "y": "n1", "vdd": "vdd", "vss": "vss"}, False),
-        ("x2", nand, {"a": "n1", "b": "in", "y": "n2", "vdd": "vdd", "vss": "vss"}, False),
-        ("x3", delay, {"a": "n2", "y": "out", "vdd": "vdd", "vss": "vss"}, True),
-    ])
-
-
-def logic_abutment_lvt_cell():
-    """Low-Vt gates abutted with each other and a regular one, as a trial of the implant edges."""
-    inverter = Logic(name="abut_lvt_inv_lg", gate="inv", flavour="01v8_lvt", w_n=420, w_p=420)
-    nand = Logic(name="abut_lvt_nand2_lg", gate="nand2", flavour="01v8_lvt", w_n=420, w_p=420)
-    regular = Logic(name="abut_regular_inv_lg", gate="inv", w_n=420, w_p=420)
-    return routed_row("logic_abutment_lvt", ("in", "out", "vdd", "vss"), [
-        ("x1", inverter, {"a": "in", "y": "n1", "vdd": "vdd", "vss": "vss"}, True),
-        ("x2", nand, {"a": "n1", "b": "in", "y": "n2", "vdd": "vdd", "vss": "vss"}, True),
-        ("x3", regular, {"a": "n2", "y": "out", "vdd": "vdd", "vss": "vss"}, False),
-    ])
+    # complement, as the two feed the NANDs from the middle.
+    pairs = [(row[8], twin(row[8])) for row in CLKGEN_GATES if twin(row[8]) and "1" in row[8]]
+    pairs.append(("clkb", "clk"))
+    placements = [(instance, *gates[instance], instance in CLKGEN_FLIPPED) for instance in CLKGEN_ROW]
+    return routed_row("clkgen", CLKGEN_PINS, placements, pairs)
 
 
 def all_cells():
