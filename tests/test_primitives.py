@@ -5,7 +5,8 @@ import random
 import pytest
 
 from tutbrick import magic, tech
-from tutbrick.cells import all_cells, ladder_cells, mimcap_cells, mirror_cells, pair_in_ring, ring_alone
+from tutbrick.cells import (all_cells, clkgen_cell, ladder_cells, logic_cells, mimcap_cells, mirror_cells, pair_in_ring,
+                            ring_alone)
 from tutbrick.geometry import Rect, Shapes
 from tutbrick.primitives import diffpair
 from tutbrick.primitives.base import ParameterError
@@ -272,6 +273,6 @@ def test_cells_build():
     print(f"cells: {names}")
     assert names[:9] == ["input_pair", "pfet_pair", "ptap_ring", "ntap_ring", "pair_nfet_min", "pair_pfet_min",
                          "pair_abba_wmax", "pair_quad_wmax", "pair_odd_grid"]
-    added = mirror_cells() + ladder_cells() + mimcap_cells()
+    added = mirror_cells() + ladder_cells() + mimcap_cells() + logic_cells() + [clkgen_cell()]
     assert names[9:] == [cell.name for cell in added]
     assert {"mimcap", "mimcap_min"} <= set(names)
