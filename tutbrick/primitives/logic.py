@@ -17,7 +17,7 @@ L_MAX = 8000
 # Metal widths
 COLUMN = tech.VIA + 2 * tech.M1_ENCLOSE_VIA  # pin column, takes a via1 anywhere along it
 STRIP = tech.MCON + 2 * tech.M1_ENCLOSE_MCON  # source strip
-RAIL = 560
+RAIL = 560  # covers the ntap contacts with room, though they sit 180 nm under the top edge
 TAP = tech.LICON + 2 * tech.TAP_ENCLOSE_LICON
 PITCH = 460  # cell widths are whole pitches, a tap contact on each inner pitch line
 EDGE = tech.NWELL_ENCLOSE_PDIFF  # diffusion and the ntap strip to a side edge
@@ -43,7 +43,7 @@ COLUMN_Y1 = HEIGHT - RAIL - tech.M1_SPACE
 BAR_Y0 = N_TOP + tech.POLY_ENDCAP
 CUT_Y0 = BAR_Y0 + tech.POLY_ENCLOSE_LICON_END
 BAR_Y1 = CUT_Y0 + tech.LICON + tech.POLY_ENCLOSE_LICON_END
-JOG_Y0 = N_TOP + 140
+JOG_Y0 = N_TOP + 140  # the NAND2's y jog ends 220 nm under the pfet source strips (m1.2 asks 140)
 JOG_Y1 = JOG_Y0 + COLUMN
 
 # Columns from the left edge: the left input, then the source strip and the first gate
@@ -197,8 +197,8 @@ class Logic(Primitive):
         self._contact(plan["source"], n_bottom, N_TOP, "ndiffc", (0, N_TOP))
         self._contact(plan["source"], P_BOTTOM, p_top, "pdiffc", (P_BOTTOM, HEIGHT))
 
-        # draw the gates and the output
-        # In the NAND2, a drives the nfet next to the output and b the nfet next to vss.
+        # Draw the gates and the output. In the NAND2, a drives the nfet next
+        # to the output and b the nfet next to vss.
         self._gate(plan["gate_left"], plan["input_left"], "a" if self.gate == "inv" else "b")
         if self.gate == "inv":
             self._contact(plan["drain"], n_bottom, N_TOP, "ndiffc")
