@@ -8,9 +8,11 @@ from .primitives.base import ParameterError
 from .primitives.diffpair import RING_GAP, RING_WIDTH, DiffPair, w_max
 from .primitives.guardring import GuardRing
 from .primitives.ladder import Ladder
+from .primitives import logic, tgate
+from .primitives.logic import Logic
 from .primitives.mimcap import MimCap
 from .primitives.mirror import Mirror
-from .primitives.tgate import FINGERS_MAX, RAIL, TRACK, TRACK_END, TRACK_PITCH, TGate
+from .primitives.tgate import FINGERS_MAX, TRACK, TRACK_END, TRACK_PITCH, TGate
 
 
 @dataclass
@@ -23,6 +25,7 @@ class Cell:
     blocks: list = field(default_factory=list)  # (instance, primitive, {pin: net})
     primitives: list = field(default_factory=list)
     devices: list = field(default_factory=list)
+    placed: list = field(default_factory=list)  # logic gates of a row, as Placed
 
     def schematic(self):
         blocks = [(instance, f"{primitive.name}.sym", primitive.pins, nets)
@@ -263,8 +266,8 @@ def chopper_row(name, switch):
     # ports
     for net in CHOPPER_PINS[:8]:
         shapes.label(net, "metal2", tracks[net])
-    shapes.label("vdd", "metal1", Rect(0, height - RAIL, row, height))
-    shapes.label("vss", "metal1", Rect(0, 0, row, RAIL))
+    shapes.label("vdd", "metal1", Rect(0, height - tgate.RAIL, row, height))
+    shapes.label("vss", "metal1", Rect(0, 0, row, tgate.RAIL))
     return Cell(name, CHOPPER_PINS, shapes, blocks=blocks, primitives=[switch])
 
 
@@ -277,6 +280,285 @@ def tgate_cells():
     # about 2.3 kOhm at ss_hot on the schematic
     chopper = TGate(name="chopper_tg", flavour="01v8_lvt", w_n=1250, w_p=2500, l_n=150, l_p=350, fingers=2)
     return [tgate_alone("tgate", switch), tgate_alone("tgate_min", smallest), chopper_row("chopper", chopper)]
+def mirrored(shapes, width):
+    """Shapes flipped left for right inside a cell width wide."""
+    flipped = Shapes()
+    for layer, rect in shapes.paints:
+        flipped.paint(layer, Rect(width - rect.x1, rect.y0, width - rect.x0, rect.y1))
+    for label in shapes.labels:
+        rect = label.rect
+        flipped.label(label.text, label.layer, Rect(width - rect.x1, rect.y0, width - rect.x0, rect.y1), label.port)
+    return flipped
+
+
+@dataclass
+class Placed:
+    """One logic gate in a row: its instance name, primitive, nets, x and side."""
+
+    instance: str
+    gate: Logic
+    nets: dict
+    x: int = 0
+    flipped: bool = False
+
+    def column(self, pin):
+        """The gate's metal-1 pin column where it stands in the row."""
+        rect = self.gate.columns[pin]
+        if self.flipped:
+            rect = Rect(self.gate.width - rect.x1, rect.y0, self.gate.width - rect.x0, rect.y1)
+        return rect.moved(self.x, 0)
+
+
+def logic_row(placements):
+    """Abut logic gates left to right in one row, each (instance, gate, nets, flipped).
+
+    Returns the row's shapes, without the gates' labels, and the placed gates.
+    """
+    shapes = Shapes()
+    placed = []
+    x = 0
+    for instance, gate, nets, flipped in placements:
+        drawn = mirrored(gate.shapes, gate.width) if flipped else gate.shapes
+        shapes.add(drawn, dx=x, labels=False)
+        placed.append(Placed(instance, gate, nets, x, flipped))
+        x += gate.width
+    return shapes, placed
+
+
+# Metal-2 tracks over a row of logic gates, with a via1 onto each pin column
+ROW_TRACK = tech.VIA + 2 * tech.M2_ENCLOSE_VIA
+ROW_TRACK_PITCH = ROW_TRACK + tech.M2_SPACE
+TRACK_VIA_Y0 = logic.COLUMN_Y0 + tech.M1_ENCLOSE_VIA_END + tech.VIA // 2  # centre of the lowest via
+TRACK_LEVELS = (logic.COLUMN_Y1 - tech.M1_ENCLOSE_VIA_END - tech.VIA // 2 - TRACK_VIA_Y0) // ROW_TRACK_PITCH + 1
+MIDDLE_LEVEL = TRACK_LEVELS // 2
+
+
+def track_y(level):
+    """Centre of a track level's vias."""
+    return TRACK_VIA_Y0 + level * ROW_TRACK_PITCH
+
+
+def net_pins(placed):
+    """Pin column centres of every signal net in a row, in row order."""
+    pins = {}
+    for item in placed:
+        for pin, net in item.nets.items():
+            if pin not in ("vdd", "vss"):
+                pins.setdefault(net, []).append(item.column(pin).center_x)
+    return pins
+
+
+def track_span(xs):
+    reach = tech.VIA // 2 + tech.M2_ENCLOSE_VIA_END
+    return min(xs) - reach, max(xs) + reach
+
+
+def assign_tracks(pins, pairs=()):
+    """A track level for every net, with each pair of twin nets placed mirror-wise.
+
+    A level's tracks seen mirrored left for right match the mirror level's,
+    2 * MIDDLE_LEVEL - level, only if twins share the middle level or sit on
+    a level and its mirror. So a pair shares the middle level where both
+    fit, or else takes the nearest pair of mirror levels, the left net of
+    the pair below. Other nets take the free level nearest the middle.
+    """
+    taken = {level: [] for level in range(TRACK_LEVELS)}
+    levels = {}
+
+    def free(level, span):
+        x0, x1 = span
+        return all(x1 + tech.M2_SPACE <= other0 or other1 + tech.M2_SPACE <= x0 for other0, other1 in taken[level])
+
+    def place(net, level):
+        levels[net] = level
+        taken[level].append(track_span(pins[net]))
+
+    # twins first, from the middle out
+    for left, right in pairs:
+        spans = [track_span(pins[left]), track_span(pins[right])]
+        if spans[0][0] > spans[1][0]:
+            left, right = right, left
+            spans.reverse()
+        middle_free = free(MIDDLE_LEVEL, spans[0]) and free(MIDDLE_LEVEL, spans[1])
+        if middle_free and (spans[0][1] + tech.M2_SPACE <= spans[1][0]):
+            place(left, MIDDLE_LEVEL)
+            place(right, MIDDLE_LEVEL)
+            continue
+        for distance in range(1, MIDDLE_LEVEL + 1):
+            low, high = MIDDLE_LEVEL - distance, MIDDLE_LEVEL + distance
+            if high < TRACK_LEVELS and free(low, spans[0]) and free(high, spans[1]):
+                place(left, low)
+                place(right, high)
+                break
+        else:
+            raise ValueError(f"no pair of mirror levels is free for nets {left} and {right}")
+
+    # the rest nearest the middle
+    order = sorted(range(TRACK_LEVELS), key=lambda level: (abs(level - MIDDLE_LEVEL), level))
+    for net in pins:
+        if net in levels:
+            continue
+        level = next((level for level in order if free(level, track_span(pins[net]))), None)
+        if level is None:
+            raise ValueError(f"no track level is free for net {net}")
+        place(net, level)
+    return levels
+
+
+def route_row(shapes, placed, ports, pairs=()):
+    """Join each signal net's pin columns along one metal-2 track and label it."""
+    pins = net_pins(placed)
+    levels = assign_tracks(pins, pairs)
+    half = tech.VIA // 2
+    tracks = {}
+    for net, xs in pins.items():
+        y = track_y(levels[net])
+        x0, x1 = track_span(xs)
+        tracks[net] = shapes.paint("metal2", Rect(x0, y - ROW_TRACK // 2, x1, y + ROW_TRACK // 2))
+        for x in xs:
+            shapes.paint("via1", Rect(x - half, y - half, x + half, y + half))
+        shapes.label(net, "metal2", tracks[net], port=net in ports)
+    return tracks
+
+
+def routed_row(name, pins, placements, pairs=()):
+    """A cell of logic gates abutted in one row and routed on metal-2 tracks."""
+    shapes, placed = logic_row(placements)
+    route_row(shapes, placed, pins, pairs)
+    width = placed[-1].x + placed[-1].gate.width
+    shapes.label("vss", "metal1", Rect(0, 0, width, logic.RAIL))
+    shapes.label("vdd", "metal1", Rect(0, logic.HEIGHT - logic.RAIL, width, logic.HEIGHT))
+    primitives = list({item.gate.name: item.gate for item in placed}.values())
+    return Cell(name, pins, shapes, blocks=[(item.instance, item.gate, item.nets) for item in placed],
+                primitives=primitives, placed=placed)
+
+
+def logic_alone(name, gate):
+    """A logic gate on its own, its pins as the cell's."""
+    shapes = Shapes()
+    shapes.add(gate.shapes)
+    return Cell(name, gate.pins, shapes, blocks=[("x1", gate, {pin: pin for pin in gate.pins})], primitives=[gate])
+
+
+def logic_cells():
+    """The inverter and the NAND2 as cells of their own."""
+    inverter = Logic(name="logic_inv_lg", gate="inv", flavour="01v8", w_n=650, w_p=1300)
+    nand = Logic(name="logic_nand2_lg", gate="nand2", flavour="01v8", w_n=840, w_p=1000)
+    return [logic_alone("logic_inv", inverter), logic_alone("logic_nand2", nand)]
+
+
+def logic_abutment_cell():
+    """An inverter, a NAND2 and a mirrored long-gate inverter abutted, as a trial of the cell edges."""
+    inverter = Logic(name="abut_inv_lg", gate="inv", w_n=420, w_p=420)
+    nand = Logic(name="abut_nand2_lg", gate="nand2", w_n=2000, w_p=4000)
+    delay = Logic(name="abut_delay_lg", gate="inv", w_n=420, w_p=420, l_n=8000, l_p=8000)
+    return routed_row("logic_abutment", ("in", "out", "vdd", "vss"), [
+        ("x1", inverter, {"a": "in", "y": "n1", "vdd": "vdd", "vss": "vss"}, False),
+        ("x2", nand, {"a": "n1", "b": "in", "y": "n2", "vdd": "vdd", "vss": "vss"}, False),
+        ("x3", delay, {"a": "n2", "y": "out", "vdd": "vdd", "vss": "vss"}, True),
+    ])
+
+
+def logic_abutment_lvt_cell():
+    """Low-Vt gates abutted with each other and a regular one, as a trial of the implant edges."""
+    inverter = Logic(name="abut_lvt_inv_lg", gate="inv", flavour="01v8_lvt", w_n=420, w_p=420)
+    nand = Logic(name="abut_lvt_nand2_lg", gate="nand2", flavour="01v8_lvt", w_n=420, w_p=420)
+    regular = Logic(name="abut_regular_inv_lg", gate="inv", w_n=420, w_p=420)
+    return routed_row("logic_abutment_lvt", ("in", "out", "vdd", "vss"), [
+        ("x1", inverter, {"a": "in", "y": "n1", "vdd": "vdd", "vss": "vss"}, True),
+        ("x2", nand, {"a": "n1", "b": "in", "y": "n2", "vdd": "vdd", "vss": "vss"}, True),
+        ("x3", regular, {"a": "n2", "y": "out", "vdd": "vdd", "vss": "vss"}, False),
+    ])
+
+
+# corners of the logic range for the trial row: gate, flavour, w_n, w_p, l_n, l_p
+LOGIC_CORNERS = (
+    ("inv", "01v8", 2000, 4000, 150, 8000),
+    ("inv", "01v8", 420, 4000, 8000, 150),
+    ("nand2", "01v8", 420, 420, 8000, 8000),
+    ("nand2", "01v8", 2000, 4000, 150, 8000),
+    ("nand2", "01v8_lvt", 2000, 4000, 8000, 350),
+    ("inv", "01v8_lvt", 2000, 4000, 150, 350),
+    ("nand2", "01v8", 425, 1995, 155, 195),
+    ("inv", "01v8_lvt", 425, 425, 8000, 8000),
+)
+
+
+def logic_corner_cell():
+    """The corners of the logic range abutted in one routed row, every other one mirrored, as a trial."""
+    placements = []
+    net = "in"
+    for index, (gate, flavour, w_n, w_p, l_n, l_p) in enumerate(LOGIC_CORNERS):
+        primitive = Logic(name=f"corner_{index}_lg", gate=gate, flavour=flavour, w_n=w_n, w_p=w_p, l_n=l_n, l_p=l_p)
+        output = "out" if index == len(LOGIC_CORNERS) - 1 else f"n{index}"
+        nets = {"a": net, "y": output, "vdd": "vdd", "vss": "vss"}
+        if gate == "nand2":
+            nets["b"] = "in"
+        placements.append((f"x{index}", primitive, nets, index % 2 == 1))
+        net = output
+    return routed_row("logic_corners", ("in", "out", "vdd", "vss"), placements)
+
+
+# The clock generator's gates: instance, gate, w_n, w_p, l_n, l_p (nm),
+# input a, input b and output.
+CLKGEN_GATES = (
+    ("xclkb", "inv", 420, 840, 150, 150, "clk", None, "clkb"),
+    ("xnand1", "nand2", 840, 840, 150, 150, "clkb", "ph2b", "n1"),
+    ("xdelay1a", "inv", 420, 420, 2500, 2500, "n1", None, "d1a"),
+    ("xdelay1b", "inv", 420, 420, 2500, 2500, "d1a", None, "d1b"),
+    ("xdrive1", "inv", 1000, 2000, 150, 150, "d1b", None, "ph1"),
+    ("xbar1", "inv", 1000, 2000, 150, 150, "ph1", None, "ph1b"),
+    ("xnand2", "nand2", 840, 840, 150, 150, "clk", "ph1b", "n2"),
+    ("xdelay2a", "inv", 420, 420, 2500, 2500, "n2", None, "d2a"),
+    ("xdelay2b", "inv", 420, 420, 2500, 2500, "d2a", None, "d2b"),
+    ("xdrive2", "inv", 1000, 2000, 150, 150, "d2b", None, "ph2"),
+    ("xbar2", "inv", 1000, 2000, 150, 150, "ph2", None, "ph2b"),
+)
+CLKGEN_PINS = ("clk", "ph1", "ph1b", "ph2", "ph2b", "vdd", "vss")
+
+# The phase 1 half runs leftward from the middle, mirrored, and the phase 2
+# half rightward, so the halves are mirror images about the input inverter.
+# That inverter is mirrored too, so that its input faces xnand2, the other
+# gate on clk, and its output faces xnand1.
+CLKGEN_ROW = ("xbar1", "xdrive1", "xdelay1b", "xdelay1a", "xnand1", "xclkb",
+              "xnand2", "xdelay2a", "xdelay2b", "xdrive2", "xbar2")
+CLKGEN_FLIPPED = ("xbar1", "xdrive1", "xdelay1b", "xdelay1a", "xnand1", "xclkb")
+
+
+def clkgen_nets(row):
+    """{pin: net} of one row of CLKGEN_GATES."""
+    _, gate, _, _, _, _, a, b, y = row
+    nets = {"a": a, "y": y, "vdd": "vdd", "vss": "vss"}
+    if gate == "nand2":
+        nets["b"] = b
+    return nets
+
+
+def twin(name):
+    """The phase 2 name of a phase 1 name and back, or None."""
+    swapped = name.translate(str.maketrans("12", "21"))
+    return swapped if swapped != name else None
+
+
+def clkgen_cell():
+    """The non-overlapping clock generator: one row of logic gates routed in metal 2."""
+    # one primitive for each set of sizes
+    primitives = {}
+    gates = {}
+    for row in CLKGEN_GATES:
+        instance, gate, w_n, w_p, l_n, l_p = row[:6]
+        key = (gate, w_n, w_p, l_n, l_p)
+        if key not in primitives:
+            count = sum(1 for other in primitives if other[0] == gate) + 1
+            primitives[key] = Logic(name=f"clkgen_{gate}_{count}", gate=gate, w_n=w_n, w_p=w_p, l_n=l_n, l_p=l_p)
+        gates[instance] = (primitives[key], clkgen_nets(row))
+
+    # Pair each phase 1 net with its phase 2 twin, and the clock with its
+    # complement, as the two feed the NANDs from the middle.
+    pairs = [(row[8], twin(row[8])) for row in CLKGEN_GATES if twin(row[8]) and "1" in row[8]]
+    pairs.append(("clkb", "clk"))
+    placements = [(instance, *gates[instance], instance in CLKGEN_FLIPPED) for instance in CLKGEN_ROW]
+    return routed_row("clkgen", CLKGEN_PINS, placements, pairs)
 
 
 def all_cells():
@@ -312,4 +594,5 @@ def all_cells():
         pair_in_ring("pair_abba_wmax", abba_wmax, "ptap"),
         pair_in_ring("pair_quad_wmax", quad_wmax, "ntap"),
         pair_in_ring("pair_odd_grid", odd_grid, "ptap"),
-    ] + mirror_cells() + ladder_cells() + mimcap_cells() + tgate_cells()
+    ] + mirror_cells() + ladder_cells() + mimcap_cells() + tgate_cells() + logic_cells() + [clkgen_cell()] + [
+        logic_abutment_cell(), logic_abutment_lvt_cell(), logic_corner_cell()]
