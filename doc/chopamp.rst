@@ -3,7 +3,7 @@ The chopamp block
 
 ``chopamp`` is an inverting, fully differential amplifier with a resistive gain of ten around a two-stage Miller OTA, chopped at 625 kHz. The input chopper sits between the summing nodes and the OTA gates. The output chopper sits between the first and the second stage, so the second stage and its Miller capacitor filter the chopping ripple (thesis section 2.2.3). Rf returns from the opposite output (outn to sa, outp to sb), which keeps the loop negative in both phases. The block gain (outp - outn)/(inp - inn) is +10.
 
-The input pair, the guard rings, the bias mirror (``mirror``), the gain ladder (``ladder``) and the Miller capacitors (``mimcap``) are drawn in this release as cells of their own, at provisional sizes. The block itself, every other part, every testbench and every specification row stand in ``signoff/pending`` with their reasons.
+The input pair, the guard rings, the bias mirror (``mirror``), the gain ladder (``ladder``), the Miller capacitors (``mimcap``), the chopper (``chopper``) and the clock generator (``clkgen``) are drawn in this release as cells of their own, at provisional sizes. The chopper and the clock generator have their own testbenches and rows, which ``signoff run`` holds on the extracted netlists at every corner. The block itself, the OTA, the block's testbenches and every row of the specification stand in ``signoff/pending`` with their reasons.
 
 Ports
 -----
@@ -43,10 +43,212 @@ Gain network
 
 Rin and Rf of both sides are one ladder of 10 kOhm res_high_po units (``ladder``): rin_a and rin_b of one unit, and rf_a and rf_b of ten units in series. The ratio Rf/Rin then depends only on the matching of units. rf_a and rf_b alternate on both halves of the row and share one centroid exactly, which the layout check proves. rin_a and rin_b cannot share a centroid, because a group of one unit has its centroid at that unit's centre, so they sit side by side at the centre of the row, 1.62 um apart. The layout check lists that pair as a known miss with this reason. The planted fault ``shortened_rf_segment`` straps the two heads of one rf_a unit in metal 1. ``signoff extract`` on a copy with the patch applied read rf_a as 381.15 um of res_high_po against 423.5 um in the schematic, so the strap shorts exactly one of the ten units. The fault stays open until the gain bench can catch it.
 
+Choppers
+--------
+
+Each chopper (``chopper``) is four transmission gates in one row. S1 joins ``ia`` to ``oa`` and S2 joins ``ib`` to ``ob``, both closed by ``ph1`` and ``ph1b``. S3 joins ``ia`` to ``ob`` and S4 joins ``ib`` to ``oa``, both closed by ``ph2`` and ``ph2b``. The row runs S1 S3 S4 S2 and its right half is the mirror image of its left half, so ``ia`` and ``ib`` see the same switches and mirror-image wiring. Each switch is an nfet_01v8_lvt of two 1.25 um fingers at 0.15 um and a pfet_01v8_lvt of two 2.5 um fingers at 0.35 um. The size is provisional until the sizing code sets it from noise, charge injection and the on-resistance row below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - ia, ib
+     - inputs, the summing nodes for the input chopper
+   * - oa, ob
+     - outputs, the OTA gates for the input chopper
+   * - ph1, ph1b
+     - phase 1 and its complement, close S1 and S2
+   * - ph2, ph2b
+     - phase 2 and its complement, close S3 and S4
+   * - vdd, vss
+     - n-well and substrate ties
+
+On-resistance row
+~~~~~~~~~~~~~~~~~
+
+The closed input switch sits in series between the summing node and the OTA input capacitance, so it moves the feedback pole down (review finding R5). The review puts that pole at 29 MHz against Rf parallel Rin of 9.09 kOhm, which gives an input capacitance of 1 / (2 pi x 29 MHz x 9.09 kOhm) = 0.60 pF. At the loop crossover near 9 MHz the pole costs atan(2 pi x 9 MHz x 9.09 kOhm x 0.60 pF) = atan(0.308) = 17.1 degrees without the switch. With 3 kOhm in series it costs atan(2 pi x 9 MHz x 12.09 kOhm x 0.60 pF) = atan(0.410) = 22.3 degrees, so the switch takes 5.2 degrees more. The row ``chopper_ron`` therefore holds every switch to at most 3 kOhm at every corner, which keeps the switch's share of the phase margin to about 5 degrees. The switch's noise, the square root of 2 x 4kT x Ron, is 11 nV/rtHz at 3 kOhm and 125 C, which the noise budget carries beside the 24 nV/rtHz of the resistors.
+
+The ``ron`` bench (``xschem/tb/ron.sch``) holds one chopper in phase 1 and one in phase 2, with the gates tied to the rails. It puts 10 mV across each closed switch, centred on vdd/2, and prints each switch's on-resistance in kOhm as ``ron_s1_kohm`` to ``ron_s4_kohm``. It also prints all four under the one name ``ron_kohm``, and signoff judges every value printed under a name, so the row holds the worst switch. The chopper is extracted with wire resistance (``parasitics = "rc"`` in ``signoff/chopamp.toml``), because the wiring is part of each switch's path. The spec check of ``signoff run signoff/chopamp.toml`` read these figures on the extracted netlist, and ``signoff sim signoff/chopamp.toml ron --schematic`` read the schematic column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S1
+     - S2
+     - S3
+     - S4
+     - Schematic
+   * - tt
+     - 1.093 kOhm
+     - 1.094 kOhm
+     - 1.093 kOhm
+     - 1.100 kOhm
+     - 1.053 kOhm
+   * - ss_hot
+     - 2.486 kOhm
+     - 2.487 kOhm
+     - 2.486 kOhm
+     - 2.493 kOhm
+     - 2.377 kOhm
+   * - ff_cold
+     - 0.582 kOhm
+     - 0.583 kOhm
+     - 0.582 kOhm
+     - 0.590 kOhm
+     - 0.548 kOhm
+
+The worst switch, S4 at ss_hot, is 17 % inside the limit and costs about 4.3 degrees at the crossover. The wiring adds up to about 0.1 kOhm. S4 reads 7 Ohm more than the others at ss_hot, because its path to the ``oa`` port, which is labelled on S1's track, runs through the metal-3 step where ``oa`` crosses ``ob``.
+
+Clock generator
+---------------
+
+``clkgen`` turns ``clk`` into the two non-overlapping phases that drive both choppers. A switch conducts while its ph is high or its phb is low. With ``clk`` held low the choppers stay in phase 1, and with ``clk`` held high in phase 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 625 kHz chopping clock, rail to rail
+   * - ph1, ph1b
+     - output
+     - phase 1 and its complement, to the nfet and pfet gates of the straight switches
+   * - ph2, ph2b
+     - output
+     - phase 2 and its complement, to the nfet and pfet gates of the crossed switches
+   * - vdd, vss
+     - supply
+     - 1.60 V to 1.95 V, and ground
+
+Each half is a NAND2, two long-gate delay inverters, a phase driver and an inverter for the complement. The NAND of one half takes the complement of the other half, so a phase can rise only after the other phase's pfet gate has risen through vdd/2 and its switch is fully off. The gap between the phases is then the delay of one NAND2, the two delay inverters and the driver, and it stays positive at every corner and every clock duty.
+
+.. code-block:: text
+
+   clkb = INV(clk)
+   n1 = NAND2(clkb, ph2b) -> d1a -> d1b -> ph1 -> ph1b
+   n2 = NAND2(clk,  ph1b) -> d2a -> d2b -> ph2 -> ph2b
+
+The two halves are identical, and the layout draws them as mirror images about the input inverter ``xclkb``. Only that inverter sits on the phase 1 side, so ph1 stays high a little longer than ph2, by about twice its delay. All devices are nfet_01v8 and pfet_01v8 with one finger, drawn by the logic primitive. Sizes are in nm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Gate
+     - w_n
+     - w_p
+     - l_n, l_p
+     - Inputs (a, b)
+     - Output
+   * - xclkb
+     - inv
+     - 420
+     - 840
+     - 150
+     - clk
+     - clkb
+   * - xnand1, xnand2
+     - nand2
+     - 840
+     - 840
+     - 150
+     - (clkb, ph2b), (clk, ph1b)
+     - n1, n2
+   * - xdelay1a, xdelay2a
+     - inv
+     - 420
+     - 420
+     - 2500
+     - n1, n2
+     - d1a, d2a
+   * - xdelay1b, xdelay2b
+     - inv
+     - 420
+     - 420
+     - 2500
+     - d1a, d2a
+     - d1b, d2b
+   * - xdrive1, xdrive2
+     - inv
+     - 1000
+     - 2000
+     - 150
+     - d1b, d2b
+     - ph1, ph2
+   * - xbar1, xbar2
+     - inv
+     - 1000
+     - 2000
+     - 150
+     - ph1, ph2
+     - ph1b, ph2b
+
+The 2.5 um gates of the delay inverters set the gap. In the sizing runs on the schematic, 4 um gates took the gap to 19.1 ns at ss_hot, too close to the 20 ns limit. Drivers of w_n 1500 and w_p 3000 loaded the last delay inverter and slowed the ph1 fall from 290 ps to 352 ps at tt, so the drivers stay at 1000 and 2000. Each phase drives the gates of two choppers: ph1 and ph2 four nfets each, ph1b and ph2b four pfets each.
+
+Measuring the gap and the balance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``phases`` bench (``xschem/tb/phases.sch``) loads ``clkgen`` with two chopper instances whose signal nodes sit at vdd/2. It drives ``clk`` at 625 kHz with 0.1 ns edges and a pulse width of half the period minus one edge, so the clock is high for exactly 800 ns through vdd/2. The transient settles for one period and then records two whole periods with a 50 ps maximum step, and the deck writes the clock, the four phases and vdd to ``phases.txt`` in its run folder. A run of the same deck on the extracted netlist at tt, outside CI, with a 10 ps step read a gap 0.02 % longer and a balance 0.0002 % of the period apart, so the 50 ps step costs nothing that the rows can see.
+
+The post script ``python3 -m tutbrick.bench.phases`` reads that file and finds every crossing of vdd/2 by linear interpolation between samples. For each transition it takes the moment one switch is fully off, the later of its ph falling and its phb rising, and the moment the other switch starts to conduct, the earlier of its ph rising and its phb falling. The gap runs from the first to the second, and an overlap gives a negative gap. The script stops with a message and a non-zero exit on a missing, empty, garbled or truncated file, on fewer than two whole periods, and on a phase that never switches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Row and limit
+   * - gap_ns
+     - smallest gap over both transitions and all recorded periods
+     - ``clkgen_gap``, 2 ns to 20 ns
+   * - gap_max_ns
+     - largest gap
+     - ``clkgen_gap_max``, at most 20 ns
+   * - high_diff_pct
+     - difference of the mean high times of ph1 and ph2, in percent of the clock period
+     - ``clkgen_balance``, at most 0.1 %
+
+The 20 ns ceiling is 2.5 % of each half period. The balance limit is 0.1 % of the period, or 1.6 ns, with an exact 50 % clock, because the clk port already spends 1 % of the period at its duty-cycle edge. At about 12 uV of residual offset for each 1 % of the period between the phase widths, the generator's share is then about 1.2 uV at most.
+
+``tests/test_phases.py`` checks the script on synthetic waveforms, and also runs the phases deck at tt in ngspice on the schematic netlists, measures the same edges with ngspice ``meas`` and requires the two to agree within 2 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gap_ns
+     - gap_max_ns
+     - high_diff_pct
+     - gap_ns, schematic
+   * - tt (1.8 V, 27 C)
+     - 6.510
+     - 6.523
+     - 0.0091
+     - 5.421
+   * - ss_hot (ss, 1.6 V, 125 C)
+     - 10.665
+     - 10.690
+     - 0.0158
+     - 8.803
+   * - ff_cold (ff, 1.95 V, -40 C)
+     - 4.241
+     - 4.252
+     - 0.0057
+     - 3.551
+
+The first three columns come from the spec check of ``signoff run signoff/chopamp.toml`` on the extracted netlists, and the last from ``signoff sim signoff/chopamp.toml phases --schematic`` at each corner. The wiring of the extracted cells lengthens the gap by about 20 %. The gap is 2.2 ns above its floor at ff_cold and 9.3 ns below its ceiling at ss_hot, and the balance is six times inside its limit.
+
+The planted fault ``one_sided_chopper`` (``tests/faults/one_sided_chopper.patch``) ties input a of ``xnand2`` to vss in the schematic and the layout, which holds ph2 low and ph2b high. On a copy with the patch applied, drc and lvs of ``clkgen`` and ``chopper`` passed, and ``signoff sim`` of the phases bench at tt on the extracted netlists stopped with "ph2 never switches through vdd/2". The fault stays open until the gain bench can catch it through the gain row (review case S1).
+
 Testbenches
 -----------
 
-The testbenches will live in ``xschem/tb/`` and run on the extracted netlist at every corner. Two rules come from the second review of the plan (``doc/design_review.rst``, S1 and S2):
+The testbenches live in ``xschem/tb/``, and ``make`` netlists each into a plain ngspice deck in ``build/bench/``, which ``signoff run`` simulates on the extracted netlists at every corner. The ``phases`` and ``ron`` benches above are built. The block's gain, ac, noise, fft, chop, psrr and cmrr benches are not, and their rows stand in ``signoff/pending``. Two rules for them come from the second review of the plan (``doc/design_review.rst``, S1 and S2):
 
 * The gain bench measures phase 2 from a step. With clk high it steps the differential input, takes the phase-2 gain as the output change over the input change, and reports as ``gain_db`` the phase value farthest from 20 dB. A phase whose switches never close then holds its phase-1 output and reads a gain near zero, instead of the 20 dB that a static input would show.
 * The chop bench drives ``clk`` at 49.5 % duty, the edge of the port's range, so that the offset row includes the clock's share.

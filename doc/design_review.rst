@@ -36,7 +36,7 @@ The plan of the chopamp block was reviewed before any design work. The first rev
      - serious
      - The input switch's 6.5 kOhm (ss_hot) to 19 kOhm (ss, 1.6 V, -40 C) in series with the OTA input capacitance moves the feedback pole to 10 to 16 MHz and takes 25 to 45 degrees at the crossover.
      - The sizing code includes Ron at every corner and about 2.2 times the Rf capacitance at the summing node, and sizes the input switches from noise, injection and this pole together.
-     - planned: the stability bench at every corner and the crossing runs; pending ``chopamp:spec:bandwidth``
+     - the ``chopper_ron`` row, which holds every chopper switch to at most 3 kOhm at every corner on the extracted netlist (``ron`` bench, reasoning in ``doc/chopamp.rst``); planned: the stability bench at every corner and the crossing runs; pending ``chopamp:spec:bandwidth``
    * - R6
      - serious
      - The stage-2 offset is never chopped and reaches the input as 1.1 x Vos2 / A1. With A1 near 40 dB and 13.9 mV um for pfet_01v8_lvt, its 3 sigma alone is 100 to 200 uV.
@@ -81,6 +81,6 @@ The plan of the chopamp block was reviewed before any design work. The first rev
      - serious
      - The port table asked only for 50 % duty, and the phases follow clk. A 45 % clock gives phases that differ by 10 % of the period, about 120 uV of offset by the plan's own 12 uV for each 1 %, which alone breaks the 100 uV limit. The chop bench drove an exact 50 % clock, so the offset row never saw this term.
      - The clk port is specified at 49.5 % to 50.5 % duty (``doc/chopamp.rst``), which keeps the phases within 1 % of the period, and the chop bench drives clk at 49.5 %.
-     - planned: the chop bench at 49.5 % duty; pending ``chopamp:spec:offset``
+     - the ``clkgen_balance`` row, which holds the phase widths of ``clkgen`` within 0.1 % of the period for an exact 50 % clock at every corner (``phases`` bench); planned: the chop bench at 49.5 % duty; pending ``chopamp:spec:offset``
 
 Two points of the plan were checked in the first review and held. A short across one Rf unit of one side moves the gain by -0.45 dB to -0.47 dB, below 19.8 dB at every corner, and the chopper polarity is the same in both phases once R1 is fixed.

@@ -369,3 +369,221 @@ Beyond the two cells, five more sets were signed off once with ``--only drc,lvs,
 * Eight single units of 2.5 um x 2 um.
 
 The unit tests draw 60 random legal sets at a fixed seed. For each set, they check the grid, capm.3, capm.4, capm.8, capm.11 and the spacing between plates on the painted rectangles.
+
+Transmission gate
+-----------------
+
+``TGate`` draws an nfet and a pfet in parallel between the two switched nodes ``a`` and ``b``. You drive the nfet gate with ``g`` and the pfet gate with ``gb``. The gate is drawn as a small tapped cell, so you can abut gates side by side into a row.
+
+The ``vss`` rail runs in metal 1 along the bottom edge, over a P tap strip. The ``vdd`` rail runs in metal 1 along the top edge, over an N tap strip. Both rails are 0.48 um wide and reach both sides of the cell, and the N-well reaches both sides too, so abutted cells share their rails and their well. The nfet sits above the ``vss`` rail and the pfet below the ``vdd`` rail, each with its gate bar between the device and its rail. Metal-1 strips run from the nfet's contacts up to the pfet's contacts, alternately ``a`` and ``b``, so both devices share the metal of each switched node. Between the two devices, one metal-2 track joins the ``a`` strips and another joins the ``b`` strips.
+
+The gate straps are metal-1 bars 0.74 um tall, which is room for two metal-2 tracks. A row of gates can therefore run two clock tracks over each strap, and each gate takes its phase through a via1 in one of the two slots. ``slots("g")`` and ``slots("gb")`` give the heights of these slots, the one nearer the rail first.
+
+When the two gate lengths differ, both devices use the same strip pitch, set by the longer gate, and the shorter gates sit centred between the strips.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Legal values
+   * - ``name``
+     - cell name of the primitive
+     - letters, digits and underscores
+   * - ``flavour``
+     - device pair, ``nfet_<flavour>`` and ``pfet_<flavour>``
+     - ``01v8_lvt`` (default) or ``01v8``
+   * - ``w_n``, ``w_p``
+     - finger width of the nfet and of the pfet
+     - 0.42 um to 13.825 um (latch-up, see below)
+   * - ``l_n``
+     - nfet gate length
+     - 0.15 um to 100 um, default 0.15 um
+   * - ``l_p``
+     - pfet gate length
+     - the flavour's minimum to 100 um: 0.35 um for ``01v8_lvt`` and 0.15 um for ``01v8``, which are also the defaults
+   * - ``fingers``
+     - fingers of each device, the same for both
+     - 1 to 16
+
+A refused parameter raises ``ParameterError``. The message names the parameter, shows the value as you gave it and states the legal range. Lengths must be ``int`` nanometres on the 5 nm grid, and ``fingers`` must be an ``int``, so ``1000.0``, ``"2"`` or ``True`` are refused with their type named. A flavour such as ``nokit`` is refused with the list of legal flavours.
+
+The finger width is limited by latch-up. Each device is reached only from the tap contact under its own rail, across the gate strap, and Magic's full rules ask every point of N diffusion to lie within 15 um of a P tap contact (LU.2) and every point of P diffusion within 15 um of an N tap contact (LU.3). This gives 13.825 um for either device. A gate drawn with both devices at 13.825 um passed Magic's DRC, and the same gate 50 nm wider failed LU.2 for the nfet and LU.3 for the pfet. That check was run once outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Net
+     - Label
+   * - ``a``
+     - first switched node
+     - metal 2, on the lower track between the devices
+   * - ``b``
+     - second switched node
+     - metal 2, on the upper track between the devices
+   * - ``g``
+     - nfet gate
+     - metal 1, on the strap above the ``vss`` rail
+   * - ``gb``
+     - pfet gate
+     - metal 1, on the strap below the ``vdd`` rail
+   * - ``vdd``
+     - pfet bulk, N tap and N-well
+     - metal 1, on the top rail
+   * - ``vss``
+     - nfet bulk and P tap
+     - metal 1, on the bottom rail
+
+The schematic holds two devices, ``MN`` (drain ``a``, gate ``g``, source ``b``, bulk ``vss``) and ``MP`` (drain ``a``, gate ``gb``, source ``b``, bulk ``vdd``). W is the total width of all fingers and nf the finger count. A cell is 0.65 um plus one pitch (the longer gate plus 0.28 um) for each finger wide, and 3.74 um plus ``w_n`` plus ``w_p`` tall.
+
+Transmission gate cells
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``tgate_alone(name, switch)`` places a gate on its own, with its pins as the cell's pins. ``chopper_row(name, switch)`` draws four copies of one gate as the chopper.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Gate
+     - Pins
+   * - ``tgate``
+     - the provisional switch: ``01v8_lvt``, nfet 1 um / 0.15 um, pfet 2 um / 0.35 um, one finger. The size comes from an ngspice probe, which gave 2.57 kOhm at tt and 6.48 kOhm at ss, 1.6 V and 125 C.
+     - ``a``, ``b``, ``g``, ``gb``, ``vdd``, ``vss``
+   * - ``tgate_min``
+     - the smallest legal size: ``01v8``, both devices 0.42 um / 0.15 um, one finger
+     - ``a``, ``b``, ``g``, ``gb``, ``vdd``, ``vss``
+   * - ``chopper``
+     - four gates of ``01v8_lvt``, nfet 1.25 um / 0.15 um and pfet 2.5 um / 0.35 um per finger, two fingers each (about 2.3 kOhm at ss_hot on the schematic)
+     - ``ia``, ``ib``, ``oa``, ``ob``, ``ph1``, ``ph1b``, ``ph2``, ``ph2b``, ``vdd``, ``vss``
+
+In the chopper, S1 joins ``ia`` and ``oa`` and S2 joins ``ib`` and ``ob``, both closed by ``ph1`` at ``g`` and ``ph1b`` at ``gb``. S3 joins ``ia`` and ``ob`` and S4 joins ``ib`` and ``oa``, both closed by ``ph2`` and ``ph2b``. The gates abut in one row in the order S1 S3 S4 S2, and the right pair is the mirror image of the left pair. The ``a`` tracks of each half join into ``ia`` and ``ib``. The four clock tracks run in metal 2 across the whole row over the gate straps, ``ph1`` and ``ph1b`` in the slots nearer the rails. The outputs run in metal 2 on two tracks over the pfets, and they swap tracks at the centre of the row, where ``ob`` steps down in metal 2 and ``oa`` steps over it in metal 3. As a result, each output runs the same distance along the row and changes track once, and the two outputs are mirror images except for that crossing. The schematic instantiates the gate's symbol four times, without ``m``.
+
+``chopper_row`` needs ``w_p`` of at least 1.02 um for the two output tracks, and at least two fingers, because the outputs land only on ``b`` strips clear of the crossing. It refuses other gates with ``ParameterError``.
+
+``tgate``, ``tgate_min`` and ``chopper`` are listed in ``signoff/chopamp.toml``, so every ``signoff run`` holds them to DRC, LVS and PEX. Seven more sets were run once through the same checks outside CI, and all seven passed. They were both devices at 13.825 um (``01v8`` with one finger, ``01v8_lvt`` with four), 16 fingers with a 0.355 um pfet, a 1.005 um nfet longer than its pfet, a 20 um nfet, and choppers of ``01v8`` gates with four fingers and pfets of 1.02 um and of ``01v8_lvt`` gates with three fingers.
+
+``design/symmetry.toml`` lists the chopper's twin nets, ``ia`` with ``ib`` and ``oa`` with ``ob``, for the symmetry check that ``make test`` runs on the extracted cell. In the extracted chopper, ``ia`` and ``ib`` match within 0.3 % against every other net. ``oa`` and ``ob`` match within 0.011 fF, except against ``vss``. ``oa`` has 0.108 fF to ``vss`` and ``ob`` has 0.022 fF, because only ``oa`` climbs to metal 3 at the crossing. The symmetry list keeps that couple as a known miss with this reason. Against the 0.6 pF of the OTA input that the outputs drive, 0.086 fF is about 0.01 %. An uncrossed layout, with ``oa`` and ``ob`` each on one track, was also extracted. Its coupling to ``vss`` differed by 0.007 fF only, but ``oa`` and ``ob`` differed by 0.10 fF against ``ph2b``, and ``ia``-``oa`` and ``ib``-``ob`` differed by 2.4 %.
+
+Example
+~~~~~~~
+
+.. code-block:: python
+
+   from tutbrick.primitives.tgate import TGate
+   from tutbrick.cells import tgate_alone
+
+   switch = TGate(name="my_switch_tg", w_n=1000, w_p=2000, fingers=2)
+   cell = tgate_alone("my_switch", switch)
+   print(switch.l_n, switch.l_p)         # 150 350
+   print(switch.width, switch.height)    # 1910 6740
+
+Logic gates
+-----------
+
+``Logic`` draws an inverter or a two-input NAND as a cell that you can abut with other logic cells into a row. Each device is one finger of ``nfet_<flavour>`` or ``pfet_<flavour>``. The gates run vertically, so the gate length sets the cell's width, and a long-gate inverter makes a compact delay element.
+
+Every cell has the same frame, whatever its sizes:
+
+* The cell is 8.18 um high (``HEIGHT``), and its width is a whole number of 0.46 um pitches (``PITCH``).
+* The vss rail is 0.56 um of metal 1 along the bottom edge, over a ptap strip that touches the edge. The vdd rail is 0.56 um of metal 1 along the top edge, over an ntap strip that stops 0.18 um short of the top and side edges.
+* The n-well covers the cell's full width, from 3.08 um up to the top edge.
+* Tap contacts sit on every inner pitch line of both strips, so each cell ties its own bulks and no row needs tap cells.
+
+You can therefore place any cells side by side, either way round, and the rails and wells run through. You can also flip a row upside down so that it shares a rail with the row beside it. The nfet grows down from 2.7 um and the pfet up from 3.32 um, so a narrow device leaves its cell's frame as it is.
+
+The pins ``a``, ``b`` and ``y`` are metal-1 columns that run from 0.7 um to 7.48 um, and each takes a via1 at any height. You can therefore run metal-2 tracks across the cell at any of 17 levels and drop onto any pin from the track you choose. In the NAND2 the two nfets are in series, ``a`` drives the nfet next to the output and ``b`` the nfet next to vss, and the two pfets are in parallel. The ``b`` column is on the left, ``y`` in the middle and ``a`` on the right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Net
+     - Where
+   * - ``a``
+     - input, the only one of the inverter
+     - metal-1 column, on the left of the inverter and on the right of the NAND2
+   * - ``b``
+     - second input of the NAND2
+     - metal-1 column on the left
+   * - ``y``
+     - output, the drains
+     - metal-1 column over the drains
+   * - ``vdd``
+     - pfet sources and n-well
+     - metal-1 rail along the top edge
+   * - ``vss``
+     - nfet sources and substrate
+     - metal-1 rail along the bottom edge
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Legal values
+   * - ``gate``
+     - the logic function
+     - ``inv`` (default) or ``nand2``
+   * - ``flavour``
+     - device family, giving ``nfet_<flavour>`` and ``pfet_<flavour>``
+     - ``01v8`` (default) or ``01v8_lvt``
+   * - ``w_n``
+     - nfet width, one finger
+     - 0.42 um to 2 um
+   * - ``w_p``
+     - pfet width, one finger
+     - 0.42 um to 4 um
+   * - ``l_n``
+     - nfet gate length
+     - 0.15 um (the default) to 8 um
+   * - ``l_p``
+     - pfet gate length
+     - the pfet's minimum (the default), 0.15 um or 0.35 um for ``01v8_lvt``, to 8 um
+
+All lengths are whole nanometres on the 5 nm grid. A refused parameter raises ``ParameterError`` with the parameter's name, the value as you gave it and its legal range, for example ``w_p = 4.500 um is out of range; legal: 0.420 um to 4.000 um in 5 nm steps in a cell 8.180 um high, one finger``. The widths are limited by the fixed cell height. The taps need no further limit, because every diffusion point lies within a few micrometres of a tap contact, far inside the 15 um of LU.2 and LU.3.
+
+The schematic holds ``MN`` and ``MP`` for the inverter. For the NAND2 it holds ``MNA``, ``MNB``, ``MPA`` and ``MPB``, with the nfets joined at an internal node ``stack``.
+
+Rows and cells
+~~~~~~~~~~~~~~
+
+``logic_row(placements)`` in ``tutbrick.cells`` abuts gates from left to right. Each placement is ``(instance, gate, nets, flipped)``, where ``nets`` maps the gate's pins to the row's nets and ``flipped`` mirrors the gate left for right. ``routed_row(name, pins, placements, pairs=())`` does the same and then joins each signal net on one metal-2 track, with a via1 onto each of its pin columns. A net takes the free track level nearest the middle of the cell. If you name twin nets in ``pairs``, each pair shares the middle level, or else sits on two levels at the same distance above and below it. A row that you draw as two mirrored halves then gets mirrored wiring too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - Pins
+   * - ``logic_inv``
+     - one inverter, ``01v8``, w_n 0.65 um, w_p 1.3 um, minimum gate lengths
+     - ``a``, ``y``, ``vdd``, ``vss``
+   * - ``logic_nand2``
+     - one NAND2, ``01v8``, w_n 0.84 um, w_p 1 um, minimum gate lengths
+     - ``a``, ``b``, ``y``, ``vdd``, ``vss``
+   * - ``clkgen``
+     - the non-overlapping clock generator, eleven gates in one routed row (see ``doc/chopamp.rst``)
+     - ``clk``, ``ph1``, ``ph1b``, ``ph2``, ``ph2b``, ``vdd``, ``vss``
+
+In ``clkgen`` the phase 1 half runs leftward from the input inverter and is mirrored, and the phase 2 half runs rightward. The two halves are mirror images about the input inverter, which the circuit has on the phase 1 side only. The twin nets of the two halves run on mirrored tracks. The feedback nets ``ph1b`` and ``ph2b`` cross the middle, so they sit one level below and one level above the middle level, and ``clkb`` and ``clk`` sit two levels out. The ports are labelled on their metal-2 tracks, and ``vdd`` and ``vss`` on the rails. Metal 3 is left free for the wiring above the cell. The gates and sizes are in ``CLKGEN_GATES``, and the order of the row is in ``CLKGEN_ROW``.
+
+Three more rows hold the cell edges and the range of the primitive. They are ``logic_abutment`` from ``logic_abutment_cell()`` (an inverter, a NAND2 at 2 um / 4 um and a mirrored inverter with 8 um gates), ``logic_abutment_lvt`` from ``logic_abutment_lvt_cell()`` (two mirrored ``01v8_lvt`` gates beside a ``01v8`` inverter) and ``logic_corners`` from ``logic_corner_cell()`` (eight corners of the legal range, including unequal gate lengths and odd sizes such as 0.425 um and 0.195 um). All six cells are listed in ``signoff/chopamp.toml``, so every ``signoff run`` holds them to DRC, LVS and PEX. A stack of three of the trial rows, flipped to share the vss and vdd rails, passed DRC in a run outside CI.
+
+Example
+~~~~~~~
+
+.. code-block:: python
+
+   from tutbrick.primitives.logic import Logic
+   from tutbrick.cells import routed_row
+
+   inverter = Logic(name="my_inv_lg", gate="inv", w_n=650, w_p=1300)
+   delay = Logic(name="my_delay_lg", gate="inv", w_n=420, w_p=420, l_n=2500, l_p=2500)
+   print(inverter.width, delay.width)   # 1380 4140
+   cell = routed_row("my_chain", ("in", "out", "vdd", "vss"), [
+       ("x1", inverter, {"a": "in", "y": "mid", "vdd": "vdd", "vss": "vss"}, False),
+       ("x2", delay, {"a": "mid", "y": "out", "vdd": "vdd", "vss": "vss"}, True),
+   ])
+   print(cell.shapes.bbox())   # Rect(x0=0, y0=0, x1=5520, y1=8180)

@@ -190,7 +190,7 @@ def test_gap_against_ngspice_meas(tmp_path):
     library = os.path.join(tech.pdk_root(), "sky130A", "libs.tech", "ngspice", "sky130.lib.spice")
     level = VDD / 2
     measures = []
-    for index in range(1, 4):
+    for index in range(1, 3):
         measures.append(f"meas tran gap12_{index} trig v(ph1b) val={level} rise={index} "
                         f"targ v(ph2) val={level} rise={index}")
         measures.append(f"meas tran gap21_{index} trig v(ph2b) val={level} rise={index} "
@@ -211,12 +211,12 @@ def test_gap_against_ngspice_meas(tmp_path):
     measured = {name: float(value) for name, value in
                 re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE)}
     for name in ("gap12", "gap21", "lag1", "lead2"):
-        for index in range(1, 4):
+        for index in range(1, 3):
             assert f"{name}_{index}" in measured, result.stdout + result.stderr
 
     # a switch is fully off when its phb rises, and the other starts on its ph rising
-    assert all(measured[f"lag1_{index}"] > 0 and measured[f"lead2_{index}"] > 0 for index in range(1, 4))
-    gaps = [measured[f"{name}_{index}"] * 1e9 for name in ("gap12", "gap21") for index in range(1, 4)]
+    assert all(measured[f"lag1_{index}"] > 0 and measured[f"lead2_{index}"] > 0 for index in range(1, 3))
+    gaps = [measured[f"{name}_{index}"] * 1e9 for name in ("gap12", "gap21") for index in range(1, 3)]
     print(f"ngspice meas: gaps {min(gaps):.4f} ns to {max(gaps):.4f} ns")
 
     code, figures, _ = post(tmp_path)

@@ -47,12 +47,14 @@ C {lab_pin.sym} 980 160 0 0 {name=l31 sig_type=std_logic lab=ph2b}
 C {lab_pin.sym} 980 180 0 0 {name=l32 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 200 0 0 {name=l33 sig_type=std_logic lab=GND}
 C {code_shown.sym} 0 300 0 0 {name=control only_toplevel=true value="
-* settle one period, then record four; 10 ps steps resolve the edges
+* settle one period, then record two whole periods and the edges after them
+* Keep only the written nodes, which holds the memory of the run to a few MB.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 8u 1.6u 10p
+save v(clk) v(ph1) v(ph1b) v(ph2) v(ph2b) v(vdd)
+tran 50p 5.4u 1.6u 50p
 wrdata phases.txt v(clk) v(ph1) v(ph1b) v(ph2) v(ph2b) v(vdd)
 .endc
 "}

@@ -2,7 +2,7 @@
 
 Tutbrick is a Python library of analog layout primitives for the SkyWater 130 nm process (sky130A). Each primitive paints its own geometry as a Magic Tcl script from the kit's rules, and writes an xschem symbol and a schematic built from the kit's sky130_fd_pr 1.8 V device symbols. The first block built from the primitives is `chopamp`, the gain-of-ten chopper-stabilised stage of the sensor PGA in "Design of High Accuracy Power Scalable MEMS Sensor Interface" (chapter 4).
 
-This release contains the common-centroid differential pair, the guard ring, the cascoded current mirror, the matched res_high_po ladder and the cap_mim_m3_1 array, fifteen cells built from them for sign-off, and the project's own layout check. The rest of the block is listed as open in `signoff/pending`.
+This release contains the common-centroid differential pair, the guard ring, the cascoded current mirror, the matched res_high_po ladder, the cap_mim_m3_1 array, the transmission gate and the logic gates (inverter and NAND2), twenty-four cells built from them for sign-off, among them the chopper and the non-overlapping clock generator, their two testbenches, and the project's own layout check. The rest of the block is listed as open in `signoff/pending`.
 
 ## Set-up
 
@@ -10,7 +10,7 @@ You need a machine with the sky130A kit under `$PDK_ROOT`, and Magic, xschem, ng
 
 | Command | What it does |
 | --- | --- |
-| `make` | writes every view from the Python sources, draws every layout with Magic (`build/gds/`), netlists every schematic with xschem (`build/netlist/`) and runs the layout check (`build/check/`) |
+| `make` | writes every view from the Python sources, draws every layout with Magic (`build/gds/`), netlists every schematic with xschem (`build/netlist/`), netlists the testbenches into ngspice decks (`build/bench/`) and runs the layout check (`build/check/`) |
 | `make test` | runs the unit tests, extracts the pairs with `signoff extract` and runs the symmetry check on them, then runs `signoff run signoff/chopamp.toml` on what `make` built, and fails when any of these fails |
 
 `signoff` is a tool that the project needs. It runs the kit's DRC decks, LVS and extraction on every cell listed in `signoff/chopamp.toml`, holds the testbench figures against the specification in `signoff/chopamp.limits.toml`, and plants the listed faults. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row.
@@ -36,8 +36,28 @@ CI runs `.ci/run` on a fresh clone with an empty HOME. It runs `make` and `make 
 | ladder_min | ladder at the generator's smallest sizes: two res_high_po units of 0.35 um x 0.35 um, one dummy at each end, in a P+ ring | ra_p, ra_m, rb_p, rb_m, vss |
 | mimcap | two matched Miller capacitors ca and cb of 0.997 pF at tt, each four cap_mim_m3_1 units of 11 um x 11 um, AB over BA | ca_top, ca_bot, cb_top, cb_bot |
 | mimcap_min | MIM array at the generator's smallest sizes: one 2 um x 2 um unit in each of ca and cb | ca_top, ca_bot, cb_top, cb_bot |
+| tgate | the provisional chopper switch: nfet_01v8_lvt 1 um x 0.15 um and pfet_01v8_lvt 2 um x 0.35 um, one finger, as a tapped cell with the vss rail at the bottom and the vdd rail at the top. The size is provisional until the sizing code sets it | a, b, g, gb, vdd, vss |
+| tgate_min | transmission gate at the generator's smallest sizes: nfet_01v8 and pfet_01v8 of 0.42 um x 0.15 um, one finger | a, b, g, gb, vdd, vss |
+| chopper | four LVT transmission gates (nfet two fingers of 1.25 um x 0.15 um, pfet two fingers of 2.5 um x 0.35 um): ia to oa and ib to ob on ph1, ia to ob and ib to oa on ph2, in one row S1 S3 S4 S2 mirrored about its centre. Provisional size | ia, ib, oa, ob, ph1, ph1b, ph2, ph2b, vdd, vss |
+| logic_inv | inverter of nfet_01v8 0.65 um and pfet_01v8 1.3 um at minimum L, in the 8.18 um logic frame | a, y, vdd, vss |
+| logic_nand2 | NAND2 of nfet_01v8 0.84 um and pfet_01v8 1 um at minimum L | a, b, y, vdd, vss |
+| clkgen | the non-overlapping clock generator: eleven logic gates in one routed row, the two halves mirrored about the input inverter, two 2.5 um long-gate delay inverters a side | clk, ph1, ph1b, ph2, ph2b, vdd, vss |
+| logic_abutment | a row of an inverter at 0.42 um, a NAND2 at 2 um / 4 um and a mirrored inverter with 8 um gates, to hold the cell edges | in, out, vdd, vss |
+| logic_abutment_lvt | two mirrored 01v8_lvt gates beside a 01v8 inverter, to hold the implant edges | in, out, vdd, vss |
+| logic_corners | eight gates at the corners of the logic primitive's range, every other one mirrored | in, out, vdd, vss |
 
 The cells are defined in `tutbrick/cells.py`. The primitives are described in `doc/primitives.rst`, the layout check in `doc/layout_check.rst`, the block in `doc/chopamp.rst`, and the review of the plan in `doc/design_review.rst`.
+
+## Testbenches and rows
+
+The testbenches are xschem schematics in `xschem/tb/`. `make` netlists each into a plain ngspice deck in `build/bench/`, and `signoff run` simulates it on the extracted netlists at tt, ss_hot and ff_cold and holds its figures to the rows of `signoff/chopamp.toml`. The figures below come from the spec check of `signoff run signoff/chopamp.toml` on the cells of this release, and `doc/chopamp.rst` gives them at every corner.
+
+| Bench | What it does | Row | Limit | Worst figure |
+| --- | --- | --- | --- | --- |
+| phases | runs `clkgen` with two choppers as its load and a 625 kHz clock of exact 50 % duty, and measures the phases with the post script `python3 -m tutbrick.bench.phases` | clkgen_gap | 2 ns to 20 ns | 4.241 ns at ff_cold |
+| | | clkgen_gap_max | at most 20 ns | 10.690 ns at ss_hot |
+| | | clkgen_balance | at most 0.1 % of the period | 0.0158 % at ss_hot |
+| ron | holds two choppers in static phases and puts 10 mV across each closed switch at vdd/2 | chopper_ron | at most 3 kOhm | 2.493 kOhm at ss_hot |
 
 ## Layout check
 
@@ -55,7 +75,7 @@ A second own check, run by `make test`, compares the extracted wiring capacitanc
 
 | Path | Contents |
 | --- | --- |
-| tutbrick/ | kit rules, geometry, Magic and xschem writers, primitives, cells, layout check |
+| tutbrick/ | kit rules, geometry, Magic and xschem writers, primitives, cells, layout check, the benches' post scripts |
 | xschem/ | the project's xschemrc, and testbenches in xschem/tb/ |
 | design/ | matched groups, guard rings and mirrored nets for the own checks |
 | signoff/ | chopamp.toml, the copied specification, pending |
