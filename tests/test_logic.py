@@ -8,13 +8,12 @@ import subprocess
 
 import pytest
 
-from tutbrick import tech, xschem
+from tutbrick import tech
 from tutbrick.cells import (CLKGEN_GATES, CLKGEN_PINS, MIDDLE_LEVEL, all_cells, clkgen_cell, clkgen_nets,
                             logic_abutment_cell, logic_abutment_lvt_cell, logic_cells, logic_corner_cell, track_y, twin)
 from tutbrick.primitives.logic import (COLUMN_Y0, COLUMN_Y1, HEIGHT, L_MAX, NWELL_Y0, PITCH, RAIL, W_N_MAX, W_P_MAX,
                                        Logic)
 
-RCFILE = os.path.join(os.path.dirname(__file__), "..", "xschem", "xschemrc")
 
 
 def logic(**change):
@@ -170,31 +169,15 @@ def test_pins_and_devices():
     assert ports == set(nand.pins)
 
 
-def netlist_cell(tmp_path, cell):
-    """Netlist a cell's schematic with its primitives' views in tmp_path, and return the text."""
-    for primitive in cell.primitives:
-        (tmp_path / f"{primitive.name}.sch").write_text(primitive.schematic())
-        (tmp_path / f"{primitive.name}.sym").write_text(primitive.symbol())
-    (tmp_path / f"{cell.name}.sch").write_text(cell.schematic())
-
-    # put tmp_path first, ahead of any built symbols of the same name
-    rcfile = tmp_path / "xschemrc"
-    rcfile.write_text(f"source {os.path.abspath(RCFILE)}\nset XSCHEM_LIBRARY_PATH {tmp_path}:$XSCHEM_LIBRARY_PATH\n")
-    path = xschem.netlist(str(tmp_path / f"{cell.name}.sch"), str(tmp_path), str(rcfile), str(tmp_path / "xschem.log"))
-    text = open(path).read()
-    print(text)
-    return text
-
-
 def subcircuit_pins(text, name):
     found = re.search(rf"^\.subckt {name} (.*)$", text, re.MULTILINE)
     assert found, f"no subcircuit {name}"
     return found.group(1).split()
 
 
-def test_cells_netlist_in_pin_order(tmp_path):
+def test_cells_netlist_in_pin_order(netlist_cell):
     for cell in logic_cells():
-        text = netlist_cell(tmp_path, cell)
+        text = netlist_cell(cell)
         gate = cell.primitives[0]
         assert subcircuit_pins(text, cell.name) == list(gate.pins)
         assert subcircuit_pins(text, gate.name) == list(gate.pins)
@@ -214,7 +197,7 @@ def test_abutment_trials_share_one_frame(build):
 
 # Logic levels in ngspice
 
-def test_logic_levels(tmp_path):
+def test_logic_levels(tmp_path, netlist_cell):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on the path"
     cells = {cell.name: cell for cell in logic_cells()}
@@ -224,7 +207,7 @@ def test_logic_levels(tmp_path):
     # one instance for each input vector, all in one operating point
     lines = []
     for name, cell in cells.items():
-        (tmp_path / f"{name}.spice").write_text(netlist_cell(tmp_path, cell))
+        (tmp_path / f"{name}.spice").write_text(netlist_cell(cell))
         lines.append(f".include {tmp_path / f'{name}.spice'}")
         inputs = [pin for pin in cell.pins if pin not in ("y", "vdd", "vss")]
         for index, vector in enumerate(vectors[name]):
@@ -254,9 +237,9 @@ def test_logic_levels(tmp_path):
 
 # Clock generator
 
-def test_clkgen_netlist_follows_the_table(tmp_path):
+def test_clkgen_netlist_follows_the_table(netlist_cell):
     cell = clkgen_cell()
-    text = netlist_cell(tmp_path, cell)
+    text = netlist_cell(cell)
     assert subcircuit_pins(text, "clkgen") == list(CLKGEN_PINS)
     instances = {line.split()[0]: line.split()[1:] for line in text.split(".ends")[0].splitlines()
                  if line.startswith("x")}

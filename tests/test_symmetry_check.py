@@ -197,6 +197,18 @@ def test_parallel_capacitors_add_up():
     assert report.passed
 
 
+def test_wire_pieces_fold_into_their_nets():
+    report = run("pieces")
+    couple = report.couple("ga-vss", "gb-vss")
+
+    # Add the pieces by hand, leaving out ga's capacitor to its own piece
+    print("expected ga-vss 4 + 3 fF, gb-vss 7 fF")
+    assert couple.first_ff == pytest.approx(7.0, abs=1e-12)
+    assert couple.second_ff == pytest.approx(7.0, abs=1e-12)
+    assert all("__" not in couple.name for couple in report.couples)
+    assert report.passed
+
+
 @pytest.mark.parametrize("text", [
     "1.5f", "0.0015p", "1.5e-15", "1.5E-15", "1.5F", ".0015p", "0.0000015n", "1500a", "+1.5f", "15e-16",
 ])

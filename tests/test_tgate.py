@@ -1,18 +1,16 @@
 # Transmission gate and chopper
 
-import os
 import random
 import re
 
 import pytest
 
-from tutbrick import tech, xschem
+from tutbrick import tech
 from tutbrick.cells import CHOPPER_PINS, all_cells, chopper_row, placed, tgate_alone, tgate_cells
 from tutbrick.geometry import Rect
 from tutbrick.primitives.base import ParameterError
 from tutbrick.primitives.tgate import FINGERS_MAX, RAIL, SIDE, TRACK_PITCH, W_MAX, TGate
 
-RCFILE = os.path.join(os.path.dirname(__file__), "..", "xschem", "xschemrc")
 METALS = {"metal1", "metal2"}
 
 
@@ -199,20 +197,6 @@ def test_devices_and_pins():
                       ("vdd", "metal1"), ("vss", "metal1")}
 
 
-def netlist(tmp_path, cell):
-    """Netlist a cell's schematic with xschem, its primitives' views beside it."""
-    for primitive in cell.primitives:
-        (tmp_path / f"{primitive.name}.sym").write_text(primitive.symbol())
-        (tmp_path / f"{primitive.name}.sch").write_text(primitive.schematic())
-    (tmp_path / f"{cell.name}.sch").write_text(cell.schematic())
-    rcfile = tmp_path / "xschemrc"
-    rcfile.write_text(f"source {os.path.abspath(RCFILE)}\nappend XSCHEM_LIBRARY_PATH :{tmp_path}\n")
-    path = xschem.netlist(str(tmp_path / f"{cell.name}.sch"), str(tmp_path), str(rcfile), str(tmp_path / "xschem.log"))
-    text = open(path).read()
-    print(text)
-    return text
-
-
 def subcircuits(text):
     """Port list and instance lines of each subcircuit."""
     found = {}
@@ -223,9 +207,9 @@ def subcircuits(text):
     return found
 
 
-def test_tgate_schematic_netlists(tmp_path):
+def test_tgate_schematic_netlists(netlist_cell):
     cell = next(cell for cell in tgate_cells() if cell.name == "tgate")
-    blocks = subcircuits(netlist(tmp_path, cell))
+    blocks = subcircuits(netlist_cell(cell))
     assert blocks["tgate"] == (list(cell.pins), [["x1", "a", "b", "g", "gb", "vdd", "vss", "tgate_tg"]])
     ports, devices = blocks["tgate_tg"]
     assert ports == ["a", "b", "g", "gb", "vdd", "vss"]
@@ -246,9 +230,9 @@ CONNECTIONS = {
 }
 
 
-def test_chopper_connections(tmp_path):
+def test_chopper_connections(netlist_cell):
     cell = next(cell for cell in tgate_cells() if cell.name == "chopper")
-    blocks = subcircuits(netlist(tmp_path, cell))
+    blocks = subcircuits(netlist_cell(cell))
     ports, instances = blocks["chopper"]
     assert ports == list(CHOPPER_PINS)
     pins = blocks["chopper_tg"][0]

@@ -106,19 +106,24 @@ def schematic(pins, devices, blocks, generator):
     return "\n".join(lines) + "\n"
 
 
-def netlist(schematic_path, out_dir, rcfile, log_path):
-    """Write CELL.spice from CELL.sch with xschem in batch, as a subcircuit."""
-    cell = os.path.splitext(os.path.basename(schematic_path))[0]
+def run(schematic_path, out_dir, rcfile, log_path, subcircuit):
+    """Netlist NAME.sch into out_dir/NAME.spice with xschem in batch, as a subcircuit or a top level."""
+    name = os.path.splitext(os.path.basename(schematic_path))[0]
     os.makedirs(out_dir, exist_ok=True)
     command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", rcfile,
-               "--tcl", "set undo_type memory; set top_is_subckt 1",
-               "-o", out_dir, "-N", f"{cell}.spice", schematic_path]
+               "--tcl", f"set undo_type memory; set top_is_subckt {int(subcircuit)}",
+               "-o", out_dir, "-N", f"{name}.spice", schematic_path]
     with open(log_path, "w") as log:
         result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=300)
-    target = os.path.join(out_dir, f"{cell}.spice")
+    target = os.path.join(out_dir, f"{name}.spice")
     if result.returncode != 0 or not os.path.exists(target):
         raise RuntimeError(f"xschem wrote no netlist for {schematic_path}, see {log_path}")
     return target
+
+
+def netlist(schematic_path, out_dir, rcfile, log_path):
+    """Write CELL.spice from CELL.sch, as a subcircuit."""
+    return run(schematic_path, out_dir, rcfile, log_path, subcircuit=True)
 
 
 def title(schematic_path):
@@ -136,16 +141,7 @@ def bench(schematic_path, out_dir, rcfile, log_path):
     xschem copies the schematic of every cell it instantiates into the deck. The deck must hold
     instances only, since signoff supplies the cells, so those copies are dropped here.
     """
-    name = os.path.splitext(os.path.basename(schematic_path))[0]
-    os.makedirs(out_dir, exist_ok=True)
-    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", rcfile,
-               "--tcl", "set undo_type memory; set top_is_subckt 0",
-               "-o", out_dir, "-N", f"{name}.spice", schematic_path]
-    with open(log_path, "w") as log:
-        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=300)
-    target = os.path.join(out_dir, f"{name}.spice")
-    if result.returncode != 0 or not os.path.exists(target):
-        raise RuntimeError(f"xschem wrote no netlist for {schematic_path}, see {log_path}")
+    target = run(schematic_path, out_dir, rcfile, log_path, subcircuit=False)
 
     # drop the cells' copies, then put the title first
     kept, inside = [], False

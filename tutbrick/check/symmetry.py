@@ -171,6 +171,11 @@ def _statements(path):
     return statements
 
 
+def net_of(node):
+    """The net of a node: with wire resistance extracted, a net's other pieces are NET__*."""
+    return node.split("__", 1)[0] if "__" in node.strip("_") else node
+
+
 def _add_capacitor(netlist, where, tokens):
     if len(tokens) != 4:
         raise CheckError(f"{where}: capacitor {tokens[0]} has {len(tokens)} fields, "
@@ -187,7 +192,10 @@ def _add_capacitor(netlist, where, tokens):
     if first == second:
         raise CheckError(f"{where}: capacitor {name} has both ends on net {first}")
 
-    # Sum by unordered pair
+    # Skip a capacitor between two pieces of one net, and sum the rest by unordered pair
+    first, second = net_of(first), net_of(second)
+    if first == second:
+        return
     key = tuple(sorted((first, second)))
     netlist.capacitance_ff[key] = netlist.capacitance_ff.get(key, Decimal(0)) + farads.scaleb(15)
     netlist.capacitors += 1
@@ -197,7 +205,7 @@ def _add_capacitor(netlist, where, tokens):
 def _add_device(netlist, tokens):
     # Nodes run up to the model or value, which is the last field without '='.
     plain = [index for index, token in enumerate(tokens) if "=" not in token]
-    netlist.nets.update(tokens[1:plain[-1]])
+    netlist.nets.update(net_of(node) for node in tokens[1:plain[-1]])
     netlist.devices += 1
 
 

@@ -164,3 +164,9 @@ swap = [["ga", "gb"], ["da", "db"]]
 limit_percent = 2.0
 floor_ff = 0.05
 miss = "a test case for a miss that no longer fails"
+
+[[symmetry]]
+cell = "pieces"
+swap = [["ga", "gb"], ["da", "db"]]
+limit_percent = 2.0
+floor_ff = 0.05
