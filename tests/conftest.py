@@ -4,7 +4,7 @@ import os
 
 import pytest
 
-from tutbrick import xschem
+from tutbrick import tech, xschem
 from tutbrick.primitives.base import ParameterError
 
 RCFILE = os.path.join(os.path.dirname(__file__), "..", "xschem", "xschemrc")
@@ -41,3 +41,31 @@ def netlist_cell(tmp_path):
         print(text)
         return text
     return write
+
+
+@pytest.fixture
+def farthest_from_taps():
+    """Largest distance from diffusion to a tap contact of the other polarity, in nm.
+
+    Distances are in the square metric of Magic's grow, as LU.2 and LU.3 measure them. Each
+    diffusion rectangle is sampled at its edges, its centre and about 40 steps a side.
+    """
+    pairs = (("ndiff", "psubdiffcont"), ("pdiff", "nsubdiffcont"))
+
+    def samples(low, high):
+        step = max(tech.GRID, (high - low) // 40 // tech.GRID * tech.GRID)
+        return sorted({*range(low, high, step), tech.snap_down((low + high) // 2), high})
+
+    def measure(shapes):
+        worst = 0
+        for diffusion, contact in pairs:
+            contacts = [rect for layer, rect in shapes.paints if layer == contact]
+            for rect in (rect for layer, rect in shapes.paints if layer == diffusion):
+                if not contacts:
+                    return float("inf")
+                for x in samples(rect.x0, rect.x1):
+                    for y in samples(rect.y0, rect.y1):
+                        worst = max(worst, min(max(tap.x0 - x, x - tap.x1, tap.y0 - y, y - tap.y1, 0)
+                                               for tap in contacts))
+        return worst
+    return measure

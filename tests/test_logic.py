@@ -126,18 +126,7 @@ def test_sweep_keeps_diffusion_off_the_side_edges():
                 assert rect.x0 >= tech.NWELL_ENCLOSE_PDIFF and rect.x1 <= dut.width - tech.NWELL_ENCLOSE_PDIFF
 
 
-def farthest_from_taps(shapes):
-    """Largest distance from diffusion to a tap contact, in nm, in the square metric of Magic's grow."""
-    diffusion = [rect for layer, rect in shapes.paints if layer in ("ndiff", "pdiff")]
-    contacts = [rect for layer, rect in shapes.paints if layer in ("psubdiffcont", "nsubdiffcont")]
-
-    def distance(x, y):
-        return min(max(contact.x0 - x, x - contact.x1, contact.y0 - y, y - contact.y1, 0) for contact in contacts)
-
-    return max(distance(x, y) for rect in diffusion for x in (rect.x0, rect.x1) for y in (rect.y0, rect.y1))
-
-
-def test_taps_reach_every_diffusion():
+def test_taps_reach_every_diffusion(farthest_from_taps):
     worst = max(farthest_from_taps(Logic(name="lg", **values).shapes) for values in SWEEP)
     print(f"farthest diffusion corner {worst} nm from a tap contact, reach {tech.TAP_REACH} nm")
     assert worst < tech.TAP_REACH

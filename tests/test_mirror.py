@@ -94,27 +94,11 @@ def test_refuses_widths_past_tap_reach(width, flavour, rule):
         assert word in str(caught.value)
 
 
-def farthest_from_taps(cell):
-    """Largest distance from diffusion to a tap contact, in nm, in the square metric of Magic's grow."""
-    diffusion = [rect for layer, rect in cell.shapes.paints if layer in ("ndiff", "pdiff")]
-    contacts = [rect for layer, rect in cell.shapes.paints if layer in ("psubdiffcont", "nsubdiffcont")]
-
-    def distance(x, y):
-        return min(max(contact.x0 - x, x - contact.x1, contact.y0 - y, y - contact.y1, 0) for contact in contacts)
-
-    worst = 0
-    for rect in diffusion:
-        xs = [*range(rect.x0, rect.x1, max(tech.GRID, rect.width // 20 // tech.GRID * tech.GRID)), rect.x1]
-        ys = [*range(rect.y0, rect.y1, max(tech.GRID, rect.height // 20 // tech.GRID * tech.GRID)), rect.y1]
-        worst = max(worst, max(distance(x, y) for x in xs for y in ys))
-    return worst
-
-
 @pytest.mark.parametrize("flavour, kind", [("nfet_01v8", "ptap"), ("pfet_01v8", "ntap")])
-def test_tap_reach_edge_is_tight(flavour, kind):
+def test_tap_reach_edge_is_tight(flavour, kind, farthest_from_taps):
     # rows about 40 um long, so only the ring's long sides reach their middle
     dut = mirror(flavour=flavour, w_mirror=W_MAX, w_cascode=W_MAX)
-    worst = farthest_from_taps(mirror_in_ring("edge", dut, kind))
+    worst = farthest_from_taps(mirror_in_ring("edge", dut, kind).shapes)
     print(f"{flavour}: farthest diffusion {worst} nm from a tap contact, reach {tech.TAP_REACH} nm")
     assert tech.TAP_REACH - tech.GRID < worst <= tech.TAP_REACH
 

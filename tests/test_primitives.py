@@ -139,28 +139,11 @@ def test_widest_finger_by_hand():
     assert w_max("abba") == 2 * reach
 
 
-def farthest_from_taps(cell):
-    """Largest distance from diffusion to a tap contact, in nm, in the square metric of Magic's grow."""
-    diffusion = [rect for layer, rect in cell.shapes.paints if layer in ("ndiff", "pdiff")]
-    contacts = [rect for layer, rect in cell.shapes.paints if layer in ("psubdiffcont", "nsubdiffcont")]
-
-    def distance(x, y):
-        return min(max(contact.x0 - x, x - contact.x1, contact.y0 - y, y - contact.y1, 0) for contact in contacts)
-
-    worst = 0
-    for rect in diffusion:
-        step = max(tech.GRID, (rect.x1 - rect.x0) // 40 // tech.GRID * tech.GRID)
-        xs = [*range(rect.x0, rect.x1, step), rect.x1]
-        ys = [*range(rect.y0, rect.y1, tech.GRID), rect.y1]
-        worst = max(worst, max(distance(x, y) for x in xs for y in ys))
-    return worst
-
-
 @pytest.mark.parametrize("pattern, flavour, kind", [("abba", "nfet_01v8", "ptap"), ("quad", "pfet_01v8", "ntap")])
-def test_tap_reach_edge_is_tight(pattern, flavour, kind):
+def test_tap_reach_edge_is_tight(pattern, flavour, kind, farthest_from_taps):
     # a row long enough that only the ring's long sides reach its middle
     dut = pair(flavour=flavour, pattern=pattern, w=w_max(pattern), fingers=24, l=1000)
-    worst = farthest_from_taps(pair_in_ring("edge", dut, kind))
+    worst = farthest_from_taps(pair_in_ring("edge", dut, kind).shapes)
     print(f"{pattern}: farthest diffusion {worst} nm from a tap contact, reach {tech.TAP_REACH} nm")
     assert tech.TAP_REACH - tech.GRID < worst <= tech.TAP_REACH
 

@@ -7,7 +7,7 @@ import pytest
 
 from tutbrick import tech
 from tutbrick.cells import CHOPPER_PINS, all_cells, chopper_row, placed, tgate_alone, tgate_cells
-from tutbrick.geometry import Rect
+from tutbrick.geometry import Rect, Shapes
 from tutbrick.primitives.base import ParameterError
 from tutbrick.primitives.tgate import FINGERS_MAX, RAIL, SIDE, TRACK_PITCH, W_MAX, TGate
 
@@ -94,27 +94,15 @@ def test_refuses_widths_past_tap_reach(width, rule):
         assert word in str(caught.value)
 
 
-def farthest_from_taps(shapes, diffusion_layer, contact_layer):
-    """Largest distance from diffusion to a tap contact, in nm, in the square metric of Magic's grow."""
-    contacts = rects(shapes, contact_layer)
-
-    def distance(x, y):
-        return min(max(contact.x0 - x, x - contact.x1, contact.y0 - y, y - contact.y1, 0) for contact in contacts)
-
-    worst = 0
-    for rect in rects(shapes, diffusion_layer):
-        xs = [*range(rect.x0, rect.x1, max(tech.GRID, rect.width // 20 // tech.GRID * tech.GRID)), rect.x1]
-        ys = [*range(rect.y0, rect.y1, max(tech.GRID, rect.height // 20 // tech.GRID * tech.GRID)), rect.y1]
-        worst = max(worst, max(distance(x, y) for x in xs for y in ys))
-    return worst
-
-
 @pytest.mark.parametrize("fingers", [1, 5])
-def test_tap_reach_edge_is_tight(fingers):
+def test_tap_reach_edge_is_tight(fingers, farthest_from_taps):
     dut = tgate(w_n=W_MAX, w_p=W_MAX, fingers=fingers)
-    for diffusion, contact in (("ndiff", "psubdiffcont"), ("pdiff", "nsubdiffcont")):
-        worst = farthest_from_taps(dut.shapes, diffusion, contact)
-        print(f"{fingers} fingers: {diffusion} at most {worst} nm from a {contact}, reach {tech.TAP_REACH} nm")
+    for diffusion in ("ndiff", "pdiff"):
+        alone = Shapes()
+        alone.paints = [(layer, rect) for layer, rect in dut.shapes.paints if layer != diffusion]
+        worst = farthest_from_taps(alone)
+        print(f"{fingers} fingers: the other device's diffusion at most {worst} nm from its tap, "
+              f"reach {tech.TAP_REACH} nm")
         assert tech.TAP_REACH - tech.GRID < worst <= tech.TAP_REACH
 
 
