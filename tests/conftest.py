@@ -1,6 +1,10 @@
 # Shared test helpers
 
 import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -69,3 +73,20 @@ def farthest_from_taps():
                                                for tap in contacts))
         return worst
     return measure
+
+
+@pytest.fixture
+def ngspice():
+    """Run a deck in batch on one thread, in its own folder, and return its "name = number" lines and output."""
+    program = shutil.which("ngspice")
+    assert program, "ngspice is not on the path"
+
+    def run(deck, timeout=300):
+        deck = Path(deck)
+        print(f"simulating {deck} in ngspice")
+        result = subprocess.run([program, "-b", deck.name], capture_output=True, text=True, timeout=timeout,
+                                cwd=deck.parent, env={**os.environ, "SPICE_NO_THREADS": "1", "OMP_NUM_THREADS": "1"})
+        printed = {name: float(value) for name, value in
+                   re.findall(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", result.stdout, re.MULTILINE)}
+        return printed, result.stdout + result.stderr
+    return run

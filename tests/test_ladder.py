@@ -2,9 +2,6 @@
 
 import os
 import random
-import re
-import shutil
-import subprocess
 
 import pytest
 
@@ -208,7 +205,7 @@ RSHEET_1P41 = 230.05  # ohm per um of L
 RCON_1P41 = 254.77  # both ends, ohm
 
 
-def test_gain_unit_is_ten_kilohm(tmp_path):
+def test_gain_unit_is_ten_kilohm(tmp_path, ngspice):
     gain = next(cell for cell in ladder_cells() if cell.name == "ladder").primitives[0]
     group, body = next((group, body) for group, body in gain.placement if group == "rf_a")
     device = next(device for device in gain.devices() if device[0] == "R_rf_a_1")
@@ -219,8 +216,6 @@ def test_gain_unit_is_ten_kilohm(tmp_path):
     print(f"by hand: {by_hand:.1f} ohm")
 
     # simulate the unit's operating point in ngspice on one thread
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on the path"
     library = os.path.join(tech.pdk_root(), "sky130A", "libs.tech", "ngspice", "sky130.lib.spice")
     deck = tmp_path / "unit.spice"
     deck.write_text(
@@ -230,11 +225,9 @@ def test_gain_unit_is_ten_kilohm(tmp_path):
         "I1 0 p 10u\n"
         f"XR1 p 0 0 sky130_fd_pr__{device[1]} L={device[5] / 1000} mult=1 m=1\n"
         ".control\nset num_threads=1\nop\nlet r = v(p)/10u\nprint r\n.endc\n.end\n")
-    result = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True, timeout=300,
-                            cwd=tmp_path, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    found = re.search(r"^r = ([-+0-9.eE]+)", result.stdout, re.MULTILINE)
-    assert found, result.stdout + result.stderr
-    simulated = float(found.group(1))
+    printed, output = ngspice(deck)
+    assert "r" in printed, output
+    simulated = printed["r"]
     print(f"ngspice: {simulated:.1f} ohm")
     assert abs(simulated - by_hand) <= 0.01 * by_hand
     assert abs(simulated - 10000) <= 0.01 * 10000

@@ -3,8 +3,6 @@
 import os
 import random
 import re
-import shutil
-import subprocess
 
 import pytest
 
@@ -186,9 +184,7 @@ def test_abutment_trials_share_one_frame(build):
 
 # Logic levels in ngspice
 
-def test_logic_levels(tmp_path, netlist_cell):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on the path"
+def test_logic_levels(tmp_path, netlist_cell, ngspice):
     cells = {cell.name: cell for cell in logic_cells()}
     vectors = {"logic_inv": [(0,), (1,)], "logic_nand2": [(0, 0), (0, 1), (1, 0), (1, 1)]}
     expected = {"logic_inv": [1, 0], "logic_nand2": [1, 1, 1, 0]}
@@ -208,15 +204,13 @@ def test_logic_levels(tmp_path, netlist_cell):
     deck = tmp_path / "levels.spice"
     deck.write_text("* logic levels\n" f".lib {library} tt\n.temp 27\nVdd vdd 0 1.8\n" + "\n".join(lines) +
                     "\n.control\nset num_threads=1\nop\nprint all\n.endc\n.end\n")
-    print(f"simulating {deck} at tt, 27 C and 1.8 V")
-    result = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True, timeout=300,
-                            cwd=tmp_path, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    print("at tt, 27 C and 1.8 V")
+    printed, output = ngspice(deck)
 
     for name in cells:
         for index, vector in enumerate(vectors[name]):
-            found = re.search(rf"^y_{name}_{index} = ([-+0-9.eE]+)", result.stdout, re.MULTILINE)
-            assert found, result.stdout + result.stderr
-            level = float(found.group(1))
+            assert f"y_{name}_{index}" in printed, output
+            level = printed[f"y_{name}_{index}"]
             print(f"ngspice: {name} inputs {vector} give y = {level:.4f} V")
             if expected[name][index]:
                 assert level > 1.79

@@ -2,9 +2,6 @@
 
 import os
 import random
-import re
-import shutil
-import subprocess
 
 import pytest
 
@@ -251,15 +248,13 @@ def test_cells():
     assert not any(layer == "nwell" for layer, _ in cells["mirror"].shapes.paints)
 
 
-def test_bias_mirror_overdrive(tmp_path):
+def test_bias_mirror_overdrive(tmp_path, ngspice):
     bias = next(cell for cell in mirror_cells() if cell.name == "mirror").primitives[0]
     name, flavour, _, _, _, _, width, length, fingers = next(
         device for device in bias.devices() if device[0] == "MM_iref")
     print(f"reference mirror device {flavour} W={width} nm L={length} nm nf={fingers}")
 
     # simulate the diode-connected reference device at 10 uA on one thread
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on the path"
     library = os.path.join(tech.pdk_root(), "sky130A", "libs.tech", "ngspice", "sky130.lib.spice")
     model = f"sky130_fd_pr__{flavour}"
     deck = tmp_path / "reference.spice"
@@ -271,10 +266,8 @@ def test_bias_mirror_overdrive(tmp_path):
         f"XM1 g g 0 0 {model} W={width / 1000} L={length / 1000} nf={fingers} mult=1 m=1\n"
         ".control\nset num_threads=1\nop\n"
         f"let vov = v(g) - @m.xm1.m{model}[vth]\nprint vov\n.endc\n.end\n")
-    result = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True, timeout=300,
-                            cwd=tmp_path, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    found = re.search(r"^vov = ([-+0-9.eE]+)", result.stdout, re.MULTILINE)
-    assert found, result.stdout + result.stderr
-    overdrive = float(found.group(1))
+    printed, output = ngspice(deck)
+    assert "vov" in printed, output
+    overdrive = printed["vov"]
     print(f"ngspice: overdrive {overdrive:.3f} V at 10 uA, tt, 27 C")
     assert 0.15 <= overdrive <= 0.25

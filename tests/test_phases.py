@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -178,13 +177,11 @@ def test_broken_waveform_fails(tmp_path, case, text, words):
 
 # Second simulation: ngspice meas on the schematic netlists at tt
 
-def test_gap_against_ngspice_meas(tmp_path):
+def test_gap_against_ngspice_meas(tmp_path, ngspice):
     netlists = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("clkgen", "chopper")]
     deck = ROOT / "build" / "bench" / "phases.spice"
     for path in netlists + [deck]:
         assert path.is_file(), f"{path} is missing; make builds it before the tests"
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on the path"
 
     # add the models, supply and cells, and measure each edge pair where the phases bench stops
     library = os.path.join(tech.pdk_root(), "sky130A", "libs.tech", "ngspice", "sky130.lib.spice")
@@ -205,14 +202,11 @@ def test_gap_against_ngspice_meas(tmp_path):
     (tmp_path / "phases.spice").write_text(
         f"* phases at tt, measured twice\n.lib {library} tt\n.temp 27\n.param vdd={VDD}\n{includes}{body}")
 
-    print("running the phases deck at tt in ngspice")
-    result = subprocess.run([ngspice, "-b", "phases.spice"], capture_output=True, text=True, timeout=1200,
-                            cwd=tmp_path, env={**os.environ, "SPICE_NO_THREADS": "1", "OMP_NUM_THREADS": "1"})
-    measured = {name: float(value) for name, value in
-                re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE)}
+    print("running the phases deck at tt")
+    measured, output = ngspice(tmp_path / "phases.spice", timeout=1200)
     for name in ("gap12", "gap21", "lag1", "lead2"):
         for index in range(1, 3):
-            assert f"{name}_{index}" in measured, result.stdout + result.stderr
+            assert f"{name}_{index}" in measured, output
 
     # a switch is fully off when its phb rises, and the other starts on its ph rising
     assert all(measured[f"lag1_{index}"] > 0 and measured[f"lead2_{index}"] > 0 for index in range(1, 3))
