@@ -36,7 +36,9 @@ Ports
      - input
      - 625 kHz chopping clock, rail to rail, duty cycle 49.5 % to 50.5 %. Held low, the choppers stay in phase 1, and held high, in phase 2.
 
-The duty-cycle range follows from the offset budget. The two internal phases follow ``clk``, so a duty error d moves their widths apart by 2d of the period, and each 1 % of the period between them leaves about 12 uV of residual offset. A clock at 45 % duty would leave about 120 uV and break the offset limit on its own, so you must drive ``clk`` from a source that holds 49.5 % to 50.5 %.
+The duty-cycle range follows from the offset budget. The output chopper sits ahead of stage 2, and the closed loop is about ten times faster than the chopping, so the output settles in each phase to plus or minus 11 x Vos1, where Vos1 is the stage-1 offset. Phases of unequal width T1 and T2 then leave a mean of 1.1 x Vos1 x (T1 - T2)/T at the input, where T is the clock period. The two internal phases follow ``clk``, so a duty error d moves their widths apart by 2d of the period. At the port's 49.5 % edge the phases differ by 1 % of the period, and the term is 0.011 x Vos1.
+
+This sets a ceiling on the stage-1 offset. If the clock term took the whole offset limit of 100 uV, Vos1 could reach 100 uV / 0.011 = 9.1 mV at 3 sigma, and within the 50 uV design target it must stay below 4.5 mV. The clock generator may add its own 0.1 % of the period (the ``clkgen_balance`` row), which makes the term 0.0121 x Vos1 and lowers the two ceilings to 8.3 mV and 4.1 mV. A clock at 45 % duty would leave 0.11 x Vos1, or 0.45 mV at a 4.1 mV stage-1 offset, so you must drive ``clk`` from a source that holds 49.5 % to 50.5 %.
 
 Gain network
 ------------
@@ -213,7 +215,7 @@ The post script ``python3 -m tutbrick.bench.phases`` reads that file and finds e
      - difference of the mean high times of ph1 and ph2, in percent of the clock period
      - ``clkgen_balance``, at most 0.1 %
 
-The 20 ns ceiling is 2.5 % of each half period. The balance limit is 0.1 % of the period, or 1.6 ns, with an exact 50 % clock, because the clk port already spends 1 % of the period at its duty-cycle edge. At about 12 uV of residual offset for each 1 % of the period between the phase widths, the generator's share is then about 1.2 uV at most.
+The 20 ns ceiling is 2.5 % of each half period. The balance limit is 0.1 % of the period, or 1.6 ns, with an exact 50 % clock, because the clk port already spends 1 % of the period at its duty-cycle edge. The generator's share of the clock-asymmetry term is then at most 1.1 x Vos1 x 0.001 = 0.0011 x Vos1, a tenth of the port's share, or 4.5 uV at a stage-1 offset of 4.1 mV.
 
 ``tests/test_phases.py`` checks the script on synthetic waveforms, and also runs the phases deck at tt in ngspice on the schematic netlists, measures the same edges with ngspice ``meas`` and requires the two to agree within 2 %.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the chopamp block was reviewed before any design work. The first review (R1 to R12) worked concrete cases through the plan at the worst corners and recomputed its budgets. The second review (S1 and S2) read the plan and the specification again, without simulation. Every case below held, and the fix is part of the plan or of ``doc/chopamp.rst``. Where the part is not built yet, the last column names the planned test and the row of ``signoff/pending`` that holds it open.
+The plan of the chopamp block was reviewed before any design work. The first review (R1 to R12) worked concrete cases through the plan at the worst corners and recomputed its budgets. The second review (S1 and S2) read the plan and the specification again, without simulation. A later review of the floorplan and the gain network (F1 to F4) measured the built chopper at the crossings and read the ladder and the floorplan. Every case below held, and the fix is part of the plan or of ``doc/chopamp.rst``. Where the part is not built yet, the last column names the planned test and the row of ``signoff/pending`` that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -79,8 +79,28 @@ The plan of the chopamp block was reviewed before any design work. The first rev
      - planned: the gain bench and the ``one_sided_chopper`` fault; pending ``chopamp:spec:gain`` and ``chopamp:faults:one_sided_chopper``
    * - S2
      - serious
-     - The port table asked only for 50 % duty, and the phases follow clk. A 45 % clock gives phases that differ by 10 % of the period, about 120 uV of offset by the plan's own 12 uV for each 1 %, which alone breaks the 100 uV limit. The chop bench drove an exact 50 % clock, so the offset row never saw this term.
+     - The port table asked only for 50 % duty, and the phases follow clk. A 45 % clock gives phases that differ by 10 % of the period, which leaves 1.1 x Vos1 x 0.1 = 0.11 x Vos1 of offset at the input (F2), about 1 mV for a stage-1 offset of 9 mV, and alone breaks the 100 uV limit. The chop bench drove an exact 50 % clock, so the offset row never saw this term.
      - The clk port is specified at 49.5 % to 50.5 % duty (``doc/chopamp.rst``), which keeps the phases within 1 % of the period, and the chop bench drives clk at 49.5 %.
      - the ``clkgen_balance`` row, which holds the phase widths of ``clkgen`` within 0.1 % of the period for an exact 50 % clock at every corner (``phases`` bench); planned: the chop bench at 49.5 % duty; pending ``chopamp:spec:offset``
+   * - F1
+     - serious
+     - ``chopper_ron`` was held only at tt, ss_hot and ff_cold. At ss, 1.6 V, -40 C the built switch read 6.89 kOhm and 7.40 kOhm in two runs on the extracted chopper, against the 3 kOhm row, because the nfet is below threshold at mid-rail there and the on-resistance rises as the temperature falls.
+     - The row is held at the crossings too (``at`` temperatures and supply), and the switch is resized for 3 kOhm at ss, 1.6 V, -40 C, with the phases rows rechecked under the heavier gate load at the same points.
+     - the ``chopper_ron`` row at every corner and at the ``at`` points of the crossings (``ron`` bench), and the ``clkgen_gap``, ``clkgen_gap_max`` and ``clkgen_balance`` rows at the same points (``phases`` bench), with the figures in ``doc/chopamp.rst``
+   * - F2
+     - serious
+     - The clock-asymmetry term was taken as 12 uV for each 1 % of the period between the phase widths. The closed loop settles each phase to plus or minus 11 x Vos1, so the term is 1.1 x Vos1 x (T1 - T2)/T, or 0.011 x Vos1 at 49.5 % duty, and a 9 mV stage-1 offset alone gives about 100 uV.
+     - ``doc/chopamp.rst`` gives the term and the stage-1 offset ceiling that the 49.5 % edge implies (9.1 mV at 3 sigma at the limit, 4.5 mV within the 50 uV target). The sizing code sets that ceiling.
+     - planned: the sizing code's offset table and the offset row over 30 mismatch samples at 49.5 % duty; pending ``chopamp:spec:offset``
+   * - F3
+     - minor
+     - With every ladder group drawn as its own mirror image, rf_a takes the outer columns on both halves, so sa and outp do not mirror sb and outn, and the symmetry check would fail on the ladder's end nets.
+     - The exact centroid is kept. The symmetry check will list those nets of the extracted block as a known miss with this reason.
+     - the layout check on ``ladder``, which proves that rin_a, rin_b, rf_a and rf_b share one centroid exactly (``make check``); planned: the symmetry check's list for the extracted block; pending ``chopamp:pex:chopamp``
+   * - F4
+     - minor
+     - A phase bundle that stays on the axis must cross ga, gb, o1a and o1b, which the first floorplan forbade.
+     - The bundle may cross the centre of the pair and the load at mirrored points, each line beside its complement. A crossing is a few hundredths of a femtofarad.
+     - planned: the symmetry check on the extracted ``chopamp``; pending ``chopamp:pex:chopamp``
 
 Two points of the plan were checked in the first review and held. A short across one Rf unit of one side moves the gain by -0.45 dB to -0.47 dB, below 19.8 dB at every corner, and the chopper polarity is the same in both phases once R1 is fixed.
