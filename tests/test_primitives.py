@@ -6,8 +6,7 @@ import pytest
 
 from tutbrick import magic, tech
 from tutbrick.cells import (all_cells, clkgen_cell, ladder_cells, logic_abutment_cell, logic_abutment_lvt_cell,
-                            logic_cells, logic_corner_cell, mimcap_cells, mirror_cells, pair_in_ring, ring_alone,
-                            tgate_cells)
+                            logic_cells, logic_corner_cell, mimcap_cells, mirror_cells, pair_in_ring, tgate_cells)
 from tutbrick.geometry import Rect, Shapes
 from tutbrick.primitives import diffpair
 from tutbrick.primitives.base import ParameterError
@@ -192,9 +191,9 @@ def test_ring_widths_draw_on_grid(width):
     assert ring.inner.y0 - bottom.y1 >= tech.TAP_ENCLOSE_LICON
 
 
-def test_ring_alone_keeps_whole_nanometres():
-    cell = ring_alone("ring", "ptap", 1005, 8000)
-    assert cell.shapes.bbox(["psubdiff"]).width == 1005 + 2 * 410
+def test_ring_keeps_whole_nanometres():
+    ring = GuardRing(name="ring", kind="ptap", inner=(0, 0, 1005, 8000))
+    assert ring.shapes.bbox(["psubdiff"]).width == 1005 + 2 * 410
 
 
 # Layout and views

@@ -5,13 +5,14 @@ from dataclasses import dataclass, field
 from . import tech, xschem
 from .geometry import Rect, Shapes
 from .primitives.base import ParameterError
-from .primitives.diffpair import RING_GAP, RING_WIDTH, DiffPair, w_max
+from .primitives.diffpair import LATCHUP_RULE, RING_GAP, RING_WIDTH, DiffPair, w_max
 from .primitives.guardring import GuardRing
 from .primitives.ladder import Ladder
-from .primitives import logic, tgate
+from .primitives import logic, mosfet, tgate
 from .primitives.logic import Logic
 from .primitives.mimcap import MimCap
 from .primitives.mirror import Mirror
+from .primitives.mosfet import Mosfet
 from .primitives.tgate import FINGERS_MAX, TRACK, TRACK_END, TRACK_PITCH, TGate
 
 
@@ -68,10 +69,26 @@ def pair_in_ring(name, pair, kind):
     return Cell(name, pins, shapes, blocks=[("x1", pair, nets)], primitives=[pair, ring])
 
 
-def ring_alone(name, kind, width, height, ring_width=RING_WIDTH):
-    """A ring on its own around a width x height box, in nm."""
-    ring = GuardRing(name=name, kind=kind, inner=(0, 0, width, height), width=ring_width)
-    return Cell(name, ring.pins, ring.shapes, primitives=[ring])
+def device_in_ring(name, device, ring_width=RING_WIDTH):
+    """One MOSFET inside a guard ring of its polarity, its bulk on the ring's net."""
+    kind = "ptap" if device.polarity == "n" else "ntap"
+    inner = device.shapes.bbox().grown(RING_GAP)
+    ring = GuardRing(name=f"{name}_ring", kind=kind, inner=inner, width=ring_width)
+
+    # A wider ring sets its contacts further out, so it lowers the widest finger.
+    widest = mosfet.w_max(ring_width)
+    if device.w > widest:
+        raise ParameterError(
+            f"w = {device.w / 1000:.3f} um of {device.name} is too wide for a ring {ring_width / 1000:.3f} um wide; "
+            f"legal: up to {widest / 1000:.3f} um, so that the ring's taps reach every diffusion point within "
+            f"15 um ({LATCHUP_RULE[device.polarity]})")
+
+    shapes = Shapes()
+    shapes.add(device.shapes)
+    shapes.add(ring.shapes)
+    pins = ("d", "g", "s", ring.net)
+    nets = {"d": "d", "g": "g", "s": "s", "b": ring.net}
+    return Cell(name, pins, shapes, blocks=[("x1", device, nets)], primitives=[device, ring])
 
 
 def mirror_in_ring(name, mirror, kind):
@@ -584,11 +601,16 @@ def all_cells():
     # dummy groups an odd number of grid steps wide
     odd_grid = DiffPair(name="pair_odd_grid_dp", flavour="nfet_01v8", w=1855, l=195,
                         fingers=28, dummies=3, pattern="quad")
+
+    # One device in each ring, so that LVS holds the ring as its bulk. The
+    # P+ ring is 0.415 um wide, an odd number of grid steps.
+    ptap_device = Mosfet(name="ptap_ring_fet", flavour="nfet_01v8", w=420, l=150, fingers=1)
+    ntap_device = Mosfet(name="ntap_ring_fet", flavour="pfet_01v8_lvt", w=1000, l=350, fingers=3)
     return [
         pair_in_ring("input_pair", input_pair, "ptap"),
         pair_in_ring("pfet_pair", pfet_pair, "ntap"),
-        ring_alone("ptap_ring", "ptap", 10000, 8000, ring_width=415),
-        ring_alone("ntap_ring", "ntap", 10000, 8000),
+        device_in_ring("ptap_ring", ptap_device, ring_width=415),
+        device_in_ring("ntap_ring", ntap_device),
         pair_in_ring("pair_nfet_min", nfet_min, "ptap"),
         pair_in_ring("pair_pfet_min", pfet_min, "ntap"),
         pair_in_ring("pair_abba_wmax", abba_wmax, "ptap"),
