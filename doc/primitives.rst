@@ -79,7 +79,7 @@ A ring of any legal width is drawn on the grid. Where the width leaves an odd nu
 Pair and ring cells
 -------------------
 
-``tutbrick/cells.py`` places a pair inside its ring with a 0.6 um gap, and ties the dummy gate pads to the ring in metal 1. ``ring_alone(name, kind, width, height)`` draws a ring on its own around a box given in nm. Every cell that ``all_cells()`` returns is drawn by ``make``, listed in ``signoff/chopamp.toml``, and signed off on its own.
+``tutbrick/cells.py`` places a pair inside its ring with a 0.6 um gap, and ties the dummy gate pads to the ring in metal 1. ``device_in_ring`` places a single MOSFET in a ring in the same way (see Single MOSFET below). Every cell that ``all_cells()`` returns is drawn by ``make``, listed in ``signoff/chopamp.toml``, and signed off on its own.
 
 Pair example
 ------------
@@ -93,6 +93,91 @@ Pair example
                    fingers=24, pattern="quad")
    cell = pair_in_ring("my_pair", pair, "ptap")
    print(cell.schematic())
+
+Single MOSFET
+-------------
+
+``Mosfet`` draws one nfet or pfet of one or more fingers in a single row. The contact strips alternate source and drain from the left, source first, so an even finger count has the source at both ends. Every gate runs down to one poly bar below the row, which carries a contact, li and a metal-1 strap along its length. Where the gates span less than 0.36 um, the bar is drawn 0.36 um long, so that the strap meets the metal-1 minimum area. A metal-1 strip rises from every contact to a via1 on its net's metal-2 track. Both tracks run over the row, the drain track lower and the source track above it.
+
+The device has no tap and no well of its own. It is meant to sit inside a guard ring, which ties its bulk and, for a pfet, holds the N-well it sits in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Net
+     - Where
+   * - ``d``
+     - drain
+     - metal-2 track over the row, from 10 nm above its lower edge
+   * - ``g``
+     - gate
+     - metal-1 strap on the bar below the row
+   * - ``s``
+     - source
+     - metal-2 track above the drain track
+   * - ``b``
+     - bulk
+     - none (the guard ring around the device ties it)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Legal values
+   * - ``flavour``
+     - device
+     - ``nfet_01v8`` (default), ``nfet_01v8_lvt``, ``pfet_01v8``, ``pfet_01v8_lvt``
+   * - ``w``
+     - width of one finger
+     - 0.42 um to 27.65 um (latch-up, see below)
+   * - ``l``
+     - gate length
+     - the flavour's minimum (the default), 0.15 um or 0.35 um for ``pfet_01v8_lvt``, to 100 um
+   * - ``fingers``
+     - finger count
+     - 1 to 400
+
+A refused parameter raises ``ParameterError`` with the parameter's name, the value as you gave it and its legal range. ``name`` must be a cell name of letters, digits and underscores. Two limits depend on more than one parameter:
+
+* The row must be at most 2 mm long, for the same reason as the pair's rows.
+* The finger width is limited by latch-up. The device's only taps are the ring that ``device_in_ring`` draws 0.6 um outside it. The row is reached from both long sides of the ring, across the gate bar, whose outer edge is 0.61 um below the row, and across the 0.13 um gate endcaps above, which gives 27.65 um in a ring of the smallest width (``w_max()``). A wider ring sets its contacts further out, so ``device_in_ring`` refuses a finger wider than ``w_max(ring_width)`` for the ring it draws, for example 27.64 um in a ring 0.415 um wide.
+
+The schematic holds one device ``M1`` with W the total width and nf the finger count. LVS merges the drawn fingers into it.
+
+Device cells
+~~~~~~~~~~~~
+
+``device_in_ring(name, device, ring_width=410)`` places a MOSFET inside a guard ring of its polarity with a 0.6 um gap: a ``ptap`` ring on ``vss`` around an nfet, and an ``ntap`` ring on ``vdd`` around a pfet. The bulk pin ``b`` joins the ring's net, so the cell's pins are ``d``, ``g``, ``s`` and the ring's net, and LVS holds the ring as the device's bulk connection.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - Ring
+   * - ``ptap_ring``
+     - ``nfet_01v8``, one finger of 0.42 um x 0.15 um, the smallest legal device
+     - ``ptap`` on ``vss``, 0.415 um wide (an odd number of grid steps)
+   * - ``ntap_ring``
+     - ``pfet_01v8_lvt``, three fingers of 1 um x 0.35 um
+     - ``ntap`` on ``vdd``, 0.41 um wide
+
+Both cells pass DRC, LVS and PEX in ``signoff run signoff/chopamp.toml --only drc,lvs,pex``, and the layout check finds each ring closed on tap, li and metal 1 around the device's gate and channels.
+
+Example
+~~~~~~~
+
+.. code-block:: python
+
+   from tutbrick.primitives.mosfet import Mosfet
+   from tutbrick.cells import device_in_ring
+
+   tail = Mosfet(name="my_tail_fet", flavour="nfet_01v8", w=5000, l=1000, fingers=4)
+   cell = device_in_ring("my_tail", tail)
+   print(cell.pins)         # ('d', 'g', 's', 'vss')
+   print(tail.devices())    # [('M1', 'nfet_01v8', 'd', 'g', 's', 'b', 20000, 1000, 4)]
 
 Cascoded current mirror
 -----------------------

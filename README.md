@@ -2,7 +2,7 @@
 
 Tutbrick is a Python library of analog layout primitives for the SkyWater 130 nm process (sky130A). Each primitive paints its own geometry as a Magic Tcl script from the kit's rules, and writes an xschem symbol and a schematic built from the kit's sky130_fd_pr 1.8 V device symbols. The first block built from the primitives is `chopamp`, the gain-of-ten chopper-stabilised stage of the sensor PGA in "Design of High Accuracy Power Scalable MEMS Sensor Interface" (chapter 4).
 
-This release contains the common-centroid differential pair, the guard ring, the cascoded current mirror, the matched res_high_po ladder, the cap_mim_m3_1 array, the transmission gate and the logic gates (inverter and NAND2), twenty-four cells built from them for sign-off, among them the chopper and the non-overlapping clock generator, their two testbenches, and the project's own layout check. The rest of the block is listed as open in `signoff/pending`.
+This release contains the common-centroid differential pair, the guard ring, the single MOSFET, the cascoded current mirror, the matched res_high_po ladder, the cap_mim_m3_1 array, the transmission gate and the logic gates (inverter and NAND2), twenty-four cells built from them for sign-off, among them the chopper and the non-overlapping clock generator, their two testbenches, and the project's own layout check. The rest of the block is listed as open in `signoff/pending`.
 
 ## Set-up
 
@@ -23,8 +23,8 @@ CI runs `.ci/run` on a fresh clone with an empty HOME. It runs `make` and `make 
 | --- | --- | --- |
 | input_pair | nfet_01v8_lvt pair, 24 fingers of 5 um x 1 um per side (120 um), two-row cross-coupled quad, one dummy at each row end, in a P+ ring | da, db, ga, gb, s, vss |
 | pfet_pair | pfet_01v8_lvt pair, 8 fingers of 4 um x 1 um per side, ABBA row, in an N+ ring in N-well | da, db, ga, gb, s, vdd |
-| ptap_ring | P+ tap ring 0.415 um wide (an odd number of grid steps) around a 10 um x 8 um box | vss |
-| ntap_ring | N+ tap ring in N-well around a 10 um x 8 um box | vdd |
+| ptap_ring | one nfet_01v8 of 0.42 um x 0.15 um, the smallest legal device, in a P+ ring 0.415 um wide (an odd number of grid steps) that carries its bulk | d, g, s, vss |
+| ntap_ring | one pfet_01v8_lvt of three fingers of 1 um x 0.35 um in an N+ ring in N-well that carries its bulk | d, g, s, vdd |
 | pair_nfet_min | nfet_01v8 pair at the generator's smallest sizes (8 fingers of 1.5 um x 0.15 um per side, quad, two dummies at each row end), in a P+ ring | da, db, ga, gb, s, vss |
 | pair_pfet_min | pfet_01v8 pair at the generator's smallest sizes (4 fingers of 1.5 um x 0.15 um per side, ABBA, three dummies at each row end), in an N+ ring | da, db, ga, gb, s, vdd |
 | pair_abba_wmax | nfet_01v8 pair at the widest finger an ABBA row accepts (12 fingers of 26.09 um x 1 um per side), in a P+ ring, at the edge of LU.2 | da, db, ga, gb, s, vss |
