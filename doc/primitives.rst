@@ -146,6 +146,8 @@ A refused parameter raises ``ParameterError`` with the parameter's name, the val
 
 The schematic holds one device ``M1`` with W the total width and nf the finger count. LVS merges the drawn fingers into it.
 
+Twelve devices were drawn in their rings and run once outside CI through ``signoff run --only drc,lvs,pex``, and all twelve passed. They were 24 fingers of 1 um at the widest finger, an nfet and a pfet in rings 0.41 um wide and an nfet of 27.64 um in a ring 0.415 um wide, the smallest ``nfet_01v8_lvt``, ``pfet_01v8`` and ``pfet_01v8_lvt`` devices, and six random legal sets at seed 20261221 (all four flavours, 10 to 33 fingers, l from 1.245 um to 9.795 um). The same 24 fingers at 27.65 um in a ring 0.415 um wide, 5 nm past that ring's reach, failed LU.2 as an nfet and LU.3 as a pfet in ``signoff run --only drc``, at the height where both long sides are equally far.
+
 Device cells
 ~~~~~~~~~~~~
 
