@@ -122,8 +122,9 @@ def ladder_cells():
     """The gain ladder and the ladder at its smallest legal sizes."""
     # The 1.41 um width is provisional until the sizing code sets the unit.
     # A body of 42.19 um (L = 42.35 um) is 10 kOhm at tt and 27 C in ngspice.
+    # Rin is two strings of two units, one unit's value with an even count.
     gain = Ladder(name="ladder_units", w=1410, l=42190,
-                  groups=(("rin_a", 1), ("rin_b", 1), ("rf_a", 10), ("rf_b", 10)),
+                  groups=(("rin_a", 4, 2), ("rin_b", 4, 2), ("rf_a", 10), ("rf_b", 10)),
                   twins=(("rin_a", "rin_b"), ("rf_a", "rf_b")), dummies=2)
     smallest = Ladder(name="ladder_min_units", w=350, l=350,
                       groups=(("ra", 1), ("rb", 1)), twins=(("ra", "rb"),), dummies=1)

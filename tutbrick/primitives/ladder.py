@@ -44,14 +44,15 @@ def check_width(w):
 
 
 def check_groups(groups):
-    legal = 'legal: a tuple of (name, count) pairs such as (("rin_a", 1), ("rin_b", 1))'
+    legal = ('legal: a tuple of (name, count) pairs or (name, count, strings) entries such as '
+             '(("rin_a", 4, 2), ("rin_b", 4, 2))')
     if not isinstance(groups, (tuple, list)) or not groups:
         raise ParameterError(f"groups = {shown(groups)} is not legal; {legal}")
     counts = {}
     for entry in groups:
-        if not isinstance(entry, (tuple, list)) or len(entry) != 2:
+        if not isinstance(entry, (tuple, list)) or len(entry) not in (2, 3):
             raise ParameterError(f"groups entry {shown(entry)} is not legal; {legal}")
-        name, count = entry
+        name, count = entry[:2]
         if not isinstance(name, str) or not name.isidentifier():
             raise ParameterError(
                 f"group name {shown(name)} is not legal: give a label of letters, digits and underscores")
@@ -67,7 +68,25 @@ def check_groups(groups):
     return counts
 
 
-def check_twins(twins, counts):
+def check_strings(groups, counts):
+    """Each group's number of parallel strings, 1 where the entry gives none."""
+    strings = {}
+    for entry in groups:
+        name, count = entry[:2]
+        number = entry[2] if len(entry) == 3 else 1
+        check_count(f"strings of group {name}", number, 1, count,
+                    what=f", the count of group {name}, and a divisor of it, so that every string holds "
+                         "the same number of units")
+        if count % number:
+            divisors = ", ".join(str(value) for value in range(1, count + 1) if count % value == 0)
+            raise ParameterError(
+                f"strings of group {name} = {number} is not legal: {count} units do not split into {number} "
+                f"equal strings; legal: one of {divisors}")
+        strings[name] = number
+    return strings
+
+
+def check_twins(twins, counts, strings):
     legal = 'legal: a tuple of (name, name) pairs of groups, such as (("rin_a", "rin_b"),)'
     if not isinstance(twins, (tuple, list)) or not twins:
         raise ParameterError(f"twins = {shown(twins)} is not legal; {legal}")
@@ -87,6 +106,10 @@ def check_twins(twins, counts):
             raise ParameterError(
                 f"twins {first!r} and {second!r} have {counts[first]} and {counts[second]} units; "
                 "legal: twins of equal counts")
+        if strings[first] != strings[second]:
+            raise ParameterError(
+                f"twins {first!r} and {second!r} have {strings[first]} and {strings[second]} strings; "
+                "legal: twins of equal strings, so that their resistances are equal")
     alone = [name for name in counts if name not in paired]
     if alone:
         raise ParameterError(f"groups {', '.join(alone)} have no twin; legal: every group in one pair of twins")
@@ -99,12 +122,14 @@ def check_twins(twins, counts):
 
 @dataclass
 class Ladder(Primitive):
-    """Series groups of res_high_po units in one row, twins sharing a centroid.
+    """Groups of res_high_po units in one row, twins sharing a centroid.
 
     Every unit is a body of width w and length l between its own two
     contact heads, each head covered in metal 1, so a metal-1 strap across
-    one unit's heads shorts that unit alone. The units of a group are joined
-    in series by metal-2 links above and below the row.
+    one unit's heads shorts that unit alone. A group is one or more equal
+    strings in parallel, and the units of a string are joined in series by
+    metal-2 links above and below the row. A metal-2 bus joins the strings'
+    first ends into the group's p end and their last ends into its m end.
 
     twins pairs the groups. Twins of equal even counts share their centroid
     exactly, as the row is a mirror image about its centre. A pair of one unit
@@ -128,7 +153,8 @@ class Ladder(Primitive):
         check_length("l", self.l, body_min, BODY_MAX,
                      " for the body between the heads, whose model L is 0.160 um longer")
         self.counts = check_groups(self.groups)
-        check_twins(self.twins, self.counts)
+        self.strings = check_strings(self.groups, self.counts)
+        check_twins(self.twins, self.counts, self.strings)
         check_count("dummies", self.dummies, 1, DUMMIES_MAX, what=" per row end")
         units = sum(self.counts.values()) + 2 * self.dummies
         if units > UNITS_MAX:
@@ -152,6 +178,21 @@ class Ladder(Primitive):
             left = [first, second] * (count // 2) + left
         dummies = [None] * self.dummies
         return dummies + left + centre + left[::-1] + dummies
+
+    # cut a group's columns into its strings
+    def string_columns(self, name):
+        """Columns of each string of a group, in the order its units are chained.
+
+        With an even number of strings, the strings of the right half run from
+        the row's end inward, so the group's wiring is its own mirror image.
+        """
+        columns = [index for index, group in enumerate(self.columns) if group == name]
+        strings = self.strings[name]
+        if strings % 2 == 0:
+            half = len(columns) // 2
+            columns = columns[:half] + columns[half:][::-1]
+        size = len(columns) // strings
+        return [columns[start:start + size] for start in range(0, len(columns), size)]
 
     @property
     def pitch(self):
@@ -182,26 +223,34 @@ class Ladder(Primitive):
             self.placement.append((group, body))
             self.heads.append({"bottom": bottom, "top": top})
 
-        # chain each group left to right, entering unit k at the top when k is even
+        # chain each string, entering its unit k at the top when k is even
         links = []
         ends = {}
         for name in self.counts:
-            columns = [index for index, group in enumerate(self.columns) if group == name]
-            sides = [("top", "bottom") if k % 2 == 0 else ("bottom", "top") for k in range(len(columns))]
-            ends[name] = ((columns[0], sides[0][0]), (columns[-1], sides[-1][1]))
-            for k in range(len(columns) - 1):
-                links.append((sides[k][1], columns[k], columns[k + 1]))
+            starts, stops = [], []
+            for string in self.string_columns(name):
+                sides = [("top", "bottom") if k % 2 == 0 else ("bottom", "top") for k in range(len(string))]
+                starts.append((string[0], sides[0][0]))
+                stops.append((string[-1], sides[-1][1]))
+                for k in range(len(string) - 1):
+                    links.append((sides[k][1], (string[k], string[k + 1])))
+            ends[name] = (starts[0], stops[-1])
+
+            # join the string ends into the group's ends
+            for heads in (starts, stops):
+                if len(heads) > 1:
+                    links.append((heads[0][1], tuple(column for column, _ in heads)))
 
         # put the links on metal-2 tracks
         reach = {}
         for side in ("top", "bottom"):
-            for track, (start, end) in self._tracks([link for link in links if link[0] == side]):
+            for track, columns in self._tracks([link for link in links if link[0] == side]):
                 offset = TRACK_OFFSET + track * TRACK_PITCH
                 y = self.height + offset if side == "top" else -offset
-                x0 = start * pitch + w // 2 - TRACK_END
-                x1 = end * pitch + w // 2 + TRACK_END
+                x0 = min(columns) * pitch + w // 2 - TRACK_END
+                x1 = max(columns) * pitch + w // 2 + TRACK_END
                 paint("metal2", Rect(x0, y - TRACK // 2, x1, y + TRACK // 2))
-                for column in (start, end):
+                for column in columns:
                     centre = column * pitch + w // 2
                     paint("via1", Rect(centre - tech.VIA // 2, y - tech.VIA // 2,
                                        centre + tech.VIA // 2, y + tech.VIA // 2))
@@ -238,9 +287,9 @@ class Ladder(Primitive):
     def _tracks(self, links):
         ends = []
         placed = []
-        for _, start, end in sorted(links, key=lambda link: link[1]):
-            x0 = start * self.pitch + self.w // 2 - TRACK_END
-            x1 = end * self.pitch + self.w // 2 + TRACK_END
+        for _, columns in sorted(links, key=lambda link: min(link[1])):
+            x0 = min(columns) * self.pitch + self.w // 2 - TRACK_END
+            x1 = max(columns) * self.pitch + self.w // 2 + TRACK_END
             for track, last in enumerate(ends):
                 if last + tech.M2_SPACE <= x0:
                     ends[track] = x1
@@ -248,7 +297,7 @@ class Ladder(Primitive):
             else:
                 track = len(ends)
                 ends.append(x1)
-            placed.append((track, (start, end)))
+            placed.append((track, columns))
         return placed
 
     # views
@@ -258,9 +307,14 @@ class Ladder(Primitive):
         kind = model(self.w)
         result = []
         for name, count in self.counts.items():
-            nodes = [f"{name}_p"] + [f"{name}_n{k}" for k in range(1, count)] + [f"{name}_m"]
-            for k in range(count):
-                result.append((f"R_{name}_{k + 1}", kind, nodes[k], nodes[k + 1], "b", length))
+            strings = self.strings[name]
+            size = count // strings
+            for string in range(strings):
+                inner = f"{name}_n" if strings == 1 else f"{name}_s{string + 1}_n"
+                nodes = [f"{name}_p"] + [f"{inner}{k}" for k in range(1, size)] + [f"{name}_m"]
+                for k in range(size):
+                    number = string * size + k + 1
+                    result.append((f"R_{name}_{number}", kind, nodes[k], nodes[k + 1], "b", length))
         dummies = sum(1 for group in self.columns if group is None)
         for k in range(dummies):
             result.append((f"R_dummy_{k + 1}", kind, "b", "b", "b", length))
