@@ -41,7 +41,9 @@ The duty-cycle range follows from the offset budget. The two internal phases fol
 Gain network
 ------------
 
-Rin and Rf of both sides are one ladder of 10 kOhm res_high_po units (``ladder``): rin_a and rin_b of one unit, and rf_a and rf_b of ten units in series. The ratio Rf/Rin then depends only on the matching of units. rf_a and rf_b alternate on both halves of the row and share one centroid exactly, which the layout check proves. rin_a and rin_b cannot share a centroid, because a group of one unit has its centroid at that unit's centre, so they sit side by side at the centre of the row, 1.62 um apart. The layout check lists that pair as a known miss with this reason. The planted fault ``shortened_rf_segment`` straps the two heads of one rf_a unit in metal 1. ``signoff extract`` on a copy with the patch applied read rf_a as 381.15 um of res_high_po against 423.5 um in the schematic, so the strap shorts exactly one of the ten units. The fault stays open until the gain bench can catch it.
+Rin and Rf of both sides are one ladder of 10 kOhm res_high_po units (``ladder``). rin_a and rin_b are four units each, drawn as two strings of two in parallel, which equals one unit, and rf_a and rf_b are ten units in series. The ratio Rf/Rin then depends only on the matching of units, and each Rin averages four of them. Every group holds an even number of units and the row is a mirror image about its centre, so rin_a, rin_b, rf_a and rf_b share the row's centroid exactly. The layout check proves this for all four groups together, in the area ratio 4:4:10:10, and ``make`` reported a worst centroid offset of 0.000 nm in ``build/check/ladder.txt``. Every unit is a device of its own, and the netlist written by ``signoff extract signoff/chopamp.toml ladder`` holds 32 res_high_po devices (28 units and 4 dummies), with rf_a as ten devices of L = 42.35 um (423.5 um in all).
+
+The planted fault ``shortened_rf_segment`` straps the two heads of one rf_a unit in metal 1. On a copy of the sources with the patch applied, ``make`` and then ``signoff extract signoff/chopamp.toml ladder`` stopped on a mismatch. The extraction read rf_a, with its series units merged, as 381.15 um of res_high_po against 423.5 um in the schematic, so the strap shorts exactly one of the ten units. ``signoff run signoff/chopamp.toml --only lvs`` on that copy fails ``ladder`` with the same figures. The fault is held against the gain row, so it stays open until the gain bench can catch it.
 
 Choppers
 --------

@@ -198,11 +198,11 @@ Example
 Resistor ladder
 ---------------
 
-``Ladder`` draws named groups of ``res_high_po`` units in one row. Every unit has the same width and body length, so the units match, and the units of each group are joined in series. You pair the groups as twins, and twins share a centroid.
+``Ladder`` draws named groups of ``res_high_po`` units in one row. Every unit has the same width and body length, so the units match. A group is one string of units in series, or several equal strings in parallel, so that a group can hold an even number of units and still equal a single unit (two strings of two). You pair the groups as twins, and twins share a centroid.
 
-Each unit is a body of P+ poly (Magic's ``xhrpoly``) between its own two contact heads (``xpolycontact``). Magic cuts the licon slots in the heads and writes the poly, POLYRES, RPM, NPC and PSDM layers. The bodies run vertically at the 0.21 um spacing that the kit allows between precision resistors. Every head is covered in li and metal 1, and no head is shared between units. A metal-1 strap that you draw across the two heads of one unit therefore shorts that unit and no other. The series links run on metal-2 tracks above and below the row, reached through metal 1 that rises from each head.
+Each unit is a body of P+ poly (Magic's ``xhrpoly``) between its own two contact heads (``xpolycontact``). Magic cuts the licon slots in the heads and writes the poly, POLYRES, RPM, NPC and PSDM layers. The bodies run vertically at the 0.21 um spacing that the kit allows between precision resistors. Every head is covered in li and metal 1, and no head is shared between units. A metal-1 strap that you draw across the two heads of one unit therefore shorts that unit and no other. The series links run on metal-2 tracks above and below the row, reached through metal 1 that rises from each head. In a group of several strings, one metal-2 track joins the first ends of all strings into the group's ``p`` end, and another joins their last ends into its ``m`` end. Each string keeps its own internal nodes.
 
-The row is a mirror image about its centre. Twins with equal even counts alternate on both halves, so each group's centroid lies at the centre of the row, and the centroids of the twins are equal. The first pair in ``twins`` is innermost. Two separate equal bodies never share a centre, so a pair of twins of one unit each cannot share a centroid. Such a pair is placed side by side at the centre of the row, one pitch apart, and only one such pair is accepted. Dummy units close both ends of the row with both heads on the body pin ``b``, and LVS drops them as shorted.
+The row is a mirror image about its centre. Twins with equal even counts alternate on both halves, so each group's centroid lies at the centre of the row, and every even group shares that centroid exactly, whatever its strings. The first pair in ``twins`` is innermost. A group's units are cut into strings from the left end of the row. With an even number of strings, the strings of the right half run from the row's end inward, so the group's wiring is its own mirror image. Two separate equal bodies never share a centre, so a pair of twins of one unit each cannot share a centroid. Such a pair is placed side by side at the centre of the row, one pitch apart, and only one such pair is accepted. Dummy units close both ends of the row with both heads on the body pin ``b``, and LVS drops them as shorted.
 
 .. list-table::
    :header-rows: 1
@@ -217,18 +217,18 @@ The row is a mirror image about its centre. Twins with equal even counts alterna
      - body length between the heads
      - 0.35 um to 100 um in 5 nm steps
    * - ``groups``
-     - ``(name, count)`` pairs, one for each group
-     - names of letters, digits and underscores, each used once; counts of 1 or an even number from 2 to 128
+     - ``(name, count)`` or ``(name, count, strings)``, one for each group. Two items mean one string
+     - names of letters, digits and underscores, each used once; counts of 1 or an even number from 2 to 128; strings from 1 to the group's count that divide it
    * - ``twins``
      - ``(name, name)`` pairs of groups
-     - every group in exactly one pair, twins of equal count, at most one pair of one unit each
+     - every group in exactly one pair, twins of equal count and equal strings, at most one pair of one unit each
    * - ``dummies``
      - dummy units at each row end
      - 1 to 4
 
 The shortest body is 0.35 um, the minimum width of ``xhrpoly`` in Magic's rules. The kit's own minimum of 0.5 um applies to the model's L, which is 0.16 um longer than the body. An array holds at most 256 units, dummies included. The largest array that was tried, 256 units of 5.73 um by 100 um, passed DRC, LVS and PEX in a ``signoff run --only drc,lvs,pex`` of that one array, run once outside CI. ``ladder`` and ``ladder_min`` pass DRC, LVS and PEX in ``signoff run signoff/chopamp.toml``, which ``make test`` runs.
 
-A refused parameter raises ``ParameterError`` with the parameter's name, the value as you gave it and its legal range. ``w`` and ``l`` must be ``int`` nanometres and counts must be ``int``, so ``1410.0``, ``"2"`` or ``True`` are refused with their type named.
+A refused parameter raises ``ParameterError`` with the parameter's name, the value as you gave it and its legal range. ``w`` and ``l`` must be ``int`` nanometres and counts and strings must be ``int``, so ``1410.0``, ``"2"`` or ``True`` are refused with their type named. A group of four units accepts 1, 2 or 4 strings, and a group of six accepts 1, 2, 3 or 6.
 
 Magic extracts a unit's length as the body plus 0.16 um, which is the distance between the licon slots in the two heads. The schematic therefore gives every unit ``L = l + 0.16 um``. With ``L = l``, LVS of ``ladder_min`` fails on the size.
 
@@ -238,13 +238,15 @@ Magic extracts a unit's length as the body plus 0.16 um, which is the distance b
    * - Pin
      - Net
    * - ``{group}_p``
-     - first end of the group, on the metal 1 of the first unit's upper head
+     - first end of the group, on the metal 1 of the first string's first unit, upper head
    * - ``{group}_m``
-     - last end of the group, on the metal 1 of the last unit's free head
+     - last end of the group, on the metal 1 of the last string's last unit, free head
    * - ``b``
      - body: the substrate under the resistors, and the dummy heads
 
-The schematic holds one device for each unit, with the series nodes named ``{group}_n1``, ``{group}_n2`` and so on, and one device for each dummy with all three pins on ``b``.
+The schematic holds one device for each unit, with the series nodes named ``{group}_n1``, ``{group}_n2`` and so on, and one device for each dummy with all three pins on ``b``. In a group of several strings the nodes of string 1 are ``{group}_s1_n1``, ``{group}_s1_n2`` and so on, and the devices are numbered ``R_{group}_1`` to ``R_{group}_{count}`` string by string.
+
+Sign-off's LVS merges series resistors and parallel devices before it compares sizes, so a matching LVS does not show how many units a group holds. ``signoff extract signoff/chopamp.toml ladder`` writes the extracted netlist (``build/extracted/ladder.spice``), which lists every unit as a ``res_high_po`` device of its own.
 
 Ladder cells
 ~~~~~~~~~~~~
@@ -260,14 +262,14 @@ Ladder cells
      - Dummies
    * - ``ladder``
      - 1.41 um by 42.19 um, 10 kOhm at tt and 27 C
-     - ``rin_a`` and ``rin_b`` of one unit, ``rf_a`` and ``rf_b`` of ten units
+     - ``rin_a`` and ``rin_b`` of four units as two strings of two, ``rf_a`` and ``rf_b`` of ten units in series
      - 2 at each end
    * - ``ladder_min``
      - 0.35 um by 0.35 um
      - ``ra`` and ``rb`` of one unit
      - 1 at each end
 
-The unit width of ``ladder`` is provisional until the sizing code sets it. Its body length comes from an ngspice operating point of the kit's model at tt and 27 C. ``tests/test_ladder.py`` compares that operating point with a hand calculation from the model's sheet and end resistance.
+The row of ``ladder`` is two dummies, rf_a and rf_b alternating five times, then rin_a and rin_b alternating twice, and the mirror image of all that. The unit width of ``ladder`` is provisional until the sizing code sets it. Its body length comes from an ngspice operating point of the kit's model at tt and 27 C. ``tests/test_ladder.py`` compares that operating point with the value from the model's sheet and end resistance, and checks in ngspice that the four units of rin_a read the value of one unit.
 
 Example
 ~~~~~~~
@@ -278,9 +280,10 @@ Example
    from tutbrick.cells import ladder_in_ring
 
    ladder = Ladder(name="my_ladder_units", w=1410, l=42190,
-                   groups=(("rin_a", 1), ("rin_b", 1), ("rf_a", 10), ("rf_b", 10)),
+                   groups=(("rin_a", 4, 2), ("rin_b", 4, 2), ("rf_a", 10), ("rf_b", 10)),
                    twins=(("rin_a", "rin_b"), ("rf_a", "rf_b")), dummies=2)
    cell = ladder_in_ring("my_ladder", ladder)
+   print(ladder.string_columns("rin_a"))   # [[12, 14], [19, 17]]
    print(cell.schematic())
 
 MIM capacitor array

@@ -32,7 +32,7 @@ CI runs `.ci/run` on a fresh clone with an empty HOME. It runs `make` and `make 
 | pair_odd_grid | nfet_01v8 quad, 28 fingers of 1.855 um x 0.195 um per side, three dummies at each row end, whose dummy groups are an odd number of grid steps wide, in a P+ ring | da, db, ga, gb, s, vss |
 | mirror | the block's bias mirror: nfet_01v8 cascoded mirror, 10 uA into iref, outputs 1:2 and 1:4 (ratios 1, 2, 4), mirror fingers 2.2 um x 2 um and cascode fingers 0.9 um x 1 um, two fingers a unit, one dummy at each row end, in a P+ ring. The sizes and ratios are provisional until the sizing code sets them | iref, out1, out2, gm, gc, vss |
 | mirror_min | mirror at the generator's smallest sizes: pfet_01v8, 0.42 um x 0.15 um fingers for both devices, ratios 1, 1 (each branch drawn as two units, since a centroid order holds only one odd count), one dummy, in an N+ ring | iref, out1, gm, gc, vdd |
-| ladder | the gain ladder: res_high_po units of 1.41 um x 42.19 um (10 kOhm at tt), rin_a and rin_b of one unit, rf_a and rf_b of ten units in series, two dummies at each end, in a P+ ring. The unit size is provisional until the sizing code sets it | rin_a_p, rin_a_m, rin_b_p, rin_b_m, rf_a_p, rf_a_m, rf_b_p, rf_b_m, vss |
+| ladder | the gain ladder: res_high_po units of 1.41 um x 42.19 um (10 kOhm at tt), rin_a and rin_b of four units as two strings of two (one unit's value), rf_a and rf_b of ten units in series, all four about one centroid, two dummies at each end, in a P+ ring. The unit size is provisional until the sizing code sets it | rin_a_p, rin_a_m, rin_b_p, rin_b_m, rf_a_p, rf_a_m, rf_b_p, rf_b_m, vss |
 | ladder_min | ladder at the generator's smallest sizes: two res_high_po units of 0.35 um x 0.35 um, one dummy at each end, in a P+ ring | ra_p, ra_m, rb_p, rb_m, vss |
 | mimcap | two matched Miller capacitors ca and cb of 0.997 pF at tt, each four cap_mim_m3_1 units of 11 um x 11 um, AB over BA | ca_top, ca_bot, cb_top, cb_bot |
 | mimcap_min | MIM array at the generator's smallest sizes: one 2 um x 2 um unit in each of ca and cb | ca_top, ca_bot, cb_top, cb_bot |
