@@ -202,7 +202,7 @@ Resistor ladder
 
 Each unit is a body of P+ poly (Magic's ``xhrpoly``) between its own two contact heads (``xpolycontact``). Magic cuts the licon slots in the heads and writes the poly, POLYRES, RPM, NPC and PSDM layers. The bodies run vertically at the 0.21 um spacing that the kit allows between precision resistors. Every head is covered in li and metal 1, and no head is shared between units. A metal-1 strap that you draw across the two heads of one unit therefore shorts that unit and no other. The series links run on metal-2 tracks above and below the row, reached through metal 1 that rises from each head. In a group of several strings, one metal-2 track joins the first ends of all strings into the group's ``p`` end, and another joins their last ends into its ``m`` end. Each string keeps its own internal nodes.
 
-The row is a mirror image about its centre. Twins with equal even counts alternate on both halves, so each group's centroid lies at the centre of the row, and every even group shares that centroid exactly, whatever its strings. The first pair in ``twins`` is innermost. A group's units are cut into strings from the left end of the row. With an even number of strings, the strings of the right half run from the row's end inward, so the group's wiring is its own mirror image. Two separate equal bodies never share a centre, so a pair of twins of one unit each cannot share a centroid. Such a pair is placed side by side at the centre of the row, one pitch apart, and only one such pair is accepted. Dummy units close both ends of the row with both heads on the body pin ``b``, and LVS drops them as shorted.
+The row is a mirror image about its centre. Twins with equal even counts alternate on both halves, so each group's centroid lies at the centre of the row, and every even group shares that centroid exactly, whatever its strings. The first pair in ``twins`` is innermost. A group's units are cut into strings from the left end of the row. With an even number of strings, the strings of the right half run from the row's end inward and mirror those of the left half. Each link takes the same track as its mirror image, so a ladder whose groups each have one string or an even number of strings is drawn as its own mirror image, wiring included. With an odd number of strings above one, the joins of a group's two ends are each other's mirror images and overlap, so they take two tracks and the wiring is not mirrored. Two separate equal bodies never share a centre, so a pair of twins of one unit each cannot share a centroid. Such a pair is placed side by side at the centre of the row, one pitch apart, and only one such pair is accepted. Dummy units close both ends of the row with both heads on the body pin ``b``, and LVS drops them as shorted.
 
 .. list-table::
    :header-rows: 1

@@ -307,6 +307,24 @@ def test_equivalent_resistance_in_units():
     print(f"{checked} groups checked")
 
 
+def mirrored(dut):
+    """The painted shapes reflected about the row's centre."""
+    ends = dut.placement[0][1].x0 + dut.placement[-1][1].x1
+    return {(layer, ends - rect.x1, rect.y0, ends - rect.x0, rect.y1) for layer, rect in dut.shapes.paints}
+
+
+def test_even_strings_draw_a_mirror_image():
+    sets = [values for values in random_sets(60)
+            if all(len(entry) == 2 or entry[2] % 2 == 0 for entry in values["groups"])]
+    sets += [dict(name="lad", w=1410, l=42190, dummies=2, **GAIN), dict(name="lad", w=1410, l=42190, dummies=2, **STRINGS)]
+    for values in sets:
+        dut = Ladder(**values)
+        painted = {(layer, rect.x0, rect.y0, rect.x1, rect.y1) for layer, rect in dut.shapes.paints}
+        print(f"{values['groups']}: {len(painted)} shapes")
+        assert painted == mirrored(dut)
+    assert len(sets) > 30
+
+
 def test_strings_share_the_row_centroid():
     dut = strung()
     sums = body_sums(dut)

@@ -120,6 +120,12 @@ def check_twins(twins, counts, strings):
             "pair of one unit each, which takes the array's centre")
 
 
+def clear(extents):
+    """True when no two x extents on one metal-2 track come closer than the spacing."""
+    ordered = sorted(extents)
+    return all(left[1] + tech.M2_SPACE <= right[0] for left, right in zip(ordered, ordered[1:]))
+
+
 @dataclass
 class Ladder(Primitive):
     """Groups of res_high_po units in one row, twins sharing a centroid.
@@ -184,7 +190,7 @@ class Ladder(Primitive):
         """Columns of each string of a group, in the order its units are chained.
 
         With an even number of strings, the strings of the right half run from
-        the row's end inward, so the group's wiring is its own mirror image.
+        the row's end inward, so they mirror those of the left half.
         """
         columns = [index for index, group in enumerate(self.columns) if group == name]
         strings = self.strings[name]
@@ -283,22 +289,30 @@ class Ladder(Primitive):
                 self.ties.append((side, tie))
         self.shapes.label("b", "metal1", self.ties[0][1])
 
-    # assign links to tracks, nearest track first
+    # assign links to tracks, nearest track first, each link with its mirror image
     def _tracks(self, links):
-        ends = []
-        placed = []
-        for _, columns in sorted(links, key=lambda link: min(link[1])):
-            x0 = min(columns) * self.pitch + self.w // 2 - TRACK_END
-            x1 = max(columns) * self.pitch + self.w // 2 + TRACK_END
-            for track, last in enumerate(ends):
-                if last + tech.M2_SPACE <= x0:
-                    ends[track] = x1
-                    break
-            else:
-                track = len(ends)
-                ends.append(x1)
-            placed.append((track, columns))
-        return placed
+        last = len(self.columns) - 1
+        spans = [(min(columns), max(columns)) for _, columns in links]
+        extents = [(start * self.pitch + self.w // 2 - TRACK_END, end * self.pitch + self.w // 2 + TRACK_END)
+                   for start, end in spans]
+        order = sorted(range(len(links)), key=lambda k: spans[k])
+        taken = []
+        placed = {}
+        for k in order:
+            if k in placed:
+                continue
+            start, end = spans[k]
+            together = [k] + [j for j in order if j != k and j not in placed and spans[j] == (last - end, last - start)]
+            if len(together) > 1 and not clear([extents[j] for j in together]):
+                together = [k]
+            wanted = [extents[j] for j in together]
+            track = next((track for track, used in enumerate(taken) if clear(used + wanted)), len(taken))
+            if track == len(taken):
+                taken.append([])
+            taken[track] += wanted
+            for j in together:
+                placed[j] = track
+        return [(placed[k], links[k][1]) for k in order]
 
     # views
     def devices(self):
