@@ -32,17 +32,17 @@ def corners(shapes):
     ({"flavour": 1}, ["flavour = 1 (int)"]),
     ({"w_mirror": 2200.0}, ["w_mirror = 2200.0 (float)", "whole nanometres", "0.420 um to 13.585 um"]),
     ({"w_mirror": True}, ["w_mirror = True (bool)", "whole nanometres"]),
-    ({"w_mirror": 2202}, ["w_mirror = 2.2020 um", "off the 5 nm grid", "0.420 um to 13.585 um"]),
-    ({"w_mirror": 415}, ["w_mirror = 0.415 um", "out of range", "0.420 um to 13.585 um"]),
+    ({"w_mirror": 2202}, ["w_mirror = 2202 nm", "off the 5 nm grid", "0.420 um to 13.585 um"]),
+    ({"w_mirror": 415}, ["w_mirror = 415 nm", "out of range", "0.420 um to 13.585 um"]),
     ({"w_cascode": "900"}, ["w_cascode = '900' (str)", "whole nanometres"]),
-    ({"w_cascode": 901}, ["w_cascode = 0.9010 um", "off the 5 nm grid"]),
-    ({"w_cascode": 0}, ["w_cascode = 0.000 um", "0.420 um to 13.585 um"]),
-    ({"l_mirror": 145}, ["l_mirror = 0.145 um", "0.150 um to 100.000 um"]),
-    ({"l_mirror": 100005}, ["l_mirror = 100.005 um", "out of range", "0.150 um to 100.000 um"]),
+    ({"w_cascode": 901}, ["w_cascode = 901 nm", "off the 5 nm grid"]),
+    ({"w_cascode": 0}, ["w_cascode = 0 nm", "0.420 um to 13.585 um"]),
+    ({"l_mirror": 145}, ["l_mirror = 145 nm", "0.150 um to 100.000 um"]),
+    ({"l_mirror": 100005}, ["l_mirror = 100005 nm", "out of range", "0.150 um to 100.000 um"]),
     ({"l_mirror": 2000.5}, ["l_mirror = 2000.5 (float)", "whole nanometres"]),
-    ({"l_cascode": 147}, ["l_cascode = 0.1470 um", "off the 5 nm grid"]),
-    ({"flavour": "pfet_01v8_lvt", "l_cascode": 345}, ["l_cascode = 0.345 um", "0.350 um to 100.000 um"]),
-    ({"ratios": ()}, ["ratios = () gives 0 branches", "2 to 8", "1 to 16"]),
+    ({"l_cascode": 147}, ["l_cascode = 147 nm", "off the 5 nm grid"]),
+    ({"flavour": "pfet_01v8_lvt", "l_cascode": 345}, ["l_cascode = 345 nm", "0.350 um to 100.000 um"]),
+    ({"ratios": ()}, ["ratios = () (tuple) must not be empty", "2 to 8", "1 to 16"]),
     ({"ratios": (1,)}, ["ratios = (1,) gives 1 branch", "2 to 8", "one reference and 1 to 7 outputs"]),
     ({"ratios": (1,) * (BRANCHES_MAX + 1)}, ["gives 9 branches", "2 to 8"]),
     ({"ratios": (0, 1)}, ["ratios[0] = 0 is not legal", "from 1 to 16", "(0, 1)"]),
@@ -87,7 +87,7 @@ def test_refuses_widths_past_tap_reach(width, flavour, rule):
     with pytest.raises(ParameterError) as caught:
         mirror(flavour=flavour, **{width: W_MAX + tech.GRID})
     print(caught.value)
-    for word in (f"{width} = {(W_MAX + tech.GRID) / 1000:.3f} um", f"to {W_MAX / 1000:.3f} um", rule):
+    for word in (f"{width} = {W_MAX + tech.GRID} nm", f"to {W_MAX / 1000:.3f} um", rule):
         assert word in str(caught.value)
 
 

@@ -29,11 +29,11 @@ def pair(**change):
     ({"fingers": 0}, ["fingers = 0"]),
     ({"fingers": 404}, ["fingers = 404", "multiple of 4 from 4 to 400"]),
     ({"fingers": "8"}, ["fingers = '8' (str)", "give an int", "multiple of 4 from 4 to 400"]),
-    ({"flavour": "pfet_01v8_lvt", "l": 300}, ["l = 0.300 um", "0.350 um to 100.000 um"]),
-    ({"l": 145}, ["l = 0.145 um", "0.150 um"]),
-    ({"w": 5002}, ["w = 5.0020 um", "off the 5 nm grid"]),
-    ({"w": 1495}, ["w = 1.495 um", "1.500 um to"]),
-    ({"w": 100005}, ["w = 100.005 um", "out of range"]),
+    ({"flavour": "pfet_01v8_lvt", "l": 300}, ["l = 300 nm", "0.350 um to 100.000 um"]),
+    ({"l": 145}, ["l = 145 nm", "0.150 um"]),
+    ({"w": 5002}, ["w = 5002 nm", "off the 5 nm grid"]),
+    ({"w": 1495}, ["w = 1495 nm", "1.500 um to"]),
+    ({"w": 100005}, ["w = 100005 nm", "out of range"]),
     ({"w": 5.0}, ["w = 5.0 (float)", "whole nanometres"]),
     ({"w": True}, ["w = True (bool)", "whole nanometres"]),
     ({"flavour": "nokit_nfet"}, ["flavour = 'nokit_nfet'", "nfet_01v8_lvt"]),
@@ -127,7 +127,7 @@ def test_pair_refuses_fingers_past_tap_reach(pattern, flavour, rule):
     with pytest.raises(ParameterError) as caught:
         pair(flavour=flavour, pattern=pattern, w=edge + tech.GRID, fingers=24)
     print(caught.value)
-    for word in (f"w = {(edge + tech.GRID) / 1000:.3f} um", f"to {edge / 1000:.3f} um", rule, f"pattern {pattern}"):
+    for word in (f"w = {edge + tech.GRID} nm", f"to {edge / 1000:.3f} um", rule, f"pattern {pattern}"):
         assert word in str(caught.value)
 
 
@@ -162,15 +162,15 @@ def test_pair_refuses_long_rows():
 
 @pytest.mark.parametrize("change, words", [
     ({"kind": "nokit"}, ["kind = 'nokit'", "ntap, ptap"]),
-    ({"width": 400}, ["width = 0.400 um", "0.410 um"]),
+    ({"width": 400}, ["width = 400 nm", "0.410 um"]),
     ({"width": 410.0}, ["width = 410.0 (float)", "whole nanometres"]),
-    ({"inner": Rect(0, 0, 500, 5000)}, ["inner = ", "0.500 um x 5.000 um", "at least 0.540 um"]),
-    ({"inner": (0, 0, 0, 5000)}, ["inner = (0, 0, 0, 5000)", "0.000 um x 5.000 um", "at least 0.540 um"]),
+    ({"inner": Rect(0, 0, 500, 5000)}, ["inner = ", "500 nm x 5000 nm", "at least 0.540 um"]),
+    ({"inner": (0, 0, 0, 5000)}, ["inner = (0, 0, 0, 5000)", "0 nm x 5000 nm", "at least 0.540 um"]),
     ({"inner": (0, 0, 5000.0, 5000)}, ["inner = ", "5000.0 (float) is not whole nanometres"]),
     ({"inner": (0, 0, 5002, 5000)}, ["inner = ", "5002 nm is off the 5 nm grid"]),
     ({"inner": (0, 0, 5000)}, ["inner = (0, 0, 5000) (tuple)", "(x0, y0, x1, y1)"]),
     ({"inner": None}, ["inner = None (NoneType)", "(x0, y0, x1, y1)"]),
-    ({"net": "v dd"}, ["net = 'v dd' (str)", "label"]),
+    ({"net": "v dd"}, ["net = 'v dd' (str)", "ASCII letters, digits and underscores"]),
 ])
 def test_ring_refuses(change, words):
     values = dict(name="ring", kind="ptap", inner=Rect(0, 0, 5000, 5000))

@@ -41,17 +41,17 @@ LATCHUP_LIMIT = f"0.420 um to {W_MAX / 1000:.3f} um"
     ({"name": 7}, ["name = 7 (int)"]),
     ({"w_n": 1000.0}, ["w_n = 1000.0 (float)", "whole nanometres", LATCHUP_LIMIT]),
     ({"w_n": True}, ["w_n = True (bool)", "whole nanometres"]),
-    ({"w_n": 1002}, ["w_n = 1.0020 um", "off the 5 nm grid", LATCHUP_LIMIT]),
-    ({"w_n": 415}, ["w_n = 0.415 um", "out of range", LATCHUP_LIMIT, "LU.2"]),
+    ({"w_n": 1002}, ["w_n = 1002 nm", "off the 5 nm grid", LATCHUP_LIMIT]),
+    ({"w_n": 415}, ["w_n = 415 nm", "out of range", LATCHUP_LIMIT, "LU.2"]),
     ({"w_p": "2000"}, ["w_p = '2000' (str)", "whole nanometres", LATCHUP_LIMIT]),
-    ({"w_p": 0}, ["w_p = 0.000 um", "out of range", "LU.3"]),
-    ({"w_p": 2003}, ["w_p = 2.0030 um", "off the 5 nm grid"]),
-    ({"l_n": 145}, ["l_n = 0.145 um", "0.150 um to 100.000 um", "nfet_01v8_lvt"]),
-    ({"l_n": 100005}, ["l_n = 100.005 um", "out of range", "0.150 um to 100.000 um"]),
+    ({"w_p": 0}, ["w_p = 0 nm", "out of range", "LU.3"]),
+    ({"w_p": 2003}, ["w_p = 2003 nm", "off the 5 nm grid"]),
+    ({"l_n": 145}, ["l_n = 145 nm", "0.150 um to 100.000 um", "nfet_01v8_lvt"]),
+    ({"l_n": 100005}, ["l_n = 100005 nm", "out of range", "0.150 um to 100.000 um"]),
     ({"l_n": 150.0}, ["l_n = 150.0 (float)", "whole nanometres"]),
-    ({"l_p": 345}, ["l_p = 0.345 um", "0.350 um to 100.000 um", "pfet_01v8_lvt"]),
-    ({"l_p": 352}, ["l_p = 0.3520 um", "off the 5 nm grid"]),
-    ({"flavour": "01v8", "l_p": 145}, ["l_p = 0.145 um", "0.150 um to 100.000 um", "pfet_01v8"]),
+    ({"l_p": 345}, ["l_p = 345 nm", "0.350 um to 100.000 um", "pfet_01v8_lvt"]),
+    ({"l_p": 352}, ["l_p = 352 nm", "off the 5 nm grid"]),
+    ({"flavour": "01v8", "l_p": 145}, ["l_p = 145 nm", "0.150 um to 100.000 um", "pfet_01v8"]),
     ({"fingers": 0}, ["fingers = 0 is not legal", "from 1 to 16 for each device"]),
     ({"fingers": FINGERS_MAX + 1}, ["fingers = 17 is not legal", "from 1 to 16"]),
     ({"fingers": 2.0}, ["fingers = 2.0 (float)", "give an int", "from 1 to 16"]),
@@ -90,7 +90,7 @@ def test_refuses_widths_past_tap_reach(width, rule):
     with pytest.raises(ParameterError) as caught:
         tgate(**{width: W_MAX + tech.GRID})
     print(caught.value)
-    for word in (f"{width} = {(W_MAX + tech.GRID) / 1000:.3f} um", f"to {W_MAX / 1000:.3f} um", rule):
+    for word in (f"{width} = {W_MAX + tech.GRID} nm", f"to {W_MAX / 1000:.3f} um", rule):
         assert word in str(caught.value)
 
 

@@ -1,7 +1,12 @@
 # Primitive base and parameter checks
 
+import re
+
 from .. import magic, tech, xschem
 from ..geometry import Rect
+
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+IDENTIFIER_FORM = "one or more ASCII letters, digits and underscores, not starting with a digit"
 
 
 class ParameterError(ValueError):
@@ -18,14 +23,32 @@ def check_choice(name, value, choices):
         raise ParameterError(f"{name} = {shown(value)} is not legal: choose one of {', '.join(sorted(choices))}")
 
 
+def check_name(name, value, pattern=IDENTIFIER, form=IDENTIFIER_FORM):
+    """A cell, net or group name, matched whole against pattern."""
+    if not isinstance(value, str) or not pattern.fullmatch(value):
+        raise ParameterError(f"{name} = {shown(value)} is not legal; legal: {form}")
+
+
+def check_unlike(name, value, others):
+    """Refuse a name that differs from one of others only in case.
+
+    LVS compares names without case, so two such names would be one net there.
+    """
+    for other in others:
+        if other != value and other.lower() == value.lower():
+            raise ParameterError(
+                f"{name} {value!r} differs from {other!r} only in case; legal: names that differ in more than case, "
+                "because LVS compares names without case")
+
+
 def check_length(name, value, low, high, reason=""):
     legal = f"legal: {low / 1000:.3f} um to {high / 1000:.3f} um in {tech.GRID} nm steps{reason}"
     if not tech.whole(value):
         raise ParameterError(f"{name} = {shown(value)} is not legal: give whole nanometres as an int; {legal}")
     if not tech.on_grid(value):
-        raise ParameterError(f"{name} = {value / 1000:.4f} um is off the {tech.GRID} nm grid; {legal}")
+        raise ParameterError(f"{name} = {value} nm is off the {tech.GRID} nm grid; {legal}")
     if not low <= value <= high:
-        raise ParameterError(f"{name} = {value / 1000:.3f} um is out of range; {legal}")
+        raise ParameterError(f"{name} = {value} nm is out of range; {legal}")
 
 
 def check_count(name, value, low, high, step=1, what=""):
@@ -36,9 +59,13 @@ def check_count(name, value, low, high, step=1, what=""):
         raise ParameterError(f"{name} = {value} is not legal; {legal}")
 
 
-def check_box(name, value, low):
-    """A box given as a Rect or as (x0, y0, x1, y1) in nm, each side at least low."""
-    legal = f"legal: (x0, y0, x1, y1) in whole nanometres on the {tech.GRID} nm grid, each side at least {low / 1000:.3f} um"
+def check_box(name, value, low, high):
+    """A box given as a Rect or as (x0, y0, x1, y1) in nm, each side at least low.
+
+    high is the largest (width, height).
+    """
+    legal = (f"legal: (x0, y0, x1, y1) in whole nanometres on the {tech.GRID} nm grid, each side at least "
+             f"{low / 1000:.3f} um, at most {high[0] / 1000:.3f} um wide and {high[1] / 1000:.3f} um high")
     corners = (value.x0, value.y0, value.x1, value.y1) if isinstance(value, Rect) else value
     if not isinstance(corners, (tuple, list)) or len(corners) != 4:
         raise ParameterError(f"{name} = {shown(value)} is not legal; {legal}")
@@ -48,9 +75,9 @@ def check_box(name, value, low):
         if not tech.on_grid(corner):
             raise ParameterError(f"{name} = {value!r} is not legal: {corner} nm is off the {tech.GRID} nm grid; {legal}")
     x0, y0, x1, y1 = corners
-    if x1 - x0 < low or y1 - y0 < low:
-        raise ParameterError(
-            f"{name} = {value!r} is not legal: the box is {(x1 - x0) / 1000:.3f} um x {(y1 - y0) / 1000:.3f} um; {legal}")
+    width, height = x1 - x0, y1 - y0
+    if not (low <= width <= high[0] and low <= height <= high[1]):
+        raise ParameterError(f"{name} = {value!r} is not legal: the box is {width} nm x {height} nm; {legal}")
     return Rect(x0, y0, x1, y1)
 
 

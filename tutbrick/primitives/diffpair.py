@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from .. import tech
 from ..geometry import Rect, Shapes
-from .base import Primitive, check_choice, check_count, check_length, ParameterError
+from .base import Primitive, check_choice, check_count, check_length, check_name, ParameterError
 from .guardring import WIDTH_MIN as RING_WIDTH, contact_inset
 
 # Strip and bar geometry, from the rules in tech
@@ -95,6 +95,7 @@ class DiffPair(Primitive):
     pins = ("da", "db", "ga", "gb", "s", "b")
 
     def __post_init__(self):
+        check_name("name", self.name)
         check_choice("flavour", self.flavour, tech.FLAVOURS)
         limits = tech.FLAVOURS[self.flavour]
         self.polarity = limits["polarity"]

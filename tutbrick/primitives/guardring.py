@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from .. import tech
 from ..geometry import Rect, Shapes, loop
-from .base import ParameterError, Primitive, check_box, check_choice, check_length, shown
+from .base import Primitive, check_box, check_choice, check_length, check_name
 
 KINDS = {
     "ptap": {"tap": "psubdiff", "contact": "psubdiffcont", "net": "vss"},
@@ -14,6 +14,12 @@ WIDTH_MIN = tech.LICON + 2 * tech.TAP_ENCLOSE_LICON
 WIDTH_MAX = 5000
 INNER_MIN = 2 * tech.DIFF_SPACE
 CORNER_CLEAR = 100  # contact strips stop short of the corners
+
+# A ring is drawn 0.6 um clear of a primitive, so its box is held to the
+# largest that a legal primitive needs with that gap on each side. The widest
+# is a pair row at the 2 mm row limit with its bus ends, 2000.030 um, and the
+# tallest a MIM array of eight rows of 30 um units, 302.600 um.
+INNER_MAX = (2_000_030 + 2 * 600, 302_600 + 2 * 600)
 
 
 def contact_offset(width):
@@ -41,12 +47,13 @@ class GuardRing(Primitive):
     net: str = ""
 
     def __post_init__(self):
+        check_name("name", self.name)
         check_choice("kind", self.kind, KINDS)
         check_length("width", self.width, WIDTH_MIN, WIDTH_MAX)
-        self.inner = check_box("inner", self.inner, INNER_MIN)
-        self.net = self.net or KINDS[self.kind]["net"]
-        if not isinstance(self.net, str) or not self.net.isidentifier():
-            raise ParameterError(f"net = {shown(self.net)} is not legal: give a label of letters, digits and underscores")
+        self.inner = check_box("inner", self.inner, INNER_MIN, INNER_MAX)
+        if self.net == "":
+            self.net = KINDS[self.kind]["net"]
+        check_name("net", self.net)
         self.pins = (self.net,)
         self.shapes = Shapes()
         self._draw()

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from .. import tech
 from ..geometry import Rect, Shapes
-from .base import ParameterError, Primitive, check_count, check_length, shown
+from .base import ParameterError, Primitive, check_count, check_length, check_name, check_unlike, shown
 
 # Magic's extraction reports l as the body plus RES_CONTACT_LENGTH, so the
 # schematic gives each unit L = l + 0.16 um for LVS to match.
@@ -40,23 +40,26 @@ def check_width(w):
     if not tech.whole(w):
         raise ParameterError(f"w = {shown(w)} is not legal: give whole nanometres as an int; {legal}")
     if w not in tech.RES_MODELS:
-        raise ParameterError(f"w = {w / 1000:.3f} um is not legal; {legal}")
+        raise ParameterError(f"w = {w} nm is not legal; {legal}")
 
 
 def check_groups(groups):
     legal = 'legal: a tuple of (name, count) pairs such as (("rin_a", 1), ("rin_b", 1))'
-    if not isinstance(groups, (tuple, list)) or not groups:
+    if not isinstance(groups, (tuple, list)):
         raise ParameterError(f"groups = {shown(groups)} is not legal; {legal}")
+    if not groups:
+        raise ParameterError(f"groups = {shown(groups)} must not be empty; {legal}")
     counts = {}
     for entry in groups:
         if not isinstance(entry, (tuple, list)) or len(entry) != 2:
             raise ParameterError(f"groups entry {shown(entry)} is not legal; {legal}")
         name, count = entry
-        if not isinstance(name, str) or not name.isidentifier():
-            raise ParameterError(
-                f"group name {shown(name)} is not legal: give a label of letters, digits and underscores")
+        check_name("group name", name)
+        if name.lower() == "dummy":
+            raise ParameterError(f"group name {name!r} is taken by the dummy units' devices; legal: any other name")
         if name in counts:
             raise ParameterError(f"group name {name!r} is repeated in groups; legal: each name once")
+        check_unlike("group name", name, counts)
         check_count(f"count of group {name}", count, 1, COUNT_MAX,
                     what=", and 1 or an even number, so that twins share a centroid")
         if count > 1 and count % 2:
@@ -69,13 +72,16 @@ def check_groups(groups):
 
 def check_twins(twins, counts):
     legal = 'legal: a tuple of (name, name) pairs of groups, such as (("rin_a", "rin_b"),)'
-    if not isinstance(twins, (tuple, list)) or not twins:
+    if not isinstance(twins, (tuple, list)):
         raise ParameterError(f"twins = {shown(twins)} is not legal; {legal}")
+    if not twins:
+        raise ParameterError(f"twins = {shown(twins)} must not be empty; {legal}")
     paired = set()
     for pair in twins:
         if not isinstance(pair, (tuple, list)) or len(pair) != 2:
             raise ParameterError(f"twins entry {shown(pair)} is not legal; {legal}")
         for name in pair:
+            check_name("twins name", name)
             if name not in counts:
                 raise ParameterError(
                     f"twins name {shown(name)} is not a group; legal: one of {', '.join(counts)}")
@@ -123,6 +129,7 @@ class Ladder(Primitive):
     dummies: int = 1  # per row end
 
     def __post_init__(self):
+        check_name("name", self.name)
         check_width(self.w)
         body_min = max(tech.RES_BODY_MIN, tech.RES_LENGTH_MIN - tech.RES_CONTACT_LENGTH)
         check_length("l", self.l, body_min, BODY_MAX,

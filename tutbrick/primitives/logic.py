@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from .. import tech
 from ..geometry import Rect, Shapes
-from .base import Primitive, check_choice, check_length
+from .base import Primitive, check_choice, check_length, check_name
 
 GATES = {"inv": ("a", "y", "vdd", "vss"), "nand2": ("a", "b", "y", "vdd", "vss")}
 FLAVOURS = ("01v8", "01v8_lvt")
@@ -83,6 +83,7 @@ class Logic(Primitive):
     l_p: int = None
 
     def __post_init__(self):
+        check_name("name", self.name)
         check_choice("gate", self.gate, GATES)
         check_choice("flavour", self.flavour, FLAVOURS)
         self.nfet = f"nfet_{self.flavour}"

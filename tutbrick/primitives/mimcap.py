@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 from .. import magic, tech
 from ..geometry import Rect, Shapes
-from .base import ParameterError, Primitive, check_choice, check_count, check_length, shown
+from .base import ParameterError, Primitive, check_choice, check_count, check_length, check_name, shown
 
 MODELS = ("cap_mim_m3_1",)
 
@@ -19,6 +19,8 @@ GROUPS_MAX = 8
 COUNT_MAX = 32
 UNITS_MAX = 64
 NAME = re.compile(r"[a-z][a-z0-9_]{0,15}")
+NAME_FORM = ("1 to 16 lower-case ASCII letters, digits and underscores, starting with a letter, as the pins are "
+             "named GROUP_top and GROUP_bot")
 
 # Bottom plate: metal 3 around the capm, with a strip of via2 cuts on one side
 PLATE_MARGIN = tech.M3_ENCLOSE_CAPM
@@ -77,6 +79,7 @@ class MimCap(Primitive):
     model: str = "cap_mim_m3_1"
 
     def __post_init__(self):
+        check_name("name", self.name)
         check_choice("model", self.model, MODELS)
         unit_range = " (capm.1, and the kit's cap_mim_m3_1 device table)"
         check_length("w", self.w, UNIT_MIN, UNIT_MAX, unit_range)
@@ -99,16 +102,15 @@ class MimCap(Primitive):
             pairs = [tuple(pair) for pair in groups]
         else:
             raise ParameterError(f"groups = {shown(groups)} is not legal; {legal}")
+        if not pairs:
+            raise ParameterError(f"groups = {shown(groups)} must not be empty; {legal}")
         if not 2 <= len(pairs) <= GROUPS_MAX or len(pairs) % 2:
             raise ParameterError(f"groups = {groups!r} has {len(pairs)} groups; {legal}")
 
         # names
         seen = set()
         for group, _ in pairs:
-            if not isinstance(group, str) or not NAME.fullmatch(group):
-                raise ParameterError(
-                    f"group name {shown(group)} is not legal: give 1 to 16 lower-case letters, digits and "
-                    "underscores, starting with a letter, as the pins are named GROUP_top and GROUP_bot")
+            check_name("group name", group, NAME, NAME_FORM)
             if group in seen:
                 raise ParameterError(f"group name {group!r} is repeated in groups = {groups!r}; "
                                      "legal: each name once")

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from .. import tech
 from ..geometry import Rect, Shapes
-from .base import ParameterError, Primitive, check_choice, check_count, check_length, shown
+from .base import ParameterError, Primitive, check_choice, check_count, check_length, check_name, shown
 from .diffpair import BAR, BAR_GAP, CONTACT_INSET, END, LATCHUP_RULE, RING_GAP, STRIP, STRIP_METAL, check_row
 from .guardring import WIDTH_MIN as RING_WIDTH, contact_inset
 
@@ -65,6 +65,8 @@ def check_ratios(value):
              "for example (1, 2, 4)")
     if not isinstance(value, (tuple, list)):
         raise ParameterError(f"ratios = {shown(value)} is not legal; {legal}")
+    if not value:
+        raise ParameterError(f"ratios = {shown(value)} must not be empty; {legal}")
     if not 2 <= len(value) <= BRANCHES_MAX:
         count = f"{len(value)} {'branch' if len(value) == 1 else 'branches'}"
         raise ParameterError(
@@ -105,6 +107,7 @@ class Mirror(Primitive):
     dummies: int = 1  # fingers per row end
 
     def __post_init__(self):
+        check_name("name", self.name)
         check_choice("flavour", self.flavour, tech.FLAVOURS)
         limits = tech.FLAVOURS[self.flavour]
         self.polarity = limits["polarity"]

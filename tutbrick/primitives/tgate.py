@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from .. import tech
 from ..geometry import Rect, Shapes
-from .base import ParameterError, Primitive, check_choice, check_count, check_length, shown
+from .base import Primitive, check_choice, check_count, check_length, check_name
 from .diffpair import BAR, BAR_GAP, CONTACT_INSET, LATCHUP_RULE, STRIP, STRIP_METAL
 
 FLAVOURS = ("01v8", "01v8_lvt")
@@ -63,9 +63,7 @@ class TGate(Primitive):
     pins = ("a", "b", "g", "gb", "vdd", "vss")
 
     def __post_init__(self):
-        if not isinstance(self.name, str) or not self.name.isidentifier():
-            raise ParameterError(f"name = {shown(self.name)} is not legal: give a cell name of letters, digits and "
-                                 "underscores")
+        check_name("name", self.name)
         check_choice("flavour", self.flavour, FLAVOURS)
         self.nfet = f"nfet_{self.flavour}"
         self.pfet = f"pfet_{self.flavour}"
