@@ -5,6 +5,13 @@ Each primitive is a Python class in ``tutbrick/primitives/``. You give it its pa
 
 The rules the primitives draw to are named constants in ``tutbrick/tech.py``, each with the name of its rule. ``tests/test_tech.py`` reads the kit's KLayout deck and Magic technology file and checks every constant against them.
 
+Names and refused parameters
+----------------------------
+
+Every primitive takes a ``name``, which becomes the name of its Magic cell, its xschem symbol and its subcircuit. That name, a net that you give (the guard ring's ``net``) and every group name must be one or more ASCII letters, digits and underscores, not starting with a digit, so ``rä``, ``r-a`` and ``9a`` are refused. LVS compares names without case, so two group names of one primitive that differ only in case, such as ``ra`` and ``RA``, are refused as well. A list parameter (the ladder's ``groups`` and ``twins``, the MIM array's ``groups`` and the mirror's ``ratios``) must not be empty.
+
+A refused parameter raises ``ParameterError``. The message names the parameter, quotes the value as you gave it and states the legal form or range. A length is quoted in whole nanometres exactly as given, so ``w=10**30`` is reported as ``w = 1000000000000000000000000000000 nm is out of range``, followed by the legal range in micrometres. A value of the wrong type is quoted with its type, for example ``w = 1e+30 (float)``. ``tests/test_names.py`` holds a case just past each of these limits for every primitive that takes the parameter, and a legal case just inside it.
+
 Differential pair
 -----------------
 
@@ -66,13 +73,15 @@ Guard ring
      - ``ptap`` or ``ntap``
    * - ``inner``
      - clear box inside the ring
-     - a ``Rect`` or ``(x0, y0, x1, y1)`` in nm, at least 0.54 um on each side
+     - a ``Rect`` or ``(x0, y0, x1, y1)`` in nm, at least 0.54 um on each side, at most 2001.23 um wide and 303.8 um high
    * - ``width``
      - ring width
      - 0.41 um to 5 um
    * - ``net``
      - net name
-     - letters, digits and underscores
+     - ASCII letters, digits and underscores, not starting with a digit
+
+A ring is drawn 0.6 um clear of the primitive inside it, so the box is held to the largest that a legal primitive needs with that gap on both sides. The widest is a pair row at the 2 mm row limit, which is 2000.03 um wide with its bus ends. The tallest is a MIM array of eight rows of 30 um units, 302.6 um high. It was found by drawing every legal list of group counts (5416 lists) with 30 um units, once outside CI. A larger box is refused.
 
 A ring of any legal width is drawn on the grid. Where the width leaves an odd number of grid steps beside the contacts, the contacts sit half a grid step nearer the outer edge (``ptap_ring`` is drawn 0.415 um wide to hold this case).
 
@@ -218,7 +227,7 @@ The row is a mirror image about its centre. Twins with equal even counts alterna
      - 0.35 um to 100 um in 5 nm steps
    * - ``groups``
      - ``(name, count)`` pairs, one for each group
-     - names of letters, digits and underscores, each used once; counts of 1 or an even number from 2 to 128
+     - names of ASCII letters, digits and underscores, each used once; counts of 1 or an even number from 2 to 128
    * - ``twins``
      - ``(name, name)`` pairs of groups
      - every group in exactly one pair, twins of equal count, at most one pair of one unit each
@@ -228,7 +237,7 @@ The row is a mirror image about its centre. Twins with equal even counts alterna
 
 The shortest body is 0.35 um, the minimum width of ``xhrpoly`` in Magic's rules. The kit's own minimum of 0.5 um applies to the model's L, which is 0.16 um longer than the body. An array holds at most 256 units, dummies included. The largest array that was tried, 256 units of 5.73 um by 100 um, passed DRC, LVS and PEX in a ``signoff run --only drc,lvs,pex`` of that one array, run once outside CI. ``ladder`` and ``ladder_min`` pass DRC, LVS and PEX in ``signoff run signoff/chopamp.toml``, which ``make test`` runs.
 
-A refused parameter raises ``ParameterError`` with the parameter's name, the value as you gave it and its legal range. ``w`` and ``l`` must be ``int`` nanometres and counts must be ``int``, so ``1410.0``, ``"2"`` or ``True`` are refused with their type named.
+A refused parameter raises ``ParameterError`` with the parameter's name, the value as you gave it and its legal range. ``w`` and ``l`` must be ``int`` nanometres and counts must be ``int``, so ``1410.0``, ``"2"`` or ``True`` are refused with their type named. Two group names that differ only in case are refused, and so is the group name ``dummy`` in any case, because the dummy units' devices are named ``R_dummy_1``, ``R_dummy_2`` and so on.
 
 Magic extracts a unit's length as the body plus 0.16 um, which is the distance between the licon slots in the two heads. The schematic therefore gives every unit ``L = l + 0.16 um``. With ``L = l``, LVS of ``ladder_min`` fails on the size.
 
@@ -311,7 +320,7 @@ Every unit has a stub in metal 4 from its top plate and a stub in metal 2 from a
      - device
      - ``cap_mim_m3_1``
 
-Group names are 1 to 16 lower-case letters, digits and underscores, starting with a letter, and each name is used once. A count is 1, or an even number from 2 to 32. Twins have equal counts, and the array holds at most 64 units in all. The unit limits are those of the kit's device table for ``cap_mim_m3_1`` in Magic (``sky130A.tcl``), which lie inside the 1 um minimum width of capm.1. A refused parameter raises ``ParameterError``, which names the parameter, shows the value you gave (with its type if the type is wrong) and states the legal range. A model other than ``cap_mim_m3_1``, such as ``nokit_cap_mim``, is refused in the same way.
+Group names are 1 to 16 lower-case ASCII letters, digits and underscores, starting with a letter, and each name is used once. A count is 1, or an even number from 2 to 32. Twins have equal counts, and the array holds at most 64 units in all. The unit limits are those of the kit's device table for ``cap_mim_m3_1`` in Magic (``sky130A.tcl``), which lie inside the 1 um minimum width of capm.1. A refused parameter raises ``ParameterError``, which names the parameter, shows the value you gave (with its type if the type is wrong) and states the legal range. A model other than ``cap_mim_m3_1``, such as ``nokit_cap_mim``, is refused in the same way.
 
 .. list-table::
    :header-rows: 1
@@ -389,7 +398,7 @@ When the two gate lengths differ, both devices use the same strip pitch, set by 
      - Legal values
    * - ``name``
      - cell name of the primitive
-     - letters, digits and underscores
+     - ASCII letters, digits and underscores, not starting with a digit
    * - ``flavour``
      - device pair, ``nfet_<flavour>`` and ``pfet_<flavour>``
      - ``01v8_lvt`` (default) or ``01v8``
@@ -542,7 +551,7 @@ The pins ``a``, ``b`` and ``y`` are metal-1 columns that run from 0.7 um to 7.48
      - pfet gate length
      - the pfet's minimum (the default), 0.15 um or 0.35 um for ``01v8_lvt``, to 8 um
 
-All lengths are whole nanometres on the 5 nm grid. A refused parameter raises ``ParameterError`` with the parameter's name, the value as you gave it and its legal range, for example ``w_p = 4.500 um is out of range; legal: 0.420 um to 4.000 um in 5 nm steps in a cell 8.180 um high, one finger``. The widths are limited by the fixed cell height. The taps need no further limit, because every diffusion point lies within a few micrometres of a tap contact, far inside the 15 um of LU.2 and LU.3.
+All lengths are whole nanometres on the 5 nm grid. A refused parameter raises ``ParameterError`` with the parameter's name, the value as you gave it and its legal range, for example ``w_p = 4500 nm is out of range; legal: 0.420 um to 4.000 um in 5 nm steps in a cell 8.180 um high, one finger``. The widths are limited by the fixed cell height. The taps need no further limit, because every diffusion point lies within a few micrometres of a tap contact, far inside the 15 um of LU.2 and LU.3.
 
 The schematic holds ``MN`` and ``MP`` for the inverter. For the NAND2 it holds ``MNA``, ``MNB``, ``MPA`` and ``MPB``, with the nfets joined at an internal node ``stack``.
 
