@@ -79,7 +79,7 @@ Guard ring
      - 0.41 um to 5 um
    * - ``net``
      - net name
-     - ASCII letters, digits and underscores, not starting with a digit
+     - ASCII letters, digits and underscores, not starting with a digit, other than ``gnd`` in any case, which ngspice joins to its ground even as a subcircuit's port
 
 A ring is drawn 0.6 um clear of the primitive inside it, so the box is held to the largest that a legal primitive needs with that gap on both sides. The widest is a pair row at the 2 mm row limit, which is 2000.03 um wide with its bus ends. The tallest is a MIM array of eight rows of 30 um units, 302.6 um high. It was found by drawing every legal list of group counts (5416 lists) with 30 um units, once outside CI. A larger box is refused.
 

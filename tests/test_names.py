@@ -81,7 +81,12 @@ def test_ring_net_refused(refused, net):
     refused(PRIMITIVES["ring"], {"net": net}, [f"net = {net!r} ({type(net).__name__}) is not legal", IDENTIFIER_FORM])
 
 
-@pytest.mark.parametrize("net", ["VDD", "_", "vdd_1a"])
+@pytest.mark.parametrize("net", ["gnd", "GND", "Gnd"])
+def test_ring_net_gnd_refused(refused, net):
+    refused(PRIMITIVES["ring"], {"net": net}, [f"net = {net!r} is not legal", "ground"])
+
+
+@pytest.mark.parametrize("net", ["VDD", "_", "vdd_1a", "gnd_a", "agnd"])
 def test_ring_net_accepted(net):
     ring = PRIMITIVES["ring"](net=net)
     print(f"ring on {net}: pins {ring.pins}")

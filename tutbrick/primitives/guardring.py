@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from .. import tech
 from ..geometry import Rect, Shapes, loop
-from .base import Primitive, check_box, check_choice, check_length, check_name
+from .base import ParameterError, Primitive, check_box, check_choice, check_length, check_name
 
 KINDS = {
     "ptap": {"tap": "psubdiff", "contact": "psubdiffcont", "net": "vss"},
@@ -54,6 +54,11 @@ class GuardRing(Primitive):
         if self.net == "":
             self.net = KINDS[self.kind]["net"]
         check_name("net", self.net)
+
+        # ngspice joins a node named gnd to its ground, even a subcircuit's port
+        if self.net.lower() == "gnd":
+            raise ParameterError(f"net = {self.net!r} is not legal: ngspice joins a net of that name to its ground; "
+                                 "legal: any other name")
         self.pins = (self.net,)
         self.shapes = Shapes()
         self._draw()
