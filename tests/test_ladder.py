@@ -22,24 +22,24 @@ def make(**change):
 
 
 @pytest.mark.parametrize("change, words", [
-    ({"w": 1000}, ["w = 1.000 um", "0.350, 0.690, 1.410, 2.850, 5.730 um"]),
+    ({"w": 1000}, ["w = 1000 nm", "0.350, 0.690, 1.410, 2.850, 5.730 um"]),
     ({"w": 1410.0}, ["w = 1410.0 (float)", "whole nanometres", "1.410"]),
     ({"w": "nokit"}, ["w = 'nokit' (str)", "whole nanometres"]),
     ({"w": True}, ["w = True (bool)", "whole nanometres"]),
-    ({"l": 345}, ["l = 0.345 um", "0.350 um to 100.000 um"]),
-    ({"l": 100005}, ["l = 100.005 um", "out of range", "0.350 um to 100.000 um"]),
-    ({"l": 42192}, ["l = 42.1920 um", "off the 5 nm grid"]),
+    ({"l": 345}, ["l = 345 nm", "0.350 um to 100.000 um"]),
+    ({"l": 100005}, ["l = 100005 nm", "out of range", "0.350 um to 100.000 um"]),
+    ({"l": 42192}, ["l = 42192 nm", "off the 5 nm grid"]),
     ({"l": 42190.0}, ["l = 42190.0 (float)", "whole nanometres"]),
     ({"l": None}, ["l = None (NoneType)", "whole nanometres"]),
     ({"dummies": 0}, ["dummies = 0", "from 1 to 4"]),
     ({"dummies": 5}, ["dummies = 5", "from 1 to 4"]),
     ({"dummies": True}, ["dummies = True (bool)", "give an int"]),
     ({"groups": "rf_a"}, ["groups = 'rf_a' (str)", "(name, count) pairs"]),
-    ({"groups": ()}, ["groups = () (tuple)", "(name, count) pairs"]),
+    ({"groups": ()}, ["groups = () (tuple) must not be empty", "(name, count) pairs"]),
     ({"groups": (("rf_a", 2, 1, 1),)}, ["groups entry ('rf_a', 2, 1, 1) (tuple)", "(name, count, strings)"]),
     ({"groups": (("rf_a",),)}, ["groups entry ('rf_a',) (tuple)", "(name, count) pairs"]),
-    ({"groups": (("9a", 1), ("rb", 1)), "twins": (("9a", "rb"),)}, ["group name '9a' (str)", "letters, digits"]),
-    ({"groups": ((None, 1), ("rb", 1))}, ["group name None (NoneType)"]),
+    ({"groups": (("9a", 1), ("rb", 1)), "twins": (("9a", "rb"),)}, ["group name = '9a' (str)", "letters, digits"]),
+    ({"groups": ((None, 1), ("rb", 1))}, ["group name = None (NoneType)"]),
     ({"groups": (("ra", 1), ("ra", 1)), "twins": (("ra", "ra"),)}, ["group name 'ra' is repeated"]),
     ({"groups": (("ra", 0), ("rb", 0)), "twins": (("ra", "rb"),)}, ["count of group ra = 0", "from 1 to 128"]),
     ({"groups": (("ra", 130), ("rb", 130)), "twins": (("ra", "rb"),)}, ["count of group ra = 130", "from 1 to 128"]),
@@ -51,7 +51,7 @@ def make(**change):
     ({"twins": (("rin_a", "nokit"), ("rf_a", "rf_b"))}, ["twins name 'nokit' (str) is not a group", "rin_a, rin_b, rf_a, rf_b"]),
     ({"twins": (("rin_a", "rin_b"), ("rf_a", "rin_a"))}, ["twins name 'rin_a' is repeated"]),
     ({"twins": (("rin_a", "rin_b"),)}, ["groups rf_a, rf_b have no twin"]),
-    ({"twins": ()}, ["twins = () (tuple)"]),
+    ({"twins": ()}, ["twins = () (tuple) must not be empty", "(name, name) pairs"]),
     ({"twins": (("rin_a", "rin_b", "rf_a"),)}, ["twins entry ('rin_a', 'rin_b', 'rf_a') (tuple)"]),
     ({"groups": (("ra", 1), ("rb", 1), ("rc", 1), ("rd", 1)), "twins": (("ra", "rb"), ("rc", "rd"))},
      ["ra/rb, rc/rd are all of one unit", "at most one pair of one unit each"]),
@@ -90,9 +90,17 @@ def pair(first, second):
     (pair(("ra", 4, 2), ("rb", 4, 1)), ["twins 'ra' and 'rb' have 2 and 1 strings", "equal strings"]),
     (pair(("ra", 4), ("rb", 4, 2)), ["twins 'ra' and 'rb' have 1 and 2 strings", "equal strings"]),
     (pair(("ra", 4, 4), ("rb", 4, 2)), ["twins 'ra' and 'rb' have 4 and 2 strings", "equal strings"]),
+    ({"groups": (("x", 4, 2), ("y", 4, 2), ("X_s1", 2), ("z", 2)), "twins": (("x", "y"), ("X_s1", "z"))},
+     ["group names 'x' and 'X_s1' both give the inner node 'X_s1_n1'"]),
 ])
 def test_strings_refused(refused, change, words):
     refused(make, change, words)
+
+
+def test_inner_nodes_apart_when_names_differ():
+    ladder = make(groups=(("x", 4, 2), ("y", 4, 2), ("x_s", 2), ("z", 2)), twins=(("x", "y"), ("x_s", "z")))
+    nodes = [node for device in ladder.devices() for node in device[2:4]]
+    assert "x_s1_n1" in nodes and "x_s_n1" in nodes
 
 
 @pytest.mark.parametrize("change", [

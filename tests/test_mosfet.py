@@ -43,17 +43,17 @@ LATCHUP_LIMIT = f"0.420 um to {W_MAX / 1000:.3f} um"
     ({"flavour": "nokit_nfet"}, ["flavour = 'nokit_nfet' (str)", "nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt"]),
     ({"flavour": "01v8"}, ["flavour = '01v8' (str)", "nfet_01v8"]),
     ({"flavour": None}, ["flavour = None (NoneType)"]),
-    ({"w": 415}, ["w = 0.415 um", "out of range", LATCHUP_LIMIT, "nfet_01v8"]),
-    ({"w": W_MAX + tech.GRID}, [f"w = {(W_MAX + tech.GRID) / 1000:.3f} um", "out of range", LATCHUP_LIMIT, "LU.2"]),
+    ({"w": 415}, ["w = 415 nm", "out of range", LATCHUP_LIMIT, "nfet_01v8"]),
+    ({"w": W_MAX + tech.GRID}, [f"w = {W_MAX + tech.GRID} nm", "out of range", LATCHUP_LIMIT, "LU.2"]),
     ({"flavour": "pfet_01v8", "w": W_MAX + tech.GRID}, ["out of range", LATCHUP_LIMIT, "LU.3"]),
-    ({"w": 1002}, ["w = 1.0020 um", "off the 5 nm grid", LATCHUP_LIMIT]),
+    ({"w": 1002}, ["w = 1002 nm", "off the 5 nm grid", LATCHUP_LIMIT]),
     ({"w": 1000.0}, ["w = 1000.0 (float)", "whole nanometres"]),
     ({"w": True}, ["w = True (bool)", "whole nanometres"]),
     ({"w": "1000"}, ["w = '1000' (str)", "whole nanometres"]),
-    ({"l": 145}, ["l = 0.145 um", "out of range", "0.150 um to 100.000 um", "nfet_01v8"]),
-    ({"flavour": "pfet_01v8_lvt", "l": 345}, ["l = 0.345 um", "0.350 um to 100.000 um", "pfet_01v8_lvt"]),
-    ({"l": 100005}, ["l = 100.005 um", "out of range", "0.150 um to 100.000 um"]),
-    ({"l": 152}, ["l = 0.1520 um", "off the 5 nm grid"]),
+    ({"l": 145}, ["l = 145 nm", "out of range", "0.150 um to 100.000 um", "nfet_01v8"]),
+    ({"flavour": "pfet_01v8_lvt", "l": 345}, ["l = 345 nm", "0.350 um to 100.000 um", "pfet_01v8_lvt"]),
+    ({"l": 100005}, ["l = 100005 nm", "out of range", "0.150 um to 100.000 um"]),
+    ({"l": 152}, ["l = 152 nm", "off the 5 nm grid"]),
     ({"l": 150.0}, ["l = 150.0 (float)", "whole nanometres"]),
     ({"fingers": 0}, ["fingers = 0 is not legal", "from 1 to 400"]),
     ({"fingers": FINGERS_MAX + 1}, ["fingers = 401 is not legal", "from 1 to 400"]),
@@ -133,7 +133,7 @@ def test_ring_refuses_fingers_past_its_reach():
     with pytest.raises(ParameterError) as caught:
         device_in_ring("edge", mosfet(w=widest + tech.GRID), ring_width=415)
     print(caught.value)
-    for word in (f"w = {(widest + tech.GRID) / 1000:.3f} um", "ring 0.415 um wide", f"up to {widest / 1000:.3f} um",
+    for word in (f"w = {widest + tech.GRID} nm", "ring 0.415 um wide", f"up to {widest / 1000:.3f} um",
                  "LU.2"):
         assert word in str(caught.value)
 

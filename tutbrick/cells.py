@@ -79,7 +79,7 @@ def device_in_ring(name, device, ring_width=RING_WIDTH):
     widest = mosfet.w_max(ring_width)
     if device.w > widest:
         raise ParameterError(
-            f"w = {device.w / 1000:.3f} um of {device.name} is too wide for a ring {ring_width / 1000:.3f} um wide; "
+            f"w = {device.w} nm of {device.name} is too wide for a ring {ring_width / 1000:.3f} um wide; "
             f"legal: up to {widest / 1000:.3f} um, so that the ring's taps reach every diffusion point within "
             f"15 um ({LATCHUP_RULE[device.polarity]})")
 

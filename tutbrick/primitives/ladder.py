@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from .. import tech
 from ..geometry import Rect, Shapes
-from .base import ParameterError, Primitive, check_count, check_length, shown
+from .base import ParameterError, Primitive, check_count, check_length, check_name, check_unlike, shown
 
 # Magic's extraction reports l as the body plus RES_CONTACT_LENGTH, so the
 # schematic gives each unit L = l + 0.16 um for LVS to match.
@@ -40,24 +40,27 @@ def check_width(w):
     if not tech.whole(w):
         raise ParameterError(f"w = {shown(w)} is not legal: give whole nanometres as an int; {legal}")
     if w not in tech.RES_MODELS:
-        raise ParameterError(f"w = {w / 1000:.3f} um is not legal; {legal}")
+        raise ParameterError(f"w = {w} nm is not legal; {legal}")
 
 
 def check_groups(groups):
     legal = ('legal: a tuple of (name, count) pairs or (name, count, strings) entries such as '
              '(("rin_a", 4, 2), ("rin_b", 4, 2))')
-    if not isinstance(groups, (tuple, list)) or not groups:
+    if not isinstance(groups, (tuple, list)):
         raise ParameterError(f"groups = {shown(groups)} is not legal; {legal}")
+    if not groups:
+        raise ParameterError(f"groups = {shown(groups)} must not be empty; {legal}")
     counts = {}
     for entry in groups:
         if not isinstance(entry, (tuple, list)) or len(entry) not in (2, 3):
             raise ParameterError(f"groups entry {shown(entry)} is not legal; {legal}")
         name, count = entry[:2]
-        if not isinstance(name, str) or not name.isidentifier():
-            raise ParameterError(
-                f"group name {shown(name)} is not legal: give a label of letters, digits and underscores")
+        check_name("group name", name)
+        if name.lower() == "dummy":
+            raise ParameterError(f"group name {name!r} is taken by the dummy units' devices; legal: any other name")
         if name in counts:
             raise ParameterError(f"group name {name!r} is repeated in groups; legal: each name once")
+        check_unlike("group name", name, counts)
         check_count(f"count of group {name}", count, 1, COUNT_MAX,
                     what=", and 1 or an even number, so that twins share a centroid")
         if count > 1 and count % 2:
@@ -88,13 +91,16 @@ def check_strings(groups, counts):
 
 def check_twins(twins, counts, strings):
     legal = 'legal: a tuple of (name, name) pairs of groups, such as (("rin_a", "rin_b"),)'
-    if not isinstance(twins, (tuple, list)) or not twins:
+    if not isinstance(twins, (tuple, list)):
         raise ParameterError(f"twins = {shown(twins)} is not legal; {legal}")
+    if not twins:
+        raise ParameterError(f"twins = {shown(twins)} must not be empty; {legal}")
     paired = set()
     for pair in twins:
         if not isinstance(pair, (tuple, list)) or len(pair) != 2:
             raise ParameterError(f"twins entry {shown(pair)} is not legal; {legal}")
         for name in pair:
+            check_name("twins name", name)
             if name not in counts:
                 raise ParameterError(
                     f"twins name {shown(name)} is not a group; legal: one of {', '.join(counts)}")
@@ -154,6 +160,7 @@ class Ladder(Primitive):
     dummies: int = 1  # per row end
 
     def __post_init__(self):
+        check_name("name", self.name)
         check_width(self.w)
         body_min = max(tech.RES_BODY_MIN, tech.RES_LENGTH_MIN - tech.RES_CONTACT_LENGTH)
         check_length("l", self.l, body_min, BODY_MAX,
@@ -168,6 +175,17 @@ class Ladder(Primitive):
                 f"groups and dummies = {self.dummies} give {units} units; legal: up to {UNITS_MAX} in one "
                 "array, the largest tried with Magic's extraction")
         self.pins = tuple(f"{name}_{end}" for name in self.counts for end in ("p", "m")) + ("b",)
+
+        # refuse two groups whose strings would share an inner node
+        owners = {}
+        for name in self.counts:
+            for nodes in self.string_nodes(name):
+                for node in nodes[1:-1]:
+                    owner = owners.setdefault(node.lower(), name)
+                    if owner != name:
+                        raise ParameterError(
+                            f"group names {owner!r} and {name!r} both give the inner node {node!r}; legal: "
+                            "names that are not another group's name followed by _s and a string number")
         self.shapes = Shapes()
         self.ties = []
         self._draw()
@@ -314,18 +332,26 @@ class Ladder(Primitive):
                 placed[j] = track
         return [(placed[k], links[k][1]) for k in order]
 
+    def string_nodes(self, name):
+        """Nodes of each string of a group, from its p end to its m end."""
+        strings = self.strings[name]
+        size = self.counts[name] // strings
+        result = []
+        for string in range(strings):
+            inner = f"{name}_n" if strings == 1 else f"{name}_s{string + 1}_n"
+            result.append([f"{name}_p"] + [f"{inner}{k}" for k in range(1, size)] + [f"{name}_m"])
+        return result
+
     # views
     def devices(self):
         """Schematic devices: (name, model, p, m, b, L), one per unit and dummy."""
         length = schematic_length(self.l)
         kind = model(self.w)
         result = []
-        for name, count in self.counts.items():
-            strings = self.strings[name]
-            size = count // strings
-            for string in range(strings):
-                inner = f"{name}_n" if strings == 1 else f"{name}_s{string + 1}_n"
-                nodes = [f"{name}_p"] + [f"{inner}{k}" for k in range(1, size)] + [f"{name}_m"]
+        for name in self.counts:
+            string_nodes = self.string_nodes(name)
+            size = len(string_nodes[0]) - 1
+            for string, nodes in enumerate(string_nodes):
                 for k in range(size):
                     number = string * size + k + 1
                     result.append((f"R_{name}_{number}", kind, nodes[k], nodes[k + 1], "b", length))

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from .. import tech
 from ..geometry import Rect, Shapes
-from .base import ParameterError, Primitive, check_choice, check_count, check_length, shown
+from .base import Primitive, check_choice, check_count, check_length, check_name
 from .diffpair import BAR, BAR_GAP, CONTACT_INSET, END, LATCHUP_RULE, RING_GAP, STRIP, STRIP_METAL, check_row
 from .guardring import WIDTH_MIN as RING_WIDTH, contact_inset
 from .mirror import OUTPUT_OFFSET, STRIP_CENTER, TRACK, TRACK_PITCH, island_length
@@ -55,9 +55,7 @@ class Mosfet(Primitive):
     pins = ("d", "g", "s", "b")
 
     def __post_init__(self):
-        if not isinstance(self.name, str) or not self.name.isidentifier():
-            raise ParameterError(f"name = {shown(self.name)} is not legal: give a cell name of letters, digits and "
-                                 "underscores")
+        check_name("name", self.name)
         check_choice("flavour", self.flavour, tech.FLAVOURS)
         limits = tech.FLAVOURS[self.flavour]
         self.polarity = limits["polarity"]
