@@ -315,3 +315,16 @@ def test_cells():
     assert (smallest.flavour, smallest.w_n, smallest.w_p, smallest.l_n, smallest.l_p, smallest.fingers) == \
         ("01v8", 420, 420, 150, 150, 1)
     assert tgate_alone("copy", smallest).shapes.paints == cells["tgate_min"].shapes.paints
+
+
+def test_chopper_and_trial_sizes():
+    cells = {cell.name: cell for cell in all_cells()}
+    sizes = {}
+    for name in ("tgate", "chopper"):
+        switch = cells[name].primitives[0]
+        sizes[name] = (switch.flavour, switch.w_n, switch.w_p, switch.l_n, switch.l_p, switch.fingers)
+        print(f"{name}: {sizes[name]}")
+
+    # check the chopper's switch and the one-finger trial
+    assert sizes["chopper"] == ("01v8_lvt", 3750, 2500, 150, 350, 2)
+    assert sizes["tgate"] == ("01v8_lvt", 1000, 2000, 150, 350, 1)

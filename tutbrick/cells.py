@@ -272,14 +272,17 @@ def chopper_row(name, switch):
 
 
 def tgate_cells():
-    """The chopper's switch, the smallest legal switch and the chopper."""
-    # Provisional switch size: 2.57 kOhm at tt and 6.48 kOhm at ss, 1.6 V, 125 C in an ngspice probe.
-    switch = TGate(name="tgate_tg", flavour="01v8_lvt", w_n=1000, w_p=2000, l_n=150, l_p=350, fingers=1)
+    """A one-finger trial switch, the smallest legal switch and the chopper."""
+    trial = TGate(name="tgate_tg", flavour="01v8_lvt", w_n=1000, w_p=2000, l_n=150, l_p=350, fingers=1)
     smallest = TGate(name="tgate_min_tg", flavour="01v8", w_n=420, w_p=420, l_n=150, l_p=150, fingers=1)
 
-    # about 2.3 kOhm at ss_hot on the schematic
-    chopper = TGate(name="chopper_tg", flavour="01v8_lvt", w_n=1250, w_p=2500, l_n=150, l_p=350, fingers=2)
-    return [tgate_alone("tgate", switch), tgate_alone("tgate_min", smallest), chopper_row("chopper", chopper)]
+    # Widen the nfet and keep the pfet. At ss, 1.6 V and -40 C the nfet's
+    # conductance per um rises steeply with finger width, so a wide nfet meets
+    # the on-resistance row with the least gate area.
+    chopper = TGate(name="chopper_tg", flavour="01v8_lvt", w_n=3750, w_p=2500, l_n=150, l_p=350, fingers=2)
+    return [tgate_alone("tgate", trial), tgate_alone("tgate_min", smallest), chopper_row("chopper", chopper)]
+
+
 def mirrored(shapes, width):
     """Shapes flipped left for right inside a cell width wide."""
     flipped = Shapes()
