@@ -119,16 +119,32 @@ def test_overlap_is_negative(tmp_path):
     assert figures["gap_ns"] == pytest.approx(-1.0, abs=1e-4)
 
 
-# Balance against the row limit
+# Balance against the row limit, ph1 longer and ph2 longer
 
-@pytest.mark.parametrize("difference_ns, inside", [(0.0, True), (1.59, True), (1.61, False)])
+@pytest.mark.parametrize("difference_ns, inside", [
+    (0.0, True), (1.59, True), (1.61, False), (-1.59, True), (-1.61, False)])
 def test_balance_against_row(tmp_path, difference_ns, inside):
     print(f"ph1 high {difference_ns} ns longer than ph2")
     write(tmp_path, synthetic(4e-9, 4e-9, skew=difference_ns * 1e-9 / 2))
     code, figures, _ = post(tmp_path)
     assert code == 0
-    assert figures["high_diff_pct"] == pytest.approx(difference_ns * 1e-9 / PERIOD * 100, abs=1e-5)
+    signed = difference_ns * 1e-9 / PERIOD * 100
+    assert figures["high_diff_signed_pct"] == pytest.approx(signed, abs=1e-5)
+    assert figures["high_diff_pct"] == pytest.approx(abs(signed), abs=1e-5)
     assert holds(rows()["clkgen_balance"], figures["high_diff_pct"]) is inside
+
+
+@pytest.mark.parametrize("longer", ["ph1", "ph2"])
+def test_balance_sign_shows_longer_phase(tmp_path, longer):
+    skew = 0.4e-9 if longer == "ph1" else -0.4e-9
+    print(f"{longer} high 0.8 ns longer than the other phase")
+    write(tmp_path, synthetic(4e-9, 4e-9, skew=skew))
+    code, figures, output = post(tmp_path)
+    assert code == 0
+    high = {name: float(value) for name, value in re.findall(r"^(ph[12]): mean high time (\S+) ns$", output, re.M)}
+    assert (high["ph1"] > high["ph2"]) is (longer == "ph1")
+    assert (figures["high_diff_signed_pct"] > 0) is (longer == "ph1")
+    assert figures["high_diff_pct"] == pytest.approx(0.05, abs=1e-5)
 
 
 # Broken waveforms
@@ -172,7 +188,7 @@ def test_broken_waveform_fails(tmp_path, case, text, words):
     code, figures, output = post(tmp_path)
     assert code != 0
     assert words in output
-    assert "gap_ns" not in figures
+    assert not {"gap_ns", "gap_max_ns", "high_diff_pct", "high_diff_signed_pct"} & set(figures)
 
 
 # Second simulation: ngspice meas on the schematic netlists at tt
@@ -196,6 +212,10 @@ def test_gap_against_ngspice_meas(tmp_path, ngspice):
                         f"targ v(ph1b) val={level} rise={index}")
         measures.append(f"meas tran lead2_{index} trig v(ph2) val={level} rise={index} "
                         f"targ v(ph2b) val={level} fall={index}")
+
+    # measure one whole high pulse of each phase
+    measures.append(f"meas tran high1 trig v(ph1) val={level} rise=1 targ v(ph1) val={level} fall=2")
+    measures.append(f"meas tran high2 trig v(ph2) val={level} rise=1 targ v(ph2) val={level} fall=1")
     text = deck.read_text()
     body = text.split("\n", 1)[1].replace("\n.endc", "\n" + "\n".join(measures) + "\n.endc", 1)
     includes = "".join(f".include {path}\n" for path in netlists)
@@ -207,6 +227,7 @@ def test_gap_against_ngspice_meas(tmp_path, ngspice):
     for name in ("gap12", "gap21", "lag1", "lead2"):
         for index in range(1, 3):
             assert f"{name}_{index}" in measured, output
+    assert "high1" in measured and "high2" in measured, output
 
     # a switch is fully off when its phb rises, and the other starts on its ph rising
     assert all(measured[f"lag1_{index}"] > 0 and measured[f"lead2_{index}"] > 0 for index in range(1, 3))
@@ -217,3 +238,9 @@ def test_gap_against_ngspice_meas(tmp_path, ngspice):
     assert code == 0
     assert figures["gap_ns"] == pytest.approx(min(gaps), rel=0.02)
     assert figures["gap_max_ns"] == pytest.approx(max(gaps), rel=0.02)
+
+    # compare the signed balance, ph1 minus ph2, within 32 ps
+    signed = (measured["high1"] - measured["high2"]) / PERIOD * 100
+    print(f"ngspice meas: ph1 high {measured['high1'] * 1e9:.4f} ns, ph2 high {measured['high2'] * 1e9:.4f} ns, "
+          f"{signed:+.5f} % of the period")
+    assert figures["high_diff_signed_pct"] == pytest.approx(signed, abs=0.002)

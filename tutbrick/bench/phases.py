@@ -20,6 +20,7 @@ class Figures:
     gap_ns: float
     gap_max_ns: float
     high_diff_pct: float
+    high_diff_signed_pct: float
     periods: int
     gaps_ns: dict
     high_ns: dict
@@ -137,8 +138,9 @@ def measure(columns):
         high[name] = sum(pulses) / len(pulses)
 
     all_gaps = [gap for values in gaps.values() for gap in values]
+    signed = (high["ph1"] - high["ph2"]) / period * 100
     return Figures(gap_ns=min(all_gaps) * 1e9, gap_max_ns=max(all_gaps) * 1e9,
-                   high_diff_pct=abs(high["ph1"] - high["ph2"]) / period * 100, periods=periods,
+                   high_diff_pct=abs(signed), high_diff_signed_pct=signed, periods=periods,
                    gaps_ns={key: (min(values) * 1e9, max(values) * 1e9) for key, values in gaps.items()},
                    high_ns={name: value * 1e9 for name, value in high.items()})
 
@@ -162,6 +164,7 @@ def main(argv=None):
     print(f"gap_ns = {figures.gap_ns:.4f}")
     print(f"gap_max_ns = {figures.gap_max_ns:.4f}")
     print(f"high_diff_pct = {figures.high_diff_pct:.5f}")
+    print(f"high_diff_signed_pct = {figures.high_diff_signed_pct:.5f}")
     return 0
 
 
