@@ -46,7 +46,7 @@ Rin and Rf of both sides are one ladder of 10 kOhm res_high_po units (``ladder``
 Choppers
 --------
 
-Each chopper (``chopper``) is four transmission gates in one row. S1 joins ``ia`` to ``oa`` and S2 joins ``ib`` to ``ob``, both closed by ``ph1`` and ``ph1b``. S3 joins ``ia`` to ``ob`` and S4 joins ``ib`` to ``oa``, both closed by ``ph2`` and ``ph2b``. The row runs S1 S3 S4 S2 and its right half is the mirror image of its left half, so ``ia`` and ``ib`` see the same switches and mirror-image wiring. Each switch is an nfet_01v8_lvt of two 1.25 um fingers at 0.15 um and a pfet_01v8_lvt of two 2.5 um fingers at 0.35 um. The size is provisional until the sizing code sets it from noise, charge injection and the on-resistance row below.
+Each chopper (``chopper``) is four transmission gates in one row. S1 joins ``ia`` to ``oa`` and S2 joins ``ib`` to ``ob``, both closed by ``ph1`` and ``ph1b``. S3 joins ``ia`` to ``ob`` and S4 joins ``ib`` to ``oa``, both closed by ``ph2`` and ``ph2b``. The row runs S1 S3 S4 S2 and its right half is the mirror image of its left half, so ``ia`` and ``ib`` see the same switches and mirror-image wiring. Each switch is an nfet_01v8_lvt of two 3.75 um fingers at 0.15 um and a pfet_01v8_lvt of two 2.5 um fingers at 0.35 um, with 1.13 um2 and 1.75 um2 of gate. The sizing code will take the size over from noise, charge injection and the on-resistance row below.
 
 .. list-table::
    :header-rows: 1
@@ -69,37 +69,107 @@ On-resistance row
 
 The closed input switch sits in series between the summing node and the OTA input capacitance, so it moves the feedback pole down (review finding R5). The review puts that pole at 29 MHz against Rf parallel Rin of 9.09 kOhm, which gives an input capacitance of 1 / (2 pi x 29 MHz x 9.09 kOhm) = 0.60 pF. At the loop crossover near 9 MHz the pole costs atan(2 pi x 9 MHz x 9.09 kOhm x 0.60 pF) = atan(0.308) = 17.1 degrees without the switch. With 3 kOhm in series it costs atan(2 pi x 9 MHz x 12.09 kOhm x 0.60 pF) = atan(0.410) = 22.3 degrees, so the switch takes 5.2 degrees more. The row ``chopper_ron`` therefore holds every switch to at most 3 kOhm at every corner, which keeps the switch's share of the phase margin to about 5 degrees. The switch's noise, the square root of 2 x 4kT x Ron, is 11 nV/rtHz at 3 kOhm and 125 C, which the noise budget carries beside the 24 nV/rtHz of the resistors.
 
-The ``ron`` bench (``xschem/tb/ron.sch``) holds one chopper in phase 1 and one in phase 2, with the gates tied to the rails. It puts 10 mV across each closed switch, centred on vdd/2, and prints each switch's on-resistance in kOhm as ``ron_s1_kohm`` to ``ron_s4_kohm``. It also prints all four under the one name ``ron_kohm``, and signoff judges every value printed under a name, so the row holds the worst switch. The chopper is extracted with wire resistance (``parasitics = "rc"`` in ``signoff/chopamp.toml``), because the wiring is part of each switch's path. The spec check of ``signoff run signoff/chopamp.toml`` read these figures on the extracted netlist, and ``signoff sim signoff/chopamp.toml ron --schematic`` read the schematic column.
+The ``ron`` bench (``xschem/tb/ron.sch``) holds one chopper in phase 1 and one in phase 2, with the gates tied to the rails. It puts 10 mV across each closed switch, centred on vdd/2, and prints each switch's on-resistance in kOhm as ``ron_s1_kohm`` to ``ron_s4_kohm``. It also prints all four under the one name ``ron_kohm``, and signoff judges every value printed under a name, so the row holds the worst switch. The chopper is extracted with wire resistance (``parasitics = "rc"`` in ``signoff/chopamp.toml``), because the wiring is part of each switch's path.
 
-.. list-table::
+The row also holds at the two crossings of the supply and temperature ranges, ss at 1.6 V and -40 C and ff at 1.6 V and 125 C. Its ``at`` table sets the temperature to -40 C, 27 C and 125 C and the supply to 1.6 V, 1.8 V and 1.95 V. signoff runs every combination at each corner, in place of the corner's own temperature and supply, so these three values of each are the fewest that keep the corners' own points and reach both crossings. That makes 27 runs, and the ss crossing keeps the high passives of ss_hot and the ff crossing the low passives of ff_cold. The spec check of ``signoff run signoff/chopamp.toml`` read the figures below on the extracted netlist, and ``signoff sim signoff/chopamp.toml ron --schematic`` read the schematic column.
+
+.. list-table:: On-resistance in kOhm
    :header-rows: 1
 
-   * - Corner
+   * - Point
      - S1
      - S2
      - S3
      - S4
      - Schematic
-   * - tt
-     - 1.093 kOhm
-     - 1.094 kOhm
-     - 1.093 kOhm
-     - 1.100 kOhm
-     - 1.053 kOhm
-   * - ss_hot
-     - 2.486 kOhm
-     - 2.487 kOhm
-     - 2.486 kOhm
-     - 2.493 kOhm
-     - 2.377 kOhm
-   * - ff_cold
-     - 0.582 kOhm
-     - 0.583 kOhm
-     - 0.582 kOhm
-     - 0.590 kOhm
-     - 0.548 kOhm
+   * - tt (1.8 V, 27 C)
+     - 0.420
+     - 0.421
+     - 0.420
+     - 0.428
+     - 0.398
+   * - ss_hot (ss, 1.6 V, 125 C)
+     - 1.030
+     - 1.031
+     - 1.030
+     - 1.038
+     - 0.995
+   * - ff_cold (ff, 1.95 V, -40 C)
+     - 0.226
+     - 0.227
+     - 0.226
+     - 0.233
+     - 0.204
+   * - ss, 1.6 V, -40 C
+     - 2.328
+     - 2.330
+     - 2.328
+     - 2.337
+     - 2.218
+   * - ff, 1.6 V, 125 C
+     - 0.513
+     - 0.514
+     - 0.513
+     - 0.520
+     - 0.495
 
-The worst switch, S4 at ss_hot, is 17 % inside the limit and costs about 4.3 degrees at the crossover. The wiring adds up to about 0.1 kOhm. S4 reads 7 Ohm more than the others at ss_hot, because its path to the ``oa`` port, which is labelled on S1's track, runs through the metal-3 step where ``oa`` crosses ``ob``.
+The worst switch, S4 at ss, 1.6 V and -40 C, is 22 % inside the limit and costs about 4.1 degrees at the crossover. None of the other 22 combinations reads higher. The wiring adds about 0.12 kOhm there. S4 reads 8 Ohm more than the others, because its path to the ``oa`` port, which is labelled on S1's track, runs through the metal-3 step where ``oa`` crosses ``ob``.
+
+The cold crossing sets the size. There the nfet works close to its threshold at mid-rail, and the kit's models give it a conductance per um that rises steeply with the finger width. An ngspice run of single devices with the models of that point read 0.026 mS per um for a 1.25 um nfet finger, 0.047 mS per um for a 3.75 um finger, and 0.015 mS to 0.017 mS per um for pfet fingers of 1 um to 5 um. For each um2 of gate, the wide nfet then conducts nearly seven times as much as the pfet, so the nfet was widened and the pfet kept. The sizing runs with ``signoff sim signoff/chopamp.toml ron --corner ss_hot --at temp=-40`` read these switches at that point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - nfet fingers
+     - pfet fingers
+     - Gate area
+     - Worst switch
+   * - 2 x 1.25 um
+     - 2 x 2.5 um
+     - 2.1 um2
+     - 6.891 kOhm
+   * - 4 x 1.25 um
+     - 4 x 3.25 um
+     - 5.3 um2
+     - 3.002 kOhm
+   * - 2 x 3.25 um
+     - 2 x 2.5 um
+     - 2.7 um2
+     - 2.915 kOhm
+   * - 2 x 3.5 um
+     - 2 x 2.5 um
+     - 2.8 um2
+     - 2.595 kOhm
+   * - 2 x 3.75 um
+     - 2 x 2.5 um
+     - 2.9 um2
+     - 2.337 kOhm
+
+Near this size each 0.25 um of nfet finger moves the worst switch by about 0.3 kOhm, so the 3.75 um finger keeps a margin of 22 %.
+
+Charge injection
+~~~~~~~~~~~~~~~~
+
+The ``injection`` bench (``xschem/tb/injection.sch``) measures the charge that each device of S1 puts into the summing-node side ``ia`` when it turns off and when it turns on. Voltage sources hold ``ia`` and ``ib`` at vdd/2, and ``oa`` and ``ob`` each carry 0.6 pF to ground, the OTA input capacitance of the on-resistance row. ``ph2`` and ``ph2b`` hold S3 and S4 open. ``ph1`` switches the nfets with 0.7 ns edges and ``ph1b`` the pfets with 0.3 ns edges, close to the clock generator's edges at tt (0.54 ns to 0.56 ns on ``ph1`` and 0.23 ns to 0.26 ns on ``ph1b`` from 10 % to 90 % in the spec check's phases run). The edges are 20 ns apart, and each device turns off and back on while the other device is off, so that each figure belongs to one device. A figure is the integral of the current into the source on ``ia`` over 20 ns from 5 ns before the edge, positive when charge flows into ``ia``.
+
+No row names the bench, so ``signoff run`` leaves it out and it costs CI nothing. ``signoff sim signoff/chopamp.toml injection --corner tt`` read these figures on the extracted chopper:
+
+.. list-table:: Charge into ia at tt
+   :header-rows: 1
+
+   * - Device
+     - Turn-off
+     - Turn-on
+   * - nfet, 2 x 3.75 um x 0.15 um
+     - -5.13 fC
+     - +5.12 fC
+   * - pfet, 2 x 2.5 um x 0.35 um
+     - +2.69 fC
+     - -2.69 fC
+
+Each turn-on takes back the charge of the turn-off. Most of the nfet's charge comes through its gate overlap, which sees the whole 1.8 V swing, because its channel holds little charge at mid-rail. Most of the pfet's charge comes from its channel. Switched together, the two devices partly cancel, and their turn-off figures add up to -2.44 fC.
+
+``tests/test_injection.py`` runs the bench on the schematic netlists at tt in ngspice, where it read -4.81 fC and +2.31 fC at turn-off. The test holds each turn-off figure to 0.7 to 1.4 times an estimate of half the channel charge W L Cox (Vgs - Vt) plus the overlap capacitance times the 1.8 V swing. It takes Cox and the overlap from the kit's tt model cards and Vt from a sweep of each device at mid-rail, extrapolated linearly from its steepest point (0.724 V and 0.577 V). The estimates are -4.50 fC and +2.48 fC, so a factor of two or a swapped sign fails.
 
 Clock generator
 ---------------
@@ -188,7 +258,7 @@ The two halves are identical, and the layout draws them as mirror images about t
      - ph1, ph2
      - ph1b, ph2b
 
-The 2.5 um gates of the delay inverters set the gap. In the sizing runs on the schematic, 4 um gates took the gap to 19.1 ns at ss_hot, too close to the 20 ns limit. Drivers of w_n 1500 and w_p 3000 loaded the last delay inverter and slowed the ph1 fall from 290 ps to 352 ps at tt, so the drivers stay at 1000 and 2000. Each phase drives the gates of two choppers: ph1 and ph2 four nfets each, ph1b and ph2b four pfets each.
+The 2.5 um gates of the delay inverters set the gap. In the sizing runs on the schematic, 4 um gates took the gap to 19.1 ns at ss_hot, too close to the 20 ns limit. Drivers of w_n 1500 and w_p 3000 loaded the last delay inverter and slowed the ph1 fall from 290 ps to 352 ps at tt, so the drivers stay at 1000 and 2000. Each phase drives the gates of two choppers, ``ph1`` and ``ph2`` four nfets of 7.5 um x 0.15 um each, and ``ph1b`` and ``ph2b`` four pfets of 5 um x 0.35 um each. The drivers were kept when the switch's nfets were widened to that size, because the gap at tt grew only from 6.510 ns to 6.598 ns and the balance stayed six times inside its limit.
 
 Measuring the gap and the balance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -212,36 +282,51 @@ The post script ``python3 -m tutbrick.bench.phases`` reads that file and finds e
    * - high_diff_pct
      - difference of the mean high times of ph1 and ph2, in percent of the clock period
      - ``clkgen_balance``, at most 0.1 %
+   * - high_diff_signed_pct
+     - the mean high time of ph1 minus that of ph2, in percent of the clock period, positive while ph1 is the longer phase
+     - none, printed so that a reversal shows
 
 The 20 ns ceiling is 2.5 % of each half period. The balance limit is 0.1 % of the period, or 1.6 ns, with an exact 50 % clock, because the clk port already spends 1 % of the period at its duty-cycle edge. At about 12 uV of residual offset for each 1 % of the period between the phase widths, the generator's share is then about 1.2 uV at most.
 
-``tests/test_phases.py`` checks the script on synthetic waveforms, and also runs the phases deck at tt in ngspice on the schematic netlists, measures the same edges with ngspice ``meas`` and requires the two to agree within 2 %.
+``tests/test_phases.py`` checks the script on synthetic waveforms, and also runs the phases deck at tt in ngspice on the schematic netlists, measures the same edges with ngspice ``meas`` and requires the two to agree within 2 %. It also measures one high pulse of each phase with ``meas`` and requires the signed balance to agree within 0.002 % of the period (32 ps).
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Point
      - gap_ns
      - gap_max_ns
-     - high_diff_pct
+     - high_diff_signed_pct
      - gap_ns, schematic
    * - tt (1.8 V, 27 C)
-     - 6.510
-     - 6.523
-     - 0.0091
-     - 5.421
+     - 6.598
+     - 6.613
+     - +0.0090
+     - 5.515
    * - ss_hot (ss, 1.6 V, 125 C)
-     - 10.665
-     - 10.690
-     - 0.0158
-     - 8.803
+     - 10.804
+     - 10.830
+     - +0.0158
+     - 8.949
    * - ff_cold (ff, 1.95 V, -40 C)
-     - 4.241
-     - 4.252
-     - 0.0057
-     - 3.551
+     - 4.305
+     - 4.316
+     - +0.0057
+     - 3.620
+   * - ss, 1.6 V, -40 C
+     - 10.314
+     - 10.339
+     - +0.0135
+     - 8.478
+   * - ff, 1.6 V, 125 C
+     - 7.911
+     - 7.928
+     - +0.0094
+     - 6.594
 
-The first three columns come from the spec check of ``signoff run signoff/chopamp.toml`` on the extracted netlists, and the last from ``signoff sim signoff/chopamp.toml phases --schematic`` at each corner. The wiring of the extracted cells lengthens the gap by about 20 %. The gap is 2.2 ns above its floor at ff_cold and 9.3 ns below its ceiling at ss_hot, and the balance is six times inside its limit.
+The three rows carry the ``at`` table of the on-resistance row, so they hold at the corners and at both crossings. The first three columns come from the spec check of ``signoff run signoff/chopamp.toml`` on the extracted netlists, and the last from ``signoff sim signoff/chopamp.toml phases --schematic``. ``high_diff_pct`` is the magnitude of ``high_diff_signed_pct``. Over all 27 runs of the spec check, the gap ran from 4.305 ns at ff_cold to 10.830 ns at ss_hot, and ph1 was the longer phase at every point, by 0.0057 % to 0.0158 % of the period. The wiring of the extracted cells lengthens the gap by about 20 %. The gap is 2.3 ns above its floor at ff_cold and 9.2 ns below its ceiling at ss_hot, and the balance is six times inside its limit.
+
+Each phases run takes about 80 s of one core, so the spec check's 27 runs took 18.5 minutes on two cores (``signoff run signoff/chopamp.toml --only spec -j2``), and most of CI's time goes to them.
 
 The planted fault ``one_sided_chopper`` (``tests/faults/one_sided_chopper.patch``) ties input a of ``xnand2`` to vss in the schematic and the layout, which holds ph2 low and ph2b high. On a copy with the patch applied, drc and lvs of ``clkgen`` and ``chopper`` passed, and ``signoff sim`` of the phases bench at tt on the extracted netlists stopped with "ph2 never switches through vdd/2". The fault stays open until the gain bench can catch it through the gain row (review case S1).
 

@@ -36,9 +36,9 @@ CI runs `.ci/run` on a fresh clone with an empty HOME. It runs `make` and `make 
 | ladder_min | ladder at the generator's smallest sizes: two res_high_po units of 0.35 um x 0.35 um, one dummy at each end, in a P+ ring | ra_p, ra_m, rb_p, rb_m, vss |
 | mimcap | two matched Miller capacitors ca and cb of 0.997 pF at tt, each four cap_mim_m3_1 units of 11 um x 11 um, AB over BA | ca_top, ca_bot, cb_top, cb_bot |
 | mimcap_min | MIM array at the generator's smallest sizes: one 2 um x 2 um unit in each of ca and cb | ca_top, ca_bot, cb_top, cb_bot |
-| tgate | the provisional chopper switch: nfet_01v8_lvt 1 um x 0.15 um and pfet_01v8_lvt 2 um x 0.35 um, one finger, as a tapped cell with the vss rail at the bottom and the vdd rail at the top. The size is provisional until the sizing code sets it | a, b, g, gb, vdd, vss |
+| tgate | a one-finger trial of the transmission gate: nfet_01v8_lvt 1 um x 0.15 um and pfet_01v8_lvt 2 um x 0.35 um, as a tapped cell with the vss rail at the bottom and the vdd rail at the top. It is not the chopper's switch, which needs two fingers or more | a, b, g, gb, vdd, vss |
 | tgate_min | transmission gate at the generator's smallest sizes: nfet_01v8 and pfet_01v8 of 0.42 um x 0.15 um, one finger | a, b, g, gb, vdd, vss |
-| chopper | four LVT transmission gates (nfet two fingers of 1.25 um x 0.15 um, pfet two fingers of 2.5 um x 0.35 um): ia to oa and ib to ob on ph1, ia to ob and ib to oa on ph2, in one row S1 S3 S4 S2 mirrored about its centre. Provisional size | ia, ib, oa, ob, ph1, ph1b, ph2, ph2b, vdd, vss |
+| chopper | four LVT transmission gates (nfet two fingers of 3.75 um x 0.15 um, pfet two fingers of 2.5 um x 0.35 um): ia to oa and ib to ob on ph1, ia to ob and ib to oa on ph2, in one row S1 S3 S4 S2 mirrored about its centre. The size meets the on-resistance row at ss, 1.6 V and -40 C, until the sizing code sets it | ia, ib, oa, ob, ph1, ph1b, ph2, ph2b, vdd, vss |
 | logic_inv | inverter of nfet_01v8 0.65 um and pfet_01v8 1.3 um at minimum L, in the 8.18 um logic frame | a, y, vdd, vss |
 | logic_nand2 | NAND2 of nfet_01v8 0.84 um and pfet_01v8 1 um at minimum L | a, b, y, vdd, vss |
 | clkgen | the non-overlapping clock generator: eleven logic gates in one routed row, the two halves mirrored about the input inverter, two 2.5 um long-gate delay inverters a side | clk, ph1, ph1b, ph2, ph2b, vdd, vss |
@@ -50,14 +50,17 @@ The cells are defined in `tutbrick/cells.py`. The primitives are described in `d
 
 ## Testbenches and rows
 
-The testbenches are xschem schematics in `xschem/tb/`. `make` netlists each into a plain ngspice deck in `build/bench/`, and `signoff run` simulates it on the extracted netlists at tt, ss_hot and ff_cold and holds its figures to the rows of `signoff/chopamp.toml`. The figures below come from the spec check of `signoff run signoff/chopamp.toml` on the cells of this release, and `doc/chopamp.rst` gives them at every corner.
+The testbenches are xschem schematics in `xschem/tb/`. `make` netlists each into a plain ngspice deck in `build/bench/`, and `signoff run` simulates each bench that a row names on the extracted netlists, at tt, ss_hot and ff_cold and at the two crossings ss at 1.6 V and -40 C and ff at 1.6 V and 125 C. The rows' `at` table runs every combination of -40 C, 27 C and 125 C with 1.6 V, 1.8 V and 1.95 V at each corner, 27 runs of each bench, which covers those five points. The figures below come from the spec check of `signoff run signoff/chopamp.toml` on the cells of this release, and `doc/chopamp.rst` gives them at every corner and crossing.
 
 | Bench | What it does | Row | Limit | Worst figure |
 | --- | --- | --- | --- | --- |
-| phases | runs `clkgen` with two choppers as its load and a 625 kHz clock of exact 50 % duty, and measures the phases with the post script `python3 -m tutbrick.bench.phases` | clkgen_gap | 2 ns to 20 ns | 4.241 ns at ff_cold |
-| | | clkgen_gap_max | at most 20 ns | 10.690 ns at ss_hot |
+| phases | runs `clkgen` with two choppers as its load and a 625 kHz clock of exact 50 % duty, and measures the phases with the post script `python3 -m tutbrick.bench.phases`, which also prints the balance with its sign (ph1 minus ph2) as `high_diff_signed_pct` | clkgen_gap | 2 ns to 20 ns | 4.305 ns at ff_cold |
+| | | clkgen_gap_max | at most 20 ns | 10.830 ns at ss_hot |
 | | | clkgen_balance | at most 0.1 % of the period | 0.0158 % at ss_hot |
-| ron | holds two choppers in static phases and puts 10 mV across each closed switch at vdd/2 | chopper_ron | at most 3 kOhm | 2.493 kOhm at ss_hot |
+| ron | holds two choppers in static phases and puts 10 mV across each closed switch at vdd/2 | chopper_ron | at most 3 kOhm | 2.337 kOhm at ss, 1.6 V, -40 C |
+| injection | measures the charge that each device of one chopper switch puts into the summing node at turn-off and turn-on. No row names it, so `signoff run` leaves it out, and `signoff sim signoff/chopamp.toml injection --corner tt` runs it | none | none | -5.13 fC (nfet) and +2.69 fC (pfet) at turn-off, at tt |
+
+The 27 phases runs took 18.5 minutes on two cores in `signoff run signoff/chopamp.toml --only spec -j2`, about 80 s of one core each.
 
 ## Layout check
 
