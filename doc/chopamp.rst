@@ -3,7 +3,7 @@ The chopamp block
 
 ``chopamp`` is an inverting, fully differential amplifier with a resistive gain of ten around a two-stage Miller OTA, chopped at 625 kHz. The input chopper sits between the summing nodes and the OTA gates. The output chopper sits between the first and the second stage, so the second stage and its Miller capacitor filter the chopping ripple (thesis section 2.2.3). Rf returns from the opposite output (outn to sa, outp to sb), which keeps the loop negative in both phases. The block gain (outp - outn)/(inp - inn) is +10.
 
-The input pair, the guard rings, the bias mirror (``mirror``), the gain ladder (``ladder``), the Miller capacitors (``mimcap``), the chopper (``chopper``) and the clock generator (``clkgen``) are drawn in this release as cells of their own, at provisional sizes. The chopper and the clock generator have their own testbenches and rows, which ``signoff run`` holds on the extracted netlists at every corner. The block itself, the OTA, the block's testbenches and every row of the specification stand in ``signoff/pending`` with their reasons.
+The input pair, the guard rings, the bias mirror (``mirror``), the gain ladder (``ladder``), the Miller capacitors (``mimcap``), the chopper (``chopper``) and the clock generator (``clkgen``) are drawn in this release as cells of their own, at provisional sizes. The chopper and the clock generator have their own testbenches and rows, which ``signoff run`` holds on the extracted netlists at every corner and at the two crossings of the supply and temperature ranges. The block itself, the OTA, the block's testbenches and every row of the specification stand in ``signoff/pending`` with their reasons.
 
 Ports
 -----
@@ -171,9 +171,9 @@ No row names the bench, so ``signoff run`` leaves it out and it costs CI nothing
      - +2.69 fC
      - -2.69 fC
 
-Each turn-on takes back the charge of the turn-off. Most of the nfet's charge comes through its gate overlap, which sees the whole 1.8 V swing, because its channel holds little charge at mid-rail. Most of the pfet's charge comes from its channel. Switched together, the two devices partly cancel, and their turn-off figures add up to -2.44 fC.
+Each turn-on takes back the charge of the turn-off. Most of the nfet's charge comes through its gate overlap, which sees the whole 1.8 V swing, because its channel holds little charge at mid-rail. Most of the pfet's charge comes from its channel. Switched together, the two devices partly cancel, and their turn-off figures add up to -2.44 fC. The same bench, run once outside CI on the extracted chopper with the earlier switch (an nfet of two 1.25 um fingers), read -1.76 fC for the nfet and +2.68 fC for the pfet at turn-off. Those add up to +0.92 fC, near the +1.1 fC that the review gave for the whole earlier switch, so the widened nfet has turned the switch's net charge from positive to negative and made it 2.7 times larger.
 
-``tests/test_injection.py`` runs the bench on the schematic netlists at tt in ngspice, where it read -4.81 fC and +2.31 fC at turn-off. The test holds each turn-off figure to 0.7 to 1.4 times an estimate of half the channel charge W L Cox (Vgs - Vt) plus the overlap capacitance times the 1.8 V swing. It takes Cox and the overlap from the kit's tt model cards and Vt from a sweep of each device at mid-rail, extrapolated linearly from its steepest point (0.724 V and 0.577 V). The estimates are -4.50 fC and +2.48 fC, so a factor of two or a swapped sign fails.
+``tests/test_injection.py`` runs the bench on the schematic netlists at tt in ngspice, with the kit's ngspice start-up file, where it read -4.70 fC and +2.20 fC at turn-off. The test holds each turn-off figure to 0.7 to 1.4 times an estimate of half the channel charge W L Cox (Vgs - Vt) plus the overlap capacitance times the 1.8 V swing. It takes Cox and the overlap from the kit's tt model cards and Vt from a sweep of each device at mid-rail, extrapolated linearly from its steepest point (0.736 V and 0.581 V). The estimates are -4.45 fC and +2.46 fC, so a factor of two or a swapped sign fails.
 
 Clock generator
 ---------------
@@ -337,7 +337,7 @@ The planted fault ``one_sided_chopper`` (``tests/faults/one_sided_chopper.patch`
 Testbenches
 -----------
 
-The testbenches live in ``xschem/tb/``, and ``make`` netlists each into a plain ngspice deck in ``build/bench/``, which ``signoff run`` simulates on the extracted netlists at every corner. The ``phases`` and ``ron`` benches above are built. The block's gain, ac, noise, fft, chop, psrr and cmrr benches are not, and their rows stand in ``signoff/pending``. Two rules for them come from the second review of the plan (``doc/design_review.rst``, S1 and S2):
+The testbenches live in ``xschem/tb/``, and ``make`` netlists each into a plain ngspice deck in ``build/bench/``, which ``signoff run`` simulates on the extracted netlists at every corner when a row names it. The ``phases``, ``ron`` and ``injection`` benches above are built, and ``injection`` runs only with ``signoff sim``. The block's gain, ac, noise, fft, chop, psrr and cmrr benches are not, and their rows stand in ``signoff/pending``. Two rules for them come from the second review of the plan (``doc/design_review.rst``, S1 and S2):
 
 * The gain bench measures phase 2 from a step. With clk high it steps the differential input, takes the phase-2 gain as the output change over the input change, and reports as ``gain_db`` the phase value farthest from 20 dB. A phase whose switches never close then holds its phase-1 output and reads a gain near zero, instead of the 20 dB that a static input would show.
 * The chop bench drives ``clk`` at 49.5 % duty, the edge of the port's range, so that the offset row includes the clock's share.

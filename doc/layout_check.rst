@@ -185,7 +185,7 @@ A cell that is known to fail can carry ``miss = "reason"`` in its entry. The che
      - 1.25 %
      - 19 %
    * - chopper
-     - oa-vss ~ ob-vss (0.108 fF, 0.022 fF)
+     - oa-vss ~ ob-vss (0.092 fF, 0.012 fF)
      - 79.88 %
      - 172 %, listed as a miss
    * - clkgen
@@ -195,6 +195,6 @@ A cell that is known to fail can carry ``miss = "reason"`` in its entry. The che
 
 Three cells are listed as misses. ``pair_quad_wmax``'s drain-to-gate couples differ by 3.34 %, against 1.84 % for the same couple of ``input_pair``, so the quad's drain wiring is not the mirror image of itself under an exchange of A and B, and the difference grows with the finger width. The cause has not been traced to a shape yet.
 
-In ``chopper`` only ``oa`` climbs to metal 3 where the two outputs cross at the centre of the row, and that step adds 0.086 fF to the substrate. Every other couple of the chopper differs by 0.011 fF or less, and the outputs drive the OTA gates, about 0.6 pF, so the step unbalances them by about 0.01 %. In ``clkgen`` the feedback nets ``ph1b`` and ``ph2b`` cross the middle of the row, so they sit one track below and one above it (6.2 % on ph1b-vdd), and ``clk`` and ``clkb`` differ because the circuit has its input inverter on the phase 1 side only (up to 15.7 % on clk-ph1b). The phases bench measures what the layout's asymmetry does to the phases: their high times differ by 0.016 % of the period at worst, against the 0.1 % of ``clkgen_balance``.
+In ``chopper`` only ``oa`` climbs to metal 3 where the two outputs cross at the centre of the row, and that step adds 0.080 fF to the substrate. Every other couple of the chopper differs by 0.011 fF or less, and the outputs drive the OTA gates, about 0.6 pF, so the step unbalances them by about 0.01 %. In ``clkgen`` the feedback nets ``ph1b`` and ``ph2b`` cross the middle of the row, so they sit one track below and one above it (6.2 % on ph1b-vdd), and ``clk`` and ``clkb`` differ because the circuit has its input inverter on the phase 1 side only (up to 15.7 % on clk-ph1b). The phases bench measures what the layout's asymmetry does to the phases: their high times differ by 0.016 % of the period at worst, against the 0.1 % of ``clkgen_balance``.
 
 The first quad layout (commit b29d3b0), whose two rows shared one A gate bar, gave gb 14.0 fF to vss against 4.4 fF on ga in ``signoff extract``. Each gate net now has one outer and one inner bar, and the check holds the layout to that. The planted fault ``flipped_quad_bars`` puts the old arrangement back in a copy, which keeps its centroid, and ``signoff run`` confirms that the symmetry check fails on it.

@@ -548,13 +548,13 @@ Transmission gate cells
      - Gate
      - Pins
    * - ``tgate``
-     - the provisional switch: ``01v8_lvt``, nfet 1 um / 0.15 um, pfet 2 um / 0.35 um, one finger. The size comes from an ngspice probe, which gave 2.57 kOhm at tt and 6.48 kOhm at ss, 1.6 V and 125 C.
+     - a one-finger trial of the gate: ``01v8_lvt``, nfet 1 um / 0.15 um, pfet 2 um / 0.35 um. It is not the chopper's switch, which needs two fingers or more.
      - ``a``, ``b``, ``g``, ``gb``, ``vdd``, ``vss``
    * - ``tgate_min``
      - the smallest legal size: ``01v8``, both devices 0.42 um / 0.15 um, one finger
      - ``a``, ``b``, ``g``, ``gb``, ``vdd``, ``vss``
    * - ``chopper``
-     - four gates of ``01v8_lvt``, nfet 1.25 um / 0.15 um and pfet 2.5 um / 0.35 um per finger, two fingers each (about 2.3 kOhm at ss_hot on the schematic)
+     - four gates of ``01v8_lvt``, nfet 3.75 um / 0.15 um and pfet 2.5 um / 0.35 um per finger, two fingers each, sized for the on-resistance row at ss, 1.6 V and -40 C (``doc/chopamp.rst``)
      - ``ia``, ``ib``, ``oa``, ``ob``, ``ph1``, ``ph1b``, ``ph2``, ``ph2b``, ``vdd``, ``vss``
 
 In the chopper, S1 joins ``ia`` and ``oa`` and S2 joins ``ib`` and ``ob``, both closed by ``ph1`` at ``g`` and ``ph1b`` at ``gb``. S3 joins ``ia`` and ``ob`` and S4 joins ``ib`` and ``oa``, both closed by ``ph2`` and ``ph2b``. The gates abut in one row in the order S1 S3 S4 S2, and the right pair is the mirror image of the left pair. The ``a`` tracks of each half join into ``ia`` and ``ib``. The four clock tracks run in metal 2 across the whole row over the gate straps, ``ph1`` and ``ph1b`` in the slots nearer the rails. The outputs run in metal 2 on two tracks over the pfets, and they swap tracks at the centre of the row, where ``ob`` steps down in metal 2 and ``oa`` steps over it in metal 3. As a result, each output runs the same distance along the row and changes track once, and the two outputs are mirror images except for that crossing. The schematic instantiates the gate's symbol four times, without ``m``.
@@ -563,7 +563,7 @@ In the chopper, S1 joins ``ia`` and ``oa`` and S2 joins ``ib`` and ``ob``, both 
 
 ``tgate``, ``tgate_min`` and ``chopper`` are listed in ``signoff/chopamp.toml``, so every ``signoff run`` holds them to DRC, LVS and PEX. Seven more sets were run once through the same checks outside CI, and all seven passed. They were both devices at 13.825 um (``01v8`` with one finger, ``01v8_lvt`` with four), 16 fingers with a 0.355 um pfet, a 1.005 um nfet longer than its pfet, a 20 um nfet, and choppers of ``01v8`` gates with four fingers and pfets of 1.02 um and of ``01v8_lvt`` gates with three fingers.
 
-``design/symmetry.toml`` lists the chopper's twin nets, ``ia`` with ``ib`` and ``oa`` with ``ob``, for the symmetry check that ``make test`` runs on the extracted cell. In the extracted chopper, ``ia`` and ``ib`` match within 0.3 % against every other net. ``oa`` and ``ob`` match within 0.011 fF, except against ``vss``. ``oa`` has 0.108 fF to ``vss`` and ``ob`` has 0.022 fF, because only ``oa`` climbs to metal 3 at the crossing. The symmetry list keeps that couple as a known miss with this reason. Against the 0.6 pF of the OTA input that the outputs drive, 0.086 fF is about 0.01 %. An uncrossed layout, with ``oa`` and ``ob`` each on one track, was also extracted. Its coupling to ``vss`` differed by 0.007 fF only, but ``oa`` and ``ob`` differed by 0.10 fF against ``ph2b``, and ``ia``-``oa`` and ``ib``-``ob`` differed by 2.4 %.
+``design/symmetry.toml`` lists the chopper's twin nets, ``ia`` with ``ib`` and ``oa`` with ``ob``, for the symmetry check that ``make test`` runs on the extracted cell. In the extracted chopper, ``ia`` and ``ib`` match within 0.32 % against every other net. ``oa`` and ``ob`` match within 0.011 fF, except against ``vss``. ``oa`` has 0.092 fF to ``vss`` and ``ob`` has 0.012 fF, because only ``oa`` climbs to metal 3 at the crossing. The symmetry list keeps that couple as a known miss with this reason. Against the 0.6 pF of the OTA input that the outputs drive, 0.080 fF is about 0.01 %. An uncrossed layout, with ``oa`` and ``ob`` each on one track, was also extracted. Its coupling to ``vss`` differed by 0.007 fF only, but ``oa`` and ``ob`` differed by 0.10 fF against ``ph2b``, and ``ia``-``oa`` and ``ib``-``ob`` differed by 2.4 %.
 
 Example
 ~~~~~~~

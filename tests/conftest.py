@@ -83,6 +83,11 @@ def ngspice():
 
     def run(deck, timeout=300):
         deck = Path(deck)
+
+        # take the kit's start-up lines, as signoff does, so that nf picks the same model bins
+        spinit = Path(tech.pdk_root()) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+        assert spinit.is_file(), f"the kit's ngspice start-up file {spinit} is missing"
+        shutil.copyfile(spinit, deck.parent / ".spiceinit")
         print(f"simulating {deck} in ngspice")
         result = subprocess.run([program, "-b", deck.name], capture_output=True, text=True, timeout=timeout,
                                 cwd=deck.parent, env={**os.environ, "SPICE_NO_THREADS": "1", "OMP_NUM_THREADS": "1"})

@@ -2,7 +2,7 @@
 
 Tutbrick is a Python library of analog layout primitives for the SkyWater 130 nm process (sky130A). Each primitive paints its own geometry as a Magic Tcl script from the kit's rules, and writes an xschem symbol and a schematic built from the kit's sky130_fd_pr 1.8 V device symbols. The first block built from the primitives is `chopamp`, the gain-of-ten chopper-stabilised stage of the sensor PGA in "Design of High Accuracy Power Scalable MEMS Sensor Interface" (chapter 4).
 
-This release contains the common-centroid differential pair, the guard ring, the single MOSFET, the cascoded current mirror, the matched res_high_po ladder, the cap_mim_m3_1 array, the transmission gate and the logic gates (inverter and NAND2), twenty-four cells built from them for sign-off, among them the chopper and the non-overlapping clock generator, their two testbenches, and the project's own layout check. The rest of the block is listed as open in `signoff/pending`.
+This release contains the common-centroid differential pair, the guard ring, the single MOSFET, the cascoded current mirror, the matched res_high_po ladder, the cap_mim_m3_1 array, the transmission gate and the logic gates (inverter and NAND2), twenty-four cells built from them for sign-off, among them the chopper and the non-overlapping clock generator, their three testbenches, and the project's own layout check. The rest of the block is listed as open in `signoff/pending`.
 
 ## Set-up
 
