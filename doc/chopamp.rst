@@ -267,7 +267,7 @@ The 2.5 um gates of the delay inverters set the gap. In the sizing runs on the s
 Measuring the gap and the balance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``phases`` bench (``xschem/tb/phases.sch``) loads ``clkgen`` with two chopper instances whose signal nodes sit at vdd/2. It drives ``clk`` at 625 kHz with 0.1 ns edges and a pulse width of half the period minus one edge, so the clock is high for exactly 800 ns through vdd/2. The transient settles for one period and then records two whole periods with a 50 ps maximum step, and the deck writes the clock, the four phases and vdd to ``phases.txt`` in its run folder. A run of the same deck on the extracted netlist at tt, outside CI, with a 10 ps step read a gap 0.02 % longer and a balance 0.0002 % of the period apart, so the 50 ps step costs nothing that the rows can see.
+The ``phases`` bench (``xschem/tb/phases.sch``) loads ``clkgen`` with two chopper instances whose signal nodes sit at vdd/2. It drives ``clk`` at 625 kHz with 0.1 ns edges and a pulse width of half the period minus one edge, so the clock is high for exactly 800 ns through vdd/2. The transient settles for one period and then records two whole periods with a 100 ps maximum step, and the deck writes the clock, the four phases and vdd to ``phases.txt`` in its run folder. The step was checked against finer ones on the extracted netlists, outside CI, with ``signoff sim signoff/chopamp.toml phases``. At the 27 points of the rows' ``at`` table, the 100 ps step read every gap within 0.3 % and every balance within 0.0014 % of the period of a 50 ps run. At tt, 1.8 V and 27 C, a 10 ps run read a gap of 6.601 ns and a balance of 0.0089 %, against 6.595 ns and 0.0099 % with the 100 ps step. A 200 ps step moved the balance by up to 0.011 % of the period and a 500 ps step turned its sign at some points, so 100 ps is the coarsest step kept.
 
 The post script ``python3 -m tutbrick.bench.phases`` reads that file and finds every crossing of vdd/2 by linear interpolation between samples. For each transition it takes the moment one switch is fully off, the later of its ph falling and its phb rising, and the moment the other switch starts to conduct, the earlier of its ph rising and its phb falling. The gap runs from the first to the second, and an overlap gives a negative gap. The script stops with a message and a non-zero exit on a missing, empty, garbled or truncated file, on fewer than two whole periods, and on a phase that never switches.
 
@@ -330,7 +330,7 @@ The 20 ns ceiling is 2.5 % of each half period. The balance limit is 0.1 % of th
 
 The three rows carry the ``at`` table of the on-resistance row, so they hold at the corners and at both crossings. The first three columns come from the spec check of ``signoff run signoff/chopamp.toml`` on the extracted netlists, and the last from ``signoff sim signoff/chopamp.toml phases --schematic``. ``high_diff_pct`` is the magnitude of ``high_diff_signed_pct``. Over all 27 runs of the spec check, the gap ran from 4.305 ns at ff_cold to 10.830 ns at ss_hot, and ph1 was the longer phase at every point, by 0.0057 % to 0.0158 % of the period. The wiring of the extracted cells lengthens the gap by about 20 %. The gap is 2.3 ns above its floor at ff_cold and 9.2 ns below its ceiling at ss_hot, and the balance is six times inside its limit.
 
-Each phases run takes about 80 s of one core, so the spec check's 27 runs took 18.5 minutes on two cores (``signoff run signoff/chopamp.toml --only spec -j2``), and most of CI's time goes to them.
+A phases run takes about 45 s of one core with the 100 ps step, against about 80 s with 50 ps, and its 27 runs take most of CI's time.
 
 The planted fault ``one_sided_chopper`` (``tests/faults/one_sided_chopper.patch``) ties input a of ``xnand2`` to vss in the schematic and the layout, which holds ph2 low and ph2b high. On a copy with the patch applied, drc and lvs of ``clkgen`` and ``chopper`` passed, and ``signoff sim`` of the phases bench at tt on the extracted netlists stopped with "ph2 never switches through vdd/2". The fault stays open until the gain bench can catch it through the gain row (review case S1).
 

@@ -54,7 +54,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(ph1) v(ph1b) v(ph2) v(ph2b) v(vdd)
-tran 50p 5.4u 1.6u 50p
+tran 100p 5.4u 1.6u 100p
 wrdata phases.txt v(clk) v(ph1) v(ph1b) v(ph2) v(ph2b) v(vdd)
 .endc
 "}

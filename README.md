@@ -60,7 +60,7 @@ The testbenches are xschem schematics in `xschem/tb/`. `make` netlists each into
 | ron | holds two choppers in static phases and puts 10 mV across each closed switch at vdd/2 | chopper_ron | at most 3 kOhm | 2.337 kOhm at ss, 1.6 V, -40 C |
 | injection | measures the charge that each device of one chopper switch puts into the summing node at turn-off and turn-on. No row names it, so `signoff run` leaves it out, and `signoff sim signoff/chopamp.toml injection --corner tt` runs it | none | none | -5.13 fC (nfet) and +2.69 fC (pfet) at turn-off, at tt |
 
-The 27 phases runs took 18.5 minutes on two cores in `signoff run signoff/chopamp.toml --only spec -j2`, about 80 s of one core each.
+The phases bench runs at 27 points, about 45 s of one core each, and takes most of the time of `signoff run`.
 
 ## Layout check
 
