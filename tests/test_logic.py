@@ -6,6 +6,8 @@ import re
 
 import pytest
 
+from drawing import corners
+
 from tutbrick import tech
 from tutbrick.cells import (CLKGEN_GATES, CLKGEN_PINS, MIDDLE_LEVEL, all_cells, clkgen_cell, clkgen_nets,
                             logic_abutment_cell, logic_abutment_lvt_cell, logic_cells, logic_corner_cell, track_y, twin)
@@ -18,10 +20,6 @@ def logic(**change):
     values = dict(name="lg", gate="inv", flavour="01v8", w_n=650, w_p=1300)
     values.update(change)
     return Logic(**values)
-
-
-def corners(shapes):
-    return [value for _, rect in shapes.paints for value in (rect.x0, rect.y0, rect.x1, rect.y1)]
 
 
 # Refused parameters

@@ -5,6 +5,8 @@ import random
 
 import pytest
 
+from drawing import corners
+
 from tutbrick import tech
 from tutbrick.cells import all_cells, mirror_cells, mirror_in_ring
 from tutbrick.primitives.base import ParameterError
@@ -19,10 +21,6 @@ def mirror(**change):
                   ratios=(1, 2, 4), dummies=1)
     values.update(change)
     return Mirror(**values)
-
-
-def corners(shapes):
-    return [value for _, rect in shapes.paints for value in (rect.x0, rect.y0, rect.x1, rect.y1)]
 
 
 # Refused parameters

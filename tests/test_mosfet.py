@@ -4,6 +4,8 @@ import random
 
 import pytest
 
+from drawing import corners, rects
+
 from tutbrick import tech
 from tutbrick.cells import all_cells, device_in_ring
 from tutbrick.geometry import Rect, Shapes
@@ -21,14 +23,6 @@ def mosfet(**change):
     values = dict(name="fet", flavour="nfet_01v8", w=1000, l=150, fingers=2)
     values.update(change)
     return Mosfet(**values)
-
-
-def corners(shapes):
-    return [value for _, rect in shapes.paints for value in (rect.x0, rect.y0, rect.x1, rect.y1)]
-
-
-def rects(shapes, *layers):
-    return [rect for layer, rect in shapes.paints if layer in layers]
 
 
 # Refused parameters

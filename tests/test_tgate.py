@@ -5,6 +5,8 @@ import re
 
 import pytest
 
+from drawing import corners, rects
+
 from tutbrick import tech
 from tutbrick.cells import CHOPPER_PINS, all_cells, chopper_row, placed, tgate_alone, tgate_cells
 from tutbrick.geometry import Rect, Shapes
@@ -18,14 +20,6 @@ def tgate(**change):
     values = dict(name="tg", flavour="01v8_lvt", w_n=1000, w_p=2000, l_n=150, l_p=350, fingers=1)
     values.update(change)
     return TGate(**values)
-
-
-def corners(shapes):
-    return [value for _, rect in shapes.paints for value in (rect.x0, rect.y0, rect.x1, rect.y1)]
-
-
-def rects(shapes, *layers):
-    return [rect for layer, rect in shapes.paints if layer in layers]
 
 
 # Refused parameters
