@@ -15,7 +15,6 @@ from tutbrick.primitives.logic import (COLUMN_Y0, COLUMN_Y1, HEIGHT, L_MAX, NWEL
                                        Logic)
 
 
-
 def logic(**change):
     values = dict(name="lg", gate="inv", flavour="01v8", w_n=650, w_p=1300)
     values.update(change)
