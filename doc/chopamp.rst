@@ -262,7 +262,7 @@ The two halves are identical, and the layout draws them as mirror images about t
      - ph1, ph2
      - ph1b, ph2b
 
-The 2.5 um gates of the delay inverters set the gap. In the sizing runs on the schematic, 4 um gates took the gap to 19.1 ns at ss_hot, too close to the 20 ns limit. Drivers of w_n 1500 and w_p 3000 loaded the last delay inverter and slowed the ph1 fall from 290 ps to 352 ps at tt, so the drivers stay at 1000 and 2000. Each phase drives the gates of two choppers, ``ph1`` and ``ph2`` four nfets of 7.5 um x 0.15 um each, and ``ph1b`` and ``ph2b`` four pfets of 5 um x 0.35 um each. The drivers were kept when the switch's nfets were widened to that size, because the gap at tt grew only from 6.510 ns to 6.598 ns and the balance stayed six times inside its limit.
+The 2.5 um gates of the delay inverters set the gap. In the sizing runs on the schematic, 4 um gates took the gap to 19.1 ns at ss_hot, too close to the 20 ns limit. Drivers of w_n 1500 and w_p 3000 loaded the last delay inverter and slowed the ph1 fall from 290 ps to 352 ps at tt, so the drivers stay at 1000 and 2000. Each phase drives the gates of two choppers, ``ph1`` and ``ph2`` four nfets of 7.5 um x 0.15 um each, and ``ph1b`` and ``ph2b`` four pfets of 5 um x 0.35 um each. The drivers were kept when the switch's nfets were widened to that size, because the gap at tt grew only from 6.510 ns to 6.598 ns in spec checks with the earlier 50 ps step, and the balance stayed six times inside its limit.
 
 Measuring the gap and the balance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -303,34 +303,34 @@ The 20 ns ceiling is 2.5 % of each half period. The balance limit is 0.1 % of th
      - high_diff_signed_pct
      - gap_ns, schematic
    * - tt (1.8 V, 27 C)
+     - 6.595
      - 6.598
-     - 6.613
-     - +0.0090
-     - 5.515
+     - +0.0099
+     - 5.493
    * - ss_hot (ss, 1.6 V, 125 C)
-     - 10.804
+     - 10.800
      - 10.830
-     - +0.0158
-     - 8.949
+     - +0.0160
+     - 8.940
    * - ff_cold (ff, 1.95 V, -40 C)
-     - 4.305
-     - 4.316
-     - +0.0057
-     - 3.620
+     - 4.295
+     - 4.308
+     - +0.0055
+     - 3.590
    * - ss, 1.6 V, -40 C
+     - 10.298
      - 10.314
-     - 10.339
-     - +0.0135
-     - 8.478
+     - +0.0141
+     - 8.460
    * - ff, 1.6 V, 125 C
-     - 7.911
-     - 7.928
-     - +0.0094
-     - 6.594
+     - 7.909
+     - 7.927
+     - +0.0097
+     - 6.585
 
-The three rows carry the ``at`` table of the on-resistance row, so they hold at the corners and at both crossings. The first three columns come from the spec check of ``signoff run signoff/chopamp.toml`` on the extracted netlists, and the last from ``signoff sim signoff/chopamp.toml phases --schematic``. ``high_diff_pct`` is the magnitude of ``high_diff_signed_pct``. Over all 27 runs of the spec check, the gap ran from 4.305 ns at ff_cold to 10.830 ns at ss_hot, and ph1 was the longer phase at every point, by 0.0057 % to 0.0158 % of the period. The wiring of the extracted cells lengthens the gap by about 20 %. The gap is 2.3 ns above its floor at ff_cold and 9.2 ns below its ceiling at ss_hot, and the balance is six times inside its limit.
+The three rows carry the ``at`` table of the on-resistance row, so they hold at the corners and at both crossings. The first three columns come from the spec check of ``signoff run signoff/chopamp.toml`` on the extracted netlists, and the last from ``signoff sim signoff/chopamp.toml phases --schematic``. ``high_diff_pct`` is the magnitude of ``high_diff_signed_pct``. Over all 27 runs of the spec check, the gap ran from 4.295 ns at ff_cold to 10.830 ns at ss_hot, and ph1 was the longer phase at every point, by 0.0055 % to 0.0160 % of the period. The wiring of the extracted cells lengthens the gap by about 20 %. The gap is 2.3 ns above its floor at ff_cold and 9.2 ns below its ceiling at ss_hot, and the balance is six times inside its limit.
 
-A phases run takes about 45 s of one core with the 100 ps step, against about 80 s with 50 ps, and its 27 runs take most of CI's time.
+A phases run takes about 48 s of one core with the 100 ps step, against about 80 s with 50 ps. Its 27 runs took 643 s of the 910 s that ``.ci/run`` took on two cores, so they take most of CI's time.
 
 The planted fault ``one_sided_chopper`` (``tests/faults/one_sided_chopper.patch``) ties input a of ``xnand2`` to vss in the schematic and the layout, which holds ph2 low and ph2b high. On a copy with the patch applied, drc and lvs of ``clkgen`` and ``chopper`` passed, and ``signoff sim`` of the phases bench at tt on the extracted netlists stopped with "ph2 never switches through vdd/2". The fault stays open until the gain bench can catch it through the gain row (review case S1).
 

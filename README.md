@@ -15,7 +15,7 @@ You need a machine with the sky130A kit under `$PDK_ROOT`, and Magic, xschem, ng
 
 `signoff` is a tool that the project needs. It runs the kit's DRC decks, LVS and extraction on every cell listed in `signoff/chopamp.toml`, holds the testbench figures against the specification in `signoff/chopamp.limits.toml`, and plants the listed faults. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row.
 
-CI runs `.ci/run` on a fresh clone with an empty HOME. It runs `make` and `make test`, and prints `signoff/pending`.
+CI runs `.ci/run` on a fresh clone with an empty HOME. It runs `make` and `make test`, and prints `signoff/pending`. A run of `.ci/run` on a fresh clone of this release, pinned to two cores with `taskset -c 0,1`, took 910 s, of which the spec check's 27 phases runs took 643 s.
 
 ## Cells
 
@@ -54,13 +54,13 @@ The testbenches are xschem schematics in `xschem/tb/`. `make` netlists each into
 
 | Bench | What it does | Row | Limit | Worst figure |
 | --- | --- | --- | --- | --- |
-| phases | runs `clkgen` with two choppers as its load and a 625 kHz clock of exact 50 % duty, and measures the phases with the post script `python3 -m tutbrick.bench.phases`, which also prints the balance with its sign (ph1 minus ph2) as `high_diff_signed_pct` | clkgen_gap | 2 ns to 20 ns | 4.305 ns at ff_cold |
+| phases | runs `clkgen` with two choppers as its load and a 625 kHz clock of exact 50 % duty, and measures the phases with the post script `python3 -m tutbrick.bench.phases`, which also prints the balance with its sign (ph1 minus ph2) as `high_diff_signed_pct` | clkgen_gap | 2 ns to 20 ns | 4.295 ns at ff_cold |
 | | | clkgen_gap_max | at most 20 ns | 10.830 ns at ss_hot |
-| | | clkgen_balance | at most 0.1 % of the period | 0.0158 % at ss_hot |
+| | | clkgen_balance | at most 0.1 % of the period | 0.0160 % at ss_hot |
 | ron | holds two choppers in static phases and puts 10 mV across each closed switch at vdd/2 | chopper_ron | at most 3 kOhm | 2.337 kOhm at ss, 1.6 V, -40 C |
 | injection | measures the charge that each device of one chopper switch puts into the summing node at turn-off and turn-on. No row names it, so `signoff run` leaves it out, and `signoff sim signoff/chopamp.toml injection --corner tt` runs it | none | none | -5.13 fC (nfet) and +2.69 fC (pfet) at turn-off, at tt |
 
-The phases bench runs at 27 points, about 45 s of one core each, and takes most of the time of `signoff run`.
+The phases bench runs at 27 points, about 48 s of one core each, and takes most of the time of `signoff run`.
 
 ## Layout check
 
