@@ -37,7 +37,7 @@ class Cell:
         return xschem.symbol(self.pins, "tutbrick.cells")
 
 
-def in_ring(name, primitive, kind, gap=RING_GAP, dropped=()):
+def in_ring(name, primitive, kind, gap=RING_GAP, dropped=(), width=RING_WIDTH):
     """A primitive inside a guard ring, its dummy ties run out to the ring.
 
     Labels named in dropped are left out, because their nets join the ring's.
@@ -47,7 +47,7 @@ def in_ring(name, primitive, kind, gap=RING_GAP, dropped=()):
     shapes.add(primitive.shapes, labels=False)
     shapes.labels += [label for label in primitive.shapes.labels if label.text not in dropped]
     inner = primitive.shapes.bbox().grown(gap)
-    ring = GuardRing(name=f"{name}_ring", kind=kind, inner=inner, width=RING_WIDTH)
+    ring = GuardRing(name=f"{name}_ring", kind=kind, inner=inner, width=width)
     shapes.add(ring.shapes)
 
     # tie the dummies to the ring in metal 1
@@ -71,10 +71,6 @@ def pair_in_ring(name, pair, kind):
 
 def device_in_ring(name, device, ring_width=RING_WIDTH):
     """One MOSFET inside a guard ring of its polarity, its bulk on the ring's net."""
-    kind = "ptap" if device.polarity == "n" else "ntap"
-    inner = device.shapes.bbox().grown(RING_GAP)
-    ring = GuardRing(name=f"{name}_ring", kind=kind, inner=inner, width=ring_width)
-
     # A wider ring sets its contacts further out, so it lowers the widest finger.
     widest = mosfet.w_max(ring_width)
     if device.w > widest:
@@ -83,9 +79,8 @@ def device_in_ring(name, device, ring_width=RING_WIDTH):
             f"legal: up to {widest / 1000:.3f} um, so that the ring's taps reach every diffusion point within "
             f"15 um ({LATCHUP_RULE[device.polarity]})")
 
-    shapes = Shapes()
-    shapes.add(device.shapes)
-    shapes.add(ring.shapes)
+    kind = "ptap" if device.polarity == "n" else "ntap"
+    shapes, ring, _ = in_ring(name, device, kind, width=ring_width)
     pins = ("d", "g", "s", ring.net)
     nets = {"d": "d", "g": "g", "s": "s", "b": ring.net}
     return Cell(name, pins, shapes, blocks=[("x1", device, nets)], primitives=[device, ring])

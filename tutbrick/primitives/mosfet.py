@@ -53,6 +53,7 @@ class Mosfet(Primitive):
     fingers: int = 1
 
     pins = ("d", "g", "s", "b")
+    ties = ()  # no dummies to run out to a ring
 
     def __post_init__(self):
         check_name("name", self.name)
