@@ -45,7 +45,7 @@ Schematics
 
 ``tutbrick/blocks/ota.py`` builds the OTA from the primitives, one primitive for each device group of ``design/chopamp.toml``, and ``tutbrick/blocks/chopamp.py`` places it in the block with the cells it needs. The file gives every length in nm, a finger's width as w, and one side of a pair. ``make`` reads it on every build and writes both schematics and symbols into ``build/xschem``, then netlists them with xschem into ``build/netlist/ota.spice`` and ``build/netlist/chopamp.spice``. The chopper takes its switch from the file's ``[chopper]`` table and the ladder its unit from ``[ladder]``. A missing or garbled entry stops the build with a message that names its key, and a size that a primitive refuses is reported with the name of its table.
 
-A pair is drawn with the common-centroid pair primitive when its size fits that primitive, which takes fingers in multiples of four, each at least 1.5 um wide. A smaller pair is built as two single MOSFETs of the file's width, length and finger count, and the build prints a note. With the current file this applies to ``cmfb1_sense`` (one 3.5 um finger a side) and ``cmfb2_pair`` (two 2 um fingers a side). The level-shift resistor ``shift`` is split into two equal halves in series, because the ladder primitive takes its groups in twin pairs only.
+A pair is drawn with the common-centroid pair primitive when its size fits that primitive, which takes fingers in multiples of four, each at least 1.5 um wide. A smaller pair is built as two single MOSFETs of the file's width, length and finger count, and the build prints a note. With the current file this applies to ``cmfb1_sense`` alone (one 3 um finger a side), which is therefore not a common-centroid pair. The level-shift resistor ``shift`` is split into two equal halves in series, because the ladder primitive takes its groups in twin pairs only.
 
 .. list-table:: OTA ports
    :header-rows: 1
@@ -98,14 +98,14 @@ Each common-mode loop is open inside ``ota``, so that a testbench can cut it, an
 Gain network
 ------------
 
-Rin and Rf of both sides are one ladder of 10 kOhm res_high_po units (``ladder``). rin_a and rin_b are four units each, drawn as two strings of two in parallel, which equals one unit, and rf_a and rf_b are ten units in series. The ratio Rf/Rin then depends only on the matching of units, and each Rin averages four of them. Every group holds an even number of units and the row is a mirror image about its centre, so rin_a, rin_b, rf_a and rf_b share the row's centroid exactly. The layout check proves this for all four groups together, in the area ratio 4:4:10:10, and ``make`` reported a worst centroid offset of 0.000 nm in ``build/check/ladder.txt``. Every unit is a device of its own, and the netlist written by ``signoff extract signoff/chopamp.toml ladder`` holds 32 res_high_po devices (28 units and 4 dummies), with rf_a as ten devices of L = 42.35 um (423.5 um in all).
+Rin and Rf of both sides are one ladder of 10 kOhm res_high_po units (``ladder``). rin_a and rin_b are four units each, drawn as two strings of two in parallel, which equals one unit, and rf_a and rf_b are ten units in series. The ratio Rf/Rin then depends only on the matching of units, and each Rin averages four of them. Every group holds an even number of units and the row is a mirror image about its centre, so rin_a, rin_b, rf_a and rf_b share the row's centroid exactly. The layout check proves this for all four groups together, in the area ratio 4:4:10:10, and ``make`` reported a worst centroid offset of 0.000 nm in ``build/check/ladder.txt``. Every unit is a device of its own, and the netlist written by ``signoff extract signoff/chopamp.toml ladder`` holds 32 res_high_po devices (28 units and 4 dummies) of L = 42.215 um, with rf_a as ten of them (422.15 um in all). The unit's drawn body is 1.41 um x 42.055 um, the size that the sizing code sets for 10 kOhm at tt.
 
-The planted fault ``shortened_rf_segment`` straps the two heads of one rf_a unit in metal 1. On a copy of the sources with the patch applied, ``make`` and then ``signoff extract signoff/chopamp.toml ladder`` stopped on a mismatch. The extraction read rf_a, with its series units merged, as 381.15 um of res_high_po against 423.5 um in the schematic, so the strap shorts exactly one of the ten units. ``signoff run signoff/chopamp.toml --only lvs`` on that copy fails ``ladder`` with the same figures. The fault is held against the gain row, so it stays open until the block is drawn and the gain bench runs on its layout.
+The planted fault ``shortened_rf_segment`` straps the two heads of one rf_a unit in metal 1. With the earlier unit of 1.41 um x 42.19 um, on a copy of the sources with the patch applied, ``make`` and then ``signoff extract signoff/chopamp.toml ladder`` stopped on a mismatch. The extraction read rf_a, with its series units merged, as 381.15 um of res_high_po against 423.5 um in the schematic, so the strap shorts exactly one of the ten units. ``signoff run signoff/chopamp.toml --only lvs`` on that copy fails ``ladder`` with the same figures. The fault is held against the gain row, so it stays open until the block is drawn and the gain bench runs on its layout.
 
 Choppers
 --------
 
-Each chopper (``chopper``) is four transmission gates in one row. S1 joins ``ia`` to ``oa`` and S2 joins ``ib`` to ``ob``, both closed by ``ph1`` and ``ph1b``. S3 joins ``ia`` to ``ob`` and S4 joins ``ib`` to ``oa``, both closed by ``ph2`` and ``ph2b``. The row runs S1 S3 S4 S2 and its right half is the mirror image of its left half, so ``ia`` and ``ib`` see the same switches and mirror-image wiring. Each switch is an nfet_01v8_lvt of two 3.75 um fingers at 0.15 um and a pfet_01v8_lvt of two 2.5 um fingers at 0.35 um, with 1.13 um2 and 1.75 um2 of gate. The sizing code will take the size over from noise, charge injection and the on-resistance row below.
+Each chopper (``chopper``) is four transmission gates in one row. S1 joins ``ia`` to ``oa`` and S2 joins ``ib`` to ``ob``, both closed by ``ph1`` and ``ph1b``. S3 joins ``ia`` to ``ob`` and S4 joins ``ib`` to ``oa``, both closed by ``ph2`` and ``ph2b``. The row runs S1 S3 S4 S2 and its right half is the mirror image of its left half, so ``ia`` and ``ib`` see the same switches and mirror-image wiring. Each switch is an nfet_01v8_lvt of two 3.75 um fingers at 0.15 um and a pfet_01v8_lvt of two 2.5 um fingers at 0.35 um, with 1.13 um2 and 1.75 um2 of gate. The sizing code (``doc/sizing.rst``) keeps this size: two nfet fingers are the fewest whose predicted on-resistance stays within 85 % of the row below at every point, 2.44 kOhm at ss, 1.6 V, -40 C, and it carries the switches' noise and charge injection in its noise and offset budgets.
 
 .. list-table::
    :header-rows: 1
@@ -392,84 +392,29 @@ The planted fault ``one_sided_chopper`` (``tests/faults/one_sided_chopper.patch`
 Testbenches
 -----------
 
-The testbenches live in ``xschem/tb/``, and ``make`` netlists each into a plain ngspice deck in ``build/bench/``, which ``signoff run`` simulates on the extracted netlists at every corner when a row names it. The ``phases``, ``ron`` and ``injection`` benches above are built, and ``injection`` runs only with ``signoff sim``. The block's ``gain``, ``ac`` and ``noise`` benches below are built too. The fft, chop, psrr and cmrr benches are not, and their rows stand in ``signoff/pending``. The chop bench must drive ``clk`` at 49.5 % duty, the edge of the port's range, so that the offset row includes the clock's share (review case S2).
+The testbenches live in ``xschem/tb/``, and ``make`` netlists each into a plain ngspice deck in ``build/bench/``, which ``signoff run`` simulates on the extracted netlists at every corner when a row names it. The ``phases``, ``ron`` and ``injection`` benches above are built, and ``injection`` runs only with ``signoff sim``, since no row names it. The block's ``gain``, ``ac``, ``noise`` and ``stability`` benches below are built too. The fft, chop, psrr and cmrr benches are not, and their rows stand in ``signoff/pending``. The chop bench must drive ``clk`` at 49.5 % duty, the edge of the port's range, so that the offset row includes the clock's share (review case S2).
+
+The four block benches feed ``chopamp`` (or, for ``stability``, the same instances) from ``{vdd}``, hold ``vcm`` at vdd/2, push 10 uA from the supply into ``ibias`` and load the outputs with 2 pF between ``outp`` and ``outn``.
+
+Schematic rows
+~~~~~~~~~~~~~~
+
+Until the OTA and the block are drawn, there is no extracted netlist for these benches, and their rows stand in ``signoff/pending``. ``signoff help spec`` says that ``signoff run`` then holds the schematic to each row in an item ROW/schematic, but ``signoff run`` makes no such item: its spec check reports each row as an error for the missing GDS and nothing more. Each ROW/schematic item therefore has its own pending row, whose reason starts with ``tool:``, and ``make test`` holds the rows on the schematic in its place:
+
+.. code-block:: text
+
+   signoff sim signoff/chopamp.toml gain ac noise stability --schematic -j 2 --out build/schematic
+   python3 -m tutbrick.check.schematic_rows --config signoff/chopamp.toml \
+       --output build/log/schematic_rows.log --benches gain ac noise stability
+
+``signoff sim`` judges each row and prints ``row NAME, met on the schematic`` or ``missed on the schematic``. The check reads those lines and fails when a row that names one of the four benches is missed, not printed, printed twice or unreadable, and it cannot run (exit code 2) when the config or the output cannot be read. It writes ``build/check/schematic_rows.txt``. The four benches take about 20 s of two cores at the three corners and the six crossing points.
 
 Gain, bandwidth and noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The three benches feed ``chopamp`` from ``{vdd}``, hold ``vcm`` at vdd/2, push 10 uA from the supply into ``ibias`` and load the outputs with 2 pF between ``outp`` and ``outn``. Each prints the supply current at its operating point, reference included, as ``idd_ua``.
-The testbenches live in ``xschem/tb/``, and ``make`` netlists each into a plain ngspice deck in ``build/bench/``, which ``signoff run`` simulates on the extracted netlists at every corner when a row names it. The ``phases``, ``ron`` and ``injection`` benches above are built, and ``injection`` runs only with ``signoff sim``. The block's ``gain``, ``ac`` and ``noise`` benches below are built too. The fft, chop, psrr and cmrr benches are not, and their rows stand in ``signoff/pending``. The chop bench must drive ``clk`` at 49.5 % duty, the edge of the port's range, so that the offset row includes the clock's share (review case S2).
-
-Gain, bandwidth and noise
-~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The three benches feed ``chopamp`` from ``{vdd}``, hold ``vcm`` at vdd/2, push 10 uA from the supply into ``ibias`` and load the outputs with 2 pF between ``outp`` and ``outn``. Each prints the supply current at its operating point, reference included, as ``idd_ua``.
-
-Stability
-~~~~~~~~~
-
-The ``stability`` bench (``xschem/tb/stability.sch``) rebuilds the block from the same instances as the ``chopamp`` schematic, with the 2 pF load between outp and outn, vcm and both inputs at vdd/2 and 10 uA into ibias. ``python3 -m tutbrick.blocks.chopamp stability-bench`` writes it from the same Python description as the block, and ``tests/test_stability.py`` fails when the committed file differs from what the generator writes, so you must rerun the generator after you change the block's wiring.
-
-The bench cuts one loop at a time, with the other loops closed, and measures its loop gain T by Tian's method. Each cut has a 0 V source in series and an idle current source into its driving side. A voltage run drives 1 V through the series source and gives Tv = -v(driving)/v(driven). A current run drives 1 A into the driving side and gives Ti = 1/iz - 1, where iz is the current through the cut towards the driven side. The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2), positive at DC for a negative loop. The differential loop is cut at both outputs and driven in opposite signs.
-The testbenches live in ``xschem/tb/``, and ``make`` netlists each into a plain ngspice deck in ``build/bench/``, which ``signoff run`` simulates on the extracted netlists at every corner when a row names it. The ``phases``, ``ron`` and ``injection`` benches above and the ``stability`` bench below are built, and ``injection`` and ``stability`` run only with ``signoff sim``, since no row names them. The block's gain, ac, noise, fft, chop, psrr and cmrr benches are not, and their rows stand in ``signoff/pending``. Two rules for them come from the second review of the plan (``doc/design_review.rst``, S1 and S2):
-
-* The gain bench measures phase 2 from a step. With clk high it steps the differential input, takes the phase-2 gain as the output change over the input change, and reports as ``gain_db`` the phase value farthest from 20 dB. A phase whose switches never close then holds its phase-1 output and reads a gain near zero, instead of the 20 dB that a static input would show.
-* The chop bench drives ``clk`` at 49.5 % duty, the edge of the port's range, so that the offset row includes the clock's share.
-
-Stability
-~~~~~~~~~
-
-The ``stability`` bench (``xschem/tb/stability.sch``) rebuilds the block from the same instances as the ``chopamp`` schematic, with the 2 pF load between outp and outn, vcm and both inputs at vdd/2 and 10 uA into ibias. ``python3 -m tutbrick.blocks.chopamp stability-bench`` writes it from the same Python description as the block, and ``tests/test_stability.py`` fails when the committed file differs from what the generator writes, so you must rerun the generator after you change the block's wiring.
-
-The bench cuts one loop at a time, with the other loops closed, and measures its loop gain T by Tian's method. Each cut has a 0 V source in series and an idle current source into its driving side. A voltage run drives 1 V through the series source and gives Tv = -v(driving)/v(driven). A current run drives 1 A into the driving side and gives Ti = 1/iz - 1, where iz is the current through the cut towards the driven side. The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2), positive at DC for a negative loop. The differential loop is cut at both outputs and driven in opposite signs.
 
 .. list-table::
    :header-rows: 1
 
-   * - Loop
-     - Driving side
-     - Driven side
-   * - dm
-     - outp and outn of the OTA, with the load
-     - the Rf ends fbp (rf_b) and fbn (rf_a)
-   * - cm1
-     - cm1o
-     - cm1i
-   * - cm2
-     - cm2o
-     - cm2i
-
-Each loop runs with clk held low (phase 1) and high (phase 2), which makes 12 AC runs from 1 Hz to 10 GHz at 20 points a decade in one ngspice run. For each loop and phase the bench prints the unity-gain frequency (``ugf_dm_ph1_hz``), the phase margin (``pm_dm_ph1_deg``, and again as ``pm_dm_deg``), the loop gain at 1 Hz (``t0_dm_ph1_db``) and its sign from the real part of T there (``t0_dm_ph1_sign``, +1 for a negative loop). The margin is taken where the gain first falls through one, and printed again where it last falls through one when that is a later crossing. At tt and ss_hot, a run at 200 points a decade moved no margin by more than 0.1 degrees. No row names the bench yet.
-
-``signoff sim signoff/chopamp.toml stability --schematic`` read these figures on the schematics. The phases read the same to every printed digit, because the schematic is exactly symmetric.
-
-.. list-table:: Loop gains, schematic, both phases
-   :header-rows: 1
-
-   * - Point
-     - dm: PM, UGF, T0
-     - cm1: PM, UGF, T0
-     - cm2: PM, UGF, T0
-   * - tt (1.8 V, 27 C)
-     - 52.5 deg, 5.93 MHz, 62.6 dB
-     - 108.8 deg, 13.6 MHz, 70.1 dB
-     - 113.7 deg, 48.1 MHz, 27.2 dB
-   * - ss_hot (ss, 1.6 V, 125 C)
-     - 56.7 deg, 4.46 MHz, 59.1 dB
-     - 114.4 deg, 11.0 MHz, 60.7 dB, sign -1
-     - 117.5 deg, 39.3 MHz, 25.6 dB
-   * - ff_cold (ff, 1.95 V, -40 C)
-     - 48.1 deg, 7.57 MHz, 63.0 dB
-     - 103.1 deg, 16.8 MHz, 63.0 dB
-     - 108.6 deg, 62.7 MHz, 28.0 dB
-   * - ss, 1.6 V, -40 C
-     - 56.3 deg, 5.91 MHz, 63.0 dB
-     - 115.6 deg, 15.2 MHz, 56.1 dB, sign -1
-     - 97.3 deg, 64.5 MHz, 28.9 dB
-
-Every sign is +1 except where the table says otherwise. The differential loop's margin is below the sizing budget's 60 degrees at tt and lowest at ff_cold.
-
-At ss_hot and at ss, 1.6 V and -40 C the stage-1 common-mode cut reads a positive DC loop gain. A copy of the bench's deck at ss_hot with ga and gb held by sources at their operating point, which removes the common-mode path from the outputs through Rf to the input pair, read that sign as +1 at 52.6 dB. The cut therefore also sees a second common-mode loop (stage 1, stage 2, Rf and the input pair with its tail), which is positive and has a gain above one while cm1 is open, and the stage-1 CMFB holds it. In a transient of the same deck at ss_hot, a 2 uA common-mode current pulse of 200 ns into o1a and o1b moved the stage-1 common mode by 12 mV, and it had returned to its operating point 4 us later.
    * - Bench
      - Stimulus
      - Figures
@@ -482,6 +427,8 @@ At ss_hot and at ss, 1.6 V and -40 C the stage-1 common-mode cut reads a positiv
    * - ``noise`` (``xschem/tb/noise.sch``)
      - ``clk`` low, one source ``vd`` driving ``inp`` and ``inn`` about ``vcm`` through two noiseless controlled sources of gain 0.5 and -0.5
      - ``vn_nv`` at 100 kHz, and ``vn_10khz_nv`` and ``vn_1mhz_nv``, in nV/rtHz referred to ``vd``
+
+Each bench also prints the supply current at its operating point, reference included, as ``idd_ua``.
 
 The gain bench measures phase 2 from a step (review case S1). A phase whose switches never close holds its output, so a static input would still read 20 dB in that phase. The bench starts from the operating point with ``clk`` low and -5 mV at the input, and runs one transient through these events, each followed by 1 us of settling.
 
@@ -501,10 +448,154 @@ The gain bench measures phase 2 from a step (review case S1). A phase whose swit
 
 Each phase's gain is the change of ``outp - outn`` over the change of ``inp - inn`` across that phase's step, both read just before the step and at the end of the settling. A gain below 1e-3 is read as 1e-3 (-60 dB), so an open phase, whose output barely moves or moves the wrong way, reads -60 dB rather than the log of zero or of a negative number. The maximum time step is 20 ns.
 
-The rows ``gain_crossings``, ``bandwidth_crossings`` and ``noise_crossings`` hold the limits of the locked ``gain``, ``bandwidth`` and ``noise`` rows at the crossings, which the three corners do not reach. Their ``at`` table runs each corner at 1.6 V and at -40 C and 125 C, six points in all, among them ss at 1.6 V and -40 C and ff at 1.6 V and 125 C. Until the block is drawn, ``signoff run`` holds its schematic to each row, and the rows stand in ``signoff/pending``.
+The rows ``gain_crossings``, ``bandwidth_crossings`` and ``noise_crossings`` hold the limits of the locked ``gain``, ``bandwidth`` and ``noise`` rows at the crossings, which the three corners do not reach. Their ``at`` table runs each corner at 1.6 V and at -40 C and 125 C, six points in all, among them ss at 1.6 V and -40 C and ff at 1.6 V and 125 C.
 
-The settling time, the time step and the frequency grid were checked with ``signoff sim signoff/chopamp.toml BENCH --schematic`` at tt, ss_hot and ff_cold and at both crossings, on a stand-in schematic of the block, built from a prototype OTA netlist with the ``chopper``, ``clkgen`` and ``ladder`` cells. The block itself was not available, so the checks must be repeated on it.
+``signoff sim signoff/chopamp.toml gain ac noise stability --schematic`` read the figures below on the schematics. The supply current is the ``ac`` bench's.
+
+.. list-table:: Gain, bandwidth, noise and supply current, schematic
+   :header-rows: 1
+
+   * - Point
+     - gain_db
+     - bw_hz
+     - peaking_db
+     - vn_nv
+     - idd_ua
+   * - tt (1.8 V, 27 C)
+     - 19.993
+     - 10.77 MHz
+     - 0.56
+     - 22.09
+     - 333.5
+   * - ss_hot (ss, 1.6 V, 125 C)
+     - 19.989
+     - 7.80 MHz
+     - 0.12
+     - 28.53
+     - 330.7
+   * - ff_cold (ff, 1.95 V, -40 C)
+     - 19.993
+     - 13.89 MHz
+     - 1.23
+     - 17.63
+     - 334.8
+   * - ss, 1.6 V, -40 C
+     - 19.993
+     - 10.78 MHz
+     - 0.08
+     - 20.97
+     - 323.1
+   * - ff, 1.6 V, 125 C
+     - 19.979
+     - 9.64 MHz
+     - 1.14
+     - 25.39
+     - 333.4
+   * - tt, 1.6 V, -40 C
+     - 19.993
+     - 11.92 MHz
+     - 0.43
+     - 19.34
+     - 321.5
+   * - tt, 1.6 V, 125 C
+     - 19.987
+     - 8.73 MHz
+     - 0.53
+     - 27.01
+     - 331.3
+   * - ff, 1.6 V, -40 C
+     - 19.992
+     - 13.08 MHz
+     - 1.12
+     - 17.96
+     - 319.8
+
+Both phases read the same gain at every point. The worst gain, 19.979 dB at ff, 1.6 V, 125 C, is 0.179 dB inside the lower limit of 19.8 dB. The worst bandwidth, 7.80 MHz at ss_hot, is 25 % above the 6.25 MHz limit, and the worst noise, 28.5 nV/rtHz at ss_hot, is 29 % below the 40 nV/rtHz limit. These are schematic figures, and the extracted block will read lower bandwidth.
+
+The settling time, the time step and the frequency grid were checked with ``signoff sim signoff/chopamp.toml BENCH --schematic`` at tt, ss_hot and ff_cold and at both crossings, on a stand-in schematic of the block, built from a prototype OTA netlist with the ``chopper``, ``clkgen`` and ``ladder`` cells. These checks have not been repeated on the block's own schematic.
 
 * A settling time of 2 us in place of 1 us changed no gain by more than 0.0001 dB, and a maximum step of 2 ns in place of 20 ns changed none at all at the printed precision. A 50 ns step moved the gain by up to 0.0002 dB, and a 200 ns step by up to 0.03 dB, so 20 ns keeps a margin.
 * 1000 points a decade in place of 100 moved ``bw_hz`` by at most 0.004 % and ``peaking_db`` by at most 0.0006 dB. 20 points a decade were still within 0.07 % on ``bw_hz``.
 * With the ``one_sided_chopper`` patch applied to a copy, the gain bench read ``gain_ph2_db = -60`` and ``gain_db = -60`` at all five points, while ``gain_ph1_db`` stayed within 0.01 dB of its clean value, and the run ended without a simulator error. A second copy that held ph1 low read -60 dB in phase 1 and 19.98 dB to 19.99 dB in phase 2, and ``gain_db`` again took the phase at -60 dB.
+
+Stability
+~~~~~~~~~
+
+The ``stability`` bench (``xschem/tb/stability.sch``) rebuilds the block from the same instances as the ``chopamp`` schematic, with vcm and both inputs at vdd/2. ``python3 -m tutbrick.blocks.chopamp stability-bench`` writes it from the same Python description as the block, and ``tests/test_stability.py`` fails when the committed file differs from what the generator writes, so you must rerun the generator after you change the block's wiring.
+
+The bench cuts one loop at a time, with the other loops closed, and measures its loop gain T by Tian's method. Each cut has a 0 V source in series and an idle current source into its driving side. A voltage run drives 1 V through the series source and gives Tv = -v(driving)/v(driven). A current run drives 1 A into the driving side and gives Ti = 1/iz - 1, where iz is the current through the cut towards the driven side. The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2), positive at DC for a negative loop. The differential loop is cut at both outputs and driven in opposite signs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - Driving side
+     - Driven side
+   * - dm
+     - outp and outn of the OTA, with the load
+     - the Rf ends fbp (rf_b) and fbn (rf_a)
+   * - cm1
+     - cm1o
+     - cm1i
+   * - cm2
+     - cm2o
+     - cm2i
+
+Each loop runs with clk held low (phase 1) and high (phase 2), which makes 12 AC runs from 1 Hz to 10 GHz at 20 points a decade in one ngspice run. For each loop and phase the bench prints the unity-gain frequency (``ugf_dm_ph1_hz``), the phase margin (``pm_dm_ph1_deg``, and again as ``pm_dm_deg``), the loop gain at 1 Hz (``t0_dm_ph1_db``) and its sign from the real part of T there (``t0_dm_ph1_sign``, +1 for a negative loop, and again as ``t0_dm_sign``). The margin is taken where the gain first falls through one, and printed again where it last falls through one when that is a later crossing. It also prints the DC gain from the input pair's gates to the stage-1 outputs (``a1_db``) and to the outputs (``a0_db``), with the loops closed. At tt and ss_hot, a run at 200 points a decade moved no margin by more than 0.1 degrees.
+
+The rows ``stability_dm``, ``stability_cm1`` and ``stability_cm2`` hold each phase margin to at least 45 degrees, and ``loop_sign_dm`` holds the differential loop negative at DC (review finding R1), at the three corners. The rows with ``_crossings`` hold the same at the six points of the crossings. Their ``cell`` is ``ota``, the cell whose layout the rows wait for.
+
+The same ``signoff sim`` run read these figures on the schematics. Both phases read the same to every printed digit, because the schematic is exactly symmetric.
+
+.. list-table:: Loop gains, schematic, both phases
+   :header-rows: 1
+
+   * - Point
+     - dm: PM, UGF, T0
+     - cm1: PM, UGF, T0
+     - cm2: PM, UGF, T0
+     - A1, A0
+   * - tt (1.8 V, 27 C)
+     - 56.5 deg, 6.25 MHz, 61.9 dB
+     - 111.4 deg, 21.1 MHz, 65.3 dB
+     - 85.1 deg, 70.2 MHz, 28.4 dB
+     - 62.3 dB, 86.1 dB
+   * - ss_hot (ss, 1.6 V, 125 C)
+     - 61.1 deg, 4.60 MHz, 58.5 dB
+     - 116.1 deg, 17.6 MHz, 65.5 dB, sign -1
+     - 89.8 deg, 57.1 MHz, 26.4 dB
+     - 60.1 dB, 82.2 dB
+   * - ff_cold (ff, 1.95 V, -40 C)
+     - 51.5 deg, 8.01 MHz, 62.5 dB
+     - 106.5 deg, 24.2 MHz, 61.0 dB
+     - 82.6 deg, 84.6 MHz, 29.2 dB
+     - 62.7 dB, 87.0 dB
+   * - ss, 1.6 V, -40 C
+     - 61.6 deg, 6.29 MHz, 62.3 dB
+     - 112.4 deg, 31.4 MHz, 58.9 dB, sign -1
+     - 72.6 deg, 78.5 MHz, 29.9 dB
+     - 61.4 dB, 86.2 dB
+   * - ff, 1.6 V, 125 C
+     - 52.1 deg, 5.50 MHz, 52.8 dB
+     - 106.3 deg, 15.1 MHz, 51.8 dB
+     - 99.4 deg, 60.5 MHz, 25.0 dB
+     - 56.0 dB, 76.9 dB
+   * - tt, 1.6 V, -40 C
+     - 57.5 deg, 6.92 MHz, 62.4 dB
+     - 112.6 deg, 25.6 MHz, 64.6 dB, sign -1
+     - 79.3 deg, 78.2 MHz, 29.1 dB
+     - 62.2 dB, 86.5 dB
+   * - tt, 1.6 V, 125 C
+     - 56.7 deg, 5.04 MHz, 56.9 dB
+     - 112.4 deg, 16.1 MHz, 66.6 dB
+     - 95.1 deg, 57.9 MHz, 25.7 dB
+     - 59.1 dB, 80.7 dB
+   * - ff, 1.6 V, -40 C
+     - 52.2 deg, 7.54 MHz, 61.3 dB
+     - 107.3 deg, 21.7 MHz, 75.4 dB, sign -1
+     - 86.7 deg, 79.2 MHz, 28.1 dB
+     - 62.1 dB, 85.6 dB
+
+Every sign is +1 except where the table says otherwise, and the differential loop is negative at every point. The lowest margins are 51.5 degrees (differential, ff_cold), 106.3 degrees (stage-1 common mode, ff, 1.6 V, 125 C) and 72.6 degrees (output common mode, ss, 1.6 V, -40 C), all above the 45 degree floor. The differential margin is below the sizing's 60 degree target at tt and at every ff and tt point.
+
+At ss_hot and at every -40 C point with 1.6 V, the stage-1 common-mode cut reads a negative real part of T at 1 Hz. A copy of the bench's deck at ss_hot with ga and gb held by sources at their operating point, which removes the common-mode path from the outputs through Rf to the input pair, read that sign as +1 at 52.6 dB. The cut therefore also sees a second common-mode loop (stage 1, stage 2, Rf and the input pair with its tail), which is positive and has a gain above one while cm1 is open, and the stage-1 CMFB holds it. In a transient of the same deck at ss_hot, a 2 uA common-mode current pulse of 200 ns into o1a and o1b moved the stage-1 common mode by 12 mV, and it had returned to its operating point 4 us later. These two runs were made on an earlier sizing of this schematic and have not been repeated on this one. No row holds the sign of the common-mode loops, and the extracted block must be checked the same way.

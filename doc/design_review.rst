@@ -106,22 +106,22 @@ The plan of the chopamp block was reviewed before any design work. The first rev
      - serious
      - A split stage-1 load with cross-coupled halves gave A1 near 30 dB, A0 near 54 dB against the 67 dB floor, a gain of 19.81 dB and a residual offset near 580 uV in a schematic probe at tt with 30 mismatch samples.
      - The first stage is a telescopic cascode, and a stage-1 CMFB holds its common mode at the gate voltage of stage-2 replicas. Its pfet cascode margin is printed at every point.
-     - the sizing code's headroom and offset tables (``doc/sizing.rst``); the stability bench's ``a1_db`` and ``a0_db`` on the schematic (A1 at least 56.2 dB and A0 at least 76.4 dB at the five points of ``signoff run``); the gain, bandwidth, noise and stability rows on the schematic; planned: the OTA's open-loop rows and the offset row
+     - the sizing code's headroom and offset tables (``doc/sizing.rst``); the stability bench's ``a1_db`` and ``a0_db`` on the schematic (A1 at least 56.0 dB and A0 at least 76.9 dB at the three corners and six crossing points that ``make schematic-rows`` runs); the gain, bandwidth, noise and stability rows on the schematic; planned: the OTA's open-loop rows and the offset row
    * - F6
      - serious
      - The stage-1 output sits at VDD minus the stage-2 source-gate voltage, which is smallest at ff, 1.6 V, 125 C. With a stage 2 at W/L 80 the pfet load stack ran out of room there, and A1 fell to 38 dB and A0 to 61 dB.
-     - ff, 1.6 V, 125 C is a sizing point, and the sizing code picks the stage-2 width from the worst stack margin and the worst phase margin at the points that bound them. It chose W/L 10.5 (three fingers of 3.5 um at 1 um).
-     - the sizing code's headroom table (worst stack margin 1.36 at the bounding points); the ``*_crossings`` rows at ff, 1.6 V, 125 C, where the stability bench read A1 56.2 dB and A0 76.4 dB on the schematic
+     - ff, 1.6 V, 125 C is a sizing point, and the sizing code picks the stage-2 width from the worst stack margin and the worst phase margin at the points that bound them. It chose W/L 12 (four fingers of 3.0 um at 1 um).
+     - the sizing code's headroom table (worst stack margin 1.33 at the bounding points); the ``*_crossings`` rows at ff, 1.6 V, 125 C, where the stability bench read A1 56.0 dB and A0 76.9 dB on the schematic
    * - F7
      - serious
      - A plain cascoded mirror cannot bias the telescopic stage. The pfet cascode gets about 0.1 V against a 0.27 V saturation voltage at tt, and a vss-referred nfet cascode gate sits near 1.56 V at ss, 1.6 V, -40 C, where it must lie between 1.1 V and 1.3 V.
      - The pfet cascode gate comes from a low-voltage replica of the load stack (a triode copy of the load under a diode copy of the cascode), and the nfet cascode gate sits a fixed resistor drop above ``vcm``. Both margins are printed at every point.
-     - the sizing code's headroom table, which puts the nfet cascode gate at 1.09 V to 1.24 V over the seven points and the pfet cascode margin at 1.5 or more with the common-mode error taken off
+     - the sizing code's headroom table, which puts the nfet cascode gate at 1.06 V to 1.21 V over the seven points and the pfet cascode margin at 1.33 or more with the common-mode error taken off
    * - F8
      - minor
      - The replica's mismatch and the stage-1 CMFB's offset move the stage-1 common mode by about 20 mV to 35 mV at 3 sigma, and the stage-2 current by about 14 %.
      - The sizing code puts the 3 sigma common-mode error into the headroom table (the cascode margins with the error taken off) and prints the stage-2 current shift it gives.
-     - the sizing code's node table: 21 mV at 3 sigma at every point, and a stage-2 current shift of 8 % to 11 %
+     - the sizing code's node table: 22.2 mV to 22.5 mV at 3 sigma at every point, and a stage-2 current shift of 9.1 % to 13.1 %
    * - F9
      - minor
      - The tail node at ss, 1.6 V, -40 C is near 0.2 V, not 0.3 V, which leaves 75 mV to 135 mV for the tail.

@@ -6,6 +6,7 @@ import math
 import pytest
 
 from tutbrick.sizing import design, model
+from tutbrick.sizing.evaluate import settle
 from tutbrick.sizing.lut import TableError
 
 ROWS = {"gain": {"min": 19.8, "max": 20.2}, "bandwidth": {"min": 6.25e6}, "noise": {"max": 40},
@@ -135,3 +136,13 @@ def test_solve_matches_a_known_system():
     vector = [sum(row[k] * answer[k] for k in range(3)) for row in matrix]
     for got, want in zip(model.solve(matrix, vector), answer):
         assert abs(got - want) < 1e-12
+
+
+def test_settle_that_does_not_converge_names_its_last_step():
+    # x -> -x never settles, and each step moves by 2 x 0.01 V = 20 mV
+    with pytest.raises(model.SizingError, match="20.000 mV a step"):
+        settle(lambda x: -x, 0.01)
+
+
+def test_settle_finds_a_fixed_point():
+    assert settle(lambda x: 0.5 * x + 0.3, 0.0) == pytest.approx(0.6, abs=1e-5)

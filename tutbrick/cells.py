@@ -108,8 +108,8 @@ def mirror_in_ring(name, mirror, kind):
 
 def mirror_cells():
     """The bias mirror and the mirror at its smallest legal sizes."""
-    # Provisional sizes for 10 uA per unit at about 0.2 V overdrive at tt;
-    # the sizing code sets the final values.
+    # A trial of the primitive at 10 uA per unit and about 0.2 V overdrive at tt; the OTA's
+    # own bias mirror takes its size from design/chopamp.toml.
     bias = Mirror(name="mirror_cm", flavour="nfet_01v8", w_mirror=2200, l_mirror=2000,
                   w_cascode=900, l_cascode=1000, ratios=(1, 2, 4), dummies=1)
     smallest = Mirror(name="mirror_min_cm", flavour="pfet_01v8", w_mirror=420, l_mirror=150,

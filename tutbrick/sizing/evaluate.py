@@ -28,12 +28,15 @@ GAMMA = 2 / 3
 def settle(function, start):
     """Iterate x = function(x) to a fixed point."""
     value = start
+    step = float("nan")
     for _ in range(FIXED_POINT_STEPS):
         new = function(value)
-        if abs(new - value) < 1e-6:
+        step = abs(new - value)
+        if step < 1e-6:
             return new
         value = new
-    raise SizingError(f"no operating point: the iteration still moves by {abs(new - value) * 1000:.3f} mV")
+    raise SizingError(f"no operating point: after {FIXED_POINT_STEPS} steps the iteration still moves by "
+                      f"{step * 1000:.3f} mV a step")
 
 
 def evaluate(design, devices, mismatch):
@@ -246,7 +249,9 @@ def evaluate(design, devices, mismatch):
     cm1_loop = []
     for f in FREQUENCIES:
         s = 2j * math.pi * f
-        z1 = 1 / (1 / r1 + s * (c1 + cc))
+        # Cc returns through Rz to the output, which the fast stage-2 CMFB holds, so Rz Cc
+        # puts a zero in the stage-1 common-mode impedance
+        z1 = 1 / (1 / r1 + s * c1 + 1 / (rz + 1 / (s * cc)))
         value = 2 * m_sense.gm * (m_cso.gm / (m_cs.gm + s * c_cs)) / (m_d1.gm + s * c_cm1) * m_pl.gm * z1
         cm1_loop.append(value)
     ugf_cm1, pm_cm1 = phase_margin(FREQUENCIES, cm1_loop)

@@ -2,7 +2,7 @@
 
 Tutbrick is a Python library of analog layout primitives for the SkyWater 130 nm process (sky130A). Each primitive paints its own geometry as a Magic Tcl script from the kit's rules, and writes an xschem symbol and a schematic built from the kit's sky130_fd_pr 1.8 V device symbols. The first block built from the primitives is `chopamp`, the gain-of-ten chopper-stabilised stage of the sensor PGA in "Design of High Accuracy Power Scalable MEMS Sensor Interface" (chapter 4).
 
-This release contains the common-centroid differential pair, the guard ring, the single MOSFET, the cascoded current mirror, the matched res_high_po ladder, the cap_mim_m3_1 array, the transmission gate and the logic gates (inverter and NAND2), twenty-four cells built from them for sign-off, among them the chopper and the non-overlapping clock generator, their three testbenches, and the project's own layout check. The two-stage OTA and the block itself have schematics built from the primitives at the sizes in `design/chopamp.toml`, and a stability testbench, but no layout yet. The rest of the block is listed as open in `signoff/pending`.
+This release contains the common-centroid differential pair, the guard ring, the single MOSFET, the cascoded current mirror, the matched res_high_po ladder, the cap_mim_m3_1 array, the transmission gate and the logic gates (inverter and NAND2), twenty-four cells built from them for sign-off, among them the chopper and the non-overlapping clock generator, their three testbenches, and the project's own layout check. The sizing code sizes the two-stage OTA, the chopper switch and the gain ladder from device tables that it sweeps with ngspice, and writes the sizes and its predicted figures to `design/chopamp.toml`. The OTA and the block have schematics built from the primitives at those sizes, and gain, ac, noise and stability testbenches that hold them to the specification on the schematic, but no layout yet. The rest of the block is listed as open in `signoff/pending`.
 
 ## Set-up
 
@@ -10,9 +10,11 @@ You need a machine with the sky130A kit under `$PDK_ROOT`, and Magic, xschem, ng
 
 | Command | What it does |
 | --- | --- |
-| `make` | writes every view from the Python sources, draws every layout with Magic (`build/gds/`), netlists every schematic with xschem (`build/netlist/`), netlists the testbenches into ngspice decks (`build/bench/`) and runs the layout check (`build/check/`) |
-| `make lut` | sweeps every transistor flavour of the sizing code at its gate lengths and seven operating points with ngspice, and writes the device tables (gm/Id look-up tables) and the res_high_po and MIM tables into `build/lut/`. `make all` does not run it yet |
-| `make test` | runs the unit tests, extracts the pairs with `signoff extract` and runs the symmetry check on them, then runs `signoff run signoff/chopamp.toml` on what `make` built, and fails when any of these fails |
+| `make` | sweeps the device tables and sizes the block when they are missing or out of date (`make lut` and `make sizing` below), writes every view from the Python sources, draws every layout with Magic (`build/gds/`), netlists every schematic with xschem (`build/netlist/`), netlists the testbenches into ngspice decks (`build/bench/`) and runs the layout check (`build/check/`) |
+| `make lut` | sweeps every transistor flavour of the sizing code at its gate lengths and seven operating points with ngspice, and writes the device tables (gm/Id look-up tables) and the res_high_po and MIM tables into `build/lut/` |
+| `make sizing` | sizes the block from the tables and the specification, and writes `build/sizing/chopamp.toml` and the report `build/sizing/report.txt` |
+| `make resize` | copies `build/sizing/chopamp.toml` over the committed `design/chopamp.toml`, which `signoff run` requires to equal the built one |
+| `make test` | runs the unit tests, extracts the pairs with `signoff extract` and runs the symmetry check on them, holds the gain, bandwidth, noise and stability rows on the schematics (`make schematic-rows`), then runs `signoff run signoff/chopamp.toml` on what `make` built, and fails when any of these fails |
 
 `signoff` is a tool that the project needs. It runs the kit's DRC decks, LVS and extraction on every cell listed in `signoff/chopamp.toml`, holds the testbench figures against the specification in `signoff/chopamp.limits.toml`, and plants the listed faults. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row.
 
@@ -31,15 +33,15 @@ CI runs `.ci/run` on a fresh clone with an empty HOME. It runs `make` and `make 
 | pair_abba_wmax | nfet_01v8 pair at the widest finger an ABBA row accepts (12 fingers of 26.09 um x 1 um per side), in a P+ ring, at the edge of LU.2 | da, db, ga, gb, s, vss |
 | pair_quad_wmax | pfet_01v8 pair at the widest finger a quad accepts (24 fingers of 13.045 um x 1 um per side), in an N+ ring, at the edge of LU.3 | da, db, ga, gb, s, vdd |
 | pair_odd_grid | nfet_01v8 quad, 28 fingers of 1.855 um x 0.195 um per side, three dummies at each row end, whose dummy groups are an odd number of grid steps wide, in a P+ ring | da, db, ga, gb, s, vss |
-| mirror | the block's bias mirror: nfet_01v8 cascoded mirror, 10 uA into iref, outputs 1:2 and 1:4 (ratios 1, 2, 4), mirror fingers 2.2 um x 2 um and cascode fingers 0.9 um x 1 um, two fingers a unit, one dummy at each row end, in a P+ ring. The sizes and ratios are provisional until the sizing code sets them | iref, out1, out2, gm, gc, vss |
+| mirror | a trial of the mirror primitive: nfet_01v8 cascoded mirror, 10 uA into iref, outputs 1:2 and 1:4 (ratios 1, 2, 4), mirror fingers 2.2 um x 2 um and cascode fingers 0.9 um x 1 um, two fingers a unit, one dummy at each row end, in a P+ ring. The OTA's own bias mirror takes its size from `design/chopamp.toml` | iref, out1, out2, gm, gc, vss |
 | mirror_min | mirror at the generator's smallest sizes: pfet_01v8, 0.42 um x 0.15 um fingers for both devices, ratios 1, 1 (each branch drawn as two units, since a centroid order holds only one odd count), one dummy, in an N+ ring | iref, out1, gm, gc, vdd |
-| ladder | the gain ladder: res_high_po units of 1.41 um x 42.19 um (10 kOhm at tt), rin_a and rin_b of four units as two strings of two (one unit's value), rf_a and rf_b of ten units in series, all four about one centroid, two dummies at each end, in a P+ ring. The unit size is provisional until the sizing code sets it | rin_a_p, rin_a_m, rin_b_p, rin_b_m, rf_a_p, rf_a_m, rf_b_p, rf_b_m, vss |
+| ladder | the gain ladder: res_high_po units of 1.41 um x 42.055 um (10 kOhm at tt, the unit that `design/chopamp.toml` gives), rin_a and rin_b of four units as two strings of two (one unit's value), rf_a and rf_b of ten units in series, all four about one centroid, two dummies at each end, in a P+ ring | rin_a_p, rin_a_m, rin_b_p, rin_b_m, rf_a_p, rf_a_m, rf_b_p, rf_b_m, vss |
 | ladder_min | ladder at the generator's smallest sizes: two res_high_po units of 0.35 um x 0.35 um, one dummy at each end, in a P+ ring | ra_p, ra_m, rb_p, rb_m, vss |
 | mimcap | two matched Miller capacitors ca and cb of 0.997 pF at tt, each four cap_mim_m3_1 units of 11 um x 11 um, AB over BA | ca_top, ca_bot, cb_top, cb_bot |
 | mimcap_min | MIM array at the generator's smallest sizes: one 2 um x 2 um unit in each of ca and cb | ca_top, ca_bot, cb_top, cb_bot |
 | tgate | a one-finger trial of the transmission gate: nfet_01v8_lvt 1 um x 0.15 um and pfet_01v8_lvt 2 um x 0.35 um, as a tapped cell with the vss rail at the bottom and the vdd rail at the top. It is not the chopper's switch, which needs two fingers or more | a, b, g, gb, vdd, vss |
 | tgate_min | transmission gate at the generator's smallest sizes: nfet_01v8 and pfet_01v8 of 0.42 um x 0.15 um, one finger | a, b, g, gb, vdd, vss |
-| chopper | four LVT transmission gates (nfet two fingers of 3.75 um x 0.15 um, pfet two fingers of 2.5 um x 0.35 um): ia to oa and ib to ob on ph1, ia to ob and ib to oa on ph2, in one row S1 S3 S4 S2 mirrored about its centre. The size meets the on-resistance row at ss, 1.6 V and -40 C, until the sizing code sets it | ia, ib, oa, ob, ph1, ph1b, ph2, ph2b, vdd, vss |
+| chopper | four LVT transmission gates (nfet two fingers of 3.75 um x 0.15 um, pfet two fingers of 2.5 um x 0.35 um): ia to oa and ib to ob on ph1, ia to ob and ib to oa on ph2, in one row S1 S3 S4 S2 mirrored about its centre, at the size that `design/chopamp.toml` gives | ia, ib, oa, ob, ph1, ph1b, ph2, ph2b, vdd, vss |
 | logic_inv | inverter of nfet_01v8 0.65 um and pfet_01v8 1.3 um at minimum L, in the 8.18 um logic frame | a, y, vdd, vss |
 | logic_nand2 | NAND2 of nfet_01v8 0.84 um and pfet_01v8 1 um at minimum L | a, b, y, vdd, vss |
 | clkgen | the non-overlapping clock generator: eleven logic gates in one routed row, the two halves mirrored about the input inverter, two 2.5 um long-gate delay inverters a side | clk, ph1, ph1b, ph2, ph2b, vdd, vss |
@@ -58,7 +60,7 @@ The chopper's switch size and the ladder's unit size also come from `design/chop
 
 ## Testbenches and rows
 
-The testbenches are xschem schematics in `xschem/tb/`. `make` netlists each into a plain ngspice deck in `build/bench/`, and `signoff run` simulates each bench that a row names on the extracted netlists, at tt, ss_hot and ff_cold and at the two crossings ss at 1.6 V and -40 C and ff at 1.6 V and 125 C. The rows' `at` table runs every combination of -40 C, 27 C and 125 C with 1.6 V, 1.8 V and 1.95 V at each corner, 27 runs of each bench, which covers those five points. The figures below come from the spec check of `signoff run signoff/chopamp.toml` on the cells of this release, and `doc/chopamp.rst` gives them at every corner and crossing.
+The testbenches are xschem schematics in `xschem/tb/`. `make` netlists each into a plain ngspice deck in `build/bench/`, and `signoff run` simulates each bench that a row names on the extracted netlists, at tt, ss_hot and ff_cold and at the two crossings ss at 1.6 V and -40 C and ff at 1.6 V and 125 C. The rows' `at` table runs every combination of -40 C, 27 C and 125 C with 1.6 V, 1.8 V and 1.95 V at each corner, 27 runs of each bench, which covers those five points. The figures of the phases and ron rows below come from the spec check of `signoff run signoff/chopamp.toml` on the cells of this release, those marked (schematic) from `signoff sim ... --schematic`, and `doc/chopamp.rst` gives them at every corner and crossing.
 
 | Bench | What it does | Row | Limit | Worst figure |
 | --- | --- | --- | --- | --- |
@@ -66,12 +68,20 @@ The testbenches are xschem schematics in `xschem/tb/`. `make` netlists each into
 | | | clkgen_gap_max | at most 20 ns | 10.830 ns at ss_hot |
 | | | clkgen_balance | at most 0.1 % of the period | 0.0160 % at ss_hot |
 | ron | holds two choppers in static phases and puts 10 mV across each closed switch at vdd/2 | chopper_ron | at most 3 kOhm | 2.337 kOhm at ss, 1.6 V, -40 C |
-| stability | breaks the block's differential loop and each common-mode loop in turn and prints the phase margin, unity-gain frequency and DC loop gain of each in both static phases, by Tian's method. No row names it yet, and `signoff sim signoff/chopamp.toml stability --schematic` runs it | none | none | 48.1 degrees (differential loop, ff_cold, schematic) |
+| gain | steps the block's differential input by 10 mV in each static clk phase, phase 2 after clk rises, and prints the phase farthest from 20 dB (review case S1) | gain | 19.8 dB to 20.2 dB | 19.989 dB at ss_hot (schematic) |
+| | | gain_crossings | the same at the six crossing points | 19.979 dB at ff, 1.6 V, 125 C (schematic) |
+| ac | the block's closed-loop response from 1 kHz to 1 GHz with clk low | bandwidth | at least 6.25 MHz | 7.80 MHz at ss_hot (schematic) |
+| | | bandwidth_crossings | the same at the six crossing points | 7.80 MHz at ss, 1.6 V, 125 C (schematic) |
+| noise | the block's input-referred noise at 100 kHz with clk low | noise | at most 40 nV/rtHz | 28.5 nV/rtHz at ss_hot (schematic) |
+| | | noise_crossings | the same at the six crossing points | 28.5 nV/rtHz at ss, 1.6 V, 125 C (schematic) |
+| stability | breaks the block's differential loop and each common-mode loop in turn and prints the phase margin, unity-gain frequency and DC loop gain of each in both static phases, by Tian's method, with the OTA's A1 and A0 | stability_dm, stability_cm1, stability_cm2 | at least 45 degrees | 51.5, 106.5 and 82.6 degrees at ff_cold (schematic) |
+| | | loop_sign_dm | the differential loop negative at DC (sign at least 0.5) | +1 at every point (schematic) |
+| | | the four rows with `_crossings` | the same at the six crossing points | 52.1 and 106.3 degrees at ff, 1.6 V, 125 C and 72.6 degrees at ss, 1.6 V, -40 C (schematic) |
 | injection | measures the charge that each device of one chopper switch puts into the summing node at turn-off and turn-on. No row names it, so `signoff run` leaves it out, and `signoff sim signoff/chopamp.toml injection --corner tt` runs it | none | none | -5.13 fC (nfet) and +2.69 fC (pfet) at turn-off, at tt |
 
 The phases bench runs at 27 points, about 48 s of one core each, and takes most of the time of `signoff run`.
 
-The block's `gain`, `ac` and `noise` benches are written as well. Their rows, the locked `gain`, `bandwidth` and `noise` rows and the rows `gain_crossings`, `bandwidth_crossings` and `noise_crossings` that hold the same limits at the two crossings, stay in `signoff/pending` until the block is drawn. `doc/chopamp.rst` describes the benches and how their settling, time step and frequency grid were checked.
+The OTA and the block are not drawn yet, so the rows of the block's four benches stand in `signoff/pending`, each with its worst schematic figure. `signoff run` does not hold the schematic to them as `signoff help spec` says it should (items ROW/schematic), so each of those items has a pending row of its own whose reason starts with `tool:`, and `make test` holds the rows on the schematics in its place with `signoff sim signoff/chopamp.toml gain ac noise stability --schematic` and the own check `python3 -m tutbrick.check.schematic_rows`. The schematic figures in the table come from that run, and `doc/chopamp.rst` gives them at every corner and crossing.
 
 ## Layout check
 
@@ -87,7 +97,7 @@ A second own check, run by `make test`, compares the extracted wiring capacitanc
 
 ## Sizing tables
 
-The sizing code reads device tables (gm/Id look-up tables) and passives tables that `make lut` writes into `build/lut/` with `python3 -m tutbrick.sizing.tables`. Each device table holds one flavour at one gate length and one operating point, swept in ngspice as a single 5 um finger over |vgs| from 0 to vdd in 10 mV steps, |vds| from 25 mV to vdd in 25 mV steps and |vsb| at 0, 0.2, 0.4 and 0.6 V. The operating points are tt, ss_hot and ff_cold, and the crossings ss at 1.6 V and -40 C, ff at 1.6 V and 125 C, sf and fs, with the model lines that `signoff` writes for them.
+The sizing code reads device tables (gm/Id look-up tables) and passives tables that `make lut` writes into `build/lut/` with `python3 -m tutbrick.sizing.tables`. Each device table holds one flavour at one gate length and one operating point, swept in ngspice as a single 5 um finger over |vgs| from 0 to vdd in 10 mV steps, |vds| from 25 mV to vdd in 25 mV steps and |vsb| from 0 to 1.0 V in 0.2 V steps. The operating points are tt, ss_hot and ff_cold, and the crossings ss at 1.6 V and -40 C, ff at 1.6 V and 125 C, sf and fs, with the model lines that `signoff` writes for them.
 
 | Flavour | Gate lengths (um) |
 | --- | --- |
@@ -100,7 +110,7 @@ A table `build/lut/POINT/FLAVOUR_lLENGTH.csv` (length in nm) has the columns vgs
 
 Note that the kit bins its transistor models by finger width, so the tables hold for fingers of 5 um. In the comparison of `tests/test_sizing_tables.py` at tt (vgs = 0.537 V, vds = 0.61 V, vsb = 0.13 V, L = 1 um), an nfet_01v8_lvt of 10 um in two fingers agrees with its table within 1 % in id, gm and gds, while for one finger of 10 um the table gives 13 % more gds per um than the device has.
 
-The 119 runs took 85 s with `taskset -c 0,1 python3 -m tutbrick.sizing.tables --out /tmp/lut --jobs 2`, and the tables take 630 MB.
+The 126 runs (119 device tables and 7 passives runs) took 115 s in the `make lut` step of `.ci/run` on two cores (`taskset -c 0,1`), and `build/lut/` then holds 1.3 GB with the reader's caches. `doc/sizing.rst` describes the sizing code that reads them, its steps and its predictions against simulation.
 
 ## Repository
 
