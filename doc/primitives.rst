@@ -12,6 +12,21 @@ Every primitive takes a ``name``, which becomes the name of its Magic cell, its 
 
 A refused parameter raises ``ParameterError``. The message names the parameter, quotes the value as you gave it and states the legal form or range. A length is quoted in whole nanometres exactly as given, so ``w=10**30`` is reported as ``w = 1000000000000000000000000000000 nm is out of range``, followed by the legal range in micrometres. A value of the wrong type is quoted with its type, for example ``w = 1e+30 (float)``. ``tests/test_names.py`` holds a case just past each of these limits for every primitive that takes the parameter, and a legal case just inside it.
 
+Pin records
+-----------
+
+Every pin that a primitive draws carries a port label on one shape, and you read it as a ``Pin`` record (``tutbrick.primitives.base.Pin``) with the pin's ``name``, its Magic ``layer`` and its ``rect`` in the primitive's own coordinates. ``pin(name)`` returns the record of one pin, and ``pin_records()`` returns the records of every drawn pin in the order of ``pins``. A name that the primitive does not have raises ``PinError`` with the list of its pins. So does a pin that has no shape of its own, such as the bulk pin ``b`` of a pair or of a single MOSFET, whose net the guard ring carries.
+
+.. code-block:: python
+
+   from tutbrick.primitives.tgate import TGate
+
+   switch = TGate(name="my_switch_tg", w_n=1000, w_p=2000, fingers=2)
+   print(switch.pin("g"))   # Pin(name='g', layer='metal1', rect=Rect(x0=200, y0=620, x1=1710, y1=1360))
+   print([pin.name for pin in switch.pin_records()])   # ['a', 'b', 'g', 'gb', 'vdd', 'vss']
+
+The code that builds cells from primitives is in ``tutbrick/blocks/``: ``assembly.py`` holds the ``Cell`` record, the rings around primitives and ``alone(name, primitive)`` for a primitive on its own, ``chopper.py`` the chopper row, and ``rows.py`` the routed rows of logic gates and the clock generator's row. It finds pins and tracks from the pin records. The chopper row, for example, takes the height of its metal-2 tracks from the transmission gate's ``a`` pin and its clock slots from the ``g`` and ``gb`` straps, and a logic row takes its track levels from the gates' pin columns. Shapes that are not pins stay attributes of the primitive: the dummy ties (``ties``) that a ring runs out to, and the transmission gate's metal-1 ``strips`` and device spans (``nfet_y``, ``pfet_y``) that the chopper lands its outputs on. ``tutbrick/cells.py`` lists the signed-off cells and picks their sizes.
+
 Differential pair
 -----------------
 
@@ -88,7 +103,7 @@ A ring of any legal width is drawn on the grid. Where the width leaves an odd nu
 Pair and ring cells
 -------------------
 
-``tutbrick/cells.py`` places a pair inside its ring with a 0.6 um gap, and ties the dummy gate pads to the ring in metal 1. ``device_in_ring`` places a single MOSFET in a ring in the same way (see Single MOSFET below). Every cell that ``all_cells()`` returns is drawn by ``make``, listed in ``signoff/chopamp.toml``, and signed off on its own.
+``pair_in_ring`` in ``tutbrick/blocks/assembly.py`` places a pair inside its ring with a 0.6 um gap, and ties the dummy gate pads to the ring in metal 1. ``device_in_ring`` places a single MOSFET in a ring in the same way (see Single MOSFET below). Every cell that ``all_cells()`` in ``tutbrick/cells.py`` returns is drawn by ``make``, listed in ``signoff/chopamp.toml``, and signed off on its own.
 
 Pair example
 ------------
@@ -96,7 +111,7 @@ Pair example
 .. code-block:: python
 
    from tutbrick.primitives.diffpair import DiffPair
-   from tutbrick.cells import pair_in_ring
+   from tutbrick.blocks.assembly import pair_in_ring
 
    pair = DiffPair(name="my_pair_dp", flavour="nfet_01v8_lvt", w=5000, l=1000,
                    fingers=24, pattern="quad")
@@ -183,7 +198,7 @@ Example
 .. code-block:: python
 
    from tutbrick.primitives.mosfet import Mosfet
-   from tutbrick.cells import device_in_ring
+   from tutbrick.blocks.assembly import device_in_ring
 
    tail = Mosfet(name="my_tail_fet", flavour="nfet_01v8", w=5000, l=1000, fingers=4)
    cell = device_in_ring("my_tail", tail)
@@ -283,7 +298,7 @@ Example
 .. code-block:: python
 
    from tutbrick.primitives.mirror import Mirror
-   from tutbrick.cells import mirror_in_ring
+   from tutbrick.blocks.assembly import mirror_in_ring
 
    bias = Mirror(name="my_mirror_cm", flavour="nfet_01v8", w_mirror=2200, l_mirror=2000,
                  w_cascode=900, l_cascode=1000, ratios=(1, 2, 4))
@@ -373,7 +388,7 @@ Example
 .. code-block:: python
 
    from tutbrick.primitives.ladder import Ladder
-   from tutbrick.cells import ladder_in_ring
+   from tutbrick.blocks.assembly import ladder_in_ring
 
    ladder = Ladder(name="my_ladder_units", w=1410, l=42190,
                    groups=(("rin_a", 4, 2), ("rin_b", 4, 2), ("rf_a", 10), ("rf_b", 10)),
@@ -433,10 +448,10 @@ Example
 .. code-block:: python
 
    from tutbrick.primitives.mimcap import MimCap
-   from tutbrick.cells import mim_alone
+   from tutbrick.blocks.assembly import alone
 
    caps = MimCap(name="my_caps_mc", w=11000, l=11000, groups={"ca": 4, "cb": 4})
-   cell = mim_alone("my_caps", caps)
+   cell = alone("my_caps", caps)
    print(caps.plan)  # [['ca', 'cb', 'ca', 'cb'], ['cb', 'ca', 'cb', 'ca']]
 
 Capacitor cells
@@ -476,7 +491,7 @@ Transmission gate
 
 The ``vss`` rail runs in metal 1 along the bottom edge, over a P tap strip. The ``vdd`` rail runs in metal 1 along the top edge, over an N tap strip. Both rails are 0.48 um wide and reach both sides of the cell, and the N-well reaches both sides too, so abutted cells share their rails and their well. The nfet sits above the ``vss`` rail and the pfet below the ``vdd`` rail, each with its gate bar between the device and its rail. Metal-1 strips run from the nfet's contacts up to the pfet's contacts, alternately ``a`` and ``b``, so both devices share the metal of each switched node. Between the two devices, one metal-2 track joins the ``a`` strips and another joins the ``b`` strips.
 
-The gate straps are metal-1 bars 0.74 um tall, which is room for two metal-2 tracks. A row of gates can therefore run two clock tracks over each strap, and each gate takes its phase through a via1 in one of the two slots. ``slots("g")`` and ``slots("gb")`` give the heights of these slots, the one nearer the rail first.
+The gate straps are metal-1 bars 0.74 um tall, which is room for two metal-2 tracks. A row of gates can therefore run two clock tracks over each strap, and each gate takes its phase through a via1 in one of the two slots. ``slots(switch, "g", track)`` and ``slots(switch, "gb", track)`` in ``tutbrick.blocks.chopper`` give the heights of these slots for tracks ``track`` high, the one nearer the rail first, from the straps' pin records.
 
 When the two gate lengths differ, both devices use the same strip pitch, set by the longer gate, and the shorter gates sit centred between the strips.
 
@@ -539,7 +554,7 @@ The schematic holds two devices, ``MN`` (drain ``a``, gate ``g``, source ``b``, 
 Transmission gate cells
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``tgate_alone(name, switch)`` places a gate on its own, with its pins as the cell's pins. ``chopper_row(name, switch)`` draws four copies of one gate as the chopper.
+``alone(name, switch)`` in ``tutbrick.blocks.assembly`` places a gate on its own, with its pins as the cell's pins. ``chopper_row(name, switch)`` in ``tutbrick.blocks.chopper`` draws four copies of one gate as the chopper.
 
 .. list-table::
    :header-rows: 1
@@ -571,10 +586,10 @@ Example
 .. code-block:: python
 
    from tutbrick.primitives.tgate import TGate
-   from tutbrick.cells import tgate_alone
+   from tutbrick.blocks.assembly import alone
 
    switch = TGate(name="my_switch_tg", w_n=1000, w_p=2000, fingers=2)
-   cell = tgate_alone("my_switch", switch)
+   cell = alone("my_switch", switch)
    print(switch.l_n, switch.l_p)         # 150 350
    print(switch.width, switch.height)    # 1910 6740
 
@@ -648,7 +663,7 @@ The schematic holds ``MN`` and ``MP`` for the inverter. For the NAND2 it holds `
 Rows and cells
 ~~~~~~~~~~~~~~
 
-``logic_row(placements)`` in ``tutbrick.cells`` abuts gates from left to right. Each placement is ``(instance, gate, nets, flipped)``, where ``nets`` maps the gate's pins to the row's nets and ``flipped`` mirrors the gate left for right. ``routed_row(name, pins, placements, pairs=())`` does the same and then joins each signal net on one metal-2 track, with a via1 onto each of its pin columns. A net takes the free track level nearest the middle of the cell. If you name twin nets in ``pairs``, each pair shares the middle level, or else sits on two levels at the same distance above and below it. A row that you draw as two mirrored halves then gets mirrored wiring too.
+``logic_row(placements)`` in ``tutbrick.blocks.rows`` abuts gates from left to right. Each placement is ``(instance, gate, nets, flipped)``, where ``nets`` maps the gate's pins to the row's nets and ``flipped`` mirrors the gate left for right. ``routed_row(name, pins, placements, pairs=())`` does the same and then joins each signal net on one metal-2 track, with a via1 onto each of its pin columns. A net takes the free track level nearest the middle of the cell. If you name twin nets in ``pairs``, each pair shares the middle level, or else sits on two levels at the same distance above and below it. A row that you draw as two mirrored halves then gets mirrored wiring too.
 
 .. list-table::
    :header-rows: 1
@@ -666,7 +681,7 @@ Rows and cells
      - the non-overlapping clock generator, eleven gates in one routed row (see ``doc/chopamp.rst``)
      - ``clk``, ``ph1``, ``ph1b``, ``ph2``, ``ph2b``, ``vdd``, ``vss``
 
-In ``clkgen`` the phase 1 half runs leftward from the input inverter and is mirrored, and the phase 2 half runs rightward. The two halves are mirror images about the input inverter, which the circuit has on the phase 1 side only. The twin nets of the two halves run on mirrored tracks. The feedback nets ``ph1b`` and ``ph2b`` cross the middle, so they sit one level below and one level above the middle level, and ``clkb`` and ``clk`` sit two levels out. The ports are labelled on their metal-2 tracks, and ``vdd`` and ``vss`` on the rails. Metal 3 is left free for the wiring above the cell. The gates and sizes are in ``CLKGEN_GATES``, and the order of the row is in ``CLKGEN_ROW``.
+In ``clkgen`` the phase 1 half runs leftward from the input inverter and is mirrored, and the phase 2 half runs rightward. The two halves are mirror images about the input inverter, which the circuit has on the phase 1 side only. The twin nets of the two halves run on mirrored tracks. The feedback nets ``ph1b`` and ``ph2b`` cross the middle, so they sit one level below and one level above the middle level, and ``clkb`` and ``clk`` sit two levels out. The ports are labelled on their metal-2 tracks, and ``vdd`` and ``vss`` on the rails. Metal 3 is left free for the wiring above the cell. The gates and sizes are in ``CLKGEN_GATES`` in ``tutbrick/cells.py``, and the order of the row is in ``CLKGEN_ROW`` in ``tutbrick/blocks/rows.py``.
 
 Three more rows hold the cell edges and the range of the primitive. They are ``logic_abutment`` from ``logic_abutment_cell()`` (an inverter, a NAND2 at 2 um / 4 um and a mirrored inverter with 8 um gates), ``logic_abutment_lvt`` from ``logic_abutment_lvt_cell()`` (two mirrored ``01v8_lvt`` gates beside a ``01v8`` inverter) and ``logic_corners`` from ``logic_corner_cell()`` (eight corners of the legal range, including unequal gate lengths and odd sizes such as 0.425 um and 0.195 um). All six cells are listed in ``signoff/chopamp.toml``, so every ``signoff run`` holds them to DRC, LVS and PEX. A stack of three of the trial rows, flipped to share the vss and vdd rails, passed DRC in a run outside CI.
 
@@ -676,7 +691,7 @@ Example
 .. code-block:: python
 
    from tutbrick.primitives.logic import Logic
-   from tutbrick.cells import routed_row
+   from tutbrick.blocks.rows import routed_row
 
    inverter = Logic(name="my_inv_lg", gate="inv", w_n=650, w_p=1300)
    delay = Logic(name="my_delay_lg", gate="inv", w_n=420, w_p=420, l_n=2500, l_p=2500)

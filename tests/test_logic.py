@@ -9,8 +9,9 @@ import pytest
 from drawing import corners
 
 from tutbrick import tech
-from tutbrick.cells import (CLKGEN_GATES, CLKGEN_PINS, MIDDLE_LEVEL, all_cells, clkgen_cell, clkgen_nets,
-                            logic_abutment_cell, logic_abutment_lvt_cell, logic_cells, logic_corner_cell, track_y, twin)
+from tutbrick.blocks.rows import CLKGEN_PINS, clkgen_nets, track_levels, twin
+from tutbrick.cells import (CLKGEN_GATES, all_cells, clkgen_cell, logic_abutment_cell, logic_abutment_lvt_cell,
+                            logic_cells, logic_corner_cell)
 from tutbrick.primitives.logic import (COLUMN_Y0, COLUMN_Y1, HEIGHT, L_MAX, NWELL_Y0, PITCH, RAIL, W_N_MAX, W_P_MAX,
                                        Logic)
 
@@ -103,13 +104,14 @@ def test_sweep_keeps_rails_wells_and_columns_in_place():
         width = dut.width
         metal = {rect for layer, rect in dut.shapes.paints if layer == "metal1"}
         wells = [rect for layer, rect in dut.shapes.paints if layer == "nwell"]
-        print(f"{values}: rails, well and {sorted(dut.columns)} columns")
+        columns = [record for record in dut.pin_records() if record.name not in ("vdd", "vss")]
+        print(f"{values}: rails, well and {[record.name for record in columns]} columns")
         assert any((rect.x0, rect.y0, rect.x1, rect.y1) == (0, 0, width, RAIL) for rect in metal)
         assert any((rect.x0, rect.y0, rect.x1, rect.y1) == (0, HEIGHT - RAIL, width, HEIGHT) for rect in metal)
         assert [(rect.x0, rect.y0, rect.x1, rect.y1) for rect in wells] == [(0, NWELL_Y0, width, HEIGHT)]
-        assert sorted(dut.columns) == sorted(pin for pin in dut.pins if pin not in ("vdd", "vss"))
-        for rect in dut.columns.values():
-            assert (rect.y0, rect.y1) == (COLUMN_Y0, COLUMN_Y1)
+        assert [record.name for record in columns] == [pin for pin in dut.pins if pin not in ("vdd", "vss")]
+        for record in columns:
+            assert (record.layer, record.rect.y0, record.rect.y1) == ("metal1", COLUMN_Y0, COLUMN_Y1)
 
 
 def test_sweep_keeps_diffusion_off_the_side_edges():
@@ -260,6 +262,8 @@ def test_clkgen_halves_are_mirror_images():
         assert flipped != places[other][2]
 
     # twin nets run mirrored, and on one level unless they cross the middle
+    levels = track_levels(cell.placed)
+    middle = levels[len(levels) // 2]
     tracks = {label.text: label.rect for label in cell.shapes.labels if label.layer == "metal2"}
     for net, rect in tracks.items():
         other = twin(net)
@@ -271,7 +275,7 @@ def test_clkgen_halves_are_mirror_images():
         if rect.x1 < width // 2 or rect.x0 > width // 2:
             assert rect.y0 == mirrored.y0
         else:
-            assert rect.center_y + mirrored.center_y == 2 * track_y(MIDDLE_LEVEL)
+            assert rect.center_y + mirrored.center_y == 2 * middle
 
 
 def test_clkgen_ports_on_metal():

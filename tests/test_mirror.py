@@ -8,7 +8,8 @@ import pytest
 from drawing import corners
 
 from tutbrick import tech
-from tutbrick.cells import all_cells, mirror_cells, mirror_in_ring
+from tutbrick.blocks.assembly import mirror_in_ring
+from tutbrick.cells import all_cells, mirror_cells
 from tutbrick.primitives.base import ParameterError
 from tutbrick.primitives.diffpair import STRIP_METAL
 from tutbrick.primitives.mirror import BRANCHES_MAX, TRACK_PITCH, W_MAX, Mirror, step_units, unit_order

@@ -7,7 +7,8 @@ import pytest
 from drawing import corners, rects
 
 from tutbrick import tech
-from tutbrick.cells import all_cells, device_in_ring
+from tutbrick.blocks.assembly import device_in_ring
+from tutbrick.cells import all_cells
 from tutbrick.geometry import Rect, Shapes
 from tutbrick.primitives.base import ParameterError
 from tutbrick.primitives.diffpair import ROW_MAX, STRIP_METAL

@@ -5,7 +5,8 @@ import random
 import pytest
 
 from tutbrick import tech
-from tutbrick.cells import all_cells, in_ring, ladder_in_ring, mirror_in_ring, pair_in_ring
+from tutbrick.blocks.assembly import in_ring, ladder_in_ring, mirror_in_ring, pair_in_ring
+from tutbrick.cells import all_cells
 from tutbrick.primitives import diffpair, mirror as mirror_module, tgate as tgate_module
 from tutbrick.primitives.base import IDENTIFIER_FORM, ParameterError
 from tutbrick.primitives.diffpair import RING_GAP, ROW_MAX, DiffPair, w_max

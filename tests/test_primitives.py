@@ -5,11 +5,12 @@ import random
 import pytest
 
 from tutbrick import magic, tech
+from tutbrick.blocks.assembly import pair_in_ring
 from tutbrick.cells import (all_cells, clkgen_cell, ladder_cells, logic_abutment_cell, logic_abutment_lvt_cell,
-                            logic_cells, logic_corner_cell, mimcap_cells, mirror_cells, pair_in_ring, tgate_cells)
-from tutbrick.geometry import Rect, Shapes
+                            logic_cells, logic_corner_cell, mimcap_cells, mirror_cells, tgate_cells)
+from tutbrick.geometry import Rect, Shapes, contact, square
 from tutbrick.primitives import diffpair
-from tutbrick.primitives.base import ParameterError
+from tutbrick.primitives.base import ParameterError, Pin, PinError
 from tutbrick.primitives.diffpair import ACTIVE_MIN, ROW_MAX, DiffPair, w_max
 from tutbrick.primitives.guardring import GuardRing
 
@@ -260,3 +261,67 @@ def test_cells_build():
         logic_abutment_cell(), logic_abutment_lvt_cell(), logic_corner_cell()]
     assert names[9:] == [cell.name for cell in added]
     assert {"mimcap", "mimcap_min"} <= set(names)
+
+
+# Pin records
+
+def test_pin_records_match_the_port_labels():
+    primitives = {primitive.name: primitive for cell in all_cells() for primitive in cell.primitives}
+    for primitive in primitives.values():
+        records = primitive.pin_records()
+        ports = [label for label in primitive.shapes.labels if label.port]
+        print(f"{primitive.name}: {[record.name for record in records]}")
+        assert sorted((label.text, label.layer, label.rect) for label in ports) == sorted(
+            (record.name, record.layer, record.rect) for record in records)
+        assert [record.name for record in records] == [pin for pin in primitive.pins
+                                                       if any(label.text == pin for label in ports)]
+        assert all(primitive.pin(record.name) == record for record in records)
+
+
+def test_pin_record_of_a_pair():
+    dut = pair()
+    record = dut.pin("ga")
+    print(record)
+    assert isinstance(record, Pin) and record.layer == "metal3"
+    assert [record.name for record in dut.pin_records()] == ["da", "db", "ga", "gb", "s"]
+
+
+@pytest.mark.parametrize("name, words", [
+    ("nokit", ["has no pin 'nokit'", "da, db, ga, gb, s, b"]),
+    ("GA", ["has no pin 'GA'"]),
+    ("b", ["pin 'b' of dp has no shape of its own", "drawn pins: da, db, ga, gb, s"]),
+])
+def test_unknown_or_undrawn_pin_is_refused(name, words):
+    with pytest.raises(PinError) as caught:
+        pair().pin(name)
+    print(caught.value)
+    assert all(word in str(caught.value) for word in words)
+
+
+def test_pin_labelled_twice_is_refused():
+    dut = pair()
+    dut.shapes.label("ga", "metal1", Rect(0, 0, 100, 100))
+    with pytest.raises(PinError, match="labelled 2 times"):
+        dut.pin("ga")
+    with pytest.raises(PinError, match="labelled 2 times"):
+        dut.pin_records()
+
+
+def test_plain_label_is_no_pin():
+    dut = pair()
+    dut.shapes.label("da", "metal1", Rect(0, 0, 100, 100), port=False)
+    assert dut.pin("da").layer == "metal3"
+
+
+# Contact stack
+
+def test_contact_stack():
+    shapes = Shapes()
+    cut = square(1000, 1000, tech.LICON)
+    assert contact(shapes, "ndiffc", cut) is None
+    metal = Rect(900, 800, 1100, 1200)
+    assert contact(shapes, "polycont", cut, li=cut.grown(tech.LI_ENCLOSE_LICON_END), metal=metal) == metal
+    print(shapes.paints)
+    assert shapes.paints == [
+        ("ndiffc", cut), ("locali", Rect(915, 835, 1085, 1165)), ("viali", cut),
+        ("polycont", cut), ("locali", Rect(835, 835, 1165, 1165)), ("viali", cut), ("metal1", metal)]

@@ -8,7 +8,9 @@ import pytest
 from drawing import corners, rects
 
 from tutbrick import tech
-from tutbrick.cells import CHOPPER_PINS, all_cells, chopper_row, placed, tgate_alone, tgate_cells
+from tutbrick.blocks.assembly import alone, placed
+from tutbrick.blocks.chopper import CHOPPER_PINS, chopper_row
+from tutbrick.cells import all_cells, tgate_cells
 from tutbrick.geometry import Rect, Shapes
 from tutbrick.primitives.base import ParameterError
 from tutbrick.primitives.tgate import FINGERS_MAX, RAIL, SIDE, TRACK_PITCH, W_MAX, TGate
@@ -138,8 +140,8 @@ def test_cell_edges(values):
     assert (box.x0, box.y0, box.x1, box.y1) == (0, 0, dut.width, dut.height)
 
     # rails of fixed width along the long edges, the well out to both sides
-    assert dut.rails["vss"] == Rect(0, 0, dut.width, RAIL)
-    assert dut.rails["vdd"].y0 == dut.height - RAIL and dut.rails["vdd"].width == dut.width
+    assert dut.pin("vss").rect == Rect(0, 0, dut.width, RAIL)
+    assert dut.pin("vdd").rect == Rect(0, dut.height - RAIL, dut.width, dut.height)
     well = rects(dut.shapes, "nwell")
     assert len(well) == 1 and (well[0].x0, well[0].x1, well[0].y1) == (0, dut.width, dut.height)
 
@@ -158,7 +160,8 @@ def test_strips_alternate_and_join():
     print(f"strips {nets}")
     assert nets == ["a", "b", "a", "b", "a"]
     vias = rects(dut.shapes, "via1")
-    for net, track in dut.tracks.items():
+    for net in ("a", "b"):
+        track = dut.pin(net).rect
         joined = [strip for strip_net, strip in dut.strips if strip_net == net]
         landed = [via for via in vias if track.y0 <= via.y0 and via.y1 <= track.y1]
         assert sorted(via.center_x for via in landed) == [strip.center_x for strip in joined]
@@ -308,7 +311,7 @@ def test_cells():
     smallest = cells["tgate_min"].primitives[0]
     assert (smallest.flavour, smallest.w_n, smallest.w_p, smallest.l_n, smallest.l_p, smallest.fingers) == \
         ("01v8", 420, 420, 150, 150, 1)
-    assert tgate_alone("copy", smallest).shapes.paints == cells["tgate_min"].shapes.paints
+    assert alone("copy", smallest).shapes.paints == cells["tgate_min"].shapes.paints
 
 
 def test_chopper_and_trial_sizes():

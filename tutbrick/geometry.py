@@ -97,3 +97,22 @@ def loop(outer, width):
         Rect(outer.x0, outer.y0 + width, outer.x0 + width, outer.y1 - width),
         Rect(outer.x1 - width, outer.y0 + width, outer.x1, outer.y1 - width),
     ]
+
+
+def square(x, y, side):
+    """A square cut of the given side centred on (x, y)."""
+    return Rect(x - side // 2, y - side // 2, x + side // 2, y + side // 2)
+
+
+def contact(shapes, layer, cut, li=None, metal=None):
+    """Paint a licon cut of layer with its li and mcon, and metal 1 where given.
+
+    The li covers the cut and runs LI_ENCLOSE_LICON_END past both of its
+    ends along y, unless li gives its own rectangle. Returns the metal 1.
+    """
+    shapes.paint(layer, cut)
+    shapes.paint("locali", li or cut.grown(0, tech.LI_ENCLOSE_LICON_END))
+    shapes.paint("viali", cut)
+    if metal:
+        shapes.paint("metal1", metal)
+    return metal

@@ -52,6 +52,7 @@ M2_WIDTH = 140  # m2.1
 M2_SPACE = 140  # m2.2
 M2_ENCLOSE_VIA = 55  # m2.4
 M2_ENCLOSE_VIA_END = 85  # m2.5
+VIA_TO_M2_END = VIA // 2 + M2_ENCLOSE_VIA_END  # m2.5, from the via's centre to the end of its metal 2
 
 # via2 and metal 3
 VIA2 = 200  # via2.1a

@@ -1,6 +1,7 @@
 # Primitive base and parameter checks
 
 import re
+from dataclasses import dataclass
 
 from .. import magic, tech, xschem
 from ..geometry import Rect
@@ -11,6 +12,19 @@ IDENTIFIER_FORM = "one or more ASCII letters, digits and underscores, not starti
 
 class ParameterError(ValueError):
     """A primitive parameter outside the kit's or the generator's range."""
+
+
+class PinError(LookupError):
+    """A pin that a primitive does not have, or does not draw once."""
+
+
+@dataclass(frozen=True)
+class Pin:
+    """A drawn pin: its name, its Magic layer and its rectangle in the primitive."""
+
+    name: str
+    layer: str
+    rect: Rect
 
 
 def shown(value):
@@ -86,6 +100,25 @@ class Primitive:
 
     name = ""
     pins = ()
+
+    def pin_records(self):
+        """Every drawn pin as a Pin, in the order of pins."""
+        ports = [label for label in self.shapes.labels if label.port]
+        return [self.pin(name) for name in self.pins if any(label.text == name for label in ports)]
+
+    def pin(self, name):
+        """The drawn pin of this name, from its port label."""
+        found = [Pin(label.text, label.layer, label.rect) for label in self.shapes.labels
+                 if label.port and label.text == name]
+        if len(found) == 1:
+            return found[0]
+        drawn = sorted({label.text for label in self.shapes.labels if label.port})
+        if found:
+            raise PinError(f"pin {name!r} of {self.name} is labelled {len(found)} times; a pin has one shape")
+        if name in self.pins:
+            raise PinError(f"pin {name!r} of {self.name} has no shape of its own; drawn pins: "
+                           f"{', '.join(drawn)}")
+        raise PinError(f"{self.name} has no pin {name!r}; its pins: {', '.join(self.pins)}")
 
     def generator(self):
         return f"tutbrick.primitives.{type(self).__name__}"

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from .. import tech
-from ..geometry import Rect, Shapes
+from ..geometry import Rect, Shapes, contact, square
 from .base import Primitive, check_choice, check_count, check_length, check_name, ParameterError
 from .guardring import WIDTH_MIN as RING_WIDTH, contact_inset
 
@@ -24,7 +24,7 @@ COLUMN_MIN = 800  # m3.6 minimum area
 VIA1_OFFSET = 400  # via1 beside via2 on a gate patch
 PATTERNS = ("abba", "quad")
 
-# The pair's only taps are the guard ring that cells.pair_in_ring draws
+# The pair's only taps are the guard ring that blocks.assembly.pair_in_ring draws
 # RING_GAP outside it, so the ring's contacts set the largest finger width.
 RING_GAP = 600
 PAD_MARGIN = BAR_GAP + BAR + tech.POLY_SPACE + PAD  # diffusion edge to the pair's outer edge
@@ -117,7 +117,7 @@ class DiffPair(Primitive):
                   f"pattern {self.pattern} with fingers = {self.fingers}, l = {self.l / 1000:.3f} um and "
                   f"dummies = {self.dummies}", "Use fewer fingers, a shorter l or the quad")
         self.shapes = Shapes()
-        self.ties = []
+        self.ties = []  # (side, metal) of the dummy gate pads, not pins: the ring's net reaches them
         self._draw()
 
     # rows of units
@@ -143,7 +143,7 @@ class DiffPair(Primitive):
     def _draw(self):
         rows = self.rows()
         diff = "ndiff" if self.polarity == "n" else "pdiff"
-        contact = "ndiffc" if self.polarity == "n" else "pdiffc"
+        diff_contact = "ndiffc" if self.polarity == "n" else "pdiffc"
         gate_layer = tech.FLAVOURS[self.flavour]["magic"]
         paint = self.shapes.paint
         w = self.w
@@ -178,12 +178,10 @@ class DiffPair(Primitive):
             centers = []
             for index in range(len(strips)):
                 left = CONTACT_INSET if index == 0 else gates[index - 1] + self.l + tech.LICON_GATE_SPACE
-                cut = Rect(left, y0 + CONTACT_INSET, left + tech.LICON, y0 + w - CONTACT_INSET)
-                paint(contact, cut)
-                paint("locali", cut.grown(0, tech.LI_ENCLOSE_LICON_END))
-                paint("viali", cut)
                 center = left + tech.LICON // 2
-                paint("metal1", Rect(center - STRIP_METAL // 2, y0, center + STRIP_METAL // 2, y0 + w))
+                cut = Rect(left, y0 + CONTACT_INSET, left + tech.LICON, y0 + w - CONTACT_INSET)
+                contact(self.shapes, diff_contact, cut,
+                        metal=Rect(center - STRIP_METAL // 2, y0, center + STRIP_METAL // 2, y0 + w))
                 centers.append(center)
 
             # metal-2 buses over the fingers, vias on their own strips
@@ -195,8 +193,7 @@ class DiffPair(Primitive):
                 bus_rects.setdefault(net, []).append(bus)
                 for center, strip_net in zip(centers, strips):
                     if strip_net == net:
-                        paint("via1", Rect(center - tech.VIA // 2, middle - tech.VIA // 2,
-                                           center + tech.VIA // 2, middle + tech.VIA // 2))
+                        paint("via1", square(center, middle, tech.VIA))
 
             # gate fingers, to their bar or to the dummy pad
             row_bars = row_bars_all[row_index]
@@ -228,12 +225,9 @@ class DiffPair(Primitive):
                 paint("poly", bar)
                 cut = Rect(bar.x0 + tech.POLY_ENCLOSE_LICON_END, bar.y0 + tech.POLY_ENCLOSE_LICON,
                            bar.x1 - tech.POLY_ENCLOSE_LICON_END, bar.y1 - tech.POLY_ENCLOSE_LICON)
-                paint("polycont", cut)
-                paint("locali", Rect(bar.x0, cut.y0, bar.x1, cut.y1))
-                paint("viali", cut)
-                metal = Rect(cut.x0 - tech.M1_ENCLOSE_MCON_END, cut.center_y - STRIP_METAL // 2,
-                             cut.x1 + tech.M1_ENCLOSE_MCON_END, cut.center_y + STRIP_METAL // 2)
-                paint("metal1", metal)
+                metal = contact(self.shapes, "polycont", cut, li=Rect(bar.x0, cut.y0, bar.x1, cut.y1),
+                                metal=Rect(cut.x0 - tech.M1_ENCLOSE_MCON_END, cut.center_y - STRIP_METAL // 2,
+                                           cut.x1 + tech.M1_ENCLOSE_MCON_END, cut.center_y + STRIP_METAL // 2))
                 bar_rects.append(("g" + net, metal))
 
             # dummy pads, one merged pad for each row end
@@ -249,12 +243,9 @@ class DiffPair(Primitive):
                 # Centre the contact on the grid. A group an odd number of grid
                 # steps wide puts it half a step off, still inside licon.8a.
                 center_x = tech.snap_down(pad.center_x)
-                cut = Rect(center_x - tech.LICON // 2, pad.center_y - tech.LICON // 2,
-                           center_x + tech.LICON // 2, pad.center_y + tech.LICON // 2)
-                paint("polycont", cut)
-                paint("locali", cut.grown(tech.LI_ENCLOSE_LICON_END))
-                paint("viali", cut)
-                metal = paint("metal1", cut.grown(tech.M1_ENCLOSE_MCON_END))
+                cut = square(center_x, pad.center_y, tech.LICON)
+                metal = contact(self.shapes, "polycont", cut, li=cut.grown(tech.LI_ENCLOSE_LICON_END),
+                                metal=cut.grown(tech.M1_ENCLOSE_MCON_END))
                 self.ties.append((side, metal))
 
         self._columns(bus_rects, bar_rects, active_x)
@@ -271,7 +262,7 @@ class DiffPair(Primitive):
 
             # vias onto the buses
             for bus in bus_rects.get(net, []):
-                vias.append(Rect(center - half, bus.center_y - half, center + half, bus.center_y + half))
+                vias.append(square(center, bus.center_y, tech.VIA2))
 
             # patches onto the gate bars
             side = 1 if slot < 2 else -1
@@ -286,8 +277,8 @@ class DiffPair(Primitive):
                 left = min(center - half, via1_x - tech.VIA // 2) - tech.M2_ENCLOSE_VIA_END
                 right = max(center + half, via1_x + tech.VIA // 2) + tech.M2_ENCLOSE_VIA_END
                 paint("metal2", Rect(left, y - BUS // 2, right, y + BUS // 2))
-                paint("via1", Rect(via1_x - tech.VIA // 2, y - tech.VIA // 2, via1_x + tech.VIA // 2, y + tech.VIA // 2))
-                vias.append(Rect(center - half, y - half, center + half, y + half))
+                paint("via1", square(via1_x, y, tech.VIA))
+                vias.append(square(center, y, tech.VIA2))
 
             for via in vias:
                 if not (min(b.x0 for b in bus_rects["s"]) + tech.M2_ENCLOSE_VIA2_END <= via.x0):

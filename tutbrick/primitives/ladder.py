@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from .. import tech
-from ..geometry import Rect, Shapes
+from ..geometry import Rect, Shapes, square
 from .base import ParameterError, Primitive, check_count, check_length, check_name, check_unlike, shown
 
 # Magic's extraction reports l as the body plus RES_CONTACT_LENGTH, so the
@@ -22,7 +22,6 @@ MCON_INSET = tech.M1_ENCLOSE_MCON_END
 TRACK = tech.VIA + 2 * tech.M2_ENCLOSE_VIA
 TRACK_PITCH = TRACK + tech.M2_SPACE
 TRACK_OFFSET = TRACK_PITCH // 2  # head edge to the first track's centre
-TRACK_END = tech.VIA // 2 + tech.M2_ENCLOSE_VIA_END  # via centre to track end
 
 
 def model(w):
@@ -187,7 +186,7 @@ class Ladder(Primitive):
                             f"group names {owner!r} and {name!r} both give the inner node {node!r}; legal: "
                             "names that are not another group's name followed by _s and a string number")
         self.shapes = Shapes()
-        self.ties = []
+        self.ties = []  # (side, metal) of the joined dummy heads, for the ring to tie; only the first is a pin
         self._draw()
 
     # order the row from one outer end to the other
@@ -271,13 +270,12 @@ class Ladder(Primitive):
             for track, columns in self._tracks([link for link in links if link[0] == side]):
                 offset = TRACK_OFFSET + track * TRACK_PITCH
                 y = self.height + offset if side == "top" else -offset
-                x0 = min(columns) * pitch + w // 2 - TRACK_END
-                x1 = max(columns) * pitch + w // 2 + TRACK_END
+                x0 = min(columns) * pitch + w // 2 - tech.VIA_TO_M2_END
+                x1 = max(columns) * pitch + w // 2 + tech.VIA_TO_M2_END
                 paint("metal2", Rect(x0, y - TRACK // 2, x1, y + TRACK // 2))
                 for column in columns:
                     centre = column * pitch + w // 2
-                    paint("via1", Rect(centre - tech.VIA // 2, y - tech.VIA // 2,
-                                       centre + tech.VIA // 2, y + tech.VIA // 2))
+                    paint("via1", square(centre, y, tech.VIA))
                     reach[(column, side)] = y
 
         # stretch the head metal to its link's track
@@ -311,7 +309,8 @@ class Ladder(Primitive):
     def _tracks(self, links):
         last = len(self.columns) - 1
         spans = [(min(columns), max(columns)) for _, columns in links]
-        extents = [(start * self.pitch + self.w // 2 - TRACK_END, end * self.pitch + self.w // 2 + TRACK_END)
+        extents = [(start * self.pitch + self.w // 2 - tech.VIA_TO_M2_END,
+                    end * self.pitch + self.w // 2 + tech.VIA_TO_M2_END)
                    for start, end in spans]
         order = sorted(range(len(links)), key=lambda k: spans[k])
         taken = []

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from .. import tech
-from ..geometry import Rect, Shapes
+from ..geometry import Rect, Shapes, contact
 from .base import Primitive, check_choice, check_length, check_name
 
 GATES = {"inv": ("a", "y", "vdd", "vss"), "nand2": ("a", "b", "y", "vdd", "vss")}
@@ -100,7 +100,6 @@ class Logic(Primitive):
         check_length("l_p", self.l_p, limits_p["lmin"], L_MAX, f" for {self.pfet}")
         self.pins = GATES[self.gate]
         self.shapes = Shapes()
-        self.columns = {}
         self._draw()
 
     # columns of the gates, contacts and pins
@@ -130,14 +129,10 @@ class Logic(Primitive):
 
     # paint a diffusion contact strip with li and mcon, and its metal where given
     def _contact(self, center, y0, y1, diff_contact, metal=None):
-        paint = self.shapes.paint
         cut = Rect(center - tech.LICON // 2, y0 + tech.DIFF_ENCLOSE_LICON_END,
                    center + tech.LICON // 2, y1 - tech.DIFF_ENCLOSE_LICON_END)
-        paint(diff_contact, cut)
-        paint("locali", cut.grown(0, tech.LI_ENCLOSE_LICON_END))
-        paint("viali", cut)
-        if metal:
-            paint("metal1", Rect(center - STRIP // 2, metal[0], center + STRIP // 2, metal[1]))
+        contact(self.shapes, diff_contact, cut,
+                metal=Rect(center - STRIP // 2, metal[0], center + STRIP // 2, metal[1]) if metal else None)
 
     # paint a gate: both fingers, the bar out to its input column and the contact there
     def _gate(self, left, column, net):
@@ -150,16 +145,13 @@ class Logic(Primitive):
         paint(tech.FLAVOURS[self.pfet]["magic"], Rect(left, P_BOTTOM, left + self.l_p, p_top))
         right = left + max(self.l_n, self.l_p)
         paint("poly", Rect(min(left, column - PAD_HALF), BAR_Y0, max(right, column + PAD_HALF), BAR_Y1))
-        cut = Rect(column - tech.LICON // 2, CUT_Y0, column + tech.LICON // 2, CUT_Y0 + tech.LICON)
-        paint("polycont", cut)
-        paint("locali", cut.grown(0, tech.LI_ENCLOSE_LICON_END))
-        paint("viali", cut)
+        contact(self.shapes, "polycont",
+                Rect(column - tech.LICON // 2, CUT_Y0, column + tech.LICON // 2, CUT_Y0 + tech.LICON))
         self._column(net, column)
 
     # paint a pin column and label it
     def _column(self, net, center):
         metal = self.shapes.paint("metal1", Rect(center - COLUMN // 2, COLUMN_Y0, center + COLUMN // 2, COLUMN_Y1))
-        self.columns[net] = metal
         self.shapes.label(net, "metal1", metal)
 
     def _draw(self):

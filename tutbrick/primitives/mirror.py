@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from .. import tech
-from ..geometry import Rect, Shapes
+from ..geometry import Rect, Shapes, contact, square
 from .base import ParameterError, Primitive, check_choice, check_count, check_length, check_name, shown
 from .diffpair import BAR, BAR_GAP, CONTACT_INSET, END, LATCHUP_RULE, RING_GAP, STRIP, STRIP_METAL, check_row
 from .guardring import WIDTH_MIN as RING_WIDTH, contact_inset
@@ -132,7 +132,7 @@ class Mirror(Primitive):
                   f"l_cascode = {self.l_cascode / 1000:.3f} um and dummies = {self.dummies}",
                   "Use smaller ratios or shorter gates")
         self.shapes = Shapes()
-        self.ties = []
+        self.ties = []  # (side, metal) of the dummy gate straps, not pins: the ring's net reaches them
         self._draw()
 
     # rows
@@ -154,13 +154,9 @@ class Mirror(Primitive):
 
     # paint a contact strip with its metal 1 from low to high
     def _strip(self, center, y0, w, low, high):
-        paint = self.shapes.paint
-        contact = "ndiffc" if self.polarity == "n" else "pdiffc"
         cut = Rect(center - tech.LICON // 2, y0 + CONTACT_INSET, center + tech.LICON // 2, y0 + w - CONTACT_INSET)
-        paint(contact, cut)
-        paint("locali", cut.grown(0, tech.LI_ENCLOSE_LICON_END))
-        paint("viali", cut)
-        return paint("metal1", Rect(center - STRIP_METAL // 2, low, center + STRIP_METAL // 2, high))
+        return contact(self.shapes, "ndiffc" if self.polarity == "n" else "pdiffc", cut,
+                       metal=Rect(center - STRIP_METAL // 2, low, center + STRIP_METAL // 2, high))
 
     # paint an island with its gates run out to the bar and its strips
     def _island(self, x0, y0, w, l, gates, bar_side, reaches):
@@ -206,13 +202,12 @@ class Mirror(Primitive):
         cascode_y = plate_y1 + CHANNEL_GAP
         channel_tracks = [plate_y0 + index * TRACK_PITCH for index in range(branches)]
         output_tracks = [cascode_y + OUTPUT_OFFSET + index * TRACK_PITCH for index in range(branches)]
-        track_x0 = centers[0] - tech.VIA // 2 - tech.M2_ENCLOSE_VIA_END
-        track_x1 = centers[-1] + tech.VIA // 2 + tech.M2_ENCLOSE_VIA_END
+        track_x0 = centers[0] - tech.VIA_TO_M2_END
+        track_x1 = centers[-1] + tech.VIA_TO_M2_END
         rail_y = mirror_y + tech.snap_down(w_m // 2)
-        half_via = tech.VIA // 2
 
         def via1(x, y):
-            paint("via1", Rect(x - half_via, y - half_via, x + half_via, y + half_via))
+            paint("via1", square(x, y, tech.VIA))
 
         # draw the mirror units, rail strips at the ends and the drain up to the plate
         mirror_gates = []
@@ -229,7 +224,7 @@ class Mirror(Primitive):
         source_reach = (plate_y0, cascode_y + w_c)
         for slot, center in enumerate(centers):
             via_y = output_tracks[self.order[slot]] + TRACK // 2
-            drain_reach = (cascode_y, max(cascode_y + w_c, via_y + half_via + tech.M1_ENCLOSE_VIA_END))
+            drain_reach = (cascode_y, max(cascode_y + w_c, via_y + tech.VIA // 2 + tech.M1_ENCLOSE_VIA_END))
             reaches = [source_reach, drain_reach, source_reach]
             lefts, _ = self._island(center - unit_c // 2, cascode_y, w_c, l_c, 2, "above", reaches)
             cascode_gates += lefts
@@ -254,13 +249,11 @@ class Mirror(Primitive):
             via1(center, output_tracks[self.order[slot]] + TRACK // 2)
 
         # collect the rail over the mirror row
-        self.rail_bus = paint("metal2", Rect(rail_strips[0].center_x - half_via - tech.M2_ENCLOSE_VIA_END,
-                                             rail_y - TRACK // 2,
-                                             rail_strips[-1].center_x + half_via + tech.M2_ENCLOSE_VIA_END,
-                                             rail_y + TRACK // 2))
+        rail_bus = paint("metal2", Rect(rail_strips[0].center_x - tech.VIA_TO_M2_END, rail_y - TRACK // 2,
+                                        rail_strips[-1].center_x + tech.VIA_TO_M2_END, rail_y + TRACK // 2))
         for strip in rail_strips:
             via1(strip.center_x, rail_y)
-        label("rail", "metal2", self.rail_bus)
+        label("rail", "metal2", rail_bus)
 
         # strap the gm bar in metal 1 along its length
         cut = self._bar(min(mirror_gates), max(mirror_gates) + l_m, mirror_y - BAR_GAP - BAR)

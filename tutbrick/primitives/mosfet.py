@@ -3,12 +3,11 @@
 from dataclasses import dataclass
 
 from .. import tech
-from ..geometry import Rect, Shapes
+from ..geometry import Rect, Shapes, contact, square
 from .base import Primitive, check_choice, check_count, check_length, check_name
 from .diffpair import BAR, BAR_GAP, CONTACT_INSET, END, LATCHUP_RULE, RING_GAP, STRIP, STRIP_METAL, check_row
 from .guardring import WIDTH_MIN as RING_WIDTH, contact_inset
 from .mirror import OUTPUT_OFFSET, STRIP_CENTER, TRACK, TRACK_PITCH, island_length
-from .tgate import TRACK_END
 
 FINGERS_MAX = 400
 
@@ -21,7 +20,7 @@ BAR_MIN = STRAP_MIN - 2 * tech.M1_ENCLOSE_MCON_END + 2 * tech.POLY_ENCLOSE_LICON
 DRAIN_Y0 = OUTPUT_OFFSET
 SOURCE_Y0 = DRAIN_Y0 + TRACK_PITCH
 
-# The device's only taps are the guard ring that cells.device_in_ring draws
+# The device's only taps are the guard ring that blocks.assembly.device_in_ring draws
 # RING_GAP outside it. The row is reached from both long sides, across the
 # gate bar below and the gate endcaps above, so the two margins differ.
 BELOW = BAR_GAP + BAR
@@ -82,7 +81,7 @@ class Mosfet(Primitive):
         paint = self.shapes.paint
         label = self.shapes.label
         w, l = self.w, self.l
-        diff, contact = ("ndiff", "ndiffc") if self.polarity == "n" else ("pdiff", "pdiffc")
+        diff, diff_contact = ("ndiff", "ndiffc") if self.polarity == "n" else ("pdiff", "pdiffc")
         gate_layer = tech.FLAVOURS[self.flavour]["magic"]
         strips = self.strip_plan()
 
@@ -100,31 +99,28 @@ class Mosfet(Primitive):
         bar = paint("poly", Rect(min(x0, middle - BAR_MIN // 2), bar_y0, max(x1, middle + BAR_MIN // 2), bar_y0 + BAR))
         cut = Rect(bar.x0 + tech.POLY_ENCLOSE_LICON_END, bar.y0 + tech.POLY_ENCLOSE_LICON,
                    bar.x1 - tech.POLY_ENCLOSE_LICON_END, bar.y1 - tech.POLY_ENCLOSE_LICON)
-        paint("polycont", cut)
-        paint("locali", Rect(bar.x0, cut.y0, bar.x1, cut.y1))
-        paint("viali", cut)
-        self.strap = paint("metal1", Rect(cut.x0 - tech.M1_ENCLOSE_MCON_END, cut.center_y - STRIP_METAL // 2,
-                                          cut.x1 + tech.M1_ENCLOSE_MCON_END, cut.center_y + STRIP_METAL // 2))
+        self.strap = contact(self.shapes, "polycont", cut, li=Rect(bar.x0, cut.y0, bar.x1, cut.y1),
+                             metal=Rect(cut.x0 - tech.M1_ENCLOSE_MCON_END, cut.center_y - STRIP_METAL // 2,
+                                        cut.x1 + tech.M1_ENCLOSE_MCON_END, cut.center_y + STRIP_METAL // 2))
 
         # contact strips, each rising in metal 1 to a via1 on its track
         track_y0 = {"d": DRAIN_Y0, "s": SOURCE_Y0}
-        half = tech.VIA // 2
         self.strips = []
         for x, net in strips:
-            cut = Rect(x - tech.LICON // 2, CONTACT_INSET, x + tech.LICON // 2, w - CONTACT_INSET)
-            paint(contact, cut)
-            paint("locali", cut.grown(0, tech.LI_ENCLOSE_LICON_END))
-            paint("viali", cut)
             via_y = track_y0[net] + TRACK // 2
-            top = max(w, via_y + half + tech.M1_ENCLOSE_VIA_END)
-            self.strips.append((net, paint("metal1", Rect(x - STRIP_METAL // 2, 0, x + STRIP_METAL // 2, top))))
-            paint("via1", Rect(x - half, via_y - half, x + half, via_y + half))
+            top = max(w, via_y + tech.VIA // 2 + tech.M1_ENCLOSE_VIA_END)
+            strip = contact(self.shapes, diff_contact,
+                            Rect(x - tech.LICON // 2, CONTACT_INSET, x + tech.LICON // 2, w - CONTACT_INSET),
+                            metal=Rect(x - STRIP_METAL // 2, 0, x + STRIP_METAL // 2, top))
+            self.strips.append((net, strip))
+            paint("via1", square(x, via_y, tech.VIA))
 
         # drain and source tracks
         self.tracks = {}
         for net, y0 in track_y0.items():
             centers = [x for x, strip_net in strips if strip_net == net]
-            self.tracks[net] = paint("metal2", Rect(centers[0] - TRACK_END, y0, centers[-1] + TRACK_END, y0 + TRACK))
+            self.tracks[net] = paint("metal2", Rect(centers[0] - tech.VIA_TO_M2_END, y0,
+                                                  centers[-1] + tech.VIA_TO_M2_END, y0 + TRACK))
 
         # pins
         label("d", "metal2", self.tracks["d"])

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from .. import tech
-from ..geometry import Rect, Shapes
+from ..geometry import Rect, Shapes, contact, square
 from .base import Primitive, check_choice, check_count, check_length, check_name
 from .diffpair import BAR, BAR_GAP, CONTACT_INSET, LATCHUP_RULE, STRIP, STRIP_METAL
 
@@ -28,7 +28,6 @@ BAR_CENTER = RAIL + tech.M1_SPACE + STRAP // 2  # cell edge to the gate bar's ce
 SIDE = max(tech.DIFF_SPACE // 2, tech.NWELL_ENCLOSE_PDIFF)  # cell side to diffusion, inside the well at the side
 STRIP_CENTER = CONTACT_INSET + tech.LICON // 2  # diffusion edge to the end strip's centre
 GATE_OFFSET = tech.LICON // 2 + tech.LICON_GATE_SPACE  # strip centre to the longer gate
-TRACK_END = tech.VIA // 2 + tech.M2_ENCLOSE_VIA_END  # strip centre to a track's end
 
 # Each device is reached from its own rail's tap contact only, across the
 # strap, so this sets the widest finger of either device.
@@ -88,7 +87,7 @@ class TGate(Primitive):
         return [(SIDE + STRIP_CENTER + index * pitch, "a" if index % 2 == 0 else "b")
                 for index in range(self.fingers + 1)]
 
-    def _device(self, diff, contact, gate_layer, y0, w, l, bar):
+    def _device(self, diff, contact_layer, gate_layer, y0, w, l, bar):
         paint = self.shapes.paint
         strips = self.strip_plan()
         paint(diff, Rect(SIDE, y0, self.width - SIDE, y0 + w))
@@ -106,21 +105,17 @@ class TGate(Primitive):
 
         # contact, li and mcon on each strip
         for x, _ in strips:
-            cut = Rect(x - tech.LICON // 2, y0 + CONTACT_INSET, x + tech.LICON // 2, y0 + w - CONTACT_INSET)
-            paint(contact, cut)
-            paint("locali", cut.grown(0, tech.LI_ENCLOSE_LICON_END))
-            paint("viali", cut)
+            contact(self.shapes, contact_layer,
+                    Rect(x - tech.LICON // 2, y0 + CONTACT_INSET, x + tech.LICON // 2, y0 + w - CONTACT_INSET))
 
     def _bar(self, center_y):
         paint = self.shapes.paint
         bar = paint("poly", Rect(SIDE, center_y - BAR // 2, self.width - SIDE, center_y + BAR // 2))
         cut = Rect(bar.x0 + tech.POLY_ENCLOSE_LICON_END, bar.y0 + tech.POLY_ENCLOSE_LICON,
                    bar.x1 - tech.POLY_ENCLOSE_LICON_END, bar.y1 - tech.POLY_ENCLOSE_LICON)
-        paint("polycont", cut)
-        paint("locali", Rect(bar.x0, cut.y0, bar.x1, cut.y1))
-        paint("viali", cut)
-        strap = paint("metal1", Rect(cut.x0 - tech.M1_ENCLOSE_MCON_END, center_y - STRAP // 2,
-                                     cut.x1 + tech.M1_ENCLOSE_MCON_END, center_y + STRAP // 2))
+        strap = contact(self.shapes, "polycont", cut, li=Rect(bar.x0, cut.y0, bar.x1, cut.y1),
+                        metal=Rect(cut.x0 - tech.M1_ENCLOSE_MCON_END, center_y - STRAP // 2,
+                                   cut.x1 + tech.M1_ENCLOSE_MCON_END, center_y + STRAP // 2))
         return bar, strap
 
     def _rail(self, y0, tap_layer, contact_layer):
@@ -129,63 +124,56 @@ class TGate(Primitive):
         tap = paint(tap_layer, Rect(TAP_INSET, tap_y, self.width - TAP_INSET, tap_y + TAP))
         cut = Rect(tap.x0 + tech.TAP_ENCLOSE_LICON, tap.y0 + tech.DIFF_ENCLOSE_LICON_END,
                    tap.x1 - tech.TAP_ENCLOSE_LICON, tap.y1 - tech.DIFF_ENCLOSE_LICON_END)
-        paint(contact_layer, cut)
-        paint("locali", tap)
-        paint("viali", cut)
-        return paint("metal1", Rect(0, y0, self.width, y0 + RAIL))
+        return contact(self.shapes, contact_layer, cut, li=tap, metal=Rect(0, y0, self.width, y0 + RAIL))
 
     def _draw(self):
         paint = self.shapes.paint
         label = self.shapes.label
         strips = self.strip_plan()
         self.width = strips[-1][0] + STRIP_CENTER + SIDE
+
+        # device spans, kept as a row of gates runs its own tracks over them
         self.nfet_y = (DEVICE_EDGE, DEVICE_EDGE + self.w_n)
         self.pfet_y = (self.nfet_y[1] + BAND, self.nfet_y[1] + BAND + self.w_p)
         self.height = self.pfet_y[1] + DEVICE_EDGE
 
         # rails over their taps, and the well from the pfet to the top edge
-        self.rails = {"vss": self._rail(0, "psubdiff", "psubdiffcont"),
-                      "vdd": self._rail(self.height - RAIL, "nsubdiff", "nsubdiffcont")}
+        vss_rail = self._rail(0, "psubdiff", "psubdiffcont")
+        vdd_rail = self._rail(self.height - RAIL, "nsubdiff", "nsubdiffcont")
         paint("nwell", Rect(0, self.pfet_y[0] - tech.NWELL_ENCLOSE_PDIFF, self.width, self.height))
 
         # gate bars and their straps
         n_bar, g_strap = self._bar(BAR_CENTER)
         p_bar, gb_strap = self._bar(self.height - BAR_CENTER)
-        self.straps = {"g": g_strap, "gb": gb_strap}
 
         # the two devices
         self._device("ndiff", "ndiffc", tech.FLAVOURS[self.nfet]["magic"], self.nfet_y[0], self.w_n, self.l_n, n_bar)
         self._device("pdiff", "pdiffc", tech.FLAVOURS[self.pfet]["magic"], self.pfet_y[0], self.w_p, self.l_p, p_bar)
 
-        # metal-1 strips from the nfet to the pfet
+        # Metal-1 strips from the nfet to the pfet. They are not pins, but a
+        # row of gates lands its own tracks on them, so they are kept.
         self.strips = []
         for x, net in strips:
             strip = paint("metal1", Rect(x - STRIP_METAL // 2, self.nfet_y[0], x + STRIP_METAL // 2, self.pfet_y[1]))
             self.strips.append((net, strip))
 
         # join each net's strips on a track between the devices
-        self.tracks = {}
+        tracks = {}
         for net, y0 in (("a", self.nfet_y[1]), ("b", self.pfet_y[0] - TRACK)):
             centers = [x for x, strip_net in strips if strip_net == net]
-            track = paint("metal2", Rect(centers[0] - TRACK_END, y0, centers[-1] + TRACK_END, y0 + TRACK))
+            track = paint("metal2", Rect(centers[0] - tech.VIA_TO_M2_END, y0, centers[-1] + tech.VIA_TO_M2_END,
+                                         y0 + TRACK))
             for x in centers:
-                paint("via1", Rect(x - tech.VIA // 2, track.center_y - tech.VIA // 2,
-                                   x + tech.VIA // 2, track.center_y + tech.VIA // 2))
-            self.tracks[net] = track
+                paint("via1", square(x, track.center_y, tech.VIA))
+            tracks[net] = track
 
         # pins
         for net in ("a", "b"):
-            label(net, "metal2", self.tracks[net])
+            label(net, "metal2", tracks[net])
         label("g", "metal1", g_strap)
         label("gb", "metal1", gb_strap)
-        label("vdd", "metal1", self.rails["vdd"])
-        label("vss", "metal1", self.rails["vss"])
-
-    def slots(self, net):
-        """Centre heights of the strap's two track slots, the one nearer the rail first."""
-        strap = self.straps[net]
-        low, high = strap.y0 + TRACK // 2, strap.y1 - TRACK // 2
-        return (low, high) if net == "g" else (high, low)
+        label("vdd", "metal1", vdd_rail)
+        label("vss", "metal1", vss_rail)
 
     # views
     def devices(self):

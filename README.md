@@ -56,7 +56,7 @@ Two cells have a schematic and a symbol but no layout yet. `make` netlists them 
 | ota | the two-stage Miller OTA: telescopic first stage with its CMFB, pfet_01v8_lvt second stage, MIM Miller capacitors with res_high_po zero resistors, stage-2 CMFB and bias, each group at the size of its table in `design/chopamp.toml`. The break points of both common-mode loops are ports | ga, gb, o1a, o1b, g2a, g2b, outp, outn, vcm, ibias, cm1o, cm1i, cm2o, cm2i, vdd, vss |
 | chopamp | the block: `ota`, an input and an output `chopper`, `clkgen` and the gain `ladder`, with cm1o joined to cm1i and cm2o to cm2i | inp, inn, outp, outn, vcm, ibias, clk, vdd, vss |
 
-The chopper's switch size and the ladder's unit size also come from `design/chopamp.toml`. The cells are defined in `tutbrick/cells.py`, and the OTA and the block in `tutbrick/blocks/`. The primitives are described in `doc/primitives.rst`, the layout check in `doc/layout_check.rst`, the block in `doc/chopamp.rst`, and the review of the plan in `doc/design_review.rst`.
+The chopper's switch size and the ladder's unit size also come from `design/chopamp.toml`. The cells and their sizes are listed in `tutbrick/cells.py`, which builds them with the assembly code in `tutbrick/blocks/`, and the OTA and the block are defined in `tutbrick/blocks/` too. The primitives are described in `doc/primitives.rst`, the layout check in `doc/layout_check.rst`, the block in `doc/chopamp.rst`, and the review of the plan in `doc/design_review.rst`.
 
 ## Testbenches and rows
 
@@ -116,7 +116,10 @@ The 126 runs (119 device tables and 7 passives runs) took 115 s in the `make lut
 
 | Path | Contents |
 | --- | --- |
-| tutbrick/ | kit rules, geometry, Magic and xschem writers, primitives, cells, blocks, the sizing code and its tables, layout check, the benches' post scripts |
+| tutbrick/ | kit rules, geometry, Magic and xschem writers, the sizing code and its tables, layout check, the benches' post scripts |
+| tutbrick/primitives/ | the primitives, each with its pins as `Pin` records |
+| tutbrick/cells.py | the signed-off cells and their sizes |
+| tutbrick/blocks/ | the assembly of primitives into cells (`assembly.py` for rings and a primitive on its own, `chopper.py` for the chopper row, `rows.py` for routed logic rows and the clock generator's row), and the schematics of the OTA and the block |
 | xschem/ | the project's xschemrc, and testbenches in xschem/tb/ |
 | design/ | device sizes of the block (chopamp.toml), and matched groups, guard rings and mirrored nets for the own checks |
 | signoff/ | chopamp.toml, the copied specification, pending |
