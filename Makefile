@@ -24,10 +24,14 @@ ifeq ($(strip $(SYMMETRIC)),)
 $(error no cells read from design/symmetry.toml)
 endif
 
+# cells with a picture in the docs (doc/images/CELL.png), drawn from their GDS
+PICTURES :=
+
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice)
 CHECKS := $(CHECKED:%=build/check/%.txt)
 SYMMETRY := $(SYMMETRIC:%=build/check/%.symmetry.txt)
+IMAGES := $(PICTURES:%=doc/images/%.png)
 BENCHES := $(patsubst xschem/tb/%.sch,build/bench/%.spice,$(wildcard xschem/tb/*.sch))
 
 PIP = $(PYTHON) -m pip install --quiet --disable-pip-version-check
@@ -35,8 +39,8 @@ TOOLS = magic xschem ngspice netgen klayout signoff
 
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all setup test-setup views layouts netlists benches check symmetry schematic-rows lut sizing resize test clean
-all: sizing layouts netlists benches check
+.PHONY: all setup test-setup views layouts netlists benches check pictures symmetry schematic-rows lut sizing resize test clean
+all: sizing layouts netlists benches check pictures
 
 # set-up: the package where it is missing, and the folder xschem needs
 setup:
@@ -79,6 +83,11 @@ check: $(CHECKS)
 build/check/%.txt: build/gds/%.gds design/layout_check.toml
 	@mkdir -p build/check
 	$(PYTHON) -m tutbrick.check.layout --gds $< --cell $* --list design/layout_check.toml --out $@
+
+# layout pictures for the docs
+pictures: $(IMAGES)
+doc/images/%.png: build/gds/%.gds tutbrick/render.py | setup
+	$(PYTHON) -m tutbrick.render --gds $< --cell $* --out $@
 
 # parasitic symmetry of the extracted pairs
 symmetry: $(SYMMETRY)

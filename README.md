@@ -83,6 +83,18 @@ The phases bench runs at 27 points, about 48 s of one core each, and takes most 
 
 The OTA and the block are not drawn yet, so the rows of the block's four benches stand in `signoff/pending`, each with its worst schematic figure. `signoff run` does not hold the schematic to them as `signoff help spec` says it should (items ROW/schematic), so each of those items has a pending row of its own whose reason starts with `tool:`, and `make test` holds the rows on the schematics in its place with `signoff sim signoff/chopamp.toml gain ac noise stability --schematic` and the own check `python3 -m tutbrick.check.schematic_rows`. The schematic figures in the table come from that run, and `doc/chopamp.rst` gives them at every corner and crossing.
 
+## Layout pictures
+
+A layout picture in the docs is drawn from the cell's built GDS with KLayout:
+
+```
+python3 -m tutbrick.render --gds build/gds/CELL.gds --cell CELL --out doc/images/CELL.png [--width 1200]
+```
+
+The whole cell is fitted into the given width (1200 px by default) and at most as tall as it is wide, on a black background, with each sky130 drawing layer from nwell to met5 and capm in a fixed colour and stipple (`LAYERS` in `tutbrick/render.py`), and with the labels in white. A strip below the drawing holds a scale bar and a swatch of each layer that the cell uses. The same GDS gives a byte-identical PNG with the same KLayout. Each picture names its generator in two PNG text chunks, `Software` (`python3 -m tutbrick.render`) and `Comment` (the cell and the GDS file). The command exits with 2 when the GDS file or the cell is missing, when the file is not GDS or cannot be read, or when the klayout module is missing.
+
+`make` draws a picture for every cell listed in `PICTURES` in the Makefile, which is empty in this release. To add one, you list the cell there, and the guide that shows the picture says in its caption that `python3 -m tutbrick.render` drew it from `build/gds/CELL.gds`.
+
 ## Layout check
 
 The layout check reads a cell's GDS with KLayout and traces its nets from the labels. It checks that the device regions of every matched group in `design/layout_check.toml` (gates, channels, res_high_po bodies or MIM top plates) share one centroid and stand in the listed ratio of area, compared exactly as integer area moments in database units, and that every listed guard ring is one closed loop on tap, li and metal 1 that encloses the listed devices. You can run it on one cell:
@@ -121,4 +133,4 @@ The 126 runs (119 device tables and 7 passives runs) took 115 s in the `make lut
 | design/ | device sizes of the block (chopamp.toml), and matched groups, guard rings and mirrored nets for the own checks |
 | signoff/ | chopamp.toml, the copied specification, pending |
 | tests/ | unit tests, tests/cases/ for inputs the project writes, tests/fixtures/ for files taken from elsewhere, tests/faults/ for planted faults |
-| doc/ | the user guides and the review table |
+| doc/ | the user guides and the review table, and in doc/images/ the layout pictures that `make` draws |
