@@ -18,7 +18,7 @@ You need a machine with the sky130A kit under `$PDK_ROOT`, and Magic, xschem, ng
 
 `signoff` is a tool that the project needs. It runs the kit's DRC decks, LVS and extraction on every cell listed in `signoff/chopamp.toml`, holds the testbench figures against the specification in `signoff/chopamp.limits.toml`, and plants the listed faults. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row.
 
-CI runs `.ci/run` on a fresh clone with an empty HOME. It runs `make` and `make test`, and prints `signoff/pending`. A run of `.ci/run` on a fresh clone of this release, pinned to two cores with `taskset -c 0,1`, took 910 s, of which the spec check's 27 phases runs took 643 s.
+CI runs `.ci/run` on a fresh clone with an empty HOME. It runs `make` and `make test`, and prints `signoff/pending`. A run of `.ci/run` on a fresh clone of the sizing release (commit e7800fd), pinned to two cores with `taskset -c 0,1`, took 908 s. Of that, `make lut` took 113 s for its 126 ngspice sweeps, the unit tests 113 s, `make schematic-rows` 36 simulations (four benches at nine points), and the spec check of `signoff run` 534 s for its 54 simulations (27 runs each of the phases and ron benches).
 
 ## Cells
 
@@ -56,7 +56,7 @@ Two cells have a schematic and a symbol but no layout yet. `make` netlists them 
 | ota | the two-stage Miller OTA: telescopic first stage with its CMFB, pfet_01v8_lvt second stage, MIM Miller capacitors with res_high_po zero resistors, stage-2 CMFB and bias, each group at the size of its table in `design/chopamp.toml`. The break points of both common-mode loops are ports | ga, gb, o1a, o1b, g2a, g2b, outp, outn, vcm, ibias, cm1o, cm1i, cm2o, cm2i, vdd, vss |
 | chopamp | the block: `ota`, an input and an output `chopper`, `clkgen` and the gain `ladder`, with cm1o joined to cm1i and cm2o to cm2i | inp, inn, outp, outn, vcm, ibias, clk, vdd, vss |
 
-The chopper's switch size and the ladder's unit size also come from `design/chopamp.toml`. The cells are defined in `tutbrick/cells.py`, and the OTA and the block in `tutbrick/blocks/`. The primitives are described in `doc/primitives.rst`, the layout check in `doc/layout_check.rst`, the block in `doc/chopamp.rst`, and the review of the plan in `doc/design_review.rst`.
+The chopper's switch size and the ladder's unit size also come from `design/chopamp.toml`. The cells and their sizes are listed in `tutbrick/cells.py`, which builds them with the assembly code in `tutbrick/blocks/`, and the OTA and the block are defined in `tutbrick/blocks/` too. The primitives are described in `doc/primitives.rst`, the layout check in `doc/layout_check.rst`, the block in `doc/chopamp.rst`, and the review of the plan in `doc/design_review.rst`.
 
 ## Testbenches and rows
 
@@ -82,6 +82,18 @@ The testbenches are xschem schematics in `xschem/tb/`. `make` netlists each into
 The phases bench runs at 27 points, about 48 s of one core each, and takes most of the time of `signoff run`.
 
 The OTA and the block are not drawn yet, so the rows of the block's four benches stand in `signoff/pending`, each with its worst schematic figure. `signoff run` does not hold the schematic to them as `signoff help spec` says it should (items ROW/schematic), so each of those items has a pending row of its own whose reason starts with `tool:`, and `make test` holds the rows on the schematics in its place with `signoff sim signoff/chopamp.toml gain ac noise stability --schematic` and the own check `python3 -m tutbrick.check.schematic_rows`. The schematic figures in the table come from that run, and `doc/chopamp.rst` gives them at every corner and crossing.
+
+## Layout pictures
+
+A layout picture in the docs is drawn from the cell's built GDS with KLayout:
+
+```
+python3 -m tutbrick.render --gds build/gds/CELL.gds --cell CELL --out doc/images/CELL.png [--width 1200]
+```
+
+The whole cell is fitted into the given width (1200 px by default) and at most as tall as it is wide, on a black background, with each sky130 drawing layer from nwell to met5 and capm in a fixed colour and stipple (`LAYERS` in `tutbrick/render.py`), and with the labels in white. A strip below the drawing holds a scale bar and a swatch of each layer that the cell uses. The same GDS gives a byte-identical PNG with the same KLayout. Each picture names its generator in two PNG text chunks, `Software` (`python3 -m tutbrick.render`) and `Comment` (the cell and the GDS file). The command exits with 2 when the GDS file or the cell is missing, when the file is not GDS or cannot be read, or when the klayout module is missing.
+
+`make` draws a picture for every cell listed in `PICTURES` in the Makefile, which is empty in this release. To add one, you list the cell there, and the guide that shows the picture says in its caption that `python3 -m tutbrick.render` drew it from `build/gds/CELL.gds`.
 
 ## Layout check
 
@@ -116,9 +128,12 @@ The 126 runs (119 device tables and 7 passives runs) took 115 s in the `make lut
 
 | Path | Contents |
 | --- | --- |
-| tutbrick/ | kit rules, geometry, Magic and xschem writers, primitives, cells, blocks, the sizing code and its tables, layout check, the benches' post scripts |
+| tutbrick/ | kit rules, geometry, Magic and xschem writers, the sizing code and its tables, layout check, the benches' post scripts |
+| tutbrick/primitives/ | the primitives, each with its pins as `Pin` records |
+| tutbrick/cells.py | the signed-off cells and their sizes |
+| tutbrick/blocks/ | the assembly of primitives into cells (`assembly.py` for rings and a primitive on its own, `chopper.py` for the chopper row, `rows.py` for routed logic rows and the clock generator's row), and the schematics of the OTA and the block |
 | xschem/ | the project's xschemrc, and testbenches in xschem/tb/ |
 | design/ | device sizes of the block (chopamp.toml), and matched groups, guard rings and mirrored nets for the own checks |
 | signoff/ | chopamp.toml, the copied specification, pending |
 | tests/ | unit tests, tests/cases/ for inputs the project writes, tests/fixtures/ for files taken from elsewhere, tests/faults/ for planted faults |
-| doc/ | the user guides and the review table |
+| doc/ | the user guides and the review table, and in doc/images/ the layout pictures that `make` draws |
