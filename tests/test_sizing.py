@@ -15,14 +15,15 @@ ROWS = {"gain": {"min": 19.8, "max": 20.2}, "bandwidth": {"min": 6.25e6}, "noise
 
 def result(**changes):
     """A point's figures, all inside their budgets, with some changed."""
-    figures = {"margins": {"pload": 2.0, "replica_load": 0.7}, "a0_db": 80.0, "gain_db": 19.99, "bw_hz": 9e6,
-               "pm_dm_deg": 60.0, "pm_cm1_deg": 70.0, "pm_cm2_deg": 90.0, "vn_nv": 25.0,
-               "offset_uv": {"residual": 50.0}, "idd_ua": 350.0, "ron_kohm": 2.0}
+    figures = {"margins": {"pload": 2.0, "replica_load": 0.7}, "a0_db": 80.0, "a1_db": 60.0, "gain_db": 19.99,
+               "bw_hz": 9e6, "pm_dm_deg": 60.0, "pm_cm1_deg": 70.0, "pm_cm2_deg": 90.0, "vn_nv": 25.0,
+               "offset_uv": {"residual": 50.0, "injection": 5.0}, "vos2_mv": 15.0, "idd_ua": 350.0,
+               "ron_kohm": 2.0}
     for key, value in changes.items():
         if key == "margin":
             figures["margins"]["pload"] = value
-        elif key == "residual":
-            figures["offset_uv"] = {"residual": value}
+        elif key in ("residual", "injection"):
+            figures["offset_uv"][key] = value
         else:
             figures[key] = value
     return figures
@@ -54,6 +55,56 @@ def test_budgets_just_inside_are_met():
     print("checking figures just inside every budget")
     figures = result(vn_nv=39.999, bw_hz=6.2501e6, residual=99.99, idd_ua=599.9, a0_db=67.01, margin=1.201)
     assert unmet(figures) == []
+
+
+# 1.1 x 15 mV / 80 uV is 206.25, or 46.29 dB, which rounds up to a floor of 46.3 dB
+A1_FLOOR = 46.3
+
+
+def test_floors_of_the_open_loop():
+    print("floors from a Vos2 of 15 mV at 3 sigma")
+    floor = design.floors({"tt": result()})
+    assert floor["a1_db"] == A1_FLOOR
+    assert floor["a0_db"] == 67
+    assert floor["vos1_mv"] == 4.13
+    assert floor["stage2_uv"] == 80
+
+
+@pytest.mark.parametrize("first, second", [(15.0, 15.5), (15.5, 15.0)])
+def test_a1_floor_takes_the_highest_vos2_in_both_orders(first, second):
+    print(f"Vos2 of {first} mV at tt and {second} mV at ff_hot_low")
+    floor = design.floors({"tt": result(vos2_mv=first), "ff_hot_low": result(vos2_mv=second)})
+    assert floor["vos2_mv"] == 15.5
+    assert floor["vos2_point"] == ("tt" if first > second else "ff_hot_low")
+    assert floor["a1_db"] == pytest.approx(math.ceil(200 * math.log10(1.1 * 15.5e-3 / 80e-6)) / 10)
+
+
+def test_a1_just_past_its_floor_is_unmet():
+    print(f"A1 of {A1_FLOOR - 0.01} dB against a floor of {A1_FLOOR} dB")
+    assert unmet(result(a1_db=A1_FLOOR - 0.01)) == ["A1 dB"]
+    assert unmet(result(a1_db=A1_FLOOR + 0.01)) == []
+
+
+def test_a1_floor_at_a_lower_point_is_unmet_there():
+    print("A1 above its floor at tt and just below it at ff_hot_low")
+    results = {"tt": result(), "ff_hot_low": result(a1_db=A1_FLOOR - 0.01)}
+    missed = [(item[0], item[1]) for item in design.checks(results, ROWS) if not item[4]]
+    assert missed == [("A1 dB", "ff_hot_low")]
+
+
+def test_injection_past_its_share_is_unmet():
+    # 100 uV less the clock term at its ceiling (0.0121 x 4.13 mV) and the stage-2 share
+    # leaves 33.25 uV to injection
+    room = math.sqrt(100 ** 2 - (0.0121 * 4130) ** 2 - 80 ** 2)
+    print(f"injection of {room + 0.01:.2f} uV against {room:.2f} uV of room")
+    assert unmet(result(injection=room + 0.01)) == ["offset shares uV"]
+    assert unmet(result(injection=room - 0.01)) == []
+
+
+def test_floors_without_vos2_fail():
+    print("a point without a stage-2 offset")
+    with pytest.raises(model.SizingError):
+        design.floors({"tt": {"vos2_mv": None}})
 
 
 def test_triode_replica_is_not_held_to_the_margin():

@@ -20,6 +20,10 @@ TARGET_BANDWIDTH = 8e6  # Hz, below the plan's 9 MHz for phase margin at ff_cold
 MARGIN_FLOOR = 1.2  # drain-source over saturation voltage, every stack device at every point
 PM_FLOOR = 45  # degrees, every loop at every point
 A0_FLOOR = 67  # dB, loop-gain error below 0.5 % at beta = 1/11
+# The stage-2 term may take 80 uV of the offset limit, so that with the clock term at its
+# ceiling (50 uV) the root sum leaves 33 uV of the 100 uV limit to charge injection, about
+# five times its predicted worst, since the extracted switches will inject more.
+STAGE2_SHARE = 80e-6  # V, 3 sigma
 RON_LIMIT = 3000  # Ohm, the chopper_ron row
 RON_SHARE = 0.85  # of the limit, left to the wiring
 
@@ -95,6 +99,24 @@ def round_up(value, step):
     return max(step, int(math.ceil(value / step - 1e-9)) * step)
 
 
+def vos1_ceiling():
+    """Stage-1 offset at 3 sigma, in V, whose clock term takes the whole offset target."""
+    return TARGET_OFFSET / (1.1 * (2 * figures.DUTY_ERROR + figures.BALANCE))
+
+
+def floors(results):
+    """The OTA's open-loop floors and ceilings that the offset and gain-accuracy budgets set.
+
+    A1 must keep 1.1 x Vos2 / A1 within the stage-2 share at the worst predicted Vos2, and is
+    rounded up to 0.1 dB. The Vos1 ceiling is rounded down to 10 uV.
+    """
+    point, vos2_mv = worst(results, "vos2_mv", highest=True)
+    a1_db = 20 * math.log10(1.1 * vos2_mv / 1000 / STAGE2_SHARE)
+    return {"a1_db": math.ceil(a1_db * 10 - 1e-9) / 10, "a0_db": float(A0_FLOOR),
+            "vos1_mv": math.floor(vos1_ceiling() * 1e5 + 1e-9) / 100, "stage2_uv": round(STAGE2_SHARE * 1e6, 3),
+            "vos2_mv": vos2_mv, "vos2_point": point}
+
+
 class Sizer:
     def __init__(self, directory):
         self.directory = directory
@@ -125,12 +147,12 @@ class Sizer:
 
         # stage-1 offset ceiling from the clock term, half its variance to the input pair
         clock = 1.1 * (2 * figures.DUTY_ERROR + figures.BALANCE)
-        vos1_ceiling = TARGET_OFFSET / clock
-        sigma_share = vos1_ceiling / 3 / math.sqrt(2)
+        ceiling = vos1_ceiling()
+        sigma_share = ceiling / 3 / math.sqrt(2)
         pair = ota["input_pair"]
         area = 2 * (self.mismatch[pair["flavour"]] / (sigma_share * 1000)) ** 2
         pair["fingers"] = round_up(area / (pair["w"] * pair["l"] / 1e6), 4)
-        self.note(f"stage-1 offset ceiling {vos1_ceiling * 1000:.2f} mV (3 sigma) from the clock term "
+        self.note(f"stage-1 offset ceiling {ceiling * 1000:.2f} mV (3 sigma) from the clock term "
                   f"{clock:.4f} x Vos1; input pair at least {area:.1f} um2, {pair['fingers']} fingers a side")
 
         # tail: its saturation voltage below 0.1 V at the slow, cold crossing
@@ -157,7 +179,7 @@ class Sizer:
             ota["cmfb1_diode"]["fingers"] = max(1, round(fingers * 3 / 4))
             result = self.evaluate(design)
             margin = min(self.evaluate(design, name)["margins"]["pload"] for name in BOUNDING)
-            if result["vos1_mv"] / 1000 <= vos1_ceiling * 0.85 and margin >= 1.25 * MARGIN_FLOOR:
+            if result["vos1_mv"] / 1000 <= ceiling * 0.85 and margin >= 1.25 * MARGIN_FLOOR:
                 break
         self.note(f"pfet load {load['fingers']} fingers of {load['w'] / 1000:.1f} um x {load['l'] / 1000:.1f} um: "
                   f"Vos1 {result['vos1_mv']:.2f} mV at 3 sigma, worst load margin {margin:.2f}")
@@ -262,6 +284,8 @@ def limits(path):
 def checks(results, rows):
     """(what, point, figure, bound, met) for every budget at every point."""
     out = []
+    floor = floors(results)
+    clock = floor["vos1_mv"] / 1000 * 1.1 * (2 * figures.DUTY_ERROR + figures.BALANCE)
 
     def add(what, point, figure, bound, met):
         out.append((what, point, figure, bound, met))
@@ -271,6 +295,9 @@ def checks(results, rows):
             if device not in TRIODE:
                 add(f"margin {device}", name, margin, f">= {MARGIN_FLOOR}", margin >= MARGIN_FLOOR)
         add("A0 dB", name, result["a0_db"], f">= {A0_FLOOR}", result["a0_db"] >= A0_FLOOR)
+        add("A1 dB", name, result["a1_db"], f">= {floor['a1_db']}", result["a1_db"] >= floor["a1_db"])
+        shares = math.sqrt((clock * 1e6) ** 2 + floor["stage2_uv"] ** 2 + result["offset_uv"]["injection"] ** 2)
+        add("offset shares uV", name, shares, f"<= {rows['offset']['max']}", shares <= rows["offset"]["max"])
         gain = rows["gain"]
         add("gain dB", name, result["gain_db"], f"{gain['min']} to {gain['max']}",
             gain["min"] <= result["gain_db"] <= gain["max"])
@@ -349,6 +376,13 @@ def report(design, results, verdicts):
     offset_rows += [[f"{term} uV"] + [f"{results[name]['offset_uv'][term]:.1f}" for name in names]
                     for term in first["offset_uv"]]
     text += "\n" + table("Offset budget at 3 sigma", offset_rows, ["term"] + names)
+    floor = floors(results)
+    floor_rows = [["A0 dB", f">= {floor['a0_db']:g}", "loop-gain error below 0.5 % at beta = 1/11"],
+                  ["A1 dB", f">= {floor['a1_db']:g}",
+                   f"1.1 x Vos2 / A1 within the stage-2 share at Vos2 = {floor['vos2_mv']:.2f} mV ({floor['vos2_point']})"],
+                  ["Vos1 mV", f"<= {floor['vos1_mv']:g}", "clock term within the offset target"],
+                  ["stage-2 share uV", f"<= {floor['stage2_uv']:g}", "1.1 x Vos2 / A1 at 3 sigma"]]
+    text += "\n" + table("Open-loop floors and ceilings of the OTA", floor_rows, ["figure", "bound", "from"])
     worst_rows = []
     for label, key, highest in (("A1 dB", "a1_db", False), ("A0 dB", "a0_db", False), ("gain dB", "gain_db", False),
                                 ("bandwidth Hz", "bw_hz", False), ("dm margin deg", "pm_dm_deg", False),
@@ -382,6 +416,7 @@ def write(path, design, results, verdicts):
     """design/chopamp.toml: the sizes, then the predicted figures at every point."""
     lines = [f"# Generated by {GENERATOR} from the device tables of python3 -m tutbrick.sizing.tables; do not edit.",
              "# Sizes in nm, w per finger; a pair entry gives one side.",
+             "# floors holds the OTA's open-loop floors and ceilings (3 sigma for vos1_mv and stage2_uv).",
              "# predicted.POINT holds the predicted figures; worst_margin leaves out the triode replica load.", ""]
     for group in ("ota", "chopper", "ladder"):
         entries = design[group]
@@ -394,6 +429,10 @@ def write(path, design, results, verdicts):
             lines.append(f"[{group}]")
             lines += [f"{key} = {value(item)}" for key, item in entries.items()]
             lines.append("")
+    floor = floors(results)
+    lines.append("[floors]")
+    lines += [f"{key} = {value(float(floor[key]))}" for key in ("a1_db", "a0_db", "vos1_mv", "stage2_uv")]
+    lines.append("")
     for name, result in results.items():
         lines.append(f"[predicted.{name}]")
         for key in ("a1_db", "a0_db", "gain_db", "gain_error_pct", "bw_hz", "peaking_db", "ugf_dm_hz", "pm_dm_deg",
