@@ -120,7 +120,7 @@ def escaped(text):
 def testbench(title, note, sources, blocks, control, generator):
     """A testbench schematic: ideal sources, own cells and an ngspice control block.
 
-    sources: (name, symbol, value, p_net, m_net) for vsource.sym, isource.sym or capa.sym.
+    sources: (name, symbol, value, p_net, m_net) for vsource.sym, isource.sym, capa.sym or ind.sym.
     blocks: (name, symbol_file, symbol_pins, {pin: net}).
     The title comes first, as xschem.title() takes it for the deck.
     """
@@ -132,7 +132,8 @@ def testbench(title, note, sources, blocks, control, generator):
     # ideal sources, each pin labelled with its net
     for index, (name, symbol_file, value, p_net, m_net) in enumerate(sources):
         x = index * 100
-        extra = " savecurrent=false" if symbol_file == "vsource.sym" else " m=1" if symbol_file == "capa.sym" else ""
+        extra = (" savecurrent=false" if symbol_file == "vsource.sym"
+                 else " m=1" if symbol_file in ("capa.sym", "ind.sym") else "")
         lines.append(f'C {{{symbol_file}}} {x} 0 0 0 {{name={name} value="{escaped(value)}"{extra}}}')
         for y, net in ((-30, p_net), (30, m_net)):
             label += 1
