@@ -90,7 +90,7 @@ build/check/%.symmetry.txt: build/extracted/%.spice design/symmetry.toml
 
 # rows on the schematic, in place of the ROW/schematic items that signoff run does not make
 # (see signoff/pending); drop this once the block is drawn
-SCHEMATIC_BENCHES = gain ac noise stability
+SCHEMATIC_BENCHES = gain ac noise stability ota_loop
 schematic-rows: build/check/schematic_rows.txt
 build/check/schematic_rows.txt: $(BENCHES) $(NETLISTS) signoff/chopamp.toml signoff/chopamp.limits.toml
 	@mkdir -p build/check build/log

@@ -2,6 +2,8 @@
 
 import cmath
 import math
+import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -197,3 +199,65 @@ def test_settle_that_does_not_converge_names_its_last_step():
 
 def test_settle_finds_a_fixed_point():
     assert settle(lambda x: 0.5 * x + 0.3, 0.0) == pytest.approx(0.6, abs=1e-5)
+
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def committed():
+    """[floors] of design/chopamp.toml and the spec rows of signoff/chopamp.toml."""
+    with open(ROOT / "design" / "chopamp.toml", "rb") as handle:
+        floor = tomllib.load(handle)["floors"]
+    with open(ROOT / "signoff" / "chopamp.toml", "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    return floor, rows
+
+
+def test_floor_rows_equal_the_design_file():
+    floor, rows = committed()
+    print(f"comparing the open-loop rows with [floors] {floor}")
+    assert design.floor_mismatches(floor, rows) == []
+
+
+@pytest.mark.parametrize("row_value", [46.8, 46.6])
+def test_a_row_off_its_floor_fails(row_value):
+    floor, rows = committed()
+    print(f"ota_a1_crossings at {row_value} dB against a floor of {floor['a1_db']} dB")
+    for row in rows:
+        if row["name"] == "ota_a1_crossings":
+            row["min"] = row_value
+    floor["a1_db"] = 46.7
+    assert design.floor_mismatches(floor, rows) == [
+        f"row ota_a1_crossings: min = {row_value}, but [floors] a1_db gives 46.7"]
+
+
+def test_a_floor_off_its_rows_fails():
+    floor, rows = committed()
+    floor["stage2_uv"] = floor["stage2_uv"] + 1
+    print(f"a stage-2 share of {floor['stage2_uv']} uV against the rows")
+    assert len(design.floor_mismatches(floor, rows)) == 4
+
+
+def test_a_missing_floor_row_fails():
+    floor, rows = committed()
+    print("signoff rows without ota_vos1")
+    rows = [row for row in rows if row["name"] != "ota_vos1"]
+    assert design.floor_mismatches(floor, rows) == ["row ota_vos1 is missing"]
+
+
+def test_a_one_sided_offset_row_fails():
+    floor, rows = committed()
+    print("ota_vos2_term without its min")
+    for row in rows:
+        if row["name"] == "ota_vos2_term":
+            del row["min"]
+    assert design.floor_mismatches(floor, rows) == [
+        f"row ota_vos2_term: min = None, but [floors] stage2_uv gives {-floor['stage2_uv']:g}"]
+
+
+def test_a_floors_table_without_an_entry_fails():
+    floor, rows = committed()
+    print("[floors] without vos1_mv")
+    del floor["vos1_mv"]
+    with pytest.raises(model.SizingError):
+        design.floor_mismatches(floor, rows)

@@ -281,6 +281,40 @@ def limits(path):
     return rows
 
 
+# Rows of signoff/chopamp.toml that hold the OTA to its floors: each limit with the [floors]
+# entry it must equal, and the sign of that entry. Each row has a twin at the crossings.
+FLOOR_ROWS = {
+    "ota_a0": {"min": ("a0_db", 1)},
+    "ota_a1": {"min": ("a1_db", 1)},
+    "ota_vos1": {"min": ("vos1_mv", -1), "max": ("vos1_mv", 1)},
+    "ota_vos2_term": {"min": ("stage2_uv", -1), "max": ("stage2_uv", 1)},
+}
+
+
+def floor_mismatches(floor, rows):
+    """Every limit of the floor rows that differs from the design file's [floors], as text.
+
+    floor: the [floors] table; rows: the [[spec]] rows of a signoff config.
+    """
+    found = {row.get("name"): row for row in rows}
+    out = []
+    for name, limits in FLOOR_ROWS.items():
+        for row_name in (name, f"{name}_crossings"):
+            if row_name not in found:
+                out.append(f"row {row_name} is missing")
+                continue
+            row = found[row_name]
+            for key in set(row) & {"min", "max"} - set(limits):
+                out.append(f"row {row_name} has a {key} that no floor sets")
+            for key, (entry, sign) in limits.items():
+                if entry not in floor:
+                    raise SizingError(f"[floors] has no {entry}")
+                wanted = sign * floor[entry]
+                if row.get(key) != wanted:
+                    out.append(f"row {row_name}: {key} = {row.get(key)}, but [floors] {entry} gives {wanted:g}")
+    return out
+
+
 def checks(results, rows):
     """(what, point, figure, bound, met) for every budget at every point."""
     out = []
