@@ -599,3 +599,153 @@ The same ``signoff sim`` run read these figures on the schematics. Both phases r
 Every sign is +1 except where the table says otherwise, and the differential loop is negative at every point. The lowest margins are 51.5 degrees (differential, ff_cold), 106.3 degrees (stage-1 common mode, ff, 1.6 V, 125 C) and 72.6 degrees (output common mode, ss, 1.6 V, -40 C), all above the 45 degree floor. The differential margin is below the sizing's 60 degree target at tt and at every ff and tt point.
 
 At ss_hot and at every -40 C point with 1.6 V, the stage-1 common-mode cut reads a negative real part of T at 1 Hz. A copy of the bench's deck at ss_hot with ga and gb held by sources at their operating point, which removes the common-mode path from the outputs through Rf to the input pair, read that sign as +1 at 52.6 dB. The cut therefore also sees a second common-mode loop (stage 1, stage 2, Rf and the input pair with its tail), which is positive and has a gain above one while cm1 is open, and the stage-1 CMFB holds it. In a transient of the same deck at ss_hot, a 2 uA common-mode current pulse of 200 ns into o1a and o1b moved the stage-1 common mode by 12 mV, and it had returned to its operating point 4 us later. These two runs were made on an earlier sizing of this schematic and have not been repeated on this one. No row holds the sign of the common-mode loops, and the extracted block must be checked the same way.
+
+Open-loop rows
+~~~~~~~~~~~~~~
+
+The ``ota_loop`` bench (``xschem/tb/ota_loop.sch``) holds the OTA to the open-loop floors and ceilings that the sizing code writes into the ``[floors]`` table of ``design/chopamp.toml`` (see ``doc/sizing.rst``). ``python3 -m tutbrick.blocks.ota_loop`` writes it from the block's own parts, and ``tests/test_ota_loop.py`` fails when the committed file differs from what the generator writes.
+
+The bench places ``ota`` in the block's feedback network, with both choppers held in phase 1 by static sources on ``ph1``, ``ph1b``, ``ph2`` and ``ph2b``. The ``ladder`` cell joins rin_a and rin_b from ``vcm``, where both inputs of the block sit, to the summing nodes sa and sb, and rf_a and rf_b from the opposite outputs, as in the block. The input chopper joins sa and sb to fa and fb, and the output chopper joins o1a and o1b to g2a and g2b. The outputs carry 2 pF between them, and cm1o is joined to cm1i and cm2o to cm2i. Every element of the OTA, the choppers and the ladder is a kit device.
+
+An OTA with more than 80 dB of gain has no defined operating point with its loop open, since its own offset drives the outputs to a rail. The bench therefore closes the loop at DC and opens it for the gain measurement, in the usual way with a large inductor and a large capacitor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Between
+     - Value
+     - At DC
+     - At 0.1 Hz
+   * - ``Lfb_a``, ``Lfb_b``
+     - fa and ga, fb and gb
+     - 1 GH
+     - a short, so the block's loop sets the operating point
+     - 6.3e8 Ohm, which opens the loop
+   * - ``Cdrive_a``, ``Cdrive_b``
+     - ga and gb and the sources ``Vdrive_a`` and ``Vdrive_b`` (0.5 V AC in opposite phase)
+     - 1 F
+     - open
+     - 1.6 Ohm, so the gates follow the sources
+
+The operating point is then the block's own in phase 1, offsets included, and one AC point at 0.1 Hz gives the DC gains. Each output is loaded by Rf and Rin in series, which is what the block's loop sees when it is cut at the gates. The bench prints the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``a0_db``
+     - gain from ga - gb to outp - outn at 0.1 Hz
+   * - ``a1_db``
+     - gain from ga - gb to o1a - o1b at 0.1 Hz
+   * - ``a2_db``
+     - gain from g2a - g2b to outp - outn at 0.1 Hz
+   * - ``vos1_mv``
+     - stage-1 offset, the value of ga - gb that zeroes o1a - o1b: (ga - gb) - (o1a - o1b) / a1 at the operating point, with the signed gain a1
+   * - ``vos2_mv``
+     - stage-2 offset, the value of g2a - g2b that zeroes outp - outn: (g2a - g2b) - (outp - outn) / a2, with the signed gain a2
+   * - ``vos2_term_uv``
+     - the stage-2 term at the block's input, 1.1 x vos2 / \|a1\|, with the sign of vos2
+   * - ``vout_mv``
+     - outp - outn at the operating point, about 11 times the input offset
+
+The stage-2 term keeps its sign so that the ``3sigma`` statistic, which signoff takes as the mean plus and minus three standard deviations, describes a distribution about zero. Its magnitude would have a mean of 0.8 sigma and a spread of 0.6 sigma, and the statistic would read about 2.6 sigma. The two offsets are linearised at the operating point, where o1a - o1b and outp - outn are a few millivolts. For sample 16 of the run at tt, which read the largest stage-2 offset (-9.679 mV), a copy of its deck with g2a and g2b driven by sources at that offset about their common mode read 4 uV at the output in place of 7.06 mV, and a copy with ga and gb driven at the stage-1 offset of -0.652 mV read 0.9 uV on o1a - o1b, so both definitions hold to better than 0.01 %.
+
+The rows hold the figures to the ``[floors]`` entries of the same meaning, and ``tests/test_sizing.py`` fails when a limit differs from its entry. signoff runs the samples of a row at the typical corner alone, so the offset rows hold at tt and their twins at tt with 1.6 V at -40 C and 125 C. The gain rows hold at the three corners, and their twins at every corner with 1.6 V at -40 C and 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Points
+   * - ``ota_a0``, ``ota_a0_crossings``
+     - ``a0_db``
+     - at least 67 dB
+     - the corners, and the six crossing points
+   * - ``ota_a1``, ``ota_a1_crossings``
+     - ``a1_db``
+     - at least 46.7 dB
+     - the corners, and the six crossing points
+   * - ``ota_vos1``, ``ota_vos1_crossings``
+     - ``vos1_mv``
+     - -4.13 mV to 4.13 mV at 3 sigma of 30 samples
+     - tt, and tt at 1.6 V, -40 C and 125 C
+   * - ``ota_vos2_term``, ``ota_vos2_term_crossings``
+     - ``vos2_term_uv``
+     - -80 uV to 80 uV at 3 sigma of 30 samples
+     - tt, and tt at 1.6 V, -40 C and 125 C
+
+Like the other rows of ``ota``, these stand in ``signoff/pending`` until the OTA is drawn, and ``make test`` holds them on the schematic with the other benches (``make schematic-rows``). ``signoff sim signoff/chopamp.toml ota_loop --schematic`` read the gains below, and ``signoff sim signoff/chopamp.toml ota_loop --schematic --samples 30`` the offsets. The offsets at the corners without samples read below 1e-9 mV, since the schematic is symmetric.
+
+.. list-table:: Open-loop gains, schematic
+   :header-rows: 1
+
+   * - Point
+     - a0_db
+     - a1_db
+     - a2_db
+   * - tt (1.8 V, 27 C)
+     - 82.74
+     - 62.33
+     - 20.40
+   * - ss_hot (ss, 1.6 V, 125 C)
+     - 79.32
+     - 60.07
+     - 19.26
+   * - ff_cold (ff, 1.95 V, -40 C)
+     - 83.30
+     - 62.71
+     - 20.58
+   * - ss, 1.6 V, -40 C
+     - 83.15
+     - 61.42
+     - 21.73
+   * - ff, 1.6 V, 125 C
+     - 73.61
+     - 56.03
+     - 17.58
+   * - tt, 1.6 V, -40 C
+     - 83.25
+     - 62.23
+     - 21.02
+   * - tt, 1.6 V, 125 C
+     - 77.69
+     - 59.14
+     - 18.55
+   * - ff, 1.6 V, -40 C
+     - 82.12
+     - 62.14
+     - 19.98
+
+.. list-table:: Offsets over 30 samples, schematic
+   :header-rows: 1
+
+   * - Point
+     - vos1_mv, mean and sigma
+     - vos1_mv at 3 sigma
+     - vos2_mv, sigma
+     - vos2_term_uv at 3 sigma
+   * - tt (1.8 V, 27 C)
+     - +0.007, 1.258
+     - -3.77 to +3.78
+     - 4.26
+     - -12.1 to +9.9
+   * - tt, 1.6 V, -40 C
+     - +0.015, 1.273
+     - -3.81 to +3.84
+     - 4.34
+     - -12.6 to +10.3
+   * - tt, 1.6 V, 125 C
+     - +0.011, 1.275
+     - -3.81 to +3.84
+     - 4.18
+     - -17.2 to +14.1
+
+The lowest A0, 73.6 dB at ff, 1.6 V, 125 C, is 6.6 dB above its floor, and the lowest A1, 56.0 dB at the same point, 9.3 dB above its floor. The largest stage-1 offset, 3.84 mV at tt, 1.6 V, 125 C, is 7 % inside its ceiling of 4.13 mV, and the largest stage-2 term, 17.2 uV there, uses about a fifth of its 80 uV share. Each sample set has the same seeds at the three points, so the three offset rows are not independent draws. Thirty samples estimate a standard deviation only to about 13 %, so the stage-1 offset row has little margin. A run of ``signoff sim signoff/chopamp.toml ota_loop --schematic --corner tt --samples 300`` read a sigma of 1.18 mV and a 3-sigma range of -3.51 mV to +3.59 mV at tt (-3.57 mV to +3.65 mV at 1.6 V, 125 C), and a stage-2 term of -12.0 uV to +12.3 uV (-17.0 uV to +17.5 uV at 1.6 V, 125 C). That run took 169 s on two cores.
+
+A0 was checked against two other benches at tt. The ``gain`` bench's closed-loop gain of 19.9928 dB is 10 / (1 + 11 / A0) with A0 = 82.45 dB, and the ``stability`` bench's differential loop gain T0 of 61.91 dB plus 20 x log10(11) = 20.83 dB for the feedback factor gives 82.74 dB. The first agrees with the 82.74 dB of ``ota_loop`` within 0.3 dB, which is about the resolution of the printed gain, and the second exactly. The ``a0_db`` of the ``stability`` bench (86.1 dB at tt) is not this figure. It is taken with the loop closed, where the current in Rf follows the injected signal rather than the output, so it reads the gain with the outputs unloaded by Rf. A copy of the ``ota_loop`` deck at tt with 1 GH between each output and its Rf, which takes Rf off the outputs at 0.1 Hz, read 86.12 dB. The ``a1_db`` of the two benches agrees (62.3 dB).
+
+The bench takes about 0.3 s a run. Its nine points without samples took 2.3 s on two cores, and with the 90 samples of the offset rows 18.7 s, so ``make schematic-rows`` runs it with its samples. The five benches of that target then took 44 s on two cores.

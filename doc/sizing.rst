@@ -100,6 +100,29 @@ The steps
 7. Miller capacitor and zero. Cc gives the 8 MHz bandwidth target from the input pair's gm at tt, in four square MIM units, and Rz is twice 1/gm2, which moves the zero into the left half-plane near gm2/Cc.
 8. Chopper switch. The fewest nfet fingers whose predicted on-resistance at every point stays within 85 % of the 3 kOhm of the ``chopper_ron`` row, leaving the rest to the wiring. The pfet is fixed.
 
+The offset and gain-accuracy budgets also set floors and ceilings on the OTA's open-loop figures, which the code prints in the report and writes into the ``[floors]`` table of ``design/chopamp.toml``. The ``ota_loop`` rows of ``signoff/chopamp.toml`` hold the OTA to them (``doc/chopamp.rst``, Open-loop rows), and ``tests/test_sizing.py`` fails when a row's limit differs from its entry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Value
+     - Set by
+   * - ``a0_db``
+     - at least 67 dB
+     - the loop-gain error 11 / A0 below 0.5 % (``A0_FLOOR``)
+   * - ``vos1_mv``
+     - at most 4.13 mV at 3 sigma
+     - the clock term 0.0121 x Vos1 within the 50 uV target (step 2), rounded down to 10 uV
+   * - ``stage2_uv``
+     - at most 80 uV at 3 sigma
+     - the share of the 100 uV offset limit that the stage-2 term 1.1 x Vos2 / A1 may take (``STAGE2_SHARE``)
+   * - ``a1_db``
+     - at least 46.7 dB
+     - 1.1 x Vos2 / A1 within the stage-2 share at the highest predicted Vos2 (15.73 mV at 3 sigma, at fs), rounded up to 0.1 dB
+
+The stage-2 share is chosen so that the root sum of the clock term at its ceiling (50 uV), the share and the injection term stays within the offset row's 100 uV, and leaves 33 uV to injection, about five times its predicted worst of 6.0 uV at ss_hot. The extracted switches will inject more than the model's gate charge. The floors move with the sizes only through the predicted Vos2, and a change of the sizes that moves ``a1_db`` makes the test fail until you change the rows to match.
+
 The lines below were printed by ``python3 -m tutbrick.sizing.design --tables build/lut`` on the tables of this release, and ``build/sizing/report.txt`` keeps them. At a finger of 6 um the stage-2 operating point does not settle, and the search goes on without it.
 
 .. code-block:: text
@@ -135,7 +158,7 @@ The model
 * Offset at 3 sigma: Vos1 from the input pair and the load, Vos2 from stage 2 and its sinks, with the kit's mismatch coefficients read from ``models_global.spice``. The residual is the root sum of squares of the stage-2 term 1.1 x Vos2 / A1, the clock term 0.0121 x Vos1 and the injection term, twice the chopping frequency times the switches' charge mismatch times Rf parallel Rin.
 * Supply current: the reference and every bias, CMFB and signal branch, as DC currents.
 
-``design.py`` then checks every budget at every point (the margins, A0, the gain, the bandwidth, the three phase margins, the noise, the residual offset, the supply current and the on-resistance), 238 checks in all. A check that fails is printed as ``UNMET`` with its figure and its point, and is listed in ``[budgets]`` of the file. A figure that the model cannot compute at some point (a loop gain that never crosses one, say) counts as unmet. All 238 checks are met by the sizes of this release.
+``design.py`` then checks every budget at every point (the margins, A0, A1 against its floor, the gain, the bandwidth, the three phase margins, the noise, the residual offset, the root sum of the clock term at its ceiling, the stage-2 share and the injection term against the offset limit, the supply current and the on-resistance), 252 checks in all. A check that fails is printed as ``UNMET`` with its figure and its point, and is listed in ``[budgets]`` of the file. A figure that the model cannot compute at some point (a loop gain that never crosses one, say) counts as unmet. All 252 checks are met by the sizes of this release.
 
 Predictions and simulation
 --------------------------
@@ -145,7 +168,8 @@ The table compares the predictions in ``design/chopamp.toml`` with simulations o
 * gain: ``signoff sim signoff/chopamp.toml gain --corner tt --schematic`` and ``signoff sim signoff/chopamp.toml gain --corner ff_cold --at temp=125 --at vdd=1.6 --schematic``. The gain error is 1 - 10^((gain_db - 20)/20), from the row's figure of 19.9928 dB and 19.9794 dB.
 * bandwidth: the ``ac`` bench with the same options.
 * noise: the ``noise`` bench with the same options.
-* A1, A0 and phase margins: the ``stability`` bench with the same options. It prints the DC gain from the gate of the input pair to the stage-1 output (``a1_db``) and to the output (``a0_db``), with the loops closed.
+* A1 and A0: the ``ota_loop`` bench with the same options, which prints the open-loop DC gain from the gates of the input pair to the stage-1 output (``a1_db``) and to the output (``a0_db``), with the outputs loaded by the feedback network as in the block.
+* phase margins: the ``stability`` bench with the same options.
 * supply current: ``idd_ua`` of the ``ac`` bench, the static current at the operating point.
 
 .. list-table:: Predicted and simulated figures
@@ -163,9 +187,9 @@ The table compares the predictions in ``design/chopamp.toml`` with simulations o
      - 56.0 dB
    * - A0
      - 82.2 dB
-     - 86.1 dB
+     - 82.7 dB
      - 73.2 dB
-     - 76.9 dB
+     - 73.6 dB
    * - gain error
      - 0.085 %
      - 0.083 %
@@ -202,9 +226,33 @@ The table compares the predictions in ``design/chopamp.toml`` with simulations o
      - 330 uA
      - 333.4 uA
 
-Every prediction is within a factor of 1.6 of its simulation, and all but A0 within 14 %. A0 is predicted 3.7 dB to 3.9 dB (a factor of 1.5) below the simulation. The tables overstate the output conductance of fingers that are not 5 um wide (see Device tables), which lowers a predicted gain, but no run has yet split A0's error between that and the rest of the model. The differential margin is predicted 3.6 degrees to 4 degrees above the simulation, and that cause has not been isolated either. The noise is predicted 6 % to 8 % below the simulation. The model leaves out flicker noise, which the noise bench still sees at 100 kHz with the clock static: at tt it read 25.0 nV/rtHz at 10 kHz and 21.8 nV/rtHz at 1 MHz. The supply current is predicted about 1 % low.
+Every prediction is within 14 % of its simulation. A0 is predicted 0.4 dB to 0.5 dB below the simulation. An earlier version of this table took A0 from the ``stability`` bench's ``a0_db`` (86.1 dB at tt and 76.9 dB at ff, 1.6 V, 125 C), which is the gain with the outputs unloaded by Rf and therefore 3.4 dB to 3.7 dB higher than the loaded open-loop gain that the model and the block's gain error use (``doc/chopamp.rst``, Open-loop rows). The differential margin is predicted 3.6 degrees to 4 degrees above the simulation, and that cause has not been isolated either. The noise is predicted 6 % to 8 % below the simulation. The model leaves out flicker noise, which the noise bench still sees at 100 kHz with the clock static: at tt it read 25.0 nV/rtHz at 10 kHz and 21.8 nV/rtHz at 1 MHz. The supply current is predicted about 1 % low.
 
 The stage-1 common-mode margin was at first predicted at 63.8 degrees against 111.4 degrees simulated at tt. The model then loaded the stage-1 output with Cc alone, without the Rz in series, and so missed the zero at 1/(2 pi Rz Cc), about 16 MHz, which sits just below the loop's crossover. With Rz in series, the prediction is 100.6 degrees.
+
+The offsets are compared at tt, where signoff runs mismatch samples, with the ``ota_loop`` bench on the schematic. The simulated figures below are three standard deviations over the samples of ``signoff sim signoff/chopamp.toml ota_loop --schematic --samples 30`` and of ``signoff sim signoff/chopamp.toml ota_loop --schematic --corner tt --samples 300``. The means were below 0.04 mV for Vos1 and near -1.3 mV for Vos2.
+
+.. list-table:: Predicted and simulated offsets at tt, 3 sigma
+   :header-rows: 1
+
+   * - Figure
+     - Predicted
+     - 30 samples
+     - 300 samples
+   * - Vos1
+     - 3.35 mV
+     - 3.77 mV
+     - 3.55 mV
+   * - Vos2
+     - 15.48 mV
+     - 12.77 mV
+     - 14.34 mV
+   * - stage-2 term 1.1 x Vos2 / A1
+     - 13.6 uV
+     - 11.0 uV
+     - 12.1 uV
+
+Vos1 is predicted 6 % to 11 % below the simulation and Vos2 8 % to 21 % above it, and the larger run agrees better with both, so the model is well within a factor of two. The model counts only the input pair and the load for Vos1, and only the stage-2 devices and the sinks for Vos2. The 300-sample Vos1 of 3.55 mV is 14 % inside the ceiling of 4.13 mV, and the 30 samples of the row read 3.78 mV with the mean, 8 % inside, so the stage-1 offset has the least margin of the open-loop rows.
 
 Limitations
 -----------
@@ -212,7 +260,7 @@ Limitations
 * The tables hold for 5 um fingers, and other finger widths carry an error of up to about 13 % in output conductance (see Device tables).
 * The differential phase margin is predicted at 60.5 degrees at tt, and the schematic reads 56.5 degrees, below the 60 degrees that the sizing aims for. The floor of 45 degrees (the ``stability_dm`` row) is met at every point.
 * The stage-1 common-mode loop has no sign check in the model. In the ``stability`` bench it reads a negative sign at DC at ss_hot and at -40 C with 1.6 V, since the cut also opens a second common-mode path through Rf (``doc/chopamp.rst``, Stability).
-* The offset prediction is a 3-sigma figure from the kit's mismatch coefficients, and no simulation of this release has been compared with it yet. The ``ota_loop`` bench of the OTA's layout, which prints Vos1 and Vos2, and the chop bench, which holds the offset row, are not built yet.
+* The offset prediction is a 3-sigma figure from the kit's mismatch coefficients. The ``ota_loop`` bench compares Vos1 and Vos2 with it on the schematic (see Predictions and simulation), but the chop bench, which holds the residual offset row with chopping, is not built yet, so the clock and injection terms have no simulation.
 * The model holds no layout: wiring capacitance and resistance are fixed estimates (50 fF at each stage-1 output, 100 fF at each output).
 
 Tests

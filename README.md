@@ -2,7 +2,7 @@
 
 Tutbrick is a Python library of analog layout primitives for the SkyWater 130 nm process (sky130A). Each primitive paints its own geometry as a Magic Tcl script from the kit's rules, and writes an xschem symbol and a schematic built from the kit's sky130_fd_pr 1.8 V device symbols. The first block built from the primitives is `chopamp`, the gain-of-ten chopper-stabilised stage of the sensor PGA in "Design of High Accuracy Power Scalable MEMS Sensor Interface" (chapter 4).
 
-This release contains the common-centroid differential pair, the guard ring, the single MOSFET, the cascoded current mirror, the matched res_high_po ladder, the cap_mim_m3_1 array, the transmission gate and the logic gates (inverter and NAND2), twenty-four cells built from them for sign-off, among them the chopper and the non-overlapping clock generator, their three testbenches, and the project's own layout check. The sizing code sizes the two-stage OTA, the chopper switch and the gain ladder from device tables that it sweeps with ngspice, and writes the sizes and its predicted figures to `design/chopamp.toml`. The OTA and the block have schematics built from the primitives at those sizes, and gain, ac, noise and stability testbenches that hold them to the specification on the schematic, but no layout yet. The rest of the block is listed as open in `signoff/pending`.
+This release contains the common-centroid differential pair, the guard ring, the single MOSFET, the cascoded current mirror, the matched res_high_po ladder, the cap_mim_m3_1 array, the transmission gate and the logic gates (inverter and NAND2), twenty-four cells built from them for sign-off, among them the chopper and the non-overlapping clock generator, their three testbenches, and the project's own layout check. The sizing code sizes the two-stage OTA, the chopper switch and the gain ladder from device tables that it sweeps with ngspice, and writes the sizes and its predicted figures to `design/chopamp.toml`. The OTA and the block have schematics built from the primitives at those sizes, and gain, ac, noise, stability and open-loop testbenches that hold them to the specification on the schematic, but no layout yet. The rest of the block is listed as open in `signoff/pending`.
 
 ## Set-up
 
@@ -14,7 +14,7 @@ You need a machine with the sky130A kit under `$PDK_ROOT`, and Magic, xschem, ng
 | `make lut` | sweeps every transistor flavour of the sizing code at its gate lengths and seven operating points with ngspice, and writes the device tables (gm/Id look-up tables) and the res_high_po and MIM tables into `build/lut/` |
 | `make sizing` | sizes the block from the tables and the specification, and writes `build/sizing/chopamp.toml` and the report `build/sizing/report.txt` |
 | `make resize` | copies `build/sizing/chopamp.toml` over the committed `design/chopamp.toml`, which `signoff run` requires to equal the built one |
-| `make test` | runs the unit tests, extracts the pairs with `signoff extract` and runs the symmetry check on them, holds the gain, bandwidth, noise and stability rows on the schematics (`make schematic-rows`), then runs `signoff run signoff/chopamp.toml` on what `make` built, and fails when any of these fails |
+| `make test` | runs the unit tests, extracts the pairs with `signoff extract` and runs the symmetry check on them, holds the gain, bandwidth, noise, stability and open-loop rows on the schematics (`make schematic-rows`), then runs `signoff run signoff/chopamp.toml` on what `make` built, and fails when any of these fails |
 
 `signoff` is a tool that the project needs. It runs the kit's DRC decks, LVS and extraction on every cell listed in `signoff/chopamp.toml`, holds the testbench figures against the specification in `signoff/chopamp.limits.toml`, and plants the listed faults. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row.
 
@@ -77,11 +77,16 @@ The testbenches are xschem schematics in `xschem/tb/`. `make` netlists each into
 | stability | breaks the block's differential loop and each common-mode loop in turn and prints the phase margin, unity-gain frequency and DC loop gain of each in both static phases, by Tian's method, with the OTA's A1 and A0 | stability_dm, stability_cm1, stability_cm2 | at least 45 degrees | 51.5, 106.5 and 82.6 degrees at ff_cold (schematic) |
 | | | loop_sign_dm | the differential loop negative at DC (sign at least 0.5) | +1 at every point (schematic) |
 | | | the four rows with `_crossings` | the same at the six crossing points | 52.1 and 106.3 degrees at ff, 1.6 V, 125 C and 72.6 degrees at ss, 1.6 V, -40 C (schematic) |
+| ota_loop | holds the OTA in the block's feedback network with both choppers in phase 1, closes the loop at DC only through 1 GH inductors and drives the gates through 1 F, and prints the open-loop A0 and A1 and the stage offsets Vos1 and Vos2 | ota_a0 | at least 67 dB | 79.3 dB at ss_hot (schematic) |
+| | | ota_a1 | at least 46.7 dB | 60.1 dB at ss_hot (schematic) |
+| | | ota_vos1 | within 4.13 mV at 3 sigma of 30 samples, at tt | -3.77 mV to +3.78 mV at tt (schematic) |
+| | | ota_vos2_term | 1.1 x Vos2 / A1 within 80 uV at 3 sigma of 30 samples, at tt | -12.1 uV to +9.9 uV at tt (schematic) |
+| | | the four rows with `_crossings` | the same at the six crossing points (the offset rows at tt with 1.6 V, -40 C and 125 C) | 73.6 dB and 56.0 dB at ff, 1.6 V, 125 C, +3.84 mV and -17.2 uV at tt, 1.6 V, 125 C (schematic) |
 | injection | measures the charge that each device of one chopper switch puts into the summing node at turn-off and turn-on. No row names it, so `signoff run` leaves it out, and `signoff sim signoff/chopamp.toml injection --corner tt` runs it | none | none | -5.13 fC (nfet) and +2.69 fC (pfet) at turn-off, at tt |
 
 The phases bench runs at 27 points, about 48 s of one core each, and takes most of the time of `signoff run`.
 
-The OTA and the block are not drawn yet, so the rows of the block's four benches stand in `signoff/pending`, each with its worst schematic figure. `signoff run` does not hold the schematic to them as `signoff help spec` says it should (items ROW/schematic), so each of those items has a pending row of its own whose reason starts with `tool:`, and `make test` holds the rows on the schematics in its place with `signoff sim signoff/chopamp.toml gain ac noise stability --schematic` and the own check `python3 -m tutbrick.check.schematic_rows`. The schematic figures in the table come from that run, and `doc/chopamp.rst` gives them at every corner and crossing.
+The OTA and the block are not drawn yet, so the rows of the block's five benches stand in `signoff/pending`, each with its worst schematic figure. `signoff run` does not hold the schematic to them as `signoff help spec` says it should (items ROW/schematic), so each of those items has a pending row of its own whose reason starts with `tool:`, and `make test` holds the rows on the schematics in its place with `signoff sim signoff/chopamp.toml gain ac noise stability ota_loop --schematic` and the own check `python3 -m tutbrick.check.schematic_rows`. The schematic figures in the table come from that run, and `doc/chopamp.rst` gives them at every corner and crossing.
 
 ## Layout check
 
