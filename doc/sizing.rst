@@ -121,7 +121,7 @@ The offset and gain-accuracy budgets also set floors and ceilings on the OTA's o
      - at least 46.7 dB
      - 1.1 x Vos2 / A1 within the stage-2 share at the highest predicted Vos2 (15.73 mV at 3 sigma, at fs), rounded up to 0.1 dB
 
-The stage-2 share is chosen so that the root sum of the clock term at its ceiling (50 uV), the share and the injection term stays within the offset row's 100 uV, and leaves 33 uV to injection, about five times its predicted worst of 6.0 uV at ss_hot. The extracted switches will inject more than the model's gate charge. The floors move with the sizes only through the predicted Vos2, and a change of the sizes that moves ``a1_db`` makes the test fail until you change the rows to match.
+The stage-2 share is chosen so that the root sum of the clock term at its ceiling (50 uV), the share and the injection term stays within the offset row's 100 uV, and leaves 33 uV to injection, about five times its predicted worst of 6.0 uV at ss_hot, because no simulation has checked the injection term yet. The floors move with the sizes only through the predicted Vos2, and a change of the sizes that moves ``a1_db`` makes the test fail until you change the rows to match.
 
 The lines below were printed by ``python3 -m tutbrick.sizing.design --tables build/lut`` on the tables of this release, and ``build/sizing/report.txt`` keeps them. At a finger of 6 um the stage-2 operating point does not settle, and the search goes on without it.
 

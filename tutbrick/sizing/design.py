@@ -22,7 +22,7 @@ PM_FLOOR = 45  # degrees, every loop at every point
 A0_FLOOR = 67  # dB, loop-gain error below 0.5 % at beta = 1/11
 # The stage-2 term may take 80 uV of the offset limit, so that with the clock term at its
 # ceiling (50 uV) the root sum leaves 33 uV of the 100 uV limit to charge injection, about
-# five times its predicted worst, since the extracted switches will inject more.
+# five times its predicted worst, since no simulation has checked that term yet.
 STAGE2_SHARE = 80e-6  # V, 3 sigma
 RON_LIMIT = 3000  # Ohm, the chopper_ron row
 RON_SHARE = 0.85  # of the limit, left to the wiring
