@@ -7,7 +7,7 @@ import tomllib
 
 from . import design as designs, magic
 from .blocks.chopamp import blocks
-from .cells import all_cells
+from .cells import DRAWN_BLOCKS, all_cells
 
 
 def write(path, text):
@@ -64,7 +64,7 @@ def main(argv=None):
     parser.add_argument("--file", help="with listed: the own check's list")
     args = parser.parse_args(argv)
     if args.action == "list":
-        print(" ".join(cell.name for cell in all_cells()))
+        print(" ".join([cell.name for cell in all_cells(blocks=False)] + [name for name, _ in DRAWN_BLOCKS]))
     elif args.action == "schematics":
         print(" ".join(block.name for block in blocks()))
     elif args.action == "listed":

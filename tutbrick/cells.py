@@ -3,6 +3,7 @@
 from . import design as designs
 from .blocks.assembly import alone, device_in_ring, ladder_in_ring, mirror_in_ring, pair_in_ring
 from .blocks.chopper import chopper_row
+from .blocks.ota_layout import ota_cell
 from .blocks.rows import clkgen_row, routed_row
 from .design import DesignError
 from .primitives.diffpair import DiffPair, w_max
@@ -158,8 +159,12 @@ def clkgen_cell():
     return clkgen_row("clkgen", CLKGEN_GATES)
 
 
-def all_cells(design=None):
-    """Every cell that signoff/chopamp.toml lists as drawn."""
+# blocks drawn from the design file, slow to route, so that a listing can name them without drawing
+DRAWN_BLOCKS = (("ota", ota_cell),)
+
+
+def all_cells(design=None, blocks=True):
+    """Every cell that signoff/chopamp.toml lists as drawn; with blocks false, the blocks are left out."""
     design = design or designs.load()
     input_pair = DiffPair(name="input_pair_dp", flavour="nfet_01v8_lvt", w=5000, l=1000,
                           fingers=24, dummies=1, pattern="quad")
@@ -198,4 +203,5 @@ def all_cells(design=None):
         pair_in_ring("pair_quad_wmax", quad_wmax, "ntap"),
         pair_in_ring("pair_odd_grid", odd_grid, "ptap"),
     ] + mirror_cells() + ladder_cells(design) + mimcap_cells() + tgate_cells(design) + logic_cells() + [
-        clkgen_cell(), logic_abutment_cell(), logic_abutment_lvt_cell(), logic_corner_cell()]
+        clkgen_cell(), logic_abutment_cell(), logic_abutment_lvt_cell(), logic_corner_cell()] + (
+        [draw(design) for _, draw in DRAWN_BLOCKS] if blocks else [])

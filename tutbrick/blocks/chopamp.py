@@ -40,9 +40,8 @@ def chopamp(design=None):
 
 
 def blocks(design=None):
-    """Every schematic-only cell, the OTA first."""
-    block = chopamp(design)
-    return [block.part("xota"), block]
+    """Every schematic-only cell."""
+    return [chopamp(design)]
 
 
 # Loop breaks of the stability testbench. Each cut splits a net of the block

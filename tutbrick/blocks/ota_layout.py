@@ -1,7 +1,7 @@
 # OTA layout
 
 from .. import design as designs, tech
-from ..cells import Cell, in_ring, ladder_in_ring, mirror_in_ring, pair_in_ring
+from .assembly import Cell, ladder_in_ring, mirror_in_ring, pair_in_ring
 from ..geometry import Rect, Shapes
 from ..primitives.base import ParameterError
 from ..primitives.diffpair import RING_GAP, DiffPair
@@ -13,11 +13,11 @@ from ..primitives.mosfet import Mosfet
 from .ota import ota as ota_schematic
 from .route import Pin, RouteError, Router
 
-GAP = 2000  # between rings: two N-wells 1.27 um apart (nwell.2a), each 0.18 um past its ring
+GAP = 3500  # between rings: room for routing, and two N-wells at least 1.27 um apart (nwell.2a)
 MARGIN = 4000  # routing room around the rows
 STRAP = 4000  # supply straps, metal 4
 ACCESS_ATTEMPTS = 40
-ROUTE_ATTEMPTS = 40
+ROUTE_STEPS = 200
 
 # Rows from top to bottom: the group on the axis, the groups to its left (outward), to its right
 ROWS = (
@@ -229,20 +229,8 @@ def ota_cell(design=None, log=None):
         raise RouteError(f"no access to every pin after {ACCESS_ATTEMPTS} attempts")
     # route the nets; a net that finds no path goes to the front and routing starts again
     nets = [net for net in dict.fromkeys(pin.net for pin in order if pin.net not in SUPPLIES)] + list(SUPPLIES)
-    saved = router.save()
-    for attempt in range(ROUTE_ATTEMPTS):
-        router.restore(saved)
-        try:
-            for net in nets:
-                router.route(net)
-            break
-        except RouteError as error:
-            if log:
-                log(f"route attempt {attempt + 1}: {error}")
-            nets.remove(error.net)
-            nets.insert(0, error.net)
-    else:
-        raise RouteError(f"no route for every net after {ROUTE_ATTEMPTS} attempts")
+    router.route_all(nets, ROUTE_STEPS, log)
+    router.fix_vias()
     router.fill_notches()
 
     shapes.add(router.shapes)

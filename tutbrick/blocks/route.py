@@ -13,6 +13,8 @@ PAD = tech.VIA3 + 2 * tech.M3_ENCLOSE_VIA3_END  # 380, every via3 enclosure met 
 KEEP = 500  # a node is free when no foreign shape lies within this distance of it
 LAYERS = ("metal3", "metal4")
 VIA_COST = 6
+RIP = 4  # nodes around a missed terminal whose paths are ripped up
+BORDER = {"via2": 40, "via3": 60}  # Magic's contact border around each cut
 ROOM = 12  # nodes a terminal must reach before the router starts
 TURN_COST = 1
 WRONG_WAY_COST = 2  # metal 3 runs vertical and metal 4 horizontal
@@ -91,6 +93,8 @@ class Net:
     terminals: list = field(default_factory=list)  # grid nodes (layer, i, j)
     nodes: set = field(default_factory=set)
     straps: list = field(default_factory=list)  # node sets of metal-4 straps
+    path_nodes: set = field(default_factory=set)
+    path_shapes: list = field(default_factory=list)
 
 
 class Router:
@@ -116,6 +120,7 @@ class Router:
         self.nets = {}
         self.unbridged = []
         self.fills = []
+        self.no_via = set()  # nodes too near a stack's cut for a via3 of the grid
         self.drawn = {layer: [] for layer in self.obstacles}  # (net, rect) of the router's own shapes
         for index, layer in enumerate(LAYERS):
             for rect in self.obstacles[layer]:
@@ -308,7 +313,7 @@ class Router:
         owned.add(terminal)
         return owned, closed
 
-    def room(self, net, node, owned, closed, owner, enough=ROOM):
+    def room(self, net, node, owned, closed, owner, enough=ROOM, no_via=frozenset()):
         """Nodes reachable from a terminal once owned and closed apply, counted up to enough."""
         seen = {node}
         frontier = [node]
@@ -318,6 +323,8 @@ class Router:
                           (layer, i, j - 1)):
                 index, a, b = other
                 if other in seen or not (0 <= a < self.columns and 0 <= b < self.rows) or other in closed:
+                    continue
+                if index != layer and ((a, b) in self.no_via or (a, b) in no_via):
                     continue
                 if other in owned and owner != net:
                     continue
@@ -329,12 +336,13 @@ class Router:
     def fits(self, net, shapes, terminal):
         """True when the new terminal and every terminal near it keep room to leave."""
         owned, closed = self.effects(net, shapes, terminal)
-        if self.room(net, terminal, owned, closed, net) < ROOM:
+        no_via = frozenset()
+        if self.room(net, terminal, owned, closed, net, no_via=no_via) < ROOM:
             return False
         for other_net, entry in self.nets.items():
             for node in entry.terminals:
                 if abs(node[1] - terminal[1]) <= 8 and abs(node[2] - terminal[2]) <= 8 and node != terminal:
-                    if node in closed or self.room(other_net, node, owned, closed, net) < ROOM:
+                    if node in closed or self.room(other_net, node, owned, closed, net, no_via=no_via) < ROOM:
                         return False
         return True
 
@@ -390,6 +398,92 @@ class Router:
                     self.shapes.paint(layer, bridge)
                     self.drawn[layer].append((net, bridge))
 
+    def rip(self, net):
+        """Take a net's paths out, keeping its stacks and terminals."""
+        entry = self.nets[net]
+        for layer, i, j in entry.path_nodes:
+            self.owner[layer][i][j] = None
+        gone = {(layer, rect) for layer, rect in entry.path_shapes}
+        self.shapes.paints = [item for item in self.shapes.paints if item not in gone]
+        for layer in self.drawn:
+            self.drawn[layer] = [(owner, rect) for owner, rect in self.drawn[layer]
+                                 if not (owner == net and (layer, rect) in gone)]
+        entry.path_nodes, entry.path_shapes, entry.nodes = set(), [], set()
+
+    def route_all(self, nets, attempts, log=None):
+        """Route every net; a net that finds no path rips up the nets around the terminal it missed."""
+        queue = list(nets)
+        routed = set()
+        for attempt in range(attempts):
+            if not queue:
+                return
+            net = queue.pop(0)
+            try:
+                self.route(net)
+                routed.add(net)
+            except RouteError as error:
+                # the missed terminal and every terminal of the net that is walled in
+                spots = [error.target] + [node for node in self.nets[net].terminals
+                                          if self.room(net, node, set(), set(), net) < ROOM]
+                blockers = {other for other in routed if other != net
+                            and any(abs(i - ti) <= RIP and abs(j - tj) <= RIP
+                                    for _, i, j in self.nets[other].path_nodes for _, ti, tj in spots)}
+                if log:
+                    log(f"rip {sorted(blockers)} for {net}")
+                if not blockers:
+                    raise
+                self.rip(net)
+                for other in blockers:
+                    self.rip(other)
+                    routed.discard(other)
+                queue = [net] + [other for other in queue if other not in blockers] + sorted(blockers)
+        raise RouteError(f"nets {queue} still unrouted after {attempts} steps")
+
+    def fix_vias(self):
+        """Move every grid via3 that overlaps a stack's contacts onto that stack.
+
+        Magic keeps no cut where a via3 contact partly covers a via2 or via3 contact, so
+        the grid via is taken out and metal 3 joins its node to the stack's own via3.
+        """
+        stacks = {}
+        path_cuts = {id(rect) for entry in self.nets.values() for layer, rect in entry.path_shapes
+                     if layer == "via3"}
+        for layer in ("via2", "via3"):
+            for net, rect in self.drawn.get(layer, []):
+                if id(rect) not in path_cuts:
+                    stacks.setdefault(net, []).append((layer, rect))
+        for net, entry in self.nets.items():
+            for layer, cut in list(entry.path_shapes):
+                if layer != "via3":
+                    continue
+                contact = cut.grown(BORDER["via3"])
+                hits = [(kind, other) for kind, other in stacks.get(net, [])
+                        if touches(contact, other.grown(BORDER[kind]))]
+                if not hits:
+                    continue
+                target = next((other for kind, other in hits if kind == "via3"), None)
+                if target is None:
+                    raise RouteError(f"net {net}: a grid via at {cut} covers a via2 with no via3 above it", net)
+                x, y = cut.center_x, cut.center_y
+                tx, ty = target.center_x, target.center_y
+                joins = next((jog for jog in jogs(tx, ty, x, y) if all(
+                    self.free_path("metal3", piece, net) for piece in jog)), None)
+                if joins is None:
+                    raise RouteError(f"net {net}: no metal-3 join from the grid via at ({x}, {y}) to its stack", net)
+                self.shapes.paints = [item for item in self.shapes.paints if not (item[0] == "via3" and item[1] is cut)]
+                self.drawn["via3"] = [item for item in self.drawn["via3"] if item[1] is not cut]
+                entry.path_shapes.remove((layer, cut))
+                for piece in joins:
+                    self.shapes.paint("metal3", piece)
+                    self.drawn["metal3"].append((net, piece))
+
+    def free_path(self, layer, rect, net):
+        """Clear of every obstacle and every shape of other nets on the layer."""
+        if not self.foreign(layer, rect, []):
+            return False
+        return all(other_net == net or apart(rect, other, spacing(layer, rect, other))
+                   for other_net, other in self.drawn.get(layer, []))
+
     def save(self):
         return ([[column[:] for column in layer] for layer in self.owner],
                 [[column[:] for column in layer] for layer in self.blocked],
@@ -438,7 +532,7 @@ class Router:
                     step = 1 + (WRONG_WAY_COST if (layer == 0) == (dj == 0) else 0)
                     step += TURN_COST if heading not in (None, (di, dj)) else 0
                     moves.append(((layer, a, b), (di, dj), step))
-            if self.usable(net, 1 - layer, i, j):
+            if self.usable(net, 1 - layer, i, j) and (i, j) not in self.no_via:
                 moves.append(((1 - layer, i, j), None, VIA_COST))
             for nxt, nheading, step in moves:
                 nstate = (nxt, nheading)
@@ -475,14 +569,19 @@ class Router:
             path = self.connect(net, sorted(tree), target)
             if path is None:
                 x, y = self.point(target[1], target[2])
-                raise RouteError(f"net {net}: no path to the terminal at ({x}, {y}) on {LAYERS[target[0]]}", net)
+                error = RouteError(f"net {net}: no path to the terminal at ({x}, {y}) on {LAYERS[target[0]]}", net)
+                error.target = target
+                raise error
             self.draw(net, path)
             tree.update(path)
         entry.nodes = tree
 
     def draw(self, net, path):
+        entry = self.nets[net]
         for node in path:
             layer, i, j = node
+            if self.owner[layer][i][j] is None:
+                entry.path_nodes.add(node)
             self.owner[layer][i][j] = net
         for a, b in zip(path, path[1:]):
             if a[0] != b[0]:
@@ -491,12 +590,14 @@ class Router:
                                     ("metal4", square(x, y, PAD))):
                     self.shapes.paint(layer, rect)
                     self.drawn.setdefault(layer, []).append((net, rect))
+                    entry.path_shapes.append((layer, rect))
             else:
                 (xa, ya), (xb, yb) = self.point(a[1], a[2]), self.point(b[1], b[2])
                 rect = Rect(min(xa, xb) - WIRE // 2, min(ya, yb) - WIRE // 2,
                             max(xa, xb) + WIRE // 2, max(ya, yb) + WIRE // 2)
                 self.shapes.paint(LAYERS[a[0]], rect)
                 self.drawn.setdefault(LAYERS[a[0]], []).append((net, rect))
+                entry.path_shapes.append((LAYERS[a[0]], rect))
 
 
 def inside(inner, outer):
