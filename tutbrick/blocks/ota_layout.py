@@ -13,7 +13,7 @@ from ..primitives.mosfet import Mosfet
 from .ota import ota as ota_schematic
 from .route import Pin, RouteError, Router
 
-GAP = 3500  # between rings: room for routing, and two N-wells at least 1.27 um apart (nwell.2a)
+GAP = 2000  # between rings: two N-wells at least 1.27 um apart (nwell.2a), each 0.18 um past its ring
 MARGIN = 4000  # routing room around the rows
 STRAP = 4000  # supply straps, metal 4
 ACCESS_ATTEMPTS = 40
