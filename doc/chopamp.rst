@@ -95,6 +95,58 @@ Each common-mode loop is open inside ``ota``, so that a testbench can cut it, an
      - ladder
      - rin_a from inp to sa, rin_b from inn to sb, rf_a from outn to sa, rf_b from outp to sb
 
+OTA layout
+----------
+
+``tutbrick/blocks/ota_layout.py`` draws ``ota`` from the same instances as its schematic, at the sizes of ``design/chopamp.toml``, and ``make`` writes it to ``build/gds/ota.gds`` with the other cells. Every device group (one table of the design file) sits in a guard ring of its own: a P+ ring tied to vss around nfets and resistors, and an N+ ring in N-well tied to vdd around pfets. A pair that the pair primitive takes is drawn as a common-centroid pair, the ladders and the bias mirror by their primitives, and a group of single devices as a row of MOSFETs in one ring, the b device of a twin mirrored about its own centre. The Miller capacitors of both sides are one MIM array with no ring.
+
+The groups stand in nine rows, each centred on the cell's vertical axis, with 2 um between rings. The group named first in each row sits on the axis, and the others sit beside it.
+
+.. list-table:: OTA rows, from the top
+   :header-rows: 1
+
+   * - On the axis
+     - Left of it
+     - Right of it
+   * - cc (the Miller capacitors)
+     -
+     -
+   * - stage2
+     - cmfb1_sense
+     - cmfb2_load
+   * - pload
+     - cmfb1_diode
+     - replica_load, replica_cascode
+   * - pcascode
+     - bias_diode, tail_source
+     - shift_source
+   * - ncascode
+     - cmfb1_mirror
+     - cmfb2_diode
+   * - input_pair
+     - tail_diode
+     - shift_sink
+   * - tail
+     - cmfb2_tail
+     - cmfb2_pair
+   * - sink
+     - bias_mirror
+     - rz
+   * - cmfb2_sense
+     - shift
+     -
+
+A vdd strap on metal 4 runs across the top and a vss strap across the bottom, 4 um wide and 4 um clear of the rows. The cell is 83.5 um x 204.5 um (17,070 um2).
+
+The nets are routed by ``tutbrick/blocks/route.py`` over the groups, on a grid of 0.7 um on metal 3 (vertical first) and metal 4 (horizontal first). Every shape of the groups is an obstacle, and metal 3 keeps capm.11 from the MIM plates. A pin is reached by a via stack drawn on the pin, up to metal 4, and a short metal-4 jog to a free grid node; each ring is reached at its top and its bottom side. The nets are routed one terminal at a time, signals first and the supplies last. A net that finds no path rips up the nets whose paths pass near the terminal it missed, and routes again ahead of them. Two repairs follow the routing. A grid via3 whose contact would partly cover a stack's via2 or via3 is taken out and its node joined to the stack's own via3 on metal 3, because Magic keeps no cut where two such contacts overlap. A gap narrower than the spacing between two shapes of one net is filled. The whole layout takes about 13 s to route.
+
+The layout differs from the Floorplan section of the plan in these points, each a known miss:
+
+* The routing is not mirrored. The groups on the axis are mirror images, but each net takes its own path, so the twin nets of sides a and b have different lengths and couplings.
+* The single bias and CMFB groups beside the axis have no twin on the other side.
+* The supplies reach the straps through the routing grid, not through straps at both ends of every ring.
+* The stage-2 devices, their sinks and the CMFB pair sit in rows of their own below the Miller array, not beside it.
+
 Gain network
 ------------
 
@@ -403,11 +455,11 @@ Until the OTA and the block are drawn, there is no extracted netlist for these b
 
 .. code-block:: text
 
-   signoff sim signoff/chopamp.toml gain ac noise stability --schematic -j 2 --out build/schematic
+   signoff sim signoff/chopamp.toml gain ac noise stability ota_loop --schematic -j 2 --out build/schematic
    python3 -m tutbrick.check.schematic_rows --config signoff/chopamp.toml \
-       --output build/log/schematic_rows.log --benches gain ac noise stability
+       --output build/log/schematic_rows.log --benches gain ac noise stability ota_loop
 
-``signoff sim`` judges each row and prints ``row NAME, met on the schematic`` or ``missed on the schematic``. The check reads those lines and fails when a row that names one of the four benches is missed, not printed, printed twice or unreadable, and it cannot run (exit code 2) when the config or the output cannot be read. It writes ``build/check/schematic_rows.txt``. The four benches take about 20 s of two cores at the three corners and the six crossing points.
+``signoff sim`` judges each row and prints ``row NAME, met on the schematic`` or ``missed on the schematic``. The check reads those lines and fails when a row that names one of the benches is missed, not printed, printed twice or unreadable, and it cannot run (exit code 2) when the config or the output cannot be read. It writes ``build/check/schematic_rows.txt``. The five benches, the ``ota_loop`` bench with its 30 mismatch samples, took 44 s of two cores at the three corners and the six crossing points.
 
 Gain, bandwidth and noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -541,7 +593,7 @@ The bench cuts one loop at a time, with the other loops closed, and measures its
      - cm2o
      - cm2i
 
-Each loop runs with clk held low (phase 1) and high (phase 2), which makes 12 AC runs from 1 Hz to 10 GHz at 20 points a decade in one ngspice run. For each loop and phase the bench prints the unity-gain frequency (``ugf_dm_ph1_hz``), the phase margin (``pm_dm_ph1_deg``, and again as ``pm_dm_deg``), the loop gain at 1 Hz (``t0_dm_ph1_db``) and its sign from the real part of T there (``t0_dm_ph1_sign``, +1 for a negative loop, and again as ``t0_dm_sign``). The margin is taken where the gain first falls through one, and printed again where it last falls through one when that is a later crossing. It also prints the DC gain from the input pair's gates to the stage-1 outputs (``a1_db``) and to the outputs (``a0_db``), with the loops closed. At tt and ss_hot, a run at 200 points a decade moved no margin by more than 0.1 degrees.
+Each loop runs with clk held low (phase 1) and high (phase 2), which makes 12 AC runs from 1 Hz to 10 GHz at 20 points a decade in one ngspice run. For each loop and phase the bench prints the unity-gain frequency (``ugf_dm_ph1_hz``), the phase margin (``pm_dm_ph1_deg``, and again as ``pm_dm_deg``), the loop gain at 1 Hz (``t0_dm_ph1_db``) and its sign from the real part of T there (``t0_dm_ph1_sign``, +1 for a negative loop, and again as ``t0_dm_sign``). The margin is taken where the gain first falls through one, and printed again where it last falls through one when that is a later crossing. It also prints the DC gain from the input pair's gates to the stage-1 outputs (``a1_db``) and to the outputs (``a0_db``), with the loops closed. Its ``a0_db`` is the OTA's gain with the outputs free of Rf, 3.4 dB to 3.7 dB above the loaded open-loop gain that the ``ota_loop`` bench reads (Open-loop rows). At tt and ss_hot, a run at 200 points a decade moved no margin by more than 0.1 degrees.
 
 The rows ``stability_dm``, ``stability_cm1`` and ``stability_cm2`` hold each phase margin to at least 45 degrees, and ``loop_sign_dm`` holds the differential loop negative at DC (review finding R1), at the three corners. The rows with ``_crossings`` hold the same at the six points of the crossings. Their ``cell`` is ``ota``, the cell whose layout the rows wait for.
 

@@ -32,6 +32,9 @@ ROWS = (
     ("cmfb2_sense", ("shift",), ()),
 )
 
+# internal nets labelled for the layout and symmetry checks
+LABELLED = ("da", "db", "pa", "pb", "ccta", "cctb", "cms", "tail", "vbp", "vcp", "vcn", "vbt", "cs")
+
 # nets that are routed last
 SUPPLIES = ("vdd", "vss")
 
@@ -57,6 +60,7 @@ class Group:
         self.shapes = Shapes()
         self.pins = []  # (net, layer, rect, name)
         self.ring = None
+        self.inner_labels = []  # (text, layer, rect) of nets inside a part that the checks name
         self.build()
 
     def build(self):
@@ -77,6 +81,7 @@ class Group:
         moved.add(self.shapes, -box.x0, -box.y0, labels=False)
         self.shapes = moved
         self.pins = [(net, layer, rect.moved(-box.x0, -box.y0), name) for net, layer, rect, name in self.pins]
+        self.inner_labels = [(text, layer, rect.moved(-box.x0, -box.y0)) for text, layer, rect in self.inner_labels]
         self.width, self.height = box.width, box.height
 
     def add_pins(self, part, nets, labels, skip=("b",)):
@@ -114,6 +119,10 @@ class Group:
         # the mirror's rail and the ladder's dummies join the ring's net
         skip = ("b", "rail") if isinstance(part, Mirror) else ("b",)
         self.add_pins(part, nets, part.shapes.labels, skip=skip)
+        if isinstance(part, Mirror):
+            # the cascode nodes of the branches, for the layout check
+            self.inner_labels += [(label.text, label.layer, label.rect) for label in part.shapes.labels
+                                  if label.text not in part.pins]
         self.add_ring_pins(ring)
 
     def place_devices(self, parts):
@@ -183,8 +192,19 @@ def place(groups):
     return positions
 
 
+_drawn = {}
+
+
 def ota_cell(design=None, log=None):
+    """The OTA drawn and routed at the sizes of the design file; a design drawn once is kept."""
     design = design or designs.load()
+    key = (str(design.path), repr(design.data))
+    if key not in _drawn:
+        _drawn[key] = draw(design, log)
+    return _drawn[key]
+
+
+def draw(design, log=None):
     block = ota_schematic(design)
     groups = {key: Group(key, members) for key, members in groups_of(block).items()}
     missing = [name for _, name, _ in ROWS_FLAT if name not in groups]
@@ -243,5 +263,15 @@ def ota_cell(design=None, log=None):
         layer, i, j = terminals[0]
         x, y = router.point(i, j)
         shapes.label(net, "metal4", Rect(x - 150, y - 150, x + 150, y + 150))
+    # internal nets that the own checks name
+    for net in LABELLED:
+        terminals = router.nets[net].terminals
+        _, i, j = terminals[0]
+        x, y = router.point(i, j)
+        shapes.label(net, "metal4", Rect(x - 150, y - 150, x + 150, y + 150), port=False)
+    for key, group in groups.items():
+        dx, dy = positions[key]
+        for text, layer, rect in group.inner_labels:
+            shapes.label(text, layer, rect.moved(dx, dy), port=False)
     primitives = block.primitives
     return Cell("ota", block.pins, shapes, blocks=block.blocks, primitives=primitives)
