@@ -25,7 +25,7 @@ $(error no cells read from design/symmetry.toml)
 endif
 
 # cells with a picture in the docs (doc/images/CELL.png), drawn from their GDS
-PICTURES :=
+PICTURES := ota
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice)
@@ -99,7 +99,7 @@ build/check/%.symmetry.txt: build/extracted/%.spice design/symmetry.toml
 
 # rows on the schematic, in place of the ROW/schematic items that signoff run does not make
 # (see signoff/pending); drop this once the block is drawn
-SCHEMATIC_BENCHES = gain ac noise stability ota_loop
+SCHEMATIC_BENCHES = gain ac noise
 schematic-rows: build/check/schematic_rows.txt
 build/check/schematic_rows.txt: $(BENCHES) $(NETLISTS) signoff/chopamp.toml signoff/chopamp.limits.toml
 	@mkdir -p build/check build/log

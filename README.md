@@ -2,7 +2,7 @@
 
 Tutbrick is a Python library of analog layout primitives for the SkyWater 130 nm process (sky130A). Each primitive paints its own geometry as a Magic Tcl script from the kit's rules, and writes an xschem symbol and a schematic built from the kit's sky130_fd_pr 1.8 V device symbols. The first block built from the primitives is `chopamp`, the gain-of-ten chopper-stabilised stage of the sensor PGA in "Design of High Accuracy Power Scalable MEMS Sensor Interface" (chapter 4).
 
-This release contains the common-centroid differential pair, the guard ring, the single MOSFET, the cascoded current mirror, the matched res_high_po ladder, the cap_mim_m3_1 array, the transmission gate and the logic gates (inverter and NAND2), twenty-four cells built from them for sign-off, among them the chopper and the non-overlapping clock generator, their three testbenches, and the project's own layout check. The sizing code sizes the two-stage OTA, the chopper switch and the gain ladder from device tables that it sweeps with ngspice, and writes the sizes and its predicted figures to `design/chopamp.toml`. The OTA and the block have schematics built from the primitives at those sizes, and gain, ac, noise, stability and open-loop testbenches that hold them to the specification on the schematic, but no layout yet. The rest of the block is listed as open in `signoff/pending`.
+This release contains the common-centroid differential pair, the guard ring, the single MOSFET, the cascoded current mirror, the matched res_high_po ladder, the cap_mim_m3_1 array, the transmission gate and the logic gates (inverter and NAND2), twenty-five cells built from them for sign-off, among them the chopper, the non-overlapping clock generator and the two-stage OTA (`ota`), their three testbenches, and the project's own layout check. The sizing code sizes the two-stage OTA, the chopper switch and the gain ladder from device tables that it sweeps with ngspice, and writes the sizes and its predicted figures to `design/chopamp.toml`. The OTA is drawn and routed whole from the primitives at those sizes, and the block has a schematic, with gain, ac, noise, stability and open-loop testbenches, but no layout yet. The rest of the block is listed as open in `signoff/pending`.
 
 ## Set-up
 
@@ -48,12 +48,12 @@ CI runs `.ci/run` on a fresh clone with an empty HOME. It runs `make` and `make 
 | logic_abutment | a row of an inverter at 0.42 um, a NAND2 at 2 um / 4 um and a mirrored inverter with 8 um gates, to hold the cell edges | in, out, vdd, vss |
 | logic_abutment_lvt | two mirrored 01v8_lvt gates beside a 01v8 inverter, to hold the implant edges | in, out, vdd, vss |
 | logic_corners | eight gates at the corners of the logic primitive's range, every other one mirrored | in, out, vdd, vss |
+| ota | the two-stage Miller OTA: telescopic first stage with its CMFB, pfet_01v8_lvt second stage, MIM Miller capacitors with res_high_po zero resistors, stage-2 CMFB and bias, each group at the size of its table in `design/chopamp.toml`. The break points of both common-mode loops are ports, drawn in nine rows of rings about one axis and routed on metal 3 and metal 4 (`doc/chopamp.rst`, OTA layout; picture in `doc/images/ota.png`) | ga, gb, o1a, o1b, g2a, g2b, outp, outn, vcm, ibias, cm1o, cm1i, cm2o, cm2i, vdd, vss |
 
-Two cells have a schematic and a symbol but no layout yet. `make` netlists them with the others, and `python3 -m tutbrick.build schematics` lists them.
+One cell has a schematic and a symbol but no layout yet. `make` netlists it with the others, and `python3 -m tutbrick.build schematics` lists it.
 
 | Cell | Contents | Ports |
 | --- | --- | --- |
-| ota | the two-stage Miller OTA: telescopic first stage with its CMFB, pfet_01v8_lvt second stage, MIM Miller capacitors with res_high_po zero resistors, stage-2 CMFB and bias, each group at the size of its table in `design/chopamp.toml`. The break points of both common-mode loops are ports | ga, gb, o1a, o1b, g2a, g2b, outp, outn, vcm, ibias, cm1o, cm1i, cm2o, cm2i, vdd, vss |
 | chopamp | the block: `ota`, an input and an output `chopper`, `clkgen` and the gain `ladder`, with cm1o joined to cm1i and cm2o to cm2i | inp, inn, outp, outn, vcm, ibias, clk, vdd, vss |
 
 The chopper's switch size and the ladder's unit size also come from `design/chopamp.toml`. The cells and their sizes are listed in `tutbrick/cells.py`, which builds them with the assembly code in `tutbrick/blocks/`, and the OTA and the block are defined in `tutbrick/blocks/` too. The primitives are described in `doc/primitives.rst`, the layout check in `doc/layout_check.rst`, the block in `doc/chopamp.rst`, and the review of the plan in `doc/design_review.rst`.
@@ -74,19 +74,19 @@ The testbenches are xschem schematics in `xschem/tb/`. `make` netlists each into
 | | | bandwidth_crossings | the same at the six crossing points | 7.80 MHz at ss, 1.6 V, 125 C (schematic) |
 | noise | the block's input-referred noise at 100 kHz with clk low | noise | at most 40 nV/rtHz | 28.5 nV/rtHz at ss_hot (schematic) |
 | | | noise_crossings | the same at the six crossing points | 28.5 nV/rtHz at ss, 1.6 V, 125 C (schematic) |
-| stability | breaks the block's differential loop and each common-mode loop in turn and prints the phase margin, unity-gain frequency and DC loop gain of each in both static phases, by Tian's method, with the OTA's A1 and A0 | stability_dm, stability_cm1, stability_cm2 | at least 45 degrees | 51.5, 106.5 and 82.6 degrees at ff_cold (schematic) |
-| | | loop_sign_dm | the differential loop negative at DC (sign at least 0.5) | +1 at every point (schematic) |
-| | | the four rows with `_crossings` | the same at the six crossing points | 52.1 and 106.3 degrees at ff, 1.6 V, 125 C and 72.6 degrees at ss, 1.6 V, -40 C (schematic) |
-| ota_loop | holds the OTA in the block's feedback network with both choppers in phase 1, closes the loop at DC only through 1 GH inductors and drives the gates through 1 F, and prints the open-loop A0 and A1 and the stage offsets Vos1 and Vos2 | ota_a0 | at least 67 dB | 79.3 dB at ss_hot (schematic) |
-| | | ota_a1 | at least 46.7 dB | 60.1 dB at ss_hot (schematic) |
-| | | ota_vos1 | within 4.13 mV at 3 sigma of 30 samples, at tt | -3.77 mV to +3.78 mV at tt (schematic) |
-| | | ota_vos2_term | 1.1 x Vos2 / A1 within 80 uV at 3 sigma of 30 samples, at tt | -12.1 uV to +9.9 uV at tt (schematic) |
-| | | the four rows with `_crossings` | the same at the six crossing points (the offset rows at tt with 1.6 V, -40 C and 125 C) | 73.6 dB and 56.0 dB at ff, 1.6 V, 125 C, +3.84 mV and -17.2 uV at tt, 1.6 V, 125 C (schematic) |
+| stability | breaks the block's differential loop and each common-mode loop in turn and prints the phase margin, unity-gain frequency and DC loop gain of each in both static phases, by Tian's method, with the OTA's A1 and A0 | stability_dm, stability_cm1, stability_cm2 | at least 45 degrees | 47.2, 104.7 and 74.2 degrees at ff_cold (extracted) |
+| | | loop_sign_dm | the differential loop negative at DC (sign at least 0.5) | +1 at every point (extracted) |
+| | | the four rows with `_crossings` | the same at the six crossing points | 48.1 degrees at ff, 1.6 V, -40 C, 104.8 degrees at ff, 1.6 V, 125 C and 63.7 degrees at ss, 1.6 V, -40 C (extracted) |
+| ota_loop | holds the OTA in the block's feedback network with both choppers in phase 1, closes the loop at DC only through 1 GH inductors and drives the gates through 1 F, and prints the open-loop A0 and A1 and the stage offsets Vos1 and Vos2 | ota_a0 | at least 67 dB | 79.6 dB at ss_hot (extracted) |
+| | | ota_a1 | at least 46.7 dB | 60.3 dB at ss_hot (extracted) |
+| | | ota_vos1 | within 4.13 mV at 3 sigma of 30 samples, at tt | -4.151 mV at tt (extracted), missed, in `signoff/pending` |
+| | | ota_vos2_term | 1.1 x Vos2 / A1 within 80 uV at 3 sigma of 30 samples, at tt | 12.4 uV at tt (extracted) |
+| | | the four rows with `_crossings` | the same at the six crossing points (the offset rows at tt with 1.6 V, -40 C and 125 C) | 73.5 dB and 55.9 dB at ff, 1.6 V, 125 C, -4.213 mV (missed) at tt, 1.6 V, -40 C, and 17.7 uV at tt, 1.6 V, 125 C (extracted) |
 | injection | measures the charge that each device of one chopper switch puts into the summing node at turn-off and turn-on. No row names it, so `signoff run` leaves it out, and `signoff sim signoff/chopamp.toml injection --corner tt` runs it | none | none | -5.13 fC (nfet) and +2.69 fC (pfet) at turn-off, at tt |
 
 The phases bench runs at 27 points, about 48 s of one core each, and takes most of the time of `signoff run`.
 
-The OTA and the block are not drawn yet, so the rows of the block's five benches stand in `signoff/pending`, each with its worst schematic figure. `signoff run` does not hold the schematic to them as `signoff help spec` says it should (items ROW/schematic), so each of those items has a pending row of its own whose reason starts with `tool:`, and `make test` holds the rows on the schematics in its place with `signoff sim signoff/chopamp.toml gain ac noise stability ota_loop --schematic` and the own check `python3 -m tutbrick.check.schematic_rows`. The schematic figures in the table come from that run, and `doc/chopamp.rst` gives them at every corner and crossing.
+The block is not drawn yet, so the rows of its gain, ac and noise benches stand in `signoff/pending`, each with its worst schematic figure. `signoff run` does not hold the schematic to them as `signoff help spec` says it should (items ROW/schematic), so each of those items has a pending row of its own whose reason starts with `tool:`, and `make test` holds the rows on the schematics in its place with `signoff sim signoff/chopamp.toml gain ac noise --schematic` and the own check `python3 -m tutbrick.check.schematic_rows`. The stability and ota_loop rows run on the extracted OTA, chopper, clock generator and ladder, and `doc/chopamp.rst` gives every figure at every corner and crossing.
 
 ## Layout pictures
 
