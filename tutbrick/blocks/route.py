@@ -118,9 +118,7 @@ class Router:
         self.blocked = [[[False] * self.rows for _ in range(self.columns)] for _ in LAYERS]
         self.shapes = Shapes()
         self.nets = {}
-        self.unbridged = []
         self.fills = []
-        self.no_via = set()  # nodes too near a stack's cut for a via3 of the grid
         self.drawn = {layer: [] for layer in self.obstacles}  # (net, rect) of the router's own shapes
         for index, layer in enumerate(LAYERS):
             for rect in self.obstacles[layer]:
@@ -262,7 +260,6 @@ class Router:
                     continue
                 gx, gy = self.point(i, j)
                 for jog in jogs(x, y, gx, gy):
-                    fills = list(self.fills)
                     drawn = shapes + [("metal4", piece) for piece in jog]
                     if all(self.free("metal4", piece, own_by_layer.get("metal4", []), net) for piece in jog) \
                             and self.fits(net, drawn, (1, i, j)):
@@ -270,14 +267,6 @@ class Router:
                         return 1, i, j
         raise RouteError(f"net {net}: no free access to pin {pin.name or pin.net} on {pin.layer} at "
                          f"({rect.x0}, {rect.y0}, {rect.x1}, {rect.y1}) after {tried} points", net, rect)
-
-    def exits(self, net, i, j):
-        """Free neighbours of a metal-4 node, the node below it included."""
-        count = int(self.usable(net, 0, i, j))
-        for a, b in ((i + 1, j), (i - 1, j), (i, j + 1), (i, j - 1)):
-            if 0 <= a < self.columns and 0 <= b < self.rows and self.usable(net, 1, a, b):
-                count += 1
-        return count
 
     def offgrid(self, x, y):
         dx = (x - self.x0) % PITCH
@@ -313,7 +302,7 @@ class Router:
         owned.add(terminal)
         return owned, closed
 
-    def room(self, net, node, owned, closed, owner, enough=ROOM, no_via=frozenset()):
+    def room(self, net, node, owned, closed, owner, enough=ROOM):
         """Nodes reachable from a terminal once owned and closed apply, counted up to enough."""
         seen = {node}
         frontier = [node]
@@ -323,8 +312,6 @@ class Router:
                           (layer, i, j - 1)):
                 index, a, b = other
                 if other in seen or not (0 <= a < self.columns and 0 <= b < self.rows) or other in closed:
-                    continue
-                if index != layer and ((a, b) in self.no_via or (a, b) in no_via):
                     continue
                 if other in owned and owner != net:
                     continue
@@ -336,13 +323,12 @@ class Router:
     def fits(self, net, shapes, terminal):
         """True when the new terminal and every terminal near it keep room to leave."""
         owned, closed = self.effects(net, shapes, terminal)
-        no_via = frozenset()
-        if self.room(net, terminal, owned, closed, net, no_via=no_via) < ROOM:
+        if self.room(net, terminal, owned, closed, net) < ROOM:
             return False
         for other_net, entry in self.nets.items():
             for node in entry.terminals:
                 if abs(node[1] - terminal[1]) <= 8 and abs(node[2] - terminal[2]) <= 8 and node != terminal:
-                    if node in closed or self.room(other_net, node, owned, closed, net, no_via=no_via) < ROOM:
+                    if node in closed or self.room(other_net, node, owned, closed, net) < ROOM:
                         return False
         return True
 
@@ -371,32 +357,33 @@ class Router:
             self.owner[1][i][j] = net
         entry.straps.append(owned)
 
-    def fill_notches(self, passes=1):
-        """Bridge every gap narrower than the spacing between two shapes of one net."""
+    def fill_notches(self):
+        """Bridge every gap narrower than the spacing between two shapes of one net.
+
+        Two shapes that sit diagonally close have no straight bridge, and stop the layout.
+        """
         for layer in ("metal2", "metal3", "metal4"):
             space = SPACE[layer]
-            for _ in range(passes):
-                by_net = {}
-                for net, rect in self.drawn.get(layer, []):
-                    by_net.setdefault(net, []).append(rect)
-                added = []
-                for net, rects in by_net.items():
-                    rects = sorted(set(rects), key=lambda rect: rect.x0)
-                    for index, a in enumerate(rects):
-                        for b in rects[index + 1:]:
-                            if b.x0 > a.x1 + space:
-                                break
-                            if not touches(a, b) and not apart(a, b, space):
-                                found = bridges(a, b)
-                                if len(found) == 1:
-                                    added += [(net, bridge) for bridge in found]
-                                else:
-                                    self.unbridged.append((layer, net, a, b))
-                if not added:
-                    break
-                for net, bridge in added:
-                    self.shapes.paint(layer, bridge)
-                    self.drawn[layer].append((net, bridge))
+            by_net = {}
+            for net, rect in self.drawn.get(layer, []):
+                by_net.setdefault(net, []).append(rect)
+            added = []
+            for net, rects in by_net.items():
+                rects = sorted(set(rects), key=lambda rect: rect.x0)
+                for index, a in enumerate(rects):
+                    for b in rects[index + 1:]:
+                        if b.x0 > a.x1 + space:
+                            break
+                        if touches(a, b) or apart(a, b, space):
+                            continue
+                        found = bridges(a, b)
+                        if len(found) != 1:
+                            raise RouteError(f"net {net}: {a} and {b} on {layer} sit diagonally closer than "
+                                             f"{space} nm", net)
+                        added.append((net, found[0]))
+            for net, bridge in added:
+                self.shapes.paint(layer, bridge)
+                self.drawn[layer].append((net, bridge))
 
     def rip(self, net):
         """Take a net's paths out, keeping its stacks and terminals."""
@@ -532,7 +519,7 @@ class Router:
                     step = 1 + (WRONG_WAY_COST if (layer == 0) == (dj == 0) else 0)
                     step += TURN_COST if heading not in (None, (di, dj)) else 0
                     moves.append(((layer, a, b), (di, dj), step))
-            if self.usable(net, 1 - layer, i, j) and (i, j) not in self.no_via:
+            if self.usable(net, 1 - layer, i, j):
                 moves.append(((1 - layer, i, j), None, VIA_COST))
             for nxt, nheading, step in moves:
                 nstate = (nxt, nheading)
