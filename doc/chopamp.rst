@@ -768,7 +768,7 @@ The rows hold the figures to the ``[floors]`` entries of the same meaning, and `
      - -80 uV to 80 uV at 3 sigma of 30 samples
      - tt, and tt at 1.6 V, -40 C and 125 C
 
-The spec check of ``signoff run signoff/chopamp.toml`` holds these rows on the extracted ``ota`` (with the extracted chopper and ladder around it), and read the worst figures below. The offset row misses its ceiling on the extracted netlist by 0.5 % at tt and by 2 % at tt, 1.6 V, -40 C, and stands in ``signoff/pending`` with those figures. Thirty samples estimate the standard deviation only to about 13 %, and the extracted run need not draw the same samples as the schematic run. The input pair or the load must gain area before the row holds with margin.
+The spec check of ``signoff run signoff/chopamp.toml`` holds these rows on the extracted ``ota`` (with the extracted chopper and ladder around it), and read the worst figures below. The offset row misses its ceiling on the extracted netlist by 0.5 % at tt and by 2 % at tt, 1.6 V, -40 C, and stands in ``signoff/pending`` with those figures. Thirty samples estimate the standard deviation only to about 13 %, and the extracted run need not draw the same samples as the schematic run. The input pair or the load must gain area before the row holds with margin. A trial run of the sizing code outside CI, with the load held to 75 % of the ceiling in place of 85 %, asked for 28 load fingers in place of 8 and predicted 3.09 mV in place of 3.35 mV, because the input pair's share of the variance dominates, so the next attempt enlarges the input pair.
 
 .. list-table:: Open-loop rows on the extracted OTA
    :header-rows: 1
