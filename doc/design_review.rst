@@ -106,12 +106,12 @@ The plan of the chopamp block was reviewed before any design work. The first rev
      - serious
      - A split stage-1 load with cross-coupled halves gave A1 near 30 dB, A0 near 54 dB against the 67 dB floor, a gain of 19.81 dB and a residual offset near 580 uV in a schematic probe at tt with 30 mismatch samples.
      - The first stage is a telescopic cascode, and a stage-1 CMFB holds its common mode at the gate voltage of stage-2 replicas. Its pfet cascode margin is printed at every point.
-     - the sizing code's headroom and offset tables (``doc/sizing.rst``); the stability bench's ``a1_db`` and ``a0_db`` on the schematic (A1 at least 56.0 dB and A0 at least 76.9 dB at the three corners and six crossing points that ``make schematic-rows`` runs); the gain, bandwidth, noise and stability rows on the schematic; planned: the OTA's open-loop rows and the offset row
+     - the sizing code's headroom and offset tables (``doc/sizing.rst``); the rows ``ota_a1`` and ``ota_a0`` on the extracted OTA (A1 at least 55.9 dB and the loaded A0 at least 73.5 dB at the corners and crossings, in ``signoff run``); the gain, bandwidth and noise rows on the schematic; the stability rows on the extracted netlists; the row ``ota_vos1``, missed on the extracted OTA and pending; planned: the offset row
    * - F6
      - serious
      - The stage-1 output sits at VDD minus the stage-2 source-gate voltage, which is smallest at ff, 1.6 V, 125 C. With a stage 2 at W/L 80 the pfet load stack ran out of room there, and A1 fell to 38 dB and A0 to 61 dB.
      - ff, 1.6 V, 125 C is a sizing point, and the sizing code picks the stage-2 width from the worst stack margin and the worst phase margin at the points that bound them. It chose W/L 12 (four fingers of 3.0 um at 1 um).
-     - the sizing code's headroom table (worst stack margin 1.33 at the bounding points); the ``*_crossings`` rows at ff, 1.6 V, 125 C, where the stability bench read A1 56.0 dB and A0 76.9 dB on the schematic
+     - the sizing code's headroom table (worst stack margin 1.33 at the bounding points); the ``*_crossings`` rows at ff, 1.6 V, 125 C, where the ``ota_loop`` bench read A1 55.9 dB and the loaded A0 73.5 dB on the extracted OTA
    * - F7
      - serious
      - A plain cascoded mirror cannot bias the telescopic stage. The pfet cascode gets about 0.1 V against a 0.27 V saturation voltage at tt, and a vss-referred nfet cascode gate sits near 1.56 V at ss, 1.6 V, -40 C, where it must lie between 1.1 V and 1.3 V.
