@@ -18,7 +18,7 @@ You need a machine with the sky130A kit under `$PDK_ROOT`, and Magic, xschem, ng
 
 `signoff` is a tool that the project needs. It runs the kit's DRC decks, LVS and extraction on every cell listed in `signoff/chopamp.toml`, holds the testbench figures against the specification in `signoff/chopamp.limits.toml`, and plants the listed faults. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row.
 
-CI runs `.ci/run` on a fresh clone with an empty HOME. It runs `make` and `make test`, and prints `signoff/pending`. A run of `.ci/run` on a fresh clone of the sizing release (commit e7800fd), pinned to two cores with `taskset -c 0,1`, took 908 s. Of that, `make lut` took 113 s for its 126 ngspice sweeps, the unit tests 113 s, `make schematic-rows` 36 simulations (four benches at nine points), and the spec check of `signoff run` 534 s for its 54 simulations (27 runs each of the phases and ron benches).
+CI runs `.ci/run` on a fresh clone with an empty HOME. It runs `make` and `make test`, and prints `signoff/pending`. A run of `.ci/run` on a fresh clone of this release, pinned to two cores with `taskset -c 0,1`, took 1200 s. Of that, `make lut` took 135 s for its 126 ngspice sweeps, the unit tests 155 s, `make schematic-rows` 27 simulations (the gain, ac and noise benches at nine points), and the spec check of `signoff run` 686 s for 162 simulations: 27 runs each of the phases and ron benches, 9 of the stability bench, and 99 of the ota_loop bench, 90 of them mismatch samples. The planted faults took 113 s.
 
 ## Cells
 
