@@ -475,7 +475,7 @@ The 20 ns ceiling is 2.5 % of each half period. The balance limit is 0.1 % of th
 
 The three rows carry the ``at`` table of the on-resistance row, so they hold at the corners and at both crossings. The first three columns come from the spec check of ``signoff run signoff/chopamp.toml`` on the extracted netlists, and the last from ``signoff sim signoff/chopamp.toml phases --schematic``. ``high_diff_pct`` is the magnitude of ``high_diff_signed_pct``. Over all 27 runs of the spec check, the gap ran from 4.295 ns at ff_cold to 10.830 ns at ss_hot, and ph1 was the longer phase at every point, by 0.0055 % to 0.0160 % of the period. The wiring of the extracted cells lengthens the gap by about 20 %. The gap is 2.3 ns above its floor at ff_cold and 9.2 ns below its ceiling at ss_hot, and the balance is six times inside its limit.
 
-A phases run takes about 48 s of one core with the 100 ps step, against about 80 s with 50 ps. Its 27 runs take most of the spec check's 534 s in a run of ``.ci/run`` on two cores (README, Set-up).
+A phases run takes about 48 s of one core with the 100 ps step, against about 80 s with 50 ps. Its 27 runs take the largest share of the spec check, which took 686 s in a run of ``.ci/run`` on two cores (README, Set-up).
 
 The planted fault ``one_sided_chopper`` (``tests/faults/one_sided_chopper.patch``) ties input a of ``xnand2`` to vss in the schematic and the layout, which holds ph2 low and ph2b high. On a copy with the patch applied, drc and lvs of ``clkgen`` and ``chopper`` passed, and ``signoff sim`` of the phases bench at tt on the extracted netlists stopped with "ph2 never switches through vdd/2". Under the patch, the gain bench reads -60 dB in phase 2 on a stand-in schematic of the block (see Testbenches), and the fault stays open until the block is drawn.
 
