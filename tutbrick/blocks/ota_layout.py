@@ -12,6 +12,7 @@ from ..primitives.mirror import Mirror
 from ..primitives.mosfet import Mosfet
 from .ota import ota as ota_schematic
 from .route import Pin, RouteError, Router
+from .rows import mirrored
 
 GAP = 2000  # between rings: two N-wells at least 1.27 um apart (nwell.2a), each 0.18 um past its ring
 MARGIN = 4000  # routing room around the rows
@@ -37,18 +38,6 @@ LABELLED = ("da", "db", "pa", "pb", "ccta", "cctb", "cms", "tail", "vbp", "vcp",
 
 # nets that are routed last
 SUPPLIES = ("vdd", "vss")
-
-
-def mirrored(shapes, axis):
-    """Shapes flipped about the vertical line x = axis."""
-    flipped = Shapes()
-    for layer, rect in shapes.paints:
-        flipped.paint(layer, Rect(2 * axis - rect.x1, rect.y0, 2 * axis - rect.x0, rect.y1))
-    for label in shapes.labels:
-        rect = label.rect
-        flipped.label(label.text, label.layer, Rect(2 * axis - rect.x1, rect.y0, 2 * axis - rect.x0, rect.y1),
-                      label.port)
-    return flipped
 
 
 class Group:
@@ -138,7 +127,7 @@ class Group:
             shapes = Shapes()
             shapes.add(part.shapes, x - box.x0, 0)
             if twins and index == 1:
-                shapes = mirrored(shapes, x + box.width // 2)
+                shapes = mirrored(shapes, 2 * x + box.width // 2 * 2)
             self.shapes.add(shapes, labels=False)
             self.add_pins(part, nets, shapes.labels)
             x += box.width + 2 * tech.DIFF_SPACE + 1000

@@ -5,7 +5,7 @@ import itertools
 from dataclasses import dataclass, field
 
 from .. import tech
-from ..geometry import Rect, Shapes
+from ..geometry import Rect, Shapes, square
 
 PITCH = 700  # wire 300 plus 400 to the next wire, or a 380 via pad beside a pad with 320 to spare
 WIRE = tech.M3_WIDTH
@@ -45,11 +45,6 @@ class RouteError(RuntimeError):
         super().__init__(message)
         self.net = net
         self.rect = rect
-
-
-def square(x, y, side):
-    half = side // 2
-    return Rect(x - half, y - half, x - half + side, y - half + side)
 
 
 def apart(a, b, space):
