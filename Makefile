@@ -8,10 +8,10 @@ ifeq ($(strip $(CELLS)),)
 $(error no cells listed: '$(PYTHON) -m tutbrick.build list' failed)
 endif
 
-# cells with a schematic and a symbol but no layout yet
-SCHEMATICS := $(shell $(PYTHON) -m tutbrick.build schematics)
-ifeq ($(strip $(SCHEMATICS)),)
-$(error no cells listed: '$(PYTHON) -m tutbrick.build schematics' failed)
+# cells with a schematic and a symbol but no layout yet, none in this release
+SCHEMATICS := $(shell $(PYTHON) -m tutbrick.build schematics || echo FAILED)
+ifneq ($(filter FAILED,$(SCHEMATICS)),)
+$(error '$(PYTHON) -m tutbrick.build schematics' failed)
 endif
 
 # cells of the own checks, as their lists name them

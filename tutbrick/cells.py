@@ -159,8 +159,21 @@ def clkgen_cell():
     return clkgen_row("clkgen", CLKGEN_GATES)
 
 
+def chopamp_cell(design=None):
+    """The block drawn and routed whole, every loop closed."""
+    # imported here, because the block's schematic reads the cells of this module
+    from .blocks.chopamp_layout import chopamp_cell as draw
+    return draw(design)
+
+
+def chopamp_loops_cell(design=None):
+    """The same layout with its loop links left out, for the stability testbench."""
+    from .blocks.chopamp_layout import chopamp_loops_cell as draw
+    return draw(design)
+
+
 # blocks drawn from the design file, slow to route, so that a listing can name them without drawing
-DRAWN_BLOCKS = (("ota", ota_cell),)
+DRAWN_BLOCKS = (("ota", ota_cell), ("chopamp", chopamp_cell), ("chopamp_loops", chopamp_loops_cell))
 
 
 def all_cells(design=None, blocks=True):

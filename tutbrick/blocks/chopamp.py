@@ -12,11 +12,17 @@ from .ota import ota
 GENERATOR = "tutbrick.blocks.chopamp"
 PINS = ("inp", "inn", "outp", "outn", "vcm", "ibias", "clk", "vdd", "vss")
 PHASES = ("ph1", "ph1b", "ph2", "ph2b")
+# both sides of each loop cut, ports of chopamp_loops
+LOOP_PINS = ("fbp", "fbn", "cm1o", "cm1i", "cm2o", "cm2i")
 BENCH = os.path.join(os.path.dirname(os.path.dirname(designs.PATH)), "xschem", "tb", "stability.sch")
 
 
-def chopamp(design=None):
-    """The block: OTA, input and output choppers, clock generator and gain ladder."""
+def chopamp(design=None, loops_open=False):
+    """The block: OTA, input and output choppers, clock generator and gain ladder.
+
+    With loops_open, each loop that the stability testbench cuts is left open,
+    and both sides of every cut are ports (the cell chopamp_loops).
+    """
     design = design or designs.load()
     amplifier = ota(design)
     chopper = chopper_cell(design)
@@ -24,11 +30,14 @@ def chopamp(design=None):
 
     # close each common-mode loop at its break point
     ota_nets = {pin: pin for pin in amplifier.pins}
-    ota_nets.update(cm1o="cm1", cm1i="cm1", cm2o="cm2", cm2i="cm2")
+    if not loops_open:
+        ota_nets.update(cm1o="cm1", cm1i="cm1", cm2o="cm2", cm2i="cm2")
 
     # Rf returns from the opposite output, which keeps the loop negative.
     ladder_nets = {"rin_a_p": "inp", "rin_a_m": "sa", "rin_b_p": "inn", "rin_b_m": "sb",
                    "rf_a_p": "outn", "rf_a_m": "sa", "rf_b_p": "outp", "rf_b_m": "sb", "vss": "vss"}
+    if loops_open:
+        ladder_nets.update(rf_a_p="fbn", rf_b_p="fbp")
     blocks = [
         ("xota", amplifier, ota_nets),
         ("xchop_in", chopper, {"ia": "sa", "ib": "sb", "oa": "ga", "ob": "gb", **common}),
@@ -36,12 +45,19 @@ def chopamp(design=None):
         ("xclkgen", clkgen_cell(), {"clk": "clk", **common}),
         ("xladder", gain_ladder(design), ladder_nets),
     ]
+    if loops_open:
+        return Block("chopamp_loops", PINS + LOOP_PINS, blocks, GENERATOR)
     return Block("chopamp", PINS, blocks, GENERATOR)
 
 
+def loops_block(design=None):
+    """The block with its loops open at the stability testbench's cuts."""
+    return chopamp(design, loops_open=True)
+
+
 def blocks(design=None):
-    """Every schematic-only cell."""
-    return [chopamp(design)]
+    """Every schematic-only cell; each block is drawn now."""
+    return []
 
 
 # Loop breaks of the stability testbench. Each cut splits a net of the block

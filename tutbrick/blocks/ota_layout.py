@@ -4,8 +4,8 @@ from .. import design as designs, tech
 from .assembly import Cell, ladder_in_ring, mirror_in_ring, pair_in_ring
 from ..geometry import Rect, Shapes
 from ..primitives.base import ParameterError
-from ..primitives.diffpair import RING_GAP, DiffPair
-from ..primitives.guardring import GuardRing
+from ..primitives.diffpair import RING_GAP, RING_WIDTH, DiffPair
+from ..primitives.guardring import RING_WELL_WIDTH_MIN, GuardRing
 from ..primitives.ladder import Ladder
 from ..primitives.mimcap import MimCap
 from ..primitives.mirror import Mirror
@@ -41,11 +41,17 @@ SUPPLIES = ("vdd", "vss")
 
 
 class Group:
-    """One device group in its own ring: shapes with the origin at the ring's lower left, and pins."""
+    """One device group in its own ring: shapes with the origin at the ring's lower left, and pins.
 
-    def __init__(self, key, members):
+    A drawn cell (a Cell) is placed whole inside the rings listed in rings,
+    innermost first, each a (kind, well) pair of the guard ring.
+    """
+
+    def __init__(self, key, members, prefix="ota", rings=()):
         self.key = key
         self.members = members  # (instance, part, nets)
+        self.prefix = prefix
+        self.rings = rings
         self.shapes = Shapes()
         self.pins = []  # (net, layer, rect, name)
         self.ring = None
@@ -61,8 +67,10 @@ class Group:
             self.place_wrapped(first)
         elif all(isinstance(part, Mosfet) for part in parts):
             self.place_devices(parts)
+        elif len(parts) == 1 and isinstance(first, Cell) and self.rings:
+            self.place_cell(first)
         else:
-            raise ParameterError(f"ota.{self.key}: no layout for a group of {[type(p).__name__ for p in parts]}")
+            raise ParameterError(f"{self.prefix}.{self.key}: no layout for a group of {[type(p).__name__ for p in parts]}")
 
         # move the group to the origin
         box = self.shapes.bbox()
@@ -90,9 +98,23 @@ class Group:
         self.shapes.add(part.shapes, labels=False)
         self.add_pins(part, nets, part.shapes.labels, skip=())
 
+    def place_cell(self, cell):
+        """A drawn cell inside its rings, each ring RING_GAP clear of what it encloses."""
+        _, _, nets = self.members[0]
+        self.shapes.add(cell.shapes, labels=False)
+        self.add_pins(cell, nets, cell.shapes.labels, skip=())
+        inner = cell.shapes.bbox().grown(RING_GAP)
+        for index, (kind, well) in enumerate(self.rings):
+            width = RING_WELL_WIDTH_MIN if well == "ring" else RING_WIDTH
+            ring = GuardRing(name=f"{self.prefix}_{self.key}_ring{index + 1}", kind=kind, inner=inner, well=well,
+                             width=width)
+            self.shapes.add(ring.shapes, labels=False)
+            self.add_ring_pins(ring)
+            inner = self.shapes.bbox().grown(RING_GAP)
+
     def place_wrapped(self, part):
         instance, _, nets = self.members[0]
-        name = f"ota_{self.key}"
+        name = f"{self.prefix}_{self.key}"
         kind = "ptap" if getattr(part, "polarity", "n") == "n" or isinstance(part, Ladder) else "ntap"
         if isinstance(part, DiffPair):
             cell = pair_in_ring(name, part, kind)
@@ -103,7 +125,7 @@ class Group:
         ring = cell.primitives[-1]
         bulk = nets.get("b")
         if bulk != ring.net:
-            raise ParameterError(f"ota.{self.key}: bulk net {bulk} is not the ring's net {ring.net}")
+            raise ParameterError(f"{self.prefix}.{self.key}: bulk net {bulk} is not the ring's net {ring.net}")
         self.shapes.add(cell.shapes, labels=False)
         # the mirror's rail and the ladder's dummies join the ring's net
         skip = ("b", "rail") if isinstance(part, Mirror) else ("b",)
@@ -118,7 +140,7 @@ class Group:
         """Mosfets of one group side by side, the second of a pair mirrored."""
         polarity = {part.polarity for part in parts}
         if len(polarity) != 1:
-            raise ParameterError(f"ota.{self.key}: nfets and pfets in one ring")
+            raise ParameterError(f"{self.prefix}.{self.key}: nfets and pfets in one ring")
         kind = "ptap" if polarity == {"n"} else "ntap"
         x = 0
         twins = len(parts) == 2 and self.members[0][0].endswith("_a") and self.members[1][0].endswith("_b")
@@ -132,9 +154,9 @@ class Group:
             self.add_pins(part, nets, shapes.labels)
             x += box.width + 2 * tech.DIFF_SPACE + 1000
             if nets.get("b") != ("vss" if kind == "ptap" else "vdd"):
-                raise ParameterError(f"ota.{self.key}: bulk net {nets.get('b')} of {instance} is not the ring's")
+                raise ParameterError(f"{self.prefix}.{self.key}: bulk net {nets.get('b')} of {instance} is not the ring's")
         inner = self.shapes.bbox().grown(RING_GAP)
-        ring = GuardRing(name=f"ota_{self.key}_ring", kind=kind, inner=inner)
+        ring = GuardRing(name=f"{self.prefix}_{self.key}_ring", kind=kind, inner=inner)
         self.shapes.add(ring.shapes, labels=False)
         self.add_ring_pins(ring)
 
@@ -155,11 +177,14 @@ ROWS_FLAT = [(row, name, side) for row, (centre, left, right) in enumerate(ROWS)
              for side, names in (("centre", (centre,)), ("left", left), ("right", right)) for name in names]
 
 
-def place(groups):
-    """Positions (x, y) of each group's lower left, rows from the top down, centred on x = 0."""
+def place(groups, rows=ROWS, row_gap=None):
+    """Positions (x, y) of each group's lower left, rows from the top down, centred on x = 0.
+
+    row_gap, GAP unless given, may map a row's centre group to the gap below that row.
+    """
     positions = {}
     y = 0
-    for centre, left, right in ROWS:
+    for centre, left, right in rows:
         members = [groups[centre]] + [groups[name] for name in left + right]
         height = max(group.height for group in members)
         top = y
@@ -177,7 +202,7 @@ def place(groups):
             group = groups[name]
             positions[name] = (x + GAP, top - height + (height - group.height) // 2 // 5 * 5)
             x += GAP + group.width
-        y = top - height - GAP
+        y = top - height - ((row_gap or {}).get(centre, GAP))
     return positions
 
 

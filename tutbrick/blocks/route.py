@@ -38,6 +38,7 @@ ABOVE_ENCLOSE = {"via1": (tech.M2_ENCLOSE_VIA, tech.M2_ENCLOSE_VIA_END),
 # metal pads of an access stack, at least the minimum area of metals 2 to 4
 STACK_PAD = 500
 MIN_AREA = 240_000  # nm2, m3.6 and m4.4a; met2 needs less
+REACH = 1000  # beyond every spacing that a search checks
 
 
 class RouteError(RuntimeError):
@@ -73,6 +74,36 @@ def connected(rects, seed):
     return found
 
 
+class Bins:
+    """Rectangles filed in square bins, so that a search looks only at those near a point."""
+
+    SIZE = 5000
+
+    def __init__(self, items=()):
+        self.bins = {}
+        self.count = 0
+        for item, rect in items:
+            self.add(item, rect)
+
+    def keys(self, rect):
+        for i in range(rect.x0 // self.SIZE, rect.x1 // self.SIZE + 1):
+            for j in range(rect.y0 // self.SIZE, rect.y1 // self.SIZE + 1):
+                yield i, j
+
+    def add(self, item, rect):
+        self.count += 1
+        for key in self.keys(rect):
+            self.bins.setdefault(key, []).append((self.count, item, rect))
+
+    def near(self, rect, reach):
+        """Each item whose rectangle may lie within reach of rect, once, in the order filed."""
+        found = {}
+        for key in self.keys(rect.grown(reach)):
+            for number, item, other in self.bins.get(key, ()):
+                found[number] = (item, other)
+        return [found[number] for number in sorted(found)]
+
+
 @dataclass
 class Pin:
     net: str
@@ -99,8 +130,12 @@ class Router:
     drawn on the pin and a short metal-4 jog from the stack to a grid node.
     """
 
-    def __init__(self, area, obstacles):
+    def __init__(self, area, obstacles, history_cost=0):
         self.area = area
+        # Each failed terminal makes the nodes around it dearer by history_cost for
+        # every later path, so that nets ripped up there come back another way.
+        self.history_cost = history_cost
+        self.history = {}
         self.x0 = tech.snap_up(area.x0 // PITCH * PITCH)
         self.y0 = area.y0 // PITCH * PITCH
         self.columns = (area.x1 - self.x0) // PITCH + 1
@@ -124,6 +159,8 @@ class Router:
                 # metal 3 that does not surround a capm keeps capm.11 from it
                 self.block(0, rect, tech.CAPM_M3_SPACE + PAD // 2)
                 self.obstacles["metal3"].append(rect.grown(tech.CAPM_M3_SPACE - tech.M3_SPACE))
+        self.obstacle_bins = {layer: Bins((rect, rect) for rect in rects) for layer, rects in self.obstacles.items()}
+        self.drawn_bins = {}
 
     # grid
     def point(self, i, j):
@@ -149,12 +186,27 @@ class Router:
     def foreign(self, layer, rect, own):
         """True when rect keeps its spacing on layer to every obstacle that is not own."""
         return all(any(other is mine for mine in own) or apart(rect, other, spacing(layer, rect, other))
-                   for other in self.obstacles[layer])
+                   for other, _ in self.obstacle_bins[layer].near(rect, REACH))
+
+    def drawn_near(self, layer, rect):
+        """The router's own shapes on a layer that may lie within spacing of rect, as (net, rect).
+
+        The bins follow the list in self.drawn: an appended shape is filed on the next
+        search, and a list that was replaced is filed anew.
+        """
+        shapes = self.drawn.get(layer, [])
+        bins, source, filed = self.drawn_bins.get(layer, (None, None, 0))
+        if source is not shapes or filed > len(shapes):
+            bins, filed = Bins(), 0
+        for item in shapes[filed:]:
+            bins.add(item, item[1])
+        self.drawn_bins[layer] = (bins, shapes, len(shapes))
+        return [item for item, _ in bins.near(rect, REACH)]
 
     def free(self, layer, rect, own, net):
         if not self.foreign(layer, rect, own):
             return False
-        for other_net, other in self.drawn.get(layer, []):
+        for other_net, other in self.drawn_near(layer, rect):
             # another stack of the same net keeps the spacing too, since joined pads can leave notches
             if not apart(rect, other, spacing(layer, rect, other)):
                 if other_net != net or not touches(rect, other):
@@ -163,7 +215,7 @@ class Router:
                 box = rect.union(other)
                 if not self.foreign(layer, box, own) or any(
                         other_net2 != net and not apart(box, shape, spacing(layer, box, shape))
-                        for other_net2, shape in self.drawn.get(layer, [])):
+                        for other_net2, shape in self.drawn_near(layer, box)):
                     return False
                 self.fills.append((layer, box))
         return True
@@ -340,12 +392,15 @@ class Router:
         self.blocked[layer][i][j] = False
         self.nets.setdefault(net, Net(net)).terminals.append(terminal)
 
-    def strap(self, net, rect):
-        """A metal-4 strap of a net: its nodes join the net, and the rest keep clear."""
-        self.shapes.paint("metal4", rect)
-        self.drawn["metal4"].append((net, rect))
-        owned = {(1, i, j) for i, j in self.nodes_near(rect.grown(-(WIRE // 2)), 1)}
-        self.block(1, rect, KEEP + tech.M4_WIDE_SPACE - tech.M4_SPACE, keep=owned)
+    def strap(self, net, *rects):
+        """A metal-4 strap of a net, one or more rectangles that touch: its nodes join the net, and the rest keep clear."""
+        owned = set()
+        for rect in rects:
+            self.shapes.paint("metal4", rect)
+            self.drawn["metal4"].append((net, rect))
+            owned |= {(1, i, j) for i, j in self.nodes_near(rect.grown(-(WIRE // 2)), 1)}
+        for rect in rects:
+            self.block(1, rect, KEEP + tech.M4_WIDE_SPACE - tech.M4_SPACE, keep=owned)
         entry = self.nets.setdefault(net, Net(net))
         for _, i, j in owned:
             self.blocked[1][i][j] = False
@@ -379,6 +434,43 @@ class Router:
             for net, bridge in added:
                 self.shapes.paint(layer, bridge)
                 self.drawn[layer].append((net, bridge))
+
+    def fill_overlaps(self, size=1200):
+        """Fill out to their common box every two pads of one net that partly overlap.
+
+        A grid via's pads can overlap a stack's pads by less than a wire width,
+        which leaves a sliver under the metal's width rule. Only pads, wider
+        than a wire and up to size on each side, are filled, to their common box
+        or with one stretched over the other's span, where that keeps clear of
+        other nets; a pair that cannot be filled stops the layout.
+        """
+        for layer in ("metal3", "metal4"):
+            by_net = {}
+            for net, rect in self.drawn.get(layer, []):
+                if WIRE < min(rect.width, rect.height) and max(rect.width, rect.height) <= size:
+                    by_net.setdefault(net, []).append(rect)
+            added = []
+            for net, rects in by_net.items():
+                rects = sorted(set(rects), key=lambda rect: (rect.x0, rect.y0))
+                for index, a in enumerate(rects):
+                    for b in rects[index + 1:]:
+                        if b.x0 >= a.x1:
+                            break
+                        if not (a.y0 < b.y1 and b.y0 < a.y1):
+                            continue
+                        box = a.union(b)
+                        if box in (a, b) or inside(a, b) or inside(b, a):
+                            continue
+                        # the common box, or one pad stretched over the other's span
+                        choices = [box, Rect(b.x0, box.y0, b.x1, box.y1), Rect(a.x0, box.y0, a.x1, box.y1),
+                                   Rect(box.x0, b.y0, box.x1, b.y1), Rect(box.x0, a.y0, box.x1, a.y1)]
+                        fill = next((choice for choice in choices if self.free_path(layer, choice, net)), None)
+                        if fill is None:
+                            raise RouteError(f"net {net}: pads {a} and {b} on {layer} overlap and cannot be filled out", net)
+                        added.append((net, fill))
+            for net, box in added:
+                self.shapes.paint(layer, box)
+                self.drawn[layer].append((net, box))
 
     def rip(self, net):
         """Take a net's paths out, keeping its stacks and terminals."""
@@ -414,6 +506,13 @@ class Router:
                     log(f"rip {sorted(blockers)} for {net}")
                 if not blockers:
                     raise
+                if self.history_cost:
+                    for _, ti, tj in spots:
+                        for i in range(ti - RIP, ti + RIP + 1):
+                            for j in range(tj - RIP, tj + RIP + 1):
+                                for layer in range(len(LAYERS)):
+                                    key = (layer, i, j)
+                                    self.history[key] = self.history.get(key, 0) + self.history_cost
                 self.rip(net)
                 for other in blockers:
                     self.rip(other)
@@ -464,7 +563,7 @@ class Router:
         if not self.foreign(layer, rect, []):
             return False
         return all(other_net == net or apart(rect, other, spacing(layer, rect, other))
-                   for other_net, other in self.drawn.get(layer, []))
+                   for other_net, other in self.drawn_near(layer, rect))
 
     def save(self):
         return ([[column[:] for column in layer] for layer in self.owner],
@@ -518,7 +617,7 @@ class Router:
                 moves.append(((1 - layer, i, j), None, VIA_COST))
             for nxt, nheading, step in moves:
                 nstate = (nxt, nheading)
-                ncost = cost + step
+                ncost = cost + step + self.history.get(nxt, 0)
                 if ncost < best.get(nstate, 1 << 60):
                     best[nstate] = ncost
                     parent[nstate] = state

@@ -11,6 +11,8 @@ KINDS = {
     "ntap": {"tap": "nsubdiff", "contact": "nsubdiffcont", "net": "vdd"},
 }
 WIDTH_MIN = tech.LICON + 2 * tech.TAP_ENCLOSE_LICON
+WELLS = ("full", "ring")
+RING_WELL_WIDTH_MIN = tech.snap_up(tech.NWELL_WIDTH - 2 * tech.NWELL_ENCLOSE_NTAP)  # 480, the well 840 wide (nwell.1)
 WIDTH_MAX = 5000
 INNER_MIN = 2 * tech.DIFF_SPACE
 CORNER_CLEAR = 100  # contact strips stop short of the corners
@@ -37,7 +39,9 @@ class GuardRing(Primitive):
     """A closed ring of tap, licon, li, mcon and metal 1 around an inner box.
 
     inner is the clear box inside the ring, a Rect or (x0, y0, x1, y1) in nm.
-    An N+ ring sits in an N-well that covers the ring and everything inside it.
+    An N+ ring sits in an N-well that covers the ring and everything inside it,
+    or, with well "ring", in an N-well that covers the ring alone, so that it
+    can stand outside a P+ ring as the second ring of a double guard ring.
     """
 
     name: str
@@ -45,11 +49,21 @@ class GuardRing(Primitive):
     inner: Rect = None
     width: int = WIDTH_MIN
     net: str = ""
+    well: str = "full"
 
     def __post_init__(self):
         check_name("name", self.name)
         check_choice("kind", self.kind, KINDS)
         check_length("width", self.width, WIDTH_MIN, WIDTH_MAX)
+        check_choice("well", self.well, WELLS)
+        if self.well == "ring":
+            if self.kind != "ntap":
+                raise ParameterError(f"well = 'ring' is not legal for kind = {self.kind!r}; legal: well = 'ring' "
+                                     "only with kind = 'ntap', since a P+ ring has no well")
+            if self.width < RING_WELL_WIDTH_MIN:
+                raise ParameterError(
+                    f"width = {self.width} nm is too narrow for a ring-shaped N-well; legal: {RING_WELL_WIDTH_MIN} "
+                    f"to {WIDTH_MAX} nm with well = 'ring', so that the well is {tech.NWELL_WIDTH} nm wide (nwell.1)")
         self.inner = check_box("inner", self.inner, INNER_MIN, INNER_MAX)
         if self.net == "":
             self.net = KINDS[self.kind]["net"]
@@ -85,8 +99,11 @@ class GuardRing(Primitive):
             paint(kind["contact"], rect)
             paint("viali", rect)
 
-        if self.kind == "ntap":
+        if self.kind == "ntap" and self.well == "full":
             paint("nwell", outer.grown(tech.NWELL_ENCLOSE_NTAP))
+        elif self.kind == "ntap":
+            for rect in loop(outer.grown(tech.NWELL_ENCLOSE_NTAP), self.width + 2 * tech.NWELL_ENCLOSE_NTAP):
+                paint("nwell", rect)
         self.shapes.label(self.net, "metal1", Rect(outer.x0, outer.y0, outer.x0 + self.width, outer.y0 + self.width))
 
     @property
