@@ -25,7 +25,7 @@ $(error no cells read from design/symmetry.toml)
 endif
 
 # cells with a picture in the docs (doc/images/CELL.png), drawn from their GDS
-PICTURES := ota
+PICTURES := ota chopamp
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice)

@@ -198,3 +198,42 @@ Three cells are listed as misses. ``pair_quad_wmax``'s drain-to-gate couples dif
 In ``chopper`` only ``oa`` climbs to metal 3 where the two outputs cross at the centre of the row, and that step adds 0.080 fF to the substrate. Every other couple of the chopper differs by 0.011 fF or less, and the outputs drive the OTA gates, about 0.6 pF, so the step unbalances them by about 0.01 %. In ``clkgen`` the feedback nets ``ph1b`` and ``ph2b`` cross the middle of the row, so they sit one track below and one above it (6.2 % on ph1b-vdd), and ``clk`` and ``clkb`` differ because the circuit has its input inverter on the phase 1 side only (up to 15.7 % on clk-ph1b). The phases bench measures what the layout's asymmetry does to the phases: their high times differ by 0.016 % of the period at worst, against the 0.1 % of ``clkgen_balance``.
 
 The first quad layout (commit b29d3b0), whose two rows shared one A gate bar, gave gb 14.0 fF to vss against 4.4 fF on ga in ``signoff extract``. Each gate net now has one outer and one inner bar, and the check holds the layout to that. The planted fault ``flipped_quad_bars`` puts the old arrangement back in a copy, which keeps its centroid, and ``signoff run`` confirms that the symmetry check fails on it.
+
+Hand check of the largest couple
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The largest couple of ``chopamp``, outn to xota_cctb, was compared with a figure worked out by hand from the drawn shapes. xota_cctb is the top plate of the Miller capacitor ``cb`` and outn is its bottom plate. The four MIM units are ``sky130_fd_pr__cap_mim_m3_1`` devices of their own in the netlist, so the couple holds only the parasitics between the two nets. Magic writes them as one capacitor, and ``extresist`` splits it into four lines of 16.448 fF. The areas and lengths were measured in ``build/gds/chopamp.gds`` with ``klayout.db``, on nets traced without conduction through resistor bodies. The coefficients are those of the ``ngspice()`` extract style in ``$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Source
+   * - Metal 4 of xota_cctb over metal 3 of outn
+     - 711.30 um2, of which 710.76 um2 lies inside the four capm plates
+     - ``build/gds/chopamp.gds``
+   * - Area term at 84.03 aF/um2
+     - 59.77 fF
+     - tech file line 5305, ``defaultoverlap allm4 metal4 allm3 metal3``
+   * - Fringe terms at 70.52 aF/um (metal 4 edge over metal 3) and 42.64 aF/um (metal 3 edge under metal 4)
+     - 3.45 fF and 0.41 fF
+     - tech file lines 5306 and 5307
+   * - Sidewall term in metal 4 at 94.0 aF/um, offset 0.57 um
+     - 1.77 fF
+     - tech file line 5273
+   * - Sidewall term in metal 3 at 74.0 aF/um, offset 0.40 um
+     - 0.31 fF
+     - tech file line 5240
+   * - Hand figure
+     - 65.70 fF
+     - sum of the four terms
+   * - Extracted figure
+     - 65.79 fF
+     - symmetry check on ``build/extracted/chopamp.spice``
+
+Magic spreads the fringe of an edge over the 8 um side halo and gives metal at a distance d from the edge the share ``0.6366 * atan(1.68 * d)``, with d in um and 1.68 being 0.02 times the area value of 84.03. The 0.14 um of metal 3 beyond three sides of each plate therefore takes 15 % of the 70.52 aF/um, and the 0.425 um via2 tab on the fourth side takes 39 %. Most of the metal 4 sidewall is the xota_cctb track below the lower row of the array, which runs 29.0 um beside an outn wire at 1.10 um. The metal 3 sidewall comes from the top and bottom trunks of ``cb``, which run side by side for 3.2 um at 0.40 um.
+
+Metal 4 over metal 3 inside the capm makes up 91 % of the couple. The tech file orders the capm plane after all the metals (``planeorder cap1 12``, line 4912), so Magic does not let capm shield metal 3 from metal 4, although the top plate lies between them in the process. The extracted netlist therefore carries about 60 fF on each Miller capacitor beyond its four units, which is about 4 % of their 1.46 pF. Both twins carry the same term, so the symmetry check is not affected by it.
+
+The extracted figure is 1.001 times the hand figure, and it was made by ``signoff extract signoff/chopamp.toml chopamp`` followed by ``python3 -m tutbrick.check.symmetry --netlist build/extracted/chopamp.spice --cell chopamp --list design/symmetry.toml``.

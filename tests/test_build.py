@@ -43,5 +43,5 @@ def test_schematic_only_cells_are_listed_apart(capsys):
     drawn = capsys.readouterr().out.split()
     main(["schematics"])
     schematics = capsys.readouterr().out.split()
-    assert schematics == ["chopamp"]
-    assert {"chopper", "ota"} <= set(drawn) and not set(schematics) & set(drawn)
+    assert schematics == []
+    assert {"chopper", "ota", "chopamp", "chopamp_loops"} <= set(drawn)

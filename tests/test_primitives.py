@@ -171,6 +171,9 @@ def test_pair_refuses_long_rows():
     ({"inner": (0, 0, 5000)}, ["inner = (0, 0, 5000) (tuple)", "(x0, y0, x1, y1)"]),
     ({"inner": None}, ["inner = None (NoneType)", "(x0, y0, x1, y1)"]),
     ({"net": "v dd"}, ["net = 'v dd' (str)", "ASCII letters, digits and underscores"]),
+    ({"well": "nokit"}, ["well = 'nokit'", "full, ring"]),
+    ({"well": "ring"}, ["well = 'ring' is not legal for kind = 'ptap'", "only with kind = 'ntap'"]),
+    ({"well": "ring", "kind": "ntap", "width": 475}, ["width = 475 nm", "legal: 480 to 5000 nm", "nwell.1"]),
 ])
 def test_ring_refuses(change, words):
     values = dict(name="ring", kind="ptap", inner=Rect(0, 0, 5000, 5000))
@@ -190,6 +193,20 @@ def test_ring_widths_draw_on_grid(width):
     print(f"width {width}: bottom contacts {bottom}")
     assert bottom.y0 - ring.outer.y0 >= tech.TAP_ENCLOSE_LICON
     assert ring.inner.y0 - bottom.y1 >= tech.TAP_ENCLOSE_LICON
+
+
+def test_ring_shaped_well_leaves_the_inside_bare():
+    ring = GuardRing(name="ring", kind="ntap", inner=(0, 0, 5000, 4000), width=480, well="ring")
+    wells = [rect for layer, rect in ring.shapes.paints if layer == "nwell"]
+    print(f"wells {wells}")
+    outer = ring.outer.grown(tech.NWELL_ENCLOSE_NTAP)
+    assert min(rect.x0 for rect in wells) == outer.x0 and max(rect.y1 for rect in wells) == outer.y1
+    assert all(min(rect.width, rect.height) == tech.NWELL_WIDTH for rect in wells)
+
+    # the well reaches into the enclosed box only by its enclosure of the tap
+    bare = ring.inner.grown(-tech.NWELL_ENCLOSE_NTAP)
+    assert not any(rect.x0 < bare.x1 and bare.x0 < rect.x1 and rect.y0 < bare.y1 and bare.y0 < rect.y1
+                   for rect in wells)
 
 
 def test_ring_keeps_whole_nanometres():
@@ -259,7 +276,7 @@ def test_cells_build():
                          "pair_abba_wmax", "pair_quad_wmax", "pair_odd_grid"]
     added = mirror_cells() + ladder_cells() + mimcap_cells() + tgate_cells() + logic_cells() + [clkgen_cell()] + [
         logic_abutment_cell(), logic_abutment_lvt_cell(), logic_corner_cell()]
-    assert names[9:] == [cell.name for cell in added] + ["ota"]
+    assert names[9:] == [cell.name for cell in added] + ["ota", "chopamp", "chopamp_loops"]
     assert {"mimcap", "mimcap_min"} <= set(names)
 
 

@@ -66,3 +66,104 @@ def test_a_walled_pin_cannot_be_reached():
     router = Router(Rect(0, 0, 11000, 11000), [("metal2", pin), ("metal3", roof), ("metal4", roof)])
     with pytest.raises(RouteError, match="no free access"):
         router.access("a", Pin("a", "metal2", pin))
+
+
+def test_bins_find_what_lies_within_reach_in_filed_order():
+    bins = route.Bins()
+    far = Rect(40000, 40000, 40300, 40300)
+    for index, rect in enumerate([Rect(0, 0, 300, 300), far, Rect(1200, 0, 1500, 300), Rect(900, 900, 1000, 1000)]):
+        bins.add(index, rect)
+    # a search returns every shape in the bins it touches, so a near one is never missed
+    found = [item for item, _ in bins.near(Rect(500, 0, 800, 300), 400)]
+    print(f"near: {found}")
+    assert found == [0, 2, 3]
+    assert [item for item, _ in bins.near(far, 0)] == [1]
+    assert [item for item, _ in bins.near(Rect(20000, 20000, 20300, 20300), 1000)] == []
+
+
+def test_search_sees_shapes_added_after_a_search():
+    router = Router(Rect(0, 0, 10000, 10000), [])
+    probe = Rect(5000, 5000, 5300, 5300)
+    assert router.free_path("metal3", probe, "a")
+    router.drawn["metal3"].append(("b", Rect(5500, 5000, 5800, 5300)))
+    assert not router.free_path("metal3", probe, "a")
+
+    # a list that is replaced, as rip-up does, is searched anew
+    router.drawn["metal3"] = []
+    assert router.free_path("metal3", probe, "a")
+
+
+def test_strap_of_several_pieces_is_one_strap():
+    router = Router(Rect(0, 0, 20000, 20000), [])
+    router.strap("vss", Rect(0, 0, 20000, 3000), Rect(0, 3000, 2500, 20000))
+    entry = router.nets["vss"]
+    print(f"{len(entry.straps)} strap of {len(entry.straps[0])} nodes")
+    assert len(entry.straps) == 1
+    columns = {i for _, i, _ in entry.straps[0]}
+    rows = {j for _, _, j in entry.straps[0]}
+    assert max(rows) > 20 and max(columns) > 20
+
+
+def overlapping_pads(router, other=None):
+    """Two metal-3 pads of net a that overlap by less than a wire's width, and a foreign shape."""
+    a, b = Rect(1000, 1000, 1730, 1330), Rect(1645, 830, 2025, 1210)
+    router.drawn["metal3"] += [("a", a), ("a", b)]
+    if other:
+        router.drawn["metal3"].append(("b", other))
+    return a, b
+
+
+def test_overlapping_pads_are_filled_out():
+    router = Router(Rect(0, 0, 10000, 10000), [])
+    a, b = overlapping_pads(router)
+    router.fill_overlaps()
+    fills = [rect for net, rect in router.drawn["metal3"] if rect not in (a, b)]
+    print(f"fill {fills}")
+    assert fills == [a.union(b)]
+
+
+def test_overlapping_pads_take_a_narrower_fill_beside_a_foreign_shape():
+    router = Router(Rect(0, 0, 10000, 10000), [])
+    a, b = overlapping_pads(router, other=Rect(1000, 500, 1300, 700))
+    router.fill_overlaps()
+    fills = [rect for net, rect in router.drawn["metal3"] if net == "a" and rect not in (a, b)]
+    print(f"fill {fills}")
+    assert len(fills) == 1 and fills[0] != a.union(b)
+    assert fills[0].y0 == b.y0 and fills[0].y1 == a.y1
+
+
+def test_overlapping_pads_that_cannot_be_filled_stop_the_layout():
+    router = Router(Rect(0, 0, 10000, 10000), [])
+    overlapping_pads(router, other=Rect(1000, 1400, 2100, 1700))
+    router.drawn["metal3"].append(("c", Rect(1000, 500, 2100, 700)))
+    with pytest.raises(RouteError, match="overlap and cannot be filled out"):
+        router.fill_overlaps()
+
+
+def test_pads_that_nest_or_only_touch_are_left_alone():
+    router = Router(Rect(0, 0, 10000, 10000), [])
+    router.drawn["metal3"] += [("a", Rect(1000, 1000, 1800, 1800)), ("a", Rect(1200, 1200, 1600, 1600)),
+                               ("a", Rect(1800, 1000, 2200, 1400))]
+    router.fill_overlaps()
+    assert len(router.drawn["metal3"]) == 3
+
+
+def test_history_makes_a_missed_spot_dearer():
+    router = Router(Rect(0, 0, 20000, 20000), [], history_cost=50)
+    router.history[(0, 10, 10)] = 50
+    straight = router.connect("a", [(0, 10, 5)], (0, 10, 15))
+    print(f"path {straight}")
+    assert (0, 10, 10) not in straight
+
+
+def test_spread_keeps_terminals_of_two_nets_apart():
+    pin = Rect(5000, 5000, 5300, 5300)
+    near = Rect(5700, 5000, 6000, 5300)
+    gaps = {}
+    for spread in (0, 3):
+        router = Router(Rect(0, 0, 10000, 10000), [("metal4", pin), ("metal4", near)], spread=spread)
+        first = router.access("a", Pin("a", "metal4", pin))
+        second = router.access("b", Pin("b", "metal4", near))
+        gaps[spread] = max(abs(first[1] - second[1]), abs(first[2] - second[2]))
+        print(f"spread {spread}: terminals {first} and {second}, {gaps[spread]} nodes apart")
+    assert gaps[0] <= 3 < gaps[3]

@@ -15,12 +15,12 @@ from .primitives.mosfet import Mosfet
 from .primitives.tgate import TGate
 
 
-def mirror_cells():
-    """The bias mirror and the mirror at its smallest legal sizes."""
-    # A trial of the primitive at 10 uA per unit and about 0.2 V overdrive at tt; the OTA's
-    # own bias mirror takes its size from design/chopamp.toml.
-    bias = Mirror(name="mirror_cm", flavour="nfet_01v8", w_mirror=2200, l_mirror=2000,
-                  w_cascode=900, l_cascode=1000, ratios=(1, 2, 4), dummies=1)
+def mirror_cells(design=None):
+    """The bias mirror at the size of the design file's [ota.bias_mirror] table, and the mirror at its smallest legal sizes."""
+    table = (design or designs.load()).table("ota.bias_mirror")
+    bias = Mirror(name="mirror_cm", flavour=table.text("flavour"), w_mirror=table.length("w_mirror"),
+                  l_mirror=table.length("l_mirror"), w_cascode=table.length("w_cascode"),
+                  l_cascode=table.length("l_cascode"), ratios=table.counts("ratios"), dummies=1)
     smallest = Mirror(name="mirror_min_cm", flavour="pfet_01v8", w_mirror=420, l_mirror=150,
                       w_cascode=420, l_cascode=150, ratios=(1, 1), dummies=1)
     return [
@@ -46,10 +46,11 @@ def ladder_cells(design=None):
     return [gain_ladder(design), ladder_in_ring("ladder_min", smallest)]
 
 
-def mimcap_cells():
-    """The Miller capacitors and the capacitor at its smallest legal sizes."""
-    # Four 11 um units give 0.997 pF a side at tt.
-    miller = MimCap(name="mimcap_mc", w=11000, l=11000, groups={"ca": 4, "cb": 4})
+def mimcap_cells(design=None):
+    """The Miller capacitors at the size of the design file's [ota.cc] table, and the capacitor at its smallest legal sizes."""
+    table = (design or designs.load()).table("ota.cc")
+    units = table.count("units")
+    miller = MimCap(name="mimcap_mc", w=table.length("w"), l=table.length("l"), groups={"ca": units, "cb": units})
     smallest = MimCap(name="mimcap_min_mc", w=2000, l=2000, groups={"ca": 1, "cb": 1})
     return [alone("mimcap", miller), alone("mimcap_min", smallest)]
 
@@ -215,6 +216,6 @@ def all_cells(design=None, blocks=True):
         pair_in_ring("pair_abba_wmax", abba_wmax, "ptap"),
         pair_in_ring("pair_quad_wmax", quad_wmax, "ntap"),
         pair_in_ring("pair_odd_grid", odd_grid, "ptap"),
-    ] + mirror_cells() + ladder_cells(design) + mimcap_cells() + tgate_cells(design) + logic_cells() + [
+    ] + mirror_cells(design) + ladder_cells(design) + mimcap_cells(design) + tgate_cells(design) + logic_cells() + [
         clkgen_cell(), logic_abutment_cell(), logic_abutment_lvt_cell(), logic_corner_cell()] + (
         [draw(design) for _, draw in DRAWN_BLOCKS] if blocks else [])

@@ -12,17 +12,12 @@ from .ota import ota
 GENERATOR = "tutbrick.blocks.chopamp"
 PINS = ("inp", "inn", "outp", "outn", "vcm", "ibias", "clk", "vdd", "vss")
 PHASES = ("ph1", "ph1b", "ph2", "ph2b")
-# both sides of each loop cut, ports of chopamp_loops
-LOOP_PINS = ("fbp", "fbn", "cm1o", "cm1i", "cm2o", "cm2i")
+
 BENCH = os.path.join(os.path.dirname(os.path.dirname(designs.PATH)), "xschem", "tb", "stability.sch")
 
 
-def chopamp(design=None, loops_open=False):
-    """The block: OTA, input and output choppers, clock generator and gain ladder.
-
-    With loops_open, each loop that the stability testbench cuts is left open,
-    and both sides of every cut are ports (the cell chopamp_loops).
-    """
+def chopamp(design=None):
+    """The block: OTA, input and output choppers, clock generator and gain ladder."""
     design = design or designs.load()
     amplifier = ota(design)
     chopper = chopper_cell(design)
@@ -30,14 +25,11 @@ def chopamp(design=None, loops_open=False):
 
     # close each common-mode loop at its break point
     ota_nets = {pin: pin for pin in amplifier.pins}
-    if not loops_open:
-        ota_nets.update(cm1o="cm1", cm1i="cm1", cm2o="cm2", cm2i="cm2")
+    ota_nets.update(cm1o="cm1", cm1i="cm1", cm2o="cm2", cm2i="cm2")
 
     # Rf returns from the opposite output, which keeps the loop negative.
     ladder_nets = {"rin_a_p": "inp", "rin_a_m": "sa", "rin_b_p": "inn", "rin_b_m": "sb",
                    "rf_a_p": "outn", "rf_a_m": "sa", "rf_b_p": "outp", "rf_b_m": "sb", "vss": "vss"}
-    if loops_open:
-        ladder_nets.update(rf_a_p="fbn", rf_b_p="fbp")
     blocks = [
         ("xota", amplifier, ota_nets),
         ("xchop_in", chopper, {"ia": "sa", "ib": "sb", "oa": "ga", "ob": "gb", **common}),
@@ -45,14 +37,12 @@ def chopamp(design=None, loops_open=False):
         ("xclkgen", clkgen_cell(), {"clk": "clk", **common}),
         ("xladder", gain_ladder(design), ladder_nets),
     ]
-    if loops_open:
-        return Block("chopamp_loops", PINS + LOOP_PINS, blocks, GENERATOR)
     return Block("chopamp", PINS, blocks, GENERATOR)
 
 
 def loops_block(design=None):
-    """The block with its loops open at the stability testbench's cuts."""
-    return chopamp(design, loops_open=True)
+    """The block with every loop of the stability testbench cut, both sides of each cut a port (chopamp_loops)."""
+    return Block("chopamp_loops", PINS + LOOP_PINS, broken(chopamp(design), ground=False), GENERATOR)
 
 
 def blocks(design=None):
@@ -74,12 +64,17 @@ BREAKS = (
         ("cm2", "cm2o", "cm2i", (("xota", "cm2i"),), 1),)),
 )
 BENCH_PHASES = (("ph1", "low", "0"), ("ph2", "high", "$supply"))
+# both sides of each cut that are not ports of the block, ports of chopamp_loops
+LOOP_PINS = tuple(dict.fromkeys(net for _, _, cuts in BREAKS for _, driving, driven, _, _ in cuts
+                                for net in (driving, driven) if net not in PINS))
 SWEEP = "ac dec 20 1 10g"
+# the block's nets as the testbench probes them, inside its one instance
+PROBE = "xdut."
 LOAD = "2p"
 
 
-def broken(block):
-    """The block's instances with every cut of BREAKS applied, and vss on ground."""
+def broken(block, ground=True):
+    """The block's instances with every cut of BREAKS applied, and with ground, vss on ground."""
     placed = {instance: nets for instance, _, nets in block.blocks}
     sides = {}
     moved = {}
@@ -94,7 +89,8 @@ def broken(block):
     rewired = []
     for instance, part, nets in block.blocks:
         renamed = {pin: moved.get((instance, pin), sides.get(net, net)) for pin, net in nets.items()}
-        rewired.append((instance, part, {pin: "GND" if net == "vss" else net for pin, net in renamed.items()}))
+        rewired.append((instance, part, {pin: "GND" if ground and net == "vss" else net
+                                         for pin, net in renamed.items()}))
     return rewired
 
 
@@ -121,8 +117,9 @@ def loop_control(loop, about, cuts, phase):
     lines += [SWEEP, f"let tv = -{driving} / {driven}", "set voltage_plot = $curplot"]
     if loop == "dm":
         # open-loop gains at the lowest frequency, with the loop cut for AC only
-        lines += ["let a0_mag = mag((v(outp) - v(outn)) / (v(ga) - v(gb)))",
-                  "let a1_mag = mag((v(o1a) - v(o1b)) / (v(ga) - v(gb)))",
+        gates = f"(v({PROBE}ga) - v({PROBE}gb))"
+        lines += [f"let a0_mag = mag((v(outp) - v(outn)) / {gates})",
+                  f"let a1_mag = mag((v({PROBE}o1a) - v({PROBE}o1b)) / {gates})",
                   f"let a0_{phase}_db = db(a0_mag[0])",
                   f"let a1_{phase}_db = db(a1_mag[0])",
                   f"echo a0_{phase}_db = $&a0_{phase}_db",
@@ -164,8 +161,8 @@ def loop_control(loop, about, cuts, phase):
 
 
 def stability_bench(design=None):
-    """The stability testbench schematic, built from the block's own instances."""
-    block = chopamp(design)
+    """The stability testbench schematic, around the block with its loops cut (chopamp_loops)."""
+    block = loops_block(design)
 
     # drive the supplies, the bias and the inputs, load the outputs and hold the clock
     sources = [
@@ -203,7 +200,8 @@ def stability_bench(design=None):
             control += loop_control(loop, about, cuts, phase)
     control += [".endc"]
 
-    instances = [(instance, f"{part.name}.sym", part.pins, nets) for instance, part, nets in broken(block)]
+    instances = [(PROBE.rstrip("."), f"{block.name}.sym", block.pins,
+                  {pin: "GND" if pin == "vss" else pin for pin in block.pins})]
     return xschem.testbench(
         "Loop gains of chopamp by Tian's method",
         "Each loop broken at one cut at a time, the others closed; clk held low (phase 1) and high (phase 2)",

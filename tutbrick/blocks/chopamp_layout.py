@@ -8,7 +8,7 @@ from ..primitives.base import ParameterError
 from .assembly import Cell
 from .chopamp import PINS, chopamp, loops_block
 from .ota_layout import Group, groups_of, place
-from .route import Pin, RouteError, Router
+from .route import WIRE, Pin, RouteError, Router
 
 GAP = 2000  # between rings, as in the OTA
 MARGIN = 4000  # routing room above and below the rows
@@ -28,8 +28,11 @@ EXIT_FAR = 3000
 ACCESS_ATTEMPTS = 40
 ROUTE_STEPS = 300
 HISTORY_COST = 2  # added to each node near a terminal that a net missed
+SPREAD = 1  # grid nodes between the terminals of two nets, at least one node more
 
-# Rows from the top down: the group on the axis, the groups to its left (outward), to its right
+# Rows from the top down: the group on the axis, the groups to its left (outward), to its right.
+# The tail sits beside the input chopper, not below the input pair, so that the chopper
+# can stand just below the pair and keep ga and gb short.
 ROWS = (
     ("clkgen", (), ("bias_mirror",)),
     ("cc", ("rz",), ()),
@@ -40,13 +43,12 @@ ROWS = (
     ("chop_out", ("cmfb1_mirror",), ()),
     ("ncascode", (), ()),
     ("input_pair", ("tail_diode",), ("shift_sink",)),
-    ("tail", (), ()),
-    ("chop_in", (), ()),
+    ("chop_in", ("tail",), ()),
     ("ladder", ("cmfb2_sense",), ("shift",)),
 )
 
 # room below the rows of the first stage and the choppers, where most nets meet
-ROW_GAPS = {name: 4200 for name in ("pcascode", "chop_out", "ncascode", "input_pair", "tail", "chop_in")}
+ROW_GAPS = {name: 4200 for name in ("pcascode", "chop_out", "ncascode", "input_pair", "chop_in")}
 
 # Drawn cells of the block and their rings, innermost first
 CELL_RINGS = {
@@ -59,6 +61,8 @@ CELL_RINGS = {
 OWN_SUPPLIES = {"vdd": "vdd_clk", "vss": "vss_clk"}
 SUPPLIES = ("vdd", "vss", "vdd_clk", "vss_clk")
 PHASES = ("ph1", "ph1b", "ph2", "ph2b")
+# nets reached and routed first, in this order: the gates, which must stay short, then the phases
+FIRST = ("ga", "gb") + PHASES
 
 # Loop links: the two routed nets that a metal-2 link joins in chopamp and that
 # chopamp_loops leaves apart as ports, the side of the block and the row at whose height they sit
@@ -73,6 +77,9 @@ PORT_PADS = (("clk", "top", 0), ("ibias", "top", None), ("inp", "bottom", -4200)
              ("vcm", "bottom", 0))
 PORT_PAD = 800
 
+# nets of the closed loops, labelled on their links in chopamp
+JOINED = {"cm1o": "cm1", "cm2o": "cm2"}
+
 # internal nets labelled for the own checks
 LABELLED = ("sa", "sb", "ga", "gb", "o1a", "o1b", "g2a", "g2b", "ph1", "ph1b", "ph2", "ph2b")
 
@@ -84,15 +91,16 @@ class Drawn:
     shapes: Shapes
     links: list  # (driving net, driven net, driving pad, driven pad, link)
     ports: dict  # net: (layer, rect)
+    lengths: dict  # net: routed wire length on metal 3 and metal 4, nm
 
 
 def layout_groups(design):
     """Every group of the block: the OTA's groups with their nets renamed, and the drawn cells."""
     from ..cells import chopper_cell, clkgen_cell, gain_ladder
 
-    block = chopamp(design)
+    # the nets of the block with its loops cut, which the links join in chopamp
+    block = loops_block(design)
     ota_nets = dict(block.blocks[0][2])
-    ota_nets.update(cm1o="cm1o", cm1i="cm1i", cm2o="cm2o", cm2i="cm2i")
     amplifier = block.part("xota")
 
     members = {}
@@ -117,7 +125,6 @@ def layout_groups(design):
     ladder = gain_ladder(design)
     units = ladder.blocks[0][1]
     ladder_nets = dict(block.blocks[-1][2])
-    ladder_nets.update(rf_a_p="fbn", rf_b_p="fbp")
     members["ladder"] = [("xladder", units, {pin: ladder_nets.get(pin, "vss") for pin in units.pins})]
 
     groups = {}
@@ -164,7 +171,9 @@ def phase_exits(cell):
     """
     shapes = Shapes()
     shapes.add(cell.shapes, labels=False)
-    shapes.labels = [label for label in cell.shapes.labels if label.text not in PHASES + ("clk",)]
+    # the supplies are reached at the rails, whatever else of theirs is labelled
+    shapes.labels = [label for label in cell.shapes.labels if label.text not in PHASES + ("clk",)
+                     and not (label.text in OWN_SUPPLIES and label.layer != "metal1")]
     box = cell.shapes.bbox()
 
     # clk is the row's top track, so its pad grows upward
@@ -203,7 +212,7 @@ def row_of(name):
     return next(index for index, (centre, left, right) in enumerate(ROWS) if name in (centre,) + left + right)
 
 
-def route(design, log=None, first=PHASES):
+def route(design, log=None, first=FIRST):
     """Place and route the block once, with each loop link left open."""
     groups = layout_groups(design)
     positions = place(groups, ROWS, ROW_GAPS)
@@ -240,6 +249,7 @@ def route(design, log=None, first=PHASES):
 
     # Rf returns down the block's sides, each ending at a link pad beside the ladder
     links = []
+    returns = {}
     ladder_top = positions["ladder"][1] + groups["ladder"].height
     stage2_middle = row_middle("stage2")
     for driving, driven, side in RETURNS:
@@ -247,6 +257,7 @@ def route(design, log=None, first=PHASES):
         inward = 1 if side == "left" else -1
         line = Rect(x - RETURN // 2, ladder_top - LINK_PAD // 2, x + RETURN // 2, stage2_middle)
         shapes.paint("metal3", line)
+        returns[driving] = ("metal3", line)
         pins.append(Pin(driving, "metal3", Rect(line.x0, line.y1 - 2000, line.x1, line.y1), f"{driving} return"))
         pad_a = square(x, ladder_top, LINK_PAD)
         pad_b = square(x + inward * LINK, ladder_top, LINK_PAD)
@@ -289,9 +300,10 @@ def route(design, log=None, first=PHASES):
     vss_tab = Rect(left_vss.x0, left_vss.y1 - TAB, left_vss.x1, left_vss.y1)
     vss_rects = [bottom, Rect(left_vss.x0, left_vss.y0, left_vss.x1, vss_tab.y0)] + side_straps["vss"][1:]
     area = outer
-    order = sorted(pins, key=lambda pin: (pin.net in SUPPLIES, pin.net not in first, abs(pin.rect.center_x)))
+    order = sorted(pins, key=lambda pin: (pin.net in SUPPLIES, first.index(pin.net) if pin.net in first else len(first),
+                                          abs(pin.rect.center_x)))
     for attempt in range(ACCESS_ATTEMPTS):
-        router = Router(area, shapes.paints, history_cost=HISTORY_COST)
+        router = Router(area, shapes.paints, history_cost=HISTORY_COST, spread=SPREAD)
         router.strap("vdd", *vdd_rects)
         router.strap("vss", *vss_rects)
         router.strap("vdd_clk", vdd_tab)
@@ -318,15 +330,25 @@ def route(design, log=None, first=PHASES):
 
     ports["vdd"] = ("metal4", vdd_rects[0])
     ports["vss"] = ("metal4", bottom)
-    for driving, _, side in RETURNS:
-        line = next(pin.rect for pin in pins if pin.name == f"{driving} return")
-        ports[driving] = ("metal3", line)
+    ports.update(returns)
     for net in LABELLED:
         terminals = router.nets[net].terminals
         _, i, j = terminals[0]
         x, y = router.point(i, j)
         shapes.label(net, "metal4", Rect(x - 150, y - 150, x + 150, y + 150), port=False)
-    return Drawn(shapes, links, ports)
+
+    # the bias mirror's inner nodes, for the layout check
+    for key, group in groups.items():
+        dx, dy = positions[key]
+        for text, layer, rect in group.inner_labels:
+            shapes.label(text, layer, rect.moved(dx, dy), port=False)
+    # routed length of each net, its wires and jogs end to end
+    lengths = {}
+    for layer in ("metal3", "metal4"):
+        for net, rect in router.drawn[layer]:
+            if min(rect.width, rect.height) == WIRE:
+                lengths[net] = lengths.get(net, 0) + max(rect.width, rect.height) - WIRE
+    return Drawn(shapes, links, ports, lengths)
 
 
 def link_between(pad_a, pad_b):
@@ -353,8 +375,10 @@ def chopamp_cell(design=None, log=None):
     drawn = routed(design, log)
     shapes = Shapes()
     shapes.add(drawn.shapes)
-    for _, _, _, _, link in drawn.links:
+    for driving, _, _, _, link in drawn.links:
         shapes.paint("metal2", link)
+        if driving in JOINED:
+            shapes.label(JOINED[driving], "metal2", link, port=False)
     for net in PINS:
         layer, rect = drawn.ports[net]
         shapes.label(net, layer, rect)

@@ -130,8 +130,10 @@ class Router:
     drawn on the pin and a short metal-4 jog from the stack to a grid node.
     """
 
-    def __init__(self, area, obstacles, history_cost=0):
+    def __init__(self, area, obstacles, history_cost=0, spread=0):
         self.area = area
+        # a terminal keeps more than spread nodes from every terminal of another net
+        self.spread = spread
         # Each failed terminal makes the nodes around it dearer by history_cost for
         # every later path, so that nets ripped up there come back another way.
         self.history_cost = history_cost
@@ -369,6 +371,9 @@ class Router:
 
     def fits(self, net, shapes, terminal):
         """True when the new terminal and every terminal near it keep room to leave."""
+        if self.spread and any(other_net != net and max(abs(node[1] - terminal[1]), abs(node[2] - terminal[2]))
+                               <= self.spread for other_net, entry in self.nets.items() for node in entry.terminals):
+            return False
         owned, closed = self.effects(net, shapes, terminal)
         if self.room(net, terminal, owned, closed, net) < ROOM:
             return False
