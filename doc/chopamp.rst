@@ -3,7 +3,7 @@ The chopamp block
 
 ``chopamp`` is an inverting, fully differential amplifier with a resistive gain of ten around a two-stage Miller OTA, chopped at 625 kHz. The input chopper sits between the summing nodes and the OTA gates. The output chopper sits between the first and the second stage, so the second stage and its Miller capacitor filter the chopping ripple (thesis section 2.2.3). Rf returns from the opposite output (outn to sa, outp to sb), which keeps the loop negative in both phases. The block gain (outp - outn)/(inp - inn) is +10.
 
-The input pair, the guard rings, the bias mirror (``mirror``), the gain ladder (``ladder``), the Miller capacitors (``mimcap``), the chopper (``chopper``) and the clock generator (``clkgen``) are drawn in this release as cells of their own. The chopper and the clock generator have their own testbenches and rows, which ``signoff run`` holds on the extracted netlists at every corner and at the two crossings of the supply and temperature ranges. The OTA (``ota``) and the block have schematics, built from the primitives at the sizes that the sizing code writes into ``design/chopamp.toml`` (see ``doc/sizing.rst``), but no layout yet. The gain, ac, noise and stability testbenches run on those schematics. The layouts, the block's other testbenches and every row that the schematics cannot close stand in ``signoff/pending`` with their reasons.
+The block is drawn whole (``chopamp``, see Block layout) from the OTA's device groups, the input and output choppers (``chopper``), the clock generator (``clkgen``) and the gain ladder (``ladder``), at the sizes that the sizing code writes into ``design/chopamp.toml`` (see ``doc/sizing.rst``). The OTA (``ota``), the chopper, the clock generator, the ladder, the bias mirror (``mirror``) and the Miller capacitors (``mimcap``) are also drawn as cells of their own, and the chopper, the clock generator and the OTA have their own testbenches and rows. ``signoff run`` holds the block's gain, bandwidth, noise and stability rows on its extracted netlist at every corner and at the crossings of the supply and temperature ranges. The testbenches of the offset, THD and supply-current rows are not written yet, and those rows stand in ``signoff/pending`` with their reasons.
 
 Ports
 -----
@@ -151,9 +151,9 @@ The layout differs from the Floorplan section of the plan in these points, each 
 * The supplies reach the straps through the routing grid, not through straps at both ends of every ring.
 * The stage-2 devices, their sinks and the CMFB pair sit in rows of their own below the Miller array, not beside it.
 
-``signoff run signoff/chopamp.toml`` passes ``ota`` in drc (latch-up rules included), lvs (flat, pins and device sizes) and pex. Its spec check now runs the ``stability`` rows on the extracted OTA, chopper, clock generator and ladder, and every row holds:
+``signoff run signoff/chopamp.toml`` passes ``ota`` in drc (latch-up rules included), lvs (flat, pins and device sizes) and pex, and holds its ``ota_loop`` rows (Open-loop rows). Before the block was drawn, the ``stability`` rows ran on the extracted OTA with the extracted chopper, clock generator and ladder around it, and read the figures below. They now run on the extracted block (Stability).
 
-.. list-table:: Loop rows on the extracted netlists, worst figures
+.. list-table:: Loop rows on the extracted OTA, chopper, clock generator and ladder, before the block was drawn
    :header-rows: 1
 
    * - Row
@@ -181,16 +181,109 @@ The layout differs from the Floorplan section of the plan in these points, each 
      - +1 at every point
      - +1 at every point
 
-The wiring costs the differential loop about 4 degrees, and its margin at ff_cold is 2.2 degrees above the 45 degree floor. The open-loop rows are in Open-loop rows below.
+The OTA's wiring cost the differential loop about 4 degrees, and its margin at ff_cold was 2.2 degrees above the 45 degree floor.
 
 The layout check holds the input pair and the stage-2 pair to one centroid, the bias mirror's branches to their 2:2:1 ratio, and the rings of the input pair, the pfet load, the sinks and the bias mirror closed around their devices. The load halves (pa, pb) are a listed miss, with centroids 1.558 um apart, because their channels include the pfet cascodes'. The Miller capacitors, the sinks and the CMFB pair are not listed, because the check traces poly through the res_high_po bodies of Rz and of the output sense resistors and would see their nets joined. The symmetry check on the extracted OTA is a listed miss: the routing is not mirrored, and 59 couples differ by more than their limit, the worst g2a-pa against g2b-pb by 96 %.
+
+Block layout
+------------
+
+``tutbrick/blocks/chopamp_layout.py`` draws ``chopamp`` as one flat cell from the OTA's device groups, the two choppers, the clock generator and the gain ladder, and routes it with the OTA's router. ``make`` writes it to ``build/gds/chopamp.gds``. The block is 131.2 um x 235.8 um (30,937 um2), inside the 40,000 um2 target of the plan and the 50,000 um2 of the stretch row ``area``.
+
+.. figure:: images/chopamp.png
+
+   The block layout, generated by ``make`` from ``build/gds/chopamp.gds`` with ``python3 -m tutbrick.render``.
+
+The groups stand in eleven rows about one vertical axis, side a on the left and side b on the right, with 2 um between rings and 4.2 um below each row from the pfet cascodes down to the input chopper, where most nets meet. The OTA's groups keep their own rings. Each chopper sits in a P+ ring tied to vss. The clock generator sits in a P+ ring tied to vss and, 0.6 um outside it, an N+ ring whose N-well covers the ring alone (``GuardRing(well="ring")``), tied to vdd.
+
+.. list-table:: Block rows, from the top
+   :header-rows: 1
+
+   * - On the axis
+     - Left of it
+     - Right of it
+   * - clkgen
+     -
+     - bias_mirror
+   * - cc (the Miller capacitors)
+     - rz
+     -
+   * - stage2
+     - cmfb1_sense
+     - cmfb2_load, cmfb2_diode
+   * - sink
+     -
+     - cmfb2_pair, cmfb2_tail
+   * - pload
+     - cmfb1_diode
+     - replica_load, replica_cascode
+   * - pcascode
+     - bias_diode, tail_source
+     - shift_source
+   * - chop_out (the output chopper)
+     - cmfb1_mirror
+     -
+   * - ncascode
+     -
+     -
+   * - input_pair
+     - tail_diode
+     - shift_sink
+   * - chop_in (the input chopper)
+     - tail
+     -
+   * - ladder
+     - cmfb2_sense
+     - shift
+
+The supplies run on metal 4. A vdd strap crosses the top and a vss strap the bottom, 4 um wide, and each side carries a vdd strap (outermost) and a vss strap, 2.5 um wide, joined to its own strap across the top or the bottom. The clock generator reaches the supplies on nets of its own: its vdd goes to the lower half of the top strap right above it, and its vss to the top 6 um of the left vss strap. No other net is routed to those two pieces, so its switching current reaches the straps without passing through the taps of another ring.
+
+Rf returns from each output down the block's side on metal 3, 0.6 um wide, outside every ring: outn on the left and outp on the right, from the height of stage 2 to the top of the ladder. Each ends at a metal-2 pad, and a metal-2 link joins that pad to a second pad on the net of the ladder's Rf end. Two more links join cm1o to cm1i (left side, at the height of the load) and cm2o to cm2i (right side, at the height of the sinks).
+
+``chopamp_loops`` is the same layout with the four links left out and both sides of each cut labelled as ports (fbp, fbn, cm1o, cm1i, cm2o and cm2i, beside the block's own ports). Its schematic is the block's with the stability testbench's cuts, so the ``stability`` bench measures the block's own wiring, and LVS holds both cells to their schematics.
+
+The nets are routed on the OTA's grid of metal 3 and metal 4, in this order: ga and gb, then the four phase lines, then every other signal by its distance from the axis, and the supplies last. Three settings keep the larger block routable. A terminal of one net keeps at least two grid nodes from a terminal of another net, each missed terminal makes the nodes around it dearer for later paths, and two pads of one net that overlap by less than a wire's width are filled out to a common shape. The routing takes about 65 s, once for both cells.
+
+.. list-table:: Routed wire length on metal 3 and metal 4
+   :header-rows: 1
+
+   * - Nets
+     - Side a
+     - Side b
+   * - ga, gb
+     - 16.3 um
+     - 20.4 um
+   * - sa, sb
+     - 46.5 um
+     - 41.5 um
+   * - o1a, o1b
+     - 80.7 um
+     - 89.8 um
+   * - g2a, g2b
+     - 122.1 um
+     - 131.8 um
+   * - outn, outp (with the Rf return)
+     - 264.6 um
+     - 236.2 um
+
+``signoff run signoff/chopamp.toml`` passes ``chopamp`` and ``chopamp_loops`` in drc (latch-up rules included), lvs (flat, pins and device sizes, 143 devices) and pex. ``chopamp`` is extracted with wire resistance (``parasitics = "rc"``), which keeps the resistance of the chopper paths, the summing nodes and the Rf returns. ``chopamp_loops`` is extracted with capacitance alone, because its stability runs take about 4 minutes of one core each with wire resistance and a few seconds without it. At tt the resistance raised the margins (differential 51.8 to 52.3 degrees, output common mode 75.9 to 78.5 degrees in ``signoff sim signoff/chopamp.toml stability --corner tt``), so the capacitance-only figures are the lower ones.
+
+The layout check holds the input pair and the stage-2 pair to one centroid, the bias mirror's branches to their 2:2:1 ratio, the bias mirror's ring and both rings of the clock generator closed around their devices, and (on ``chopamp_loops``, where the load's and the sinks' gates are nets of their own) the rings of the pfet load and the sinks. The rings of the choppers, the input pair and the ladder are not listed, since every net inside them also reaches devices outside, and the check asks for all of a net's devices inside its ring. The symmetry check on the extracted block is a listed miss, with the reason in ``design/symmetry.toml``. ``doc/layout_check.rst`` compares its largest couple with a hand calculation.
+
+The layout differs from the Floorplan section of the plan in these points, each a known miss:
+
+* The routing is not mirrored, as in the OTA. The phase lines are routed as single nets, not as a bundle of mirrored pairs beside their complements, and they pass sides a and b at different places: the extracted block reads 3.28 fF from ga to ph2 against 0.42 fF from gb to ph2, and 4.31 fF from g2a to ph2b against 0.69 fF from g2b to ph2b. Coupling of this size into the gates puts charge on them at each clock edge, which the offset row must show once its chop bench exists.
+* The OTA is drawn from its groups inside the block, not placed as the routed ``ota`` cell, because the input chopper must stand between the ladder and the input pair and the output chopper between the load and the pair. The ``ota_loop`` rows hold the ``ota`` cell.
+* The tail sits beside the input chopper, not below the input pair. With the tail below the pair, gb could not be shorter than about 29 um.
+* The Miller capacitors are one array on the axis below the clock generator, not two arrays beside stage 2, so the phase lines from the clock generator must run round the array.
+* The bias groups and the CMFB groups beside the axis have no twin on the other side, as in the OTA.
 
 Gain network
 ------------
 
 Rin and Rf of both sides are one ladder of 10 kOhm res_high_po units (``ladder``). rin_a and rin_b are four units each, drawn as two strings of two in parallel, which equals one unit, and rf_a and rf_b are ten units in series. The ratio Rf/Rin then depends only on the matching of units, and each Rin averages four of them. Every group holds an even number of units and the row is a mirror image about its centre, so rin_a, rin_b, rf_a and rf_b share the row's centroid exactly. The layout check proves this for all four groups together, in the area ratio 4:4:10:10, and ``make`` reported a worst centroid offset of 0.000 nm in ``build/check/ladder.txt``. Every unit is a device of its own, and the netlist written by ``signoff extract signoff/chopamp.toml ladder`` holds 32 res_high_po devices (28 units and 4 dummies) of L = 42.215 um, with rf_a as ten of them (422.15 um in all). The unit's drawn body is 1.41 um x 42.055 um, the size that the sizing code sets for 10 kOhm at tt.
 
-The planted fault ``shortened_rf_segment`` straps the two heads of one rf_a unit in metal 1. With the earlier unit of 1.41 um x 42.19 um, on a copy of the sources with the patch applied, ``make`` and then ``signoff extract signoff/chopamp.toml ladder`` stopped on a mismatch. The extraction read rf_a, with its series units merged, as 381.15 um of res_high_po against 423.5 um in the schematic, so the strap shorts exactly one of the ten units. ``signoff run signoff/chopamp.toml --only lvs`` on that copy fails ``ladder`` with the same figures. The fault is held against the gain row, so it stays open until the block is drawn and the gain bench runs on its layout.
+The planted fault ``shortened_rf_segment`` straps the two heads of one rf_a unit in metal 1, in the ``ladder`` cell and in the block alike. With the earlier unit of 1.41 um x 42.19 um, on a copy of the sources with the patch applied, ``make`` and then ``signoff extract signoff/chopamp.toml ladder`` stopped on a mismatch. The extraction read rf_a, with its series units merged, as 381.15 um of res_high_po against 423.5 um in the schematic, so the strap shorts exactly one of the ten units. On the drawn block, the fault copy of ``signoff run`` read ``gain_db`` from 19.497 dB (ff_cold) to 19.502 dB at the three corners, 0.46 dB below the clean figures and at least 0.30 dB below the row, so ``spec:gain`` catches it.
 
 Choppers
 --------
@@ -477,19 +570,19 @@ The three rows carry the ``at`` table of the on-resistance row, so they hold at 
 
 A phases run takes about 48 s of one core with the 100 ps step, against about 80 s with 50 ps. Its 27 runs take the largest share of the spec check, which took 686 s in a run of ``.ci/run`` on two cores (README, Set-up).
 
-The planted fault ``one_sided_chopper`` (``tests/faults/one_sided_chopper.patch``) ties input a of ``xnand2`` to vss in the schematic and the layout, which holds ph2 low and ph2b high. On a copy with the patch applied, drc and lvs of ``clkgen`` and ``chopper`` passed, and ``signoff sim`` of the phases bench at tt on the extracted netlists stopped with "ph2 never switches through vdd/2". Under the patch, the gain bench reads -60 dB in phase 2 on a stand-in schematic of the block (see Testbenches), and the fault stays open until the block is drawn.
+The planted fault ``one_sided_chopper`` (``tests/faults/one_sided_chopper.patch``) ties input a of ``xnand2`` to vss in the schematic and the layout, which holds ph2 low and ph2b high. On a copy with the patch applied, drc and lvs of ``clkgen`` and ``chopper`` passed, and ``signoff sim`` of the phases bench at tt on the extracted netlists stopped with "ph2 never switches through vdd/2". The block's layout takes the clock generator with the patch, and the fault copy of ``signoff run`` read ``gain_ph2_db`` at -60 dB at tt and ss_hot and at -28.6 dB at ff_cold on the extracted block, while ``gain_ph1_db`` read 19.962 dB to 19.967 dB, as without the patch. ``spec:gain`` therefore catches the fault.
 
 Testbenches
 -----------
 
 The testbenches live in ``xschem/tb/``, and ``make`` netlists each into a plain ngspice deck in ``build/bench/``, which ``signoff run`` simulates on the extracted netlists at every corner when a row names it. The ``phases``, ``ron`` and ``injection`` benches above are built, and ``injection`` runs only with ``signoff sim``, since no row names it. The block's ``gain``, ``ac``, ``noise`` and ``stability`` benches below are built too. The fft, chop, psrr and cmrr benches are not, and their rows stand in ``signoff/pending``. The chop bench must drive ``clk`` at 49.5 % duty, the edge of the port's range, so that the offset row includes the clock's share (review case S2).
 
-The four block benches feed ``chopamp`` (or, for ``stability``, the same instances) from ``{vdd}``, hold ``vcm`` at vdd/2, push 10 uA from the supply into ``ibias`` and load the outputs with 2 pF between ``outp`` and ``outn``.
+The four block benches feed ``chopamp`` (``chopamp_loops`` for ``stability``) from ``{vdd}``, hold ``vcm`` at vdd/2, push 10 uA from the supply into ``ibias`` and load the outputs with 2 pF between ``outp`` and ``outn``. ``signoff run`` simulates them on the extracted block, whose 13,000 wire resistors make Sparse, ngspice's default solver, slow to find the operating point. The ``gain``, ``ac`` and ``noise`` benches therefore take the operating point with KLU, and the ``ac`` bench its sweep too. They go back to Sparse for the transient and the noise analysis. A gain run at tt took 8 min 39 s with KLU throughout and 37 s with KLU for the operating point alone, and the noise analysis returned no data under KLU. At tt, KLU changed ``bw_hz`` by 0.002 % and left ``gain_db`` and ``idd_ua`` unchanged at the printed precision.
 
 Schematic rows
 ~~~~~~~~~~~~~~
 
-Until the OTA and the block are drawn, there is no extracted netlist for these benches, and their rows stand in ``signoff/pending``. ``signoff help spec`` says that ``signoff run`` then holds the schematic to each row in an item ROW/schematic, but ``signoff run`` makes no such item: its spec check reports each row as an error for the missing GDS and nothing more. Each ROW/schematic item therefore has its own pending row, whose reason starts with ``tool:``, and ``make test`` holds the rows on the schematic in its place:
+Before the block was drawn, ``signoff run`` had no extracted netlist for these benches, and ``make test`` held their rows on the schematics in place of the ROW/schematic items with this stand-in, which it still runs:
 
 .. code-block:: text
 
@@ -497,7 +590,7 @@ Until the OTA and the block are drawn, there is no extracted netlist for these b
    python3 -m tutbrick.check.schematic_rows --config signoff/chopamp.toml \
        --output build/log/schematic_rows.log --benches gain ac noise
 
-``signoff sim`` judges each row and prints ``row NAME, met on the schematic`` or ``missed on the schematic``. The check reads those lines and fails when a row that names one of the benches is missed, not printed, printed twice or unreadable, and it cannot run (exit code 2) when the config or the output cannot be read. It writes ``build/check/schematic_rows.txt``. Since the OTA is drawn, ``signoff run`` holds the ``stability`` and ``ota_loop`` rows on its extracted netlist (see OTA layout), and only the block's ``gain``, ``ac`` and ``noise`` benches remain on the schematic. With the stability and ota_loop benches as well, the run took 44 s of two cores at the three corners and the six crossing points.
+``signoff sim`` judges each row and prints ``row NAME, met on the schematic`` or ``missed on the schematic``. The check reads those lines and fails when a row that names one of the benches is missed, not printed, printed twice or unreadable, and it cannot run (exit code 2) when the config or the output cannot be read. It writes ``build/check/schematic_rows.txt``. The rows now hold on the extracted block in ``signoff run``, and their pending rows are removed.
 
 Gain, bandwidth and noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -540,9 +633,9 @@ Each phase's gain is the change of ``outp - outn`` over the change of ``inp - in
 
 The rows ``gain_crossings``, ``bandwidth_crossings`` and ``noise_crossings`` hold the limits of the locked ``gain``, ``bandwidth`` and ``noise`` rows at the crossings, which the three corners do not reach. Their ``at`` table runs each corner at 1.6 V and at -40 C and 125 C, six points in all, among them ss at 1.6 V and -40 C and ff at 1.6 V and 125 C.
 
-``signoff sim signoff/chopamp.toml gain ac noise stability --schematic`` read the figures below on the schematics. The supply current is the ``ac`` bench's.
+The spec check of ``signoff run signoff/chopamp.toml`` read the figures below on the extracted block, in the run of ``.ci/run`` whose time the README gives. The supply current is the ``ac`` bench's.
 
-.. list-table:: Gain, bandwidth, noise and supply current, schematic
+.. list-table:: Gain, bandwidth, noise and supply current, extracted block
    :header-rows: 1
 
    * - Point
@@ -552,57 +645,59 @@ The rows ``gain_crossings``, ``bandwidth_crossings`` and ``noise_crossings`` hol
      - vn_nv
      - idd_ua
    * - tt (1.8 V, 27 C)
-     - 19.993
-     - 10.77 MHz
-     - 0.56
-     - 22.09
-     - 333.5
-   * - ss_hot (ss, 1.6 V, 125 C)
-     - 19.989
-     - 7.80 MHz
-     - 0.12
-     - 28.53
-     - 330.7
-   * - ff_cold (ff, 1.95 V, -40 C)
-     - 19.993
-     - 13.89 MHz
-     - 1.23
-     - 17.63
-     - 334.8
-   * - ss, 1.6 V, -40 C
-     - 19.993
-     - 10.78 MHz
-     - 0.08
-     - 20.97
-     - 323.1
-   * - ff, 1.6 V, 125 C
-     - 19.979
-     - 9.64 MHz
-     - 1.14
-     - 25.39
-     - 333.4
-   * - tt, 1.6 V, -40 C
-     - 19.993
-     - 11.92 MHz
-     - 0.43
-     - 19.34
-     - 321.5
-   * - tt, 1.6 V, 125 C
-     - 19.987
-     - 8.73 MHz
-     - 0.53
-     - 27.01
-     - 331.3
-   * - ff, 1.6 V, -40 C
-     - 19.992
-     - 13.08 MHz
+     - 19.965
+     - 10.45 MHz
      - 1.12
-     - 17.96
-     - 319.8
+     - 22.23
+     - 336.6
+   * - ss_hot (ss, 1.6 V, 125 C)
+     - 19.967
+     - 7.64 MHz
+     - 0.45
+     - 28.72
+     - 330.0
+   * - ff_cold (ff, 1.95 V, -40 C)
+     - 19.962
+     - 13.34 MHz
+     - 1.95
+     - 17.75
+     - 343.0
+   * - ss, 1.6 V, -40 C
+     - 19.969
+     - 10.66 MHz
+     - 0.49
+     - 21.16
+     - 322.5
+   * - ff, 1.6 V, 125 C
+     - 19.950
+     - 9.13 MHz
+     - 1.68
+     - 25.54
+     - 339.2
+   * - tt, 1.6 V, -40 C
+     - 19.965
+     - 11.62 MHz
+     - 0.99
+     - 19.47
+     - 325.2
+   * - tt, 1.6 V, 125 C
+     - 19.962
+     - 8.40 MHz
+     - 1.00
+     - 27.18
+     - 333.9
+   * - ff, 1.6 V, -40 C
+     - 19.959
+     - 12.55 MHz
+     - 1.79
+     - 18.07
+     - 327.6
 
-Both phases read the same gain at every point. The worst gain, 19.979 dB at ff, 1.6 V, 125 C, is 0.179 dB inside the lower limit of 19.8 dB. The worst bandwidth, 7.80 MHz at ss_hot, is 25 % above the 6.25 MHz limit, and the worst noise, 28.5 nV/rtHz at ss_hot, is 29 % below the 40 nV/rtHz limit. These are schematic figures, and the extracted block will read lower bandwidth.
+The crossing rows also run ss_hot's own point (ss, 1.6 V, 125 C), which reads as ss_hot. Both phases read the same gain within 0.001 dB at every point. The worst gain, 19.950 dB at ff, 1.6 V, 125 C, is 0.150 dB inside the lower limit of 19.8 dB, and the worst of the three corners, 19.962 dB at ff_cold, 0.162 dB inside it. The worst bandwidth, 7.64 MHz at ss_hot, is 22 % above the 6.25 MHz limit, and the worst noise, 28.7 nV/rtHz at ss_hot, is 28 % below the 40 nV/rtHz limit. Against the schematics (``signoff sim signoff/chopamp.toml gain ac noise --schematic``), the wiring lowers the worst gain by 0.03 dB and the worst bandwidth from 7.80 MHz to 7.64 MHz, leaves the noise within 0.2 nV/rtHz, and raises the peaking at ff_cold from 1.23 dB to 1.95 dB.
 
-The settling time, the time step and the frequency grid were checked with ``signoff sim signoff/chopamp.toml BENCH --schematic`` at tt, ss_hot and ff_cold and at both crossings, on a stand-in schematic of the block, built from a prototype OTA netlist with the ``chopper``, ``clkgen`` and ``ladder`` cells. These checks have not been repeated on the block's own schematic.
+At ff_cold the noise bench's first operating point, taken with KLU, converged only through ngspice's transient fallback after gmin and source stepping failed, and ``signoff run`` notes it. It read 342.97 uA, as the ``ac`` bench's operating point at the same corner did, and the noise analysis's own operating point, under Sparse, converged by gmin stepping.
+
+The settling time, the time step and the frequency grid were checked with ``signoff sim signoff/chopamp.toml BENCH --schematic`` at tt, ss_hot and ff_cold and at both crossings, on a stand-in schematic of the block, built from a prototype OTA netlist with the ``chopper``, ``clkgen`` and ``ladder`` cells. These checks have not been repeated on the block's own schematic or on its extracted netlist.
 
 * A settling time of 2 us in place of 1 us changed no gain by more than 0.0001 dB, and a maximum step of 2 ns in place of 20 ns changed none at all at the printed precision. A 50 ns step moved the gain by up to 0.0002 dB, and a 200 ns step by up to 0.03 dB, so 20 ns keeps a margin.
 * 1000 points a decade in place of 100 moved ``bw_hz`` by at most 0.004 % and ``peaking_db`` by at most 0.0006 dB. 20 points a decade were still within 0.07 % on ``bw_hz``.
@@ -611,7 +706,7 @@ The settling time, the time step and the frequency grid were checked with ``sign
 Stability
 ~~~~~~~~~
 
-The ``stability`` bench (``xschem/tb/stability.sch``) rebuilds the block from the same instances as the ``chopamp`` schematic, with vcm and both inputs at vdd/2. ``python3 -m tutbrick.blocks.chopamp stability-bench`` writes it from the same Python description as the block, and ``tests/test_stability.py`` fails when the committed file differs from what the generator writes, so you must rerun the generator after you change the block's wiring.
+The ``stability`` bench (``xschem/tb/stability.sch``) drives one instance of ``chopamp_loops``, the block's layout with its four loop links left out (see Block layout), with vcm and both inputs at vdd/2, and makes each cut between the two ports of a link. ``python3 -m tutbrick.blocks.chopamp stability-bench`` writes it from the same Python description as the block, and ``tests/test_stability.py`` fails when the committed file differs from what the generator writes, so you must rerun the generator after you change the block's cuts.
 
 The bench cuts one loop at a time, with the other loops closed, and measures its loop gain T by Tian's method. Each cut has a 0 V source in series and an idle current source into its driving side. A voltage run drives 1 V through the series source and gives Tv = -v(driving)/v(driven). A current run drives 1 A into the driving side and gives Ti = 1/iz - 1, where iz is the current through the cut towards the driven side. The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2), positive at DC for a negative loop. The differential loop is cut at both outputs and driven in opposite signs.
 
@@ -633,62 +728,62 @@ The bench cuts one loop at a time, with the other loops closed, and measures its
 
 Each loop runs with clk held low (phase 1) and high (phase 2), which makes 12 AC runs from 1 Hz to 10 GHz at 20 points a decade in one ngspice run. For each loop and phase the bench prints the unity-gain frequency (``ugf_dm_ph1_hz``), the phase margin (``pm_dm_ph1_deg``, and again as ``pm_dm_deg``), the loop gain at 1 Hz (``t0_dm_ph1_db``) and its sign from the real part of T there (``t0_dm_ph1_sign``, +1 for a negative loop, and again as ``t0_dm_sign``). The margin is taken where the gain first falls through one, and printed again where it last falls through one when that is a later crossing. It also prints the DC gain from the input pair's gates to the stage-1 outputs (``a1_db``) and to the outputs (``a0_db``), with the loops closed. Its ``a0_db`` is the OTA's gain with the outputs free of Rf, 3.4 dB to 3.7 dB above the loaded open-loop gain that the ``ota_loop`` bench reads (Open-loop rows). At tt and ss_hot, a run at 200 points a decade moved no margin by more than 0.1 degrees.
 
-The rows ``stability_dm``, ``stability_cm1`` and ``stability_cm2`` hold each phase margin to at least 45 degrees, and ``loop_sign_dm`` holds the differential loop negative at DC (review finding R1), at the three corners. The rows with ``_crossings`` hold the same at the six points of the crossings. Their ``cell`` is ``ota``, the cell whose layout the rows wait for.
+The rows ``stability_dm``, ``stability_cm1`` and ``stability_cm2`` hold each phase margin to at least 45 degrees, and ``loop_sign_dm`` holds the differential loop negative at DC (review finding R1), at the three corners. The rows with ``_crossings`` hold the same at the six points of the crossings. Their ``cell`` is ``chopamp_loops``.
 
-The same ``signoff sim`` run read these figures on the schematics. Both phases read the same to every printed digit, because the schematic is exactly symmetric.
+The spec check of the same run read these figures on the extracted ``chopamp_loops``. Each margin is the lower of the two phases, which differ by 0.3 degrees at most, because the layout is not exactly symmetric.
 
-.. list-table:: Loop gains, schematic, both phases
+.. list-table:: Loop gains, extracted block
    :header-rows: 1
 
    * - Point
      - dm: PM, UGF, T0
-     - cm1: PM, UGF, T0
-     - cm2: PM, UGF, T0
+     - cm1: PM, sign
+     - cm2: PM
      - A1, A0
    * - tt (1.8 V, 27 C)
-     - 56.5 deg, 6.25 MHz, 61.9 dB
-     - 111.4 deg, 21.1 MHz, 65.3 dB
-     - 85.1 deg, 70.2 MHz, 28.4 dB
+     - 51.5 deg, 5.90 MHz, 61.9 dB
+     - 108.6 deg
+     - 76.6 deg
      - 62.3 dB, 86.1 dB
    * - ss_hot (ss, 1.6 V, 125 C)
-     - 61.1 deg, 4.60 MHz, 58.5 dB
-     - 116.1 deg, 17.6 MHz, 65.5 dB, sign -1
-     - 89.8 deg, 57.1 MHz, 26.4 dB
-     - 60.1 dB, 82.2 dB
+     - 56.6 deg, 4.34 MHz, 58.8 dB
+     - 113.5 deg, sign -1
+     - 81.2 deg
+     - 60.3 dB, 82.5 dB
    * - ff_cold (ff, 1.95 V, -40 C)
-     - 51.5 deg, 8.01 MHz, 62.5 dB
-     - 106.5 deg, 24.2 MHz, 61.0 dB
-     - 82.6 deg, 84.6 MHz, 29.2 dB
-     - 62.7 dB, 87.0 dB
+     - 46.5 deg, 7.58 MHz, 62.3 dB
+     - 103.6 deg
+     - 74.9 deg
+     - 62.4 dB, 86.8 dB
    * - ss, 1.6 V, -40 C
-     - 61.6 deg, 6.29 MHz, 62.3 dB
-     - 112.4 deg, 31.4 MHz, 58.9 dB, sign -1
-     - 72.6 deg, 78.5 MHz, 29.9 dB
-     - 61.4 dB, 86.2 dB
+     - 56.1 deg, 5.93 MHz, 62.6 dB
+     - 110.4 deg, sign -1
+     - 65.1 deg
+     - 61.6 dB, 86.4 dB
    * - ff, 1.6 V, 125 C
-     - 52.1 deg, 5.50 MHz, 52.8 dB
-     - 106.3 deg, 15.1 MHz, 51.8 dB
-     - 99.4 deg, 60.5 MHz, 25.0 dB
-     - 56.0 dB, 76.9 dB
+     - 48.1 deg, 5.18 MHz, 52.7 dB
+     - 103.9 deg
+     - 93.7 deg
+     - 55.9 dB, 76.7 dB
    * - tt, 1.6 V, -40 C
-     - 57.5 deg, 6.92 MHz, 62.4 dB
-     - 112.6 deg, 25.6 MHz, 64.6 dB, sign -1
-     - 79.3 deg, 78.2 MHz, 29.1 dB
+     - 52.4 deg, 6.52 MHz, 62.5 dB
+     - 109.6 deg, sign -1
+     - 71.8 deg
      - 62.2 dB, 86.5 dB
    * - tt, 1.6 V, 125 C
-     - 56.7 deg, 5.04 MHz, 56.9 dB
-     - 112.4 deg, 16.1 MHz, 66.6 dB
-     - 95.1 deg, 57.9 MHz, 25.7 dB
-     - 59.1 dB, 80.7 dB
+     - 52.3 deg, 4.76 MHz, 56.9 dB
+     - 109.7 deg
+     - 87.3 deg
+     - 59.1 dB, 80.8 dB
    * - ff, 1.6 V, -40 C
-     - 52.2 deg, 7.54 MHz, 61.3 dB
-     - 107.3 deg, 21.7 MHz, 75.4 dB, sign -1
-     - 86.7 deg, 79.2 MHz, 28.1 dB
-     - 62.1 dB, 85.6 dB
+     - 47.5 deg, 7.10 MHz, 61.1 dB
+     - 104.4 deg, sign -1
+     - 79.7 deg
+     - 61.9 dB, 85.4 dB
 
-Every sign is +1 except where the table says otherwise, and the differential loop is negative at every point. The lowest margins are 51.5 degrees (differential, ff_cold), 106.3 degrees (stage-1 common mode, ff, 1.6 V, 125 C) and 72.6 degrees (output common mode, ss, 1.6 V, -40 C), all above the 45 degree floor. The differential margin is below the sizing's 60 degree target at tt and at every ff and tt point.
+The differential loop is negative at every point. The lowest margins are 46.5 degrees (differential, ff_cold), 103.6 degrees (stage-1 common mode, ff_cold) and 65.1 degrees (output common mode, ss, 1.6 V, -40 C). The differential margin at ff_cold is 1.5 degrees above the 45 degree floor, against 51.5 degrees on the schematic, so the block's wiring costs it 5 degrees there. It is below the sizing's 60 degree target at every point.
 
-At ss_hot and at every -40 C point with 1.6 V, the stage-1 common-mode cut reads a negative real part of T at 1 Hz. A copy of the bench's deck at ss_hot with ga and gb held by sources at their operating point, which removes the common-mode path from the outputs through Rf to the input pair, read that sign as +1 at 52.6 dB. The cut therefore also sees a second common-mode loop (stage 1, stage 2, Rf and the input pair with its tail), which is positive and has a gain above one while cm1 is open, and the stage-1 CMFB holds it. In a transient of the same deck at ss_hot, a 2 uA common-mode current pulse of 200 ns into o1a and o1b moved the stage-1 common mode by 12 mV, and it had returned to its operating point 4 us later. These two runs were made on an earlier sizing of this schematic and have not been repeated on this one. No row holds the sign of the common-mode loops, and the extracted block must be checked the same way.
+At ss_hot and at every -40 C point with 1.6 V, the stage-1 common-mode cut reads a negative real part of T at 1 Hz, as on the schematic. A copy of the bench's deck at ss_hot with ga and gb held by sources at their operating point, which removes the common-mode path from the outputs through Rf to the input pair, read that sign as +1 at 52.6 dB. The cut therefore also sees a second common-mode loop (stage 1, stage 2, Rf and the input pair with its tail), which is positive and has a gain above one while cm1 is open, and the stage-1 CMFB holds it. In a transient of the same deck at ss_hot, a 2 uA common-mode current pulse of 200 ns into o1a and o1b moved the stage-1 common mode by 12 mV, and it had returned to its operating point 4 us later. These two runs were made on an earlier sizing of the schematic and have not been repeated on this one or on the extracted block. No row holds the sign of the common-mode loops.
 
 Open-loop rows
 ~~~~~~~~~~~~~~

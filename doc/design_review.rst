@@ -16,27 +16,27 @@ The plan of the chopamp block was reviewed before any design work. The first rev
      - serious
      - Stage 1 and stage 2 each invert, so with Rf returned to the same side the loop gain is about +A/11 in both phases and the block latches to a rail.
      - Rf returns from the opposite output (outn to sa, outp to sb). The gain stays +10.
-     - planned: the stability bench (negative loop in each static phase) and the gain row; pending ``chopamp:spec:gain``
+     - the ``loop_sign_dm`` rows, which read the differential loop negative at DC in both static phases at every corner and crossing on the extracted block (``stability`` bench on ``chopamp_loops``), and the gain row (19.950 dB to 19.969 dB)
    * - R2
      - serious
      - A pfet_01v8 split load holds the stage-1 output near 0.36 V at ss, 1.6 V, -40 C, which leaves the input pair about 60 mV and the tail nothing.
      - The load is pfet_01v8_lvt, which puts the stage-1 output near 0.8 V there. The sizing code checks every branch's headroom at every corner and crossing.
-     - planned: the sizing code's headroom table and the crossing runs; pending ``chopamp:lvs:ota``
+     - the sizing code's headroom table, the ``ota_a1`` rows on the extracted OTA and the block's rows at the crossings
    * - R3
      - serious
      - An LVT stage 2 driven from a regular-Vt load runs at gm/Id near 3 /V, puts the second pole near 8 MHz against 4 pF per half circuit, and draws about 800 uA at ff_cold.
      - Stage 2 has the load's flavour and length, so its current is a width ratio. The second pole is placed against 4 pF per half circuit.
-     - planned: the stability bench; pending ``chopamp:spec:bandwidth`` and ``chopamp:spec:supply_current``
+     - the ``stability_dm`` and ``bandwidth`` rows on the extracted block (at least 46.5 degrees and 7.64 MHz at every corner and crossing); planned: the supply-current row; pending ``chopamp:spec:supply_current``
    * - R4
      - serious
      - With ph2 stuck low, the open phase acts as a linear track-and-hold whose products miss the harmonic bins, so the thd row would not catch the planted fault.
      - The fault holds ph2 low and ph2b high and is caught by the gain row, whose phase-2 figure comes from a transient.
-     - planned: the ``one_sided_chopper`` fault (``spec:gain``); pending ``chopamp:faults:one_sided_chopper``
+     - the ``one_sided_chopper`` fault, which ``spec:gain`` catches in ``signoff run`` (phase 2 reads -60 dB on the extracted block)
    * - R5
      - serious
      - The input switch's 6.5 kOhm (ss_hot) to 19 kOhm (ss, 1.6 V, -40 C) in series with the OTA input capacitance moves the feedback pole to 10 to 16 MHz and takes 25 to 45 degrees at the crossover.
      - The sizing code includes Ron at every corner and about 2.2 times the Rf capacitance at the summing node, and sizes the input switches from noise, injection and this pole together.
-     - the ``chopper_ron`` row, which holds every chopper switch to at most 3 kOhm at every corner on the extracted netlist (``ron`` bench, reasoning in ``doc/chopamp.rst``); planned: the stability bench at every corner and the crossing runs; pending ``chopamp:spec:bandwidth``
+     - the ``chopper_ron`` row, which holds every chopper switch to at most 3 kOhm at every corner on the extracted netlist (``ron`` bench, reasoning in ``doc/chopamp.rst``), and the ``stability_dm`` and ``bandwidth`` rows on the extracted block at every corner and crossing
    * - R6
      - serious
      - The stage-2 offset is never chopped and reaches the input as 1.1 x Vos2 / A1. With A1 near 40 dB and 13.9 mV um for pfet_01v8_lvt, its 3 sigma alone is 100 to 200 uV.
@@ -51,7 +51,7 @@ The plan of the chopamp block was reviewed before any design work. The first rev
      - minor
      - A cascoded tail has no room at ss, 1.6 V, -40 C, where the tail node sits near 0.2 V to 0.3 V.
      - The tail is one wide device whose saturation voltage stays below 0.1 V there, and the CMFB pair at vcm gets the same check.
-     - planned: the sizing code's headroom table; pending ``chopamp:lvs:ota``
+     - the sizing code's headroom table (``doc/sizing.rst``)
    * - R9
      - minor
      - A centroid tolerance of one grid step passes a pair whose single finger moved by one grid step, since its centroid moves by only 5/N nm.
@@ -71,12 +71,12 @@ The plan of the chopamp block was reviewed before any design work. The first rev
      - minor
      - Ladder units of 1.41 um by 43 um mismatch by about 0.5 %, which limits the unchopped CMRR to about 60 dB in the worst of 30 samples against the 80 dB stretch row.
      - The sizing code reports the predicted CMRR and makes the ladder's unit size a stated trade-off.
-     - planned: the cmrr stretch row and the sizing report; pending ``chopamp:drc:ladder``
+     - the sizing report's predicted CMRR (64.3 dB at tt); planned: the cmrr stretch row, whose bench is not written
    * - S1
      - serious
      - With the one-sided fault planted, clk low and +5 mV at the input, the output settles at 50 mV. When clk goes high, ph1 opens and nothing closes, so g2a and g2b float and Cc holds the output. The input has not changed, so the phase-2 gain still reads about 20 dB and the row passes. A real phase 2 that fails to close at a corner would pass the same way.
      - The gain bench steps the differential input after clk goes high, takes the phase-2 gain as the output change over the input change, and reports as gain_db the phase value farthest from 20 dB (``doc/chopamp.rst``).
-     - the gain bench (``xschem/tb/gain.sch``), which read -60 dB in phase 2 under the ``one_sided_chopper`` patch on a stand-in schematic of the block; pending ``chopamp:spec:gain`` and ``chopamp:faults:one_sided_chopper`` until the block is drawn
+     - the gain bench (``xschem/tb/gain.sch``), which read -60 dB in phase 2 under the ``one_sided_chopper`` patch on a stand-in schematic of the block and on the extracted block, where ``signoff run`` shows the fault caught by ``spec:gain``
    * - S2
      - serious
      - The port table asked only for 50 % duty, and the phases follow clk. A 45 % clock gives phases that differ by 10 % of the period, which leaves 1.1 x Vos1 x 0.1 = 0.11 x Vos1 of offset at the input (F2), about 1 mV for a stage-1 offset of 9 mV, and alone breaks the 100 uV limit. The chop bench drove an exact 50 % clock, so the offset row never saw this term.
@@ -96,17 +96,17 @@ The plan of the chopamp block was reviewed before any design work. The first rev
      - minor
      - With every ladder group drawn as its own mirror image, rf_a takes the outer columns on both halves, so sa and outp do not mirror sb and outn, and the symmetry check would fail on the ladder's end nets.
      - The exact centroid is kept. The symmetry check will list those nets of the extracted block as a known miss with this reason.
-     - the layout check on ``ladder``, which proves that rin_a, rin_b, rf_a and rf_b share one centroid exactly (``make check``); planned: the symmetry check's list for the extracted block; pending ``chopamp:pex:chopamp``
+     - the layout check on ``ladder``, which proves that rin_a, rin_b, rf_a and rf_b share one centroid exactly (``make check``); the symmetry check on the extracted block, where sa, sb, inp and inn are part of a listed miss with this reason
    * - F4
      - minor
      - A phase bundle that stays on the axis must cross ga, gb, o1a and o1b, which the first floorplan forbade.
      - The bundle may cross the centre of the pair and the load at mirrored points, each line beside its complement. A crossing is a few hundredths of a femtofarad.
-     - planned: the symmetry check on the extracted ``chopamp``; pending ``chopamp:pex:chopamp``
+     - the symmetry check on the extracted ``chopamp``, a listed miss: the phase lines are routed as single nets, not as mirrored pairs, and couple unequally into the two sides (ga-ph2 3.28 fF against gb-ph2 0.42 fF, ``doc/chopamp.rst``, Block layout)
    * - F5
      - serious
      - A split stage-1 load with cross-coupled halves gave A1 near 30 dB, A0 near 54 dB against the 67 dB floor, a gain of 19.81 dB and a residual offset near 580 uV in a schematic probe at tt with 30 mismatch samples.
      - The first stage is a telescopic cascode, and a stage-1 CMFB holds its common mode at the gate voltage of stage-2 replicas. Its pfet cascode margin is printed at every point.
-     - the sizing code's headroom and offset tables (``doc/sizing.rst``); the rows ``ota_a1`` and ``ota_a0`` on the extracted OTA (A1 at least 55.9 dB and the loaded A0 at least 73.5 dB at the corners and crossings, in ``signoff run``); the gain, bandwidth and noise rows on the schematic; the stability rows on the extracted netlists; the row ``ota_vos1``, missed on the extracted OTA and pending; planned: the offset row
+     - the sizing code's headroom and offset tables (``doc/sizing.rst``); the rows ``ota_a1`` and ``ota_a0`` on the extracted OTA (A1 at least 55.9 dB and the loaded A0 at least 73.5 dB at the corners and crossings, in ``signoff run``); the gain, bandwidth, noise and stability rows on the extracted block; the row ``ota_vos1``, missed on the extracted OTA and pending; planned: the offset row
    * - F6
      - serious
      - The stage-1 output sits at VDD minus the stage-2 source-gate voltage, which is smallest at ff, 1.6 V, 125 C. With a stage 2 at W/L 80 the pfet load stack ran out of room there, and A1 fell to 38 dB and A0 to 61 dB.

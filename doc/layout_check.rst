@@ -202,7 +202,7 @@ The first quad layout (commit b29d3b0), whose two rows shared one A gate bar, ga
 Hand check of the largest couple
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The largest couple of ``chopamp``, outn to xota_cctb, was compared with a figure worked out by hand from the drawn shapes. xota_cctb is the top plate of the Miller capacitor ``cb`` and outn is its bottom plate. The four MIM units are ``sky130_fd_pr__cap_mim_m3_1`` devices of their own in the netlist, so the couple holds only the parasitics between the two nets. Magic writes them as one capacitor, and ``extresist`` splits it into four lines of 16.448 fF. The areas and lengths were measured in ``build/gds/chopamp.gds`` with ``klayout.db``, on nets traced without conduction through resistor bodies. The coefficients are those of the ``ngspice()`` extract style in ``$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech``.
+The largest couple of ``chopamp``, outn to xota_cctb, was compared with a hand calculation from the drawn shapes. xota_cctb is the top plate of the Miller capacitor ``cb`` and outn is its bottom plate. The four MIM units are ``sky130_fd_pr__cap_mim_m3_1`` devices of their own in the netlist, so the couple holds only the parasitics between the two nets. Magic writes them as one capacitor, and ``extresist`` splits it into four lines of 16.448 fF. The areas and lengths were measured in ``build/gds/chopamp.gds`` with ``klayout.db``, on nets traced without conduction through resistor bodies. The coefficients are those of the ``ngspice()`` extract style in ``$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech``.
 
 .. list-table::
    :header-rows: 1

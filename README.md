@@ -2,7 +2,7 @@
 
 Tutbrick is a Python library of analog layout primitives for the SkyWater 130 nm process (sky130A). Each primitive paints its own geometry as a Magic Tcl script from the kit's rules, and writes an xschem symbol and a schematic built from the kit's sky130_fd_pr 1.8 V device symbols. The first block built from the primitives is `chopamp`, the gain-of-ten chopper-stabilised stage of the sensor PGA in "Design of High Accuracy Power Scalable MEMS Sensor Interface" (chapter 4).
 
-This release contains the common-centroid differential pair, the guard ring, the single MOSFET, the cascoded current mirror, the matched res_high_po ladder, the cap_mim_m3_1 array, the transmission gate and the logic gates (inverter and NAND2), twenty-five cells built from them for sign-off, among them the chopper, the non-overlapping clock generator and the two-stage OTA (`ota`), their three testbenches, and the project's own layout check. The sizing code sizes the two-stage OTA, the chopper switch and the gain ladder from device tables that it sweeps with ngspice, and writes the sizes and its predicted figures to `design/chopamp.toml`. The OTA is drawn and routed whole from the primitives at those sizes, and the block has a schematic, with gain, ac, noise, stability and open-loop testbenches, but no layout yet. The rest of the block is listed as open in `signoff/pending`.
+This release contains the common-centroid differential pair, the guard ring, the single MOSFET, the cascoded current mirror, the matched res_high_po ladder, the cap_mim_m3_1 array, the transmission gate and the logic gates (inverter and NAND2), twenty-seven cells built from them for sign-off, among them the chopper, the non-overlapping clock generator, the two-stage OTA (`ota`) and the block itself (`chopamp`), their testbenches, and the project's own layout check. The sizing code sizes the two-stage OTA, the chopper switch and the gain ladder from device tables that it sweeps with ngspice, and writes the sizes and its predicted figures to `design/chopamp.toml`. The block is drawn and routed whole from the primitives at those sizes, and its gain, bandwidth, noise and stability rows hold on its extracted netlist at every corner. The testbenches of the offset, THD and supply-current rows are not written yet, and those rows, with the rest of what is open, are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -33,11 +33,11 @@ CI runs `.ci/run` on a fresh clone with an empty HOME. It runs `make` and `make 
 | pair_abba_wmax | nfet_01v8 pair at the widest finger an ABBA row accepts (12 fingers of 26.09 um x 1 um per side), in a P+ ring, at the edge of LU.2 | da, db, ga, gb, s, vss |
 | pair_quad_wmax | pfet_01v8 pair at the widest finger a quad accepts (24 fingers of 13.045 um x 1 um per side), in an N+ ring, at the edge of LU.3 | da, db, ga, gb, s, vdd |
 | pair_odd_grid | nfet_01v8 quad, 28 fingers of 1.855 um x 0.195 um per side, three dummies at each row end, whose dummy groups are an odd number of grid steps wide, in a P+ ring | da, db, ga, gb, s, vss |
-| mirror | a trial of the mirror primitive: nfet_01v8 cascoded mirror, 10 uA into iref, outputs 1:2 and 1:4 (ratios 1, 2, 4), mirror fingers 2.2 um x 2 um and cascode fingers 0.9 um x 1 um, two fingers a unit, one dummy at each row end, in a P+ ring. The OTA's own bias mirror takes its size from `design/chopamp.toml` | iref, out1, out2, gm, gc, vss |
+| mirror | the OTA's bias mirror at the size of `design/chopamp.toml`: nfet_01v8 cascoded mirror, ratios 2, 2 and 1 (10 uA into iref, 10 uA and 5 uA out), mirror fingers 1 um x 2 um and cascode fingers 2 um x 0.5 um, two fingers a unit, one dummy at each row end, in a P+ ring | iref, out1, out2, gm, gc, vss |
 | mirror_min | mirror at the generator's smallest sizes: pfet_01v8, 0.42 um x 0.15 um fingers for both devices, ratios 1, 1 (each branch drawn as two units, since a centroid order holds only one odd count), one dummy, in an N+ ring | iref, out1, gm, gc, vdd |
 | ladder | the gain ladder: res_high_po units of 1.41 um x 42.055 um (10 kOhm at tt, the unit that `design/chopamp.toml` gives), rin_a and rin_b of four units as two strings of two (one unit's value), rf_a and rf_b of ten units in series, all four about one centroid, two dummies at each end, in a P+ ring | rin_a_p, rin_a_m, rin_b_p, rin_b_m, rf_a_p, rf_a_m, rf_b_p, rf_b_m, vss |
 | ladder_min | ladder at the generator's smallest sizes: two res_high_po units of 0.35 um x 0.35 um, one dummy at each end, in a P+ ring | ra_p, ra_m, rb_p, rb_m, vss |
-| mimcap | two matched Miller capacitors ca and cb of 0.997 pF at tt, each four cap_mim_m3_1 units of 11 um x 11 um, AB over BA | ca_top, ca_bot, cb_top, cb_bot |
+| mimcap | the OTA's Miller capacitors at the size of `design/chopamp.toml`: ca and cb of 1.457 pF at tt, each four cap_mim_m3_1 units of 13.33 um x 13.33 um, AB over BA | ca_top, ca_bot, cb_top, cb_bot |
 | mimcap_min | MIM array at the generator's smallest sizes: one 2 um x 2 um unit in each of ca and cb | ca_top, ca_bot, cb_top, cb_bot |
 | tgate | a one-finger trial of the transmission gate: nfet_01v8_lvt 1 um x 0.15 um and pfet_01v8_lvt 2 um x 0.35 um, as a tapped cell with the vss rail at the bottom and the vdd rail at the top. It is not the chopper's switch, which needs two fingers or more | a, b, g, gb, vdd, vss |
 | tgate_min | transmission gate at the generator's smallest sizes: nfet_01v8 and pfet_01v8 of 0.42 um x 0.15 um, one finger | a, b, g, gb, vdd, vss |
@@ -49,18 +49,14 @@ CI runs `.ci/run` on a fresh clone with an empty HOME. It runs `make` and `make 
 | logic_abutment_lvt | two mirrored 01v8_lvt gates beside a 01v8 inverter, to hold the implant edges | in, out, vdd, vss |
 | logic_corners | eight gates at the corners of the logic primitive's range, every other one mirrored | in, out, vdd, vss |
 | ota | the two-stage Miller OTA: telescopic first stage with its CMFB, pfet_01v8_lvt second stage, MIM Miller capacitors with res_high_po zero resistors, stage-2 CMFB and bias, each group at the size of its table in `design/chopamp.toml`. The break points of both common-mode loops are ports, drawn in nine rows of rings about one axis and routed on metal 3 and metal 4 (`doc/chopamp.rst`, OTA layout; picture in `doc/images/ota.png`) | ga, gb, o1a, o1b, g2a, g2b, outp, outn, vcm, ibias, cm1o, cm1i, cm2o, cm2i, vdd, vss |
-
-One cell has a schematic and a symbol but no layout yet. `make` netlists it with the others, and `python3 -m tutbrick.build schematics` lists it.
-
-| Cell | Contents | Ports |
-| --- | --- | --- |
-| chopamp | the block: `ota`, an input and an output `chopper`, `clkgen` and the gain `ladder`, with cm1o joined to cm1i and cm2o to cm2i | inp, inn, outp, outn, vcm, ibias, clk, vdd, vss |
+| chopamp | the block: the OTA's groups, an input and an output `chopper`, `clkgen` in a P+ and an N+ ring, and the gain `ladder`, in eleven rows about one axis, with vdd and vss straps on metal 4 across the top, the bottom and both sides, the Rf returns down the sides on metal 3, and cm1o joined to cm1i and cm2o to cm2i by metal-2 links; 131.2 um x 235.8 um (`doc/chopamp.rst`, Block layout; picture in `doc/images/chopamp.png`) | inp, inn, outp, outn, vcm, ibias, clk, vdd, vss |
+| chopamp_loops | the same layout with its four links left out, for the stability testbench | the ports of chopamp, and fbp, fbn, cm1o, cm1i, cm2o, cm2i |
 
 The chopper's switch size and the ladder's unit size also come from `design/chopamp.toml`. The cells and their sizes are listed in `tutbrick/cells.py`, which builds them with the assembly code in `tutbrick/blocks/`, and the OTA and the block are defined in `tutbrick/blocks/` too. The primitives are described in `doc/primitives.rst`, the layout check in `doc/layout_check.rst`, the block in `doc/chopamp.rst`, and the review of the plan in `doc/design_review.rst`.
 
 ## Testbenches and rows
 
-The testbenches are xschem schematics in `xschem/tb/`. `make` netlists each into a plain ngspice deck in `build/bench/`, and `signoff run` simulates each bench that a row names on the extracted netlists, at tt, ss_hot and ff_cold and at the two crossings ss at 1.6 V and -40 C and ff at 1.6 V and 125 C. The rows' `at` table runs every combination of -40 C, 27 C and 125 C with 1.6 V, 1.8 V and 1.95 V at each corner, 27 runs of each bench, which covers those five points. The figures of the phases and ron rows below come from the spec check of `signoff run signoff/chopamp.toml` on the cells of this release, those marked (schematic) from `signoff sim ... --schematic`, and `doc/chopamp.rst` gives them at every corner and crossing.
+The testbenches are xschem schematics in `xschem/tb/`. `make` netlists each into a plain ngspice deck in `build/bench/`, and `signoff run` simulates each bench that a row names on the extracted netlists, at tt, ss_hot and ff_cold and at the two crossings ss at 1.6 V and -40 C and ff at 1.6 V and 125 C. The rows' `at` table runs every combination of -40 C, 27 C and 125 C with 1.6 V, 1.8 V and 1.95 V at each corner, 27 runs of each bench, which covers those five points. The figures below come from the spec check of `signoff run signoff/chopamp.toml` on the extracted cells of this release, in the run of `.ci/run` whose time is given under Set-up, and `doc/chopamp.rst` gives them at every corner and crossing.
 
 | Bench | What it does | Row | Limit | Worst figure |
 | --- | --- | --- | --- | --- |
@@ -68,15 +64,15 @@ The testbenches are xschem schematics in `xschem/tb/`. `make` netlists each into
 | | | clkgen_gap_max | at most 20 ns | 10.830 ns at ss_hot |
 | | | clkgen_balance | at most 0.1 % of the period | 0.0160 % at ss_hot |
 | ron | holds two choppers in static phases and puts 10 mV across each closed switch at vdd/2 | chopper_ron | at most 3 kOhm | 2.337 kOhm at ss, 1.6 V, -40 C |
-| gain | steps the block's differential input by 10 mV in each static clk phase, phase 2 after clk rises, and prints the phase farthest from 20 dB (review case S1) | gain | 19.8 dB to 20.2 dB | 19.989 dB at ss_hot (schematic) |
-| | | gain_crossings | the same at the six crossing points | 19.979 dB at ff, 1.6 V, 125 C (schematic) |
-| ac | the block's closed-loop response from 1 kHz to 1 GHz with clk low | bandwidth | at least 6.25 MHz | 7.80 MHz at ss_hot (schematic) |
-| | | bandwidth_crossings | the same at the six crossing points | 7.80 MHz at ss, 1.6 V, 125 C (schematic) |
-| noise | the block's input-referred noise at 100 kHz with clk low | noise | at most 40 nV/rtHz | 28.5 nV/rtHz at ss_hot (schematic) |
-| | | noise_crossings | the same at the six crossing points | 28.5 nV/rtHz at ss, 1.6 V, 125 C (schematic) |
-| stability | breaks the block's differential loop and each common-mode loop in turn and prints the phase margin, unity-gain frequency and DC loop gain of each in both static phases, by Tian's method, with the OTA's A1 and A0 | stability_dm, stability_cm1, stability_cm2 | at least 45 degrees | 47.2, 104.7 and 74.2 degrees at ff_cold (extracted) |
-| | | loop_sign_dm | the differential loop negative at DC (sign at least 0.5) | +1 at every point (extracted) |
-| | | the four rows with `_crossings` | the same at the six crossing points | 48.1 degrees at ff, 1.6 V, -40 C, 104.8 degrees at ff, 1.6 V, 125 C and 63.7 degrees at ss, 1.6 V, -40 C (extracted) |
+| gain | steps the block's differential input by 10 mV in each static clk phase, phase 2 after clk rises, and prints the phase farthest from 20 dB (review case S1) | gain | 19.8 dB to 20.2 dB | 19.962 dB at ff_cold |
+| | | gain_crossings | the same at the six crossing points | 19.950 dB at ff, 1.6 V, 125 C |
+| ac | the block's closed-loop response from 1 kHz to 1 GHz with clk low | bandwidth | at least 6.25 MHz | 7.64 MHz at ss_hot |
+| | | bandwidth_crossings | the same at the six crossing points | 7.64 MHz at ss, 1.6 V, 125 C |
+| noise | the block's input-referred noise at 100 kHz with clk low | noise | at most 40 nV/rtHz | 28.7 nV/rtHz at ss_hot |
+| | | noise_crossings | the same at the six crossing points | 28.7 nV/rtHz at ss, 1.6 V, 125 C |
+| stability | breaks the block's differential loop and each common-mode loop in turn at the cuts of `chopamp_loops` and prints the phase margin, unity-gain frequency and DC loop gain of each in both static phases, by Tian's method, with the OTA's A1 and A0 | stability_dm, stability_cm1, stability_cm2 | at least 45 degrees | 46.5, 103.6 and 74.9 degrees at ff_cold |
+| | | loop_sign_dm | the differential loop negative at DC (sign at least 0.5) | +1 at every point |
+| | | the four rows with `_crossings` | the same at the six crossing points | 47.5 degrees at ff, 1.6 V, -40 C, 103.9 degrees at ff, 1.6 V, 125 C and 65.1 degrees at ss, 1.6 V, -40 C |
 | ota_loop | holds the OTA in the block's feedback network with both choppers in phase 1, closes the loop at DC only through 1 GH inductors and drives the gates through 1 F, and prints the open-loop A0 and A1 and the stage offsets Vos1 and Vos2 | ota_a0 | at least 67 dB | 79.6 dB at ss_hot (extracted) |
 | | | ota_a1 | at least 46.7 dB | 60.3 dB at ss_hot (extracted) |
 | | | ota_vos1 | within 4.13 mV at 3 sigma of 30 samples, at tt | -4.151 mV at tt (extracted), missed, in `signoff/pending` |
@@ -86,7 +82,7 @@ The testbenches are xschem schematics in `xschem/tb/`. `make` netlists each into
 
 The phases bench runs at 27 points, about 48 s of one core each, and takes most of the time of `signoff run`.
 
-The block is not drawn yet, so the rows of its gain, ac and noise benches stand in `signoff/pending`, each with its worst schematic figure. `signoff run` does not hold the schematic to them as `signoff help spec` says it should (items ROW/schematic), so each of those items has a pending row of its own whose reason starts with `tool:`, and `make test` holds the rows on the schematics in its place with `signoff sim signoff/chopamp.toml gain ac noise --schematic` and the own check `python3 -m tutbrick.check.schematic_rows`. The stability and ota_loop rows run on the extracted OTA, chopper, clock generator and ladder, and `doc/chopamp.rst` gives every figure at every corner and crossing.
+The gain, ac and noise benches run on the extracted `chopamp`, with wire resistance, and the stability bench on the extracted `chopamp_loops`, the same layout with its loops open at the bench's cuts. `make test` still holds the gain, ac and noise rows on the schematics as well (`make schematic-rows`, with `signoff sim ... --schematic` and the own check `python3 -m tutbrick.check.schematic_rows`), the stand-in from before the block was drawn. `doc/chopamp.rst` gives every figure at every corner and crossing.
 
 ## Layout pictures
 
@@ -98,7 +94,7 @@ python3 -m tutbrick.render --gds build/gds/CELL.gds --cell CELL --out doc/images
 
 The whole cell is fitted into the given width (1200 px by default) and at most as tall as it is wide, on a black background, with each sky130 drawing layer from nwell to met5 and capm in a fixed colour and stipple (`LAYERS` in `tutbrick/render.py`), and with the labels in white. A strip below the drawing holds a scale bar and a swatch of each layer that the cell uses. The same GDS gives a byte-identical PNG with the same KLayout. Each picture names its generator in two PNG text chunks, `Software` (`python3 -m tutbrick.render`) and `Comment` (the cell and the GDS file). The command exits with 2 when the GDS file or the cell is missing, when the file is not GDS or cannot be read, or when the klayout module is missing.
 
-`make` draws a picture for every cell listed in `PICTURES` in the Makefile, which is empty in this release. To add one, you list the cell there, and the guide that shows the picture says in its caption that `python3 -m tutbrick.render` drew it from `build/gds/CELL.gds`.
+`make` draws a picture for every cell listed in `PICTURES` in the Makefile (`ota` and `chopamp` in this release). To add one, you list the cell there, and the guide that shows the picture says in its caption that `python3 -m tutbrick.render` drew it from `build/gds/CELL.gds`.
 
 ## Layout check
 
