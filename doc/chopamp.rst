@@ -266,7 +266,7 @@ The nets are routed on the OTA's grid of metal 3 and metal 4, in this order: ga 
      - 264.6 um
      - 236.2 um
 
-``signoff run signoff/chopamp.toml`` passes ``chopamp`` and ``chopamp_loops`` in drc (latch-up rules included), lvs (flat, pins and device sizes, 143 devices) and pex. ``chopamp`` is extracted with wire resistance (``parasitics = "rc"``), which keeps the resistance of the chopper paths, the summing nodes and the Rf returns. ``chopamp_loops`` is extracted with capacitance alone, because its stability runs take about 4 minutes of one core each with wire resistance and a few seconds without it. At tt the resistance raised the margins (differential 51.8 to 52.3 degrees, output common mode 75.9 to 78.5 degrees in ``signoff sim signoff/chopamp.toml stability --corner tt``), so the capacitance-only figures are the lower ones.
+``signoff run signoff/chopamp.toml`` passes ``chopamp`` and ``chopamp_loops`` in drc (latch-up rules included), lvs (flat, pins and device sizes, 143 devices) and pex. ``chopamp`` is extracted with wire resistance (``parasitics = "rc"``), which keeps the resistance of the chopper paths, the summing nodes and the Rf returns. ``chopamp_loops`` is extracted with capacitance alone, because its stability runs take about 4 minutes of one core each with wire resistance and a few seconds without it. On an earlier routing of the block, with the tail below the input pair, ``signoff sim signoff/chopamp.toml stability --corner tt`` read higher margins with resistance than without (differential 52.3 against 51.8 degrees, output common mode 78.5 against 75.9 degrees), so there the capacitance-only figures were the lower ones. The other points, and the present routing, were not run with resistance.
 
 The layout check holds the input pair and the stage-2 pair to one centroid, the bias mirror's branches to their 2:2:1 ratio, the bias mirror's ring and both rings of the clock generator closed around their devices, and (on ``chopamp_loops``, where the load's and the sinks' gates are nets of their own) the rings of the pfet load and the sinks. The rings of the choppers, the input pair and the ladder are not listed, since every net inside them also reaches devices outside, and the check asks for all of a net's devices inside its ring. The symmetry check on the extracted block is a listed miss, with the reason in ``design/symmetry.toml``. ``doc/layout_check.rst`` compares its largest couple with a hand calculation.
 
@@ -577,7 +577,7 @@ Testbenches
 
 The testbenches live in ``xschem/tb/``, and ``make`` netlists each into a plain ngspice deck in ``build/bench/``, which ``signoff run`` simulates on the extracted netlists at every corner when a row names it. The ``phases``, ``ron`` and ``injection`` benches above are built, and ``injection`` runs only with ``signoff sim``, since no row names it. The block's ``gain``, ``ac``, ``noise`` and ``stability`` benches below are built too. The fft, chop, psrr and cmrr benches are not, and their rows stand in ``signoff/pending``. The chop bench must drive ``clk`` at 49.5 % duty, the edge of the port's range, so that the offset row includes the clock's share (review case S2).
 
-The four block benches feed ``chopamp`` (``chopamp_loops`` for ``stability``) from ``{vdd}``, hold ``vcm`` at vdd/2, push 10 uA from the supply into ``ibias`` and load the outputs with 2 pF between ``outp`` and ``outn``. ``signoff run`` simulates them on the extracted block, whose 13,000 wire resistors make Sparse, ngspice's default solver, slow to find the operating point. The ``gain``, ``ac`` and ``noise`` benches therefore take the operating point with KLU, and the ``ac`` bench its sweep too. They go back to Sparse for the transient and the noise analysis. A gain run at tt took 8 min 39 s with KLU throughout and 37 s with KLU for the operating point alone, and the noise analysis returned no data under KLU. At tt, KLU changed ``bw_hz`` by 0.002 % and left ``gain_db`` and ``idd_ua`` unchanged at the printed precision.
+The four block benches feed ``chopamp`` (``chopamp_loops`` for ``stability``) from ``{vdd}``, hold ``vcm`` at vdd/2, push 10 uA from the supply into ``ibias`` and load the outputs with 2 pF between ``outp`` and ``outn``. ``signoff run`` simulates them on the extracted block, whose 13,000 wire resistors make each operating point take about 20 s of one core. The gain bench therefore reads the supply current at the first point of its transient, and the noise bench prints none, so that each run finds the operating point once. ngspice's KLU solver found it several times faster at tt, but at ff_cold it failed gmin and source stepping, fell back to a transient operating point that took up to 22 minutes in one run, and it returned no noise data, so every bench keeps ngspice's default solver.
 
 Schematic rows
 ~~~~~~~~~~~~~~
@@ -611,7 +611,7 @@ Gain, bandwidth and noise
      - ``clk`` low, one source ``vd`` driving ``inp`` and ``inn`` about ``vcm`` through two noiseless controlled sources of gain 0.5 and -0.5
      - ``vn_nv`` at 100 kHz, and ``vn_10khz_nv`` and ``vn_1mhz_nv``, in nV/rtHz referred to ``vd``
 
-Each bench also prints the supply current at its operating point, reference included, as ``idd_ua``.
+The gain and ac benches also print the supply current at the operating point, reference included, as ``idd_ua``.
 
 The gain bench measures phase 2 from a step (review case S1). A phase whose switches never close holds its output, so a static input would still read 20 dB in that phase. The bench starts from the operating point with ``clk`` low and -5 mV at the input, and runs one transient through these events, each followed by 1 us of settling.
 
@@ -694,8 +694,6 @@ The spec check of ``signoff run signoff/chopamp.toml`` read the figures below on
      - 327.6
 
 The crossing rows also run ss_hot's own point (ss, 1.6 V, 125 C), which reads as ss_hot. Both phases read the same gain within 0.001 dB at every point. The worst gain, 19.950 dB at ff, 1.6 V, 125 C, is 0.150 dB inside the lower limit of 19.8 dB, and the worst of the three corners, 19.962 dB at ff_cold, 0.162 dB inside it. The worst bandwidth, 7.64 MHz at ss_hot, is 22 % above the 6.25 MHz limit, and the worst noise, 28.7 nV/rtHz at ss_hot, is 28 % below the 40 nV/rtHz limit. Against the schematics (``signoff sim signoff/chopamp.toml gain ac noise --schematic``), the wiring lowers the worst gain by 0.03 dB and the worst bandwidth from 7.80 MHz to 7.64 MHz, leaves the noise within 0.2 nV/rtHz, and raises the peaking at ff_cold from 1.23 dB to 1.95 dB.
-
-At ff_cold the noise bench's first operating point, taken with KLU, converged only through ngspice's transient fallback after gmin and source stepping failed, and ``signoff run`` notes it. It read 342.97 uA, as the ``ac`` bench's operating point at the same corner did, and the noise analysis's own operating point, under Sparse, converged by gmin stepping.
 
 The settling time, the time step and the frequency grid were checked with ``signoff sim signoff/chopamp.toml BENCH --schematic`` at tt, ss_hot and ff_cold and at both crossings, on a stand-in schematic of the block, built from a prototype OTA netlist with the ``chopper``, ``clkgen`` and ``ladder`` cells. These checks have not been repeated on the block's own schematic or on its extracted netlist.
 

@@ -10,7 +10,6 @@ from .chopamp import PINS, chopamp, loops_block
 from .ota_layout import Group, groups_of, place
 from .route import WIRE, Pin, RouteError, Router
 
-GAP = 2000  # between rings, as in the OTA
 MARGIN = 4000  # routing room above and below the rows
 SIDE = 16000  # room beside the rows for the side straps, the Rf returns, the links and the routing
 SIDE_STRAP = 2500  # vertical supply straps, metal 4, under the 3 um of wide metal
@@ -28,7 +27,7 @@ EXIT_FAR = 3000
 ACCESS_ATTEMPTS = 40
 ROUTE_STEPS = 300
 HISTORY_COST = 2  # added to each node near a terminal that a net missed
-SPREAD = 1  # grid nodes between the terminals of two nets, at least one node more
+SPREAD = 1  # a terminal keeps more than this many grid nodes from a terminal of another net
 
 # Rows from the top down: the group on the axis, the groups to its left (outward), to its right.
 # The tail sits beside the input chopper, not below the input pair, so that the chopper
@@ -212,7 +211,7 @@ def row_of(name):
     return next(index for index, (centre, left, right) in enumerate(ROWS) if name in (centre,) + left + right)
 
 
-def route(design, log=None, first=FIRST):
+def route(design, log=None):
     """Place and route the block once, with each loop link left open."""
     groups = layout_groups(design)
     positions = place(groups, ROWS, ROW_GAPS)
@@ -299,11 +298,10 @@ def route(design, log=None, first=FIRST):
     left_vss = side_straps["vss"][0]
     vss_tab = Rect(left_vss.x0, left_vss.y1 - TAB, left_vss.x1, left_vss.y1)
     vss_rects = [bottom, Rect(left_vss.x0, left_vss.y0, left_vss.x1, vss_tab.y0)] + side_straps["vss"][1:]
-    area = outer
-    order = sorted(pins, key=lambda pin: (pin.net in SUPPLIES, first.index(pin.net) if pin.net in first else len(first),
+    order = sorted(pins, key=lambda pin: (pin.net in SUPPLIES, FIRST.index(pin.net) if pin.net in FIRST else len(FIRST),
                                           abs(pin.rect.center_x)))
     for attempt in range(ACCESS_ATTEMPTS):
-        router = Router(area, shapes.paints, history_cost=HISTORY_COST, spread=SPREAD)
+        router = Router(outer, shapes.paints, history_cost=HISTORY_COST, spread=SPREAD)
         router.strap("vdd", *vdd_rects)
         router.strap("vss", *vss_rects)
         router.strap("vdd_clk", vdd_tab)
@@ -342,6 +340,7 @@ def route(design, log=None, first=FIRST):
         dx, dy = positions[key]
         for text, layer, rect in group.inner_labels:
             shapes.label(text, layer, rect.moved(dx, dy), port=False)
+
     # routed length of each net, its wires and jogs end to end
     lengths = {}
     for layer in ("metal3", "metal4"):

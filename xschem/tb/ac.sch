@@ -42,10 +42,7 @@ C {code_shown.sym} 0 300 0 0 {name=control only_toplevel=true value="
 .control
 set num_threads=1
 
-* Take the op point and the sweep with KLU, which runs them several times faster
-* on the extracted block than Sparse, to the same figures.
 * read the supply current at the op point, reference included
-option klu
 op
 let idd_ua = -i(vdd) * 1e6
 echo idd_ua = $&idd_ua

@@ -53,19 +53,13 @@ C {code_shown.sym} 0 300 0 0 {name=control only_toplevel=true value="
 .control
 set num_threads=1
 
-* Take the op point with KLU, which finds it several times faster on the extracted
-* block, and go back to Sparse for the next analysis, which KLU runs far slower
-* (transient) or not at all (noise).
-* read the supply current at the op point, reference included
-option klu
-op
-option sparse
-let idd_ua = -i(vdd) * 1e6
-echo idd_ua = $&idd_ua
-
-* run the three events, keeping the ports only
-save v(outp) v(outn) v(inp) v(inn)
+* run the three events, keeping the ports and the supply only
+save v(outp) v(outn) v(inp) v(inn) i(vdd)
 tran 20n $&t_end 0 20n
+
+* read the supply current at the op point, the first point, reference included
+let idd_ua = -i(vdd)[0] * 1e6
+echo idd_ua = $&idd_ua
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 

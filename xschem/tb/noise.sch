@@ -49,16 +49,6 @@ C {code_shown.sym} 0 300 0 0 {name=control only_toplevel=true value="
 .control
 set num_threads=1
 
-* Take the op point with KLU, which finds it several times faster on the extracted
-* block, and go back to Sparse for the next analysis, which KLU runs far slower
-* (transient) or not at all (noise).
-* read the supply current at the op point, reference included
-option klu
-op
-option sparse
-let idd_ua = -i(vdd) * 1e6
-echo idd_ua = $&idd_ua
-
 * sweep one point a decade, so that the indices 0, 1 and 2 are 10 kHz, 100 kHz and 1 MHz
 noise v(outp,outn) vd dec 1 10k 1meg
 setplot noise1
