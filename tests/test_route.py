@@ -167,3 +167,29 @@ def test_spread_keeps_terminals_of_two_nets_apart():
         gaps[spread] = max(abs(first[1] - second[1]), abs(first[2] - second[2]))
         print(f"spread {spread}: terminals {first} and {second}, {gaps[spread]} nodes apart")
     assert gaps[0] <= 3 < gaps[3]
+
+
+def test_reach_all_moves_a_missed_pin_to_the_front_and_gives_up_after_its_attempts():
+    pin = Rect(5000, 5000, 6000, 5300)
+    roof = Rect(3000, 3000, 8000, 8000)
+    free = Rect(15000, 1000, 16000, 1300)
+    pins = [Pin("b", "metal2", free), Pin("a", "metal2", pin)]
+    made, logged = [], []
+
+    def make_router():
+        made.append(Router(Rect(0, 0, 20000, 11000), [("metal2", pin), ("metal2", free), ("metal3", roof),
+                                                      ("metal4", roof)]))
+        return made[-1]
+
+    with pytest.raises(RouteError, match="no access to every pin after 3 attempts"):
+        route.reach_all(make_router, pins, 3, logged.append)
+    print("\n".join(logged))
+    assert len(made) == 3 and len(logged) == 3
+    assert all("net a: no free access" in line for line in logged)
+
+    # the first attempt reached b before missing a, the later ones tried a first
+    assert "b" in made[0].nets and "b" not in made[1].nets and "b" not in made[2].nets
+
+    # without the walled pin the first router reaches both in the order given
+    router, order = route.reach_all(make_router, pins[:1], 3)
+    assert order == pins[:1] and router.nets["b"].terminals

@@ -8,7 +8,7 @@ from ..primitives.base import ParameterError
 from .assembly import Cell
 from .chopamp import PINS, chopamp, loops_block
 from .ota_layout import Group, groups_of, place
-from .route import WIRE, Pin, RouteError, Router
+from .route import WIRE, Pin, Router, reach_all
 
 MARGIN = 4000  # routing room above and below the rows
 SIDE = 16000  # room beside the rows for the side straps, the Rf returns, the links and the routing
@@ -298,26 +298,17 @@ def route(design, log=None):
     left_vss = side_straps["vss"][0]
     vss_tab = Rect(left_vss.x0, left_vss.y1 - TAB, left_vss.x1, left_vss.y1)
     vss_rects = [bottom, Rect(left_vss.x0, left_vss.y0, left_vss.x1, vss_tab.y0)] + side_straps["vss"][1:]
-    order = sorted(pins, key=lambda pin: (pin.net in SUPPLIES, FIRST.index(pin.net) if pin.net in FIRST else len(FIRST),
-                                          abs(pin.rect.center_x)))
-    for attempt in range(ACCESS_ATTEMPTS):
+    def make_router():
         router = Router(outer, shapes.paints, history_cost=HISTORY_COST, spread=SPREAD)
         router.strap("vdd", *vdd_rects)
         router.strap("vss", *vss_rects)
         router.strap("vdd_clk", vdd_tab)
         router.strap("vss_clk", vss_tab)
-        try:
-            for pin in order:
-                router.access(pin.net, pin)
-            break
-        except RouteError as error:
-            failed = next(pin for pin in order if pin.net == error.net and pin.rect == error.rect)
-            if log:
-                log(f"access attempt {attempt + 1}: {error}")
-            order.remove(failed)
-            order.insert(0, failed)
-    else:
-        raise RouteError(f"no access to every pin of chopamp after {ACCESS_ATTEMPTS} attempts")
+        return router
+
+    order = sorted(pins, key=lambda pin: (pin.net in SUPPLIES, FIRST.index(pin.net) if pin.net in FIRST else len(FIRST),
+                                          abs(pin.rect.center_x)))
+    router, order = reach_all(make_router, order, ACCESS_ATTEMPTS, log)
 
     nets = [net for net in dict.fromkeys(pin.net for pin in order if pin.net not in SUPPLIES)] + list(SUPPLIES)
     router.route_all(nets, ROUTE_STEPS, log)

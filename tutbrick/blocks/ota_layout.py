@@ -11,7 +11,7 @@ from ..primitives.mimcap import MimCap
 from ..primitives.mirror import Mirror
 from ..primitives.mosfet import Mosfet
 from .ota import ota as ota_schematic
-from .route import Pin, RouteError, Router
+from .route import Pin, Router, reach_all
 from .rows import mirrored
 
 GAP = 2000  # between rings: two N-wells at least 1.27 um apart (nwell.2a), each 0.18 um past its ring
@@ -244,23 +244,14 @@ def draw(design, log=None):
 
     # reach every pin, signals first and nearest the axis first; a pin that finds no room
     # goes to the front and the access starts again, so that it chooses before its neighbours
-    order = sorted(pins, key=lambda pin: (pin.net in SUPPLIES, abs(pin.rect.center_x)))
-    for attempt in range(ACCESS_ATTEMPTS):
+    def make_router():
         router = Router(area, shapes.paints)
         router.strap("vdd", top)
         router.strap("vss", bottom)
-        try:
-            for pin in order:
-                router.access(pin.net, pin)
-            break
-        except RouteError as error:
-            failed = next(pin for pin in order if pin.net == error.net and pin.rect == error.rect)
-            if log:
-                log(f"access attempt {attempt + 1}: {error}")
-            order.remove(failed)
-            order.insert(0, failed)
-    else:
-        raise RouteError(f"no access to every pin after {ACCESS_ATTEMPTS} attempts")
+        return router
+
+    order = sorted(pins, key=lambda pin: (pin.net in SUPPLIES, abs(pin.rect.center_x)))
+    router, order = reach_all(make_router, order, ACCESS_ATTEMPTS, log)
     # route the nets; a net that finds no path goes to the front and routing starts again
     nets = [net for net in dict.fromkeys(pin.net for pin in order if pin.net not in SUPPLIES)] + list(SUPPLIES)
     router.route_all(nets, ROUTE_STEPS, log)

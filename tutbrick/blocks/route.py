@@ -686,6 +686,28 @@ class Router:
                 entry.path_shapes.append((LAYERS[a[0]], rect))
 
 
+def reach_all(make_router, pins, attempts, log=None):
+    """Reach every pin with a fresh router from make_router(), in the order given.
+
+    A pin that finds no room goes to the front and the access starts again, so
+    that it chooses before its neighbours. Returns the router and the order that worked.
+    """
+    order = list(pins)
+    for attempt in range(attempts):
+        router = make_router()
+        try:
+            for pin in order:
+                router.access(pin.net, pin)
+            return router, order
+        except RouteError as error:
+            failed = next(pin for pin in order if pin.net == error.net and pin.rect == error.rect)
+            if log:
+                log(f"access attempt {attempt + 1}: {error}")
+            order.remove(failed)
+            order.insert(0, failed)
+    raise RouteError(f"no access to every pin after {attempts} attempts")
+
+
 def inside(inner, outer):
     return outer.x0 <= inner.x0 and outer.y0 <= inner.y0 and inner.x1 <= outer.x1 and inner.y1 <= outer.y1
 
