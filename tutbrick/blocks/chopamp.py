@@ -12,7 +12,6 @@ from .ota import ota
 GENERATOR = "tutbrick.blocks.chopamp"
 PINS = ("inp", "inn", "outp", "outn", "vcm", "ibias", "clk", "vdd", "vss")
 PHASES = ("ph1", "ph1b", "ph2", "ph2b")
-
 BENCH = os.path.join(os.path.dirname(os.path.dirname(designs.PATH)), "xschem", "tb", "stability.sch")
 
 
