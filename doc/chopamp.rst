@@ -272,7 +272,7 @@ The layout check holds the input pair and the stage-2 pair to one centroid, the 
 
 The layout differs from the Floorplan section of the plan in these points, each a known miss:
 
-* The routing is not mirrored, as in the OTA. The phase lines are routed as single nets, not as a bundle of mirrored pairs beside their complements, and they pass sides a and b at different places: the extracted block reads 3.28 fF from ga to ph2 against 0.42 fF from gb to ph2, and 4.31 fF from g2a to ph2b against 0.69 fF from g2b to ph2b. Coupling of this size into the gates puts charge on them at each clock edge, which the offset row must show once its chop bench exists.
+* The routing is not mirrored, as in the OTA. The phase lines are routed as single nets, not as a bundle of mirrored pairs beside their complements, and they pass sides a and b at different places: the extracted block reads 0.42 fF from ga to ph1 against 1.10 fF from gb to ph1, and 1.36 fF from ga to ph2b against 0.63 fF from gb to ph2b. Coupling of this size into the gates puts unequal charge on them at each clock edge, which the offset row must show once its chop bench exists.
 * The OTA is drawn from its groups inside the block, not placed as the routed ``ota`` cell, because the input chopper must stand between the ladder and the input pair and the output chopper between the load and the pair. The ``ota_loop`` rows hold the ``ota`` cell.
 * The tail sits beside the input chopper, not below the input pair. With the tail below the pair, gb could not be shorter than about 29 um.
 * The Miller capacitors are one array on the axis below the clock generator, not two arrays beside stage 2, so the phase lines from the clock generator must run round the array.
@@ -568,7 +568,7 @@ The 20 ns ceiling is 2.5 % of each half period. The balance limit is 0.1 % of th
 
 The three rows carry the ``at`` table of the on-resistance row, so they hold at the corners and at both crossings. The first three columns come from the spec check of ``signoff run signoff/chopamp.toml`` on the extracted netlists, and the last from ``signoff sim signoff/chopamp.toml phases --schematic``. ``high_diff_pct`` is the magnitude of ``high_diff_signed_pct``. Over all 27 runs of the spec check, the gap ran from 4.295 ns at ff_cold to 10.830 ns at ss_hot, and ph1 was the longer phase at every point, by 0.0055 % to 0.0160 % of the period. The wiring of the extracted cells lengthens the gap by about 20 %. The gap is 2.3 ns above its floor at ff_cold and 9.2 ns below its ceiling at ss_hot, and the balance is six times inside its limit.
 
-A phases run takes about 48 s of one core with the 100 ps step, against about 80 s with 50 ps. Its 27 runs take the largest share of the spec check, which took 686 s in a run of ``.ci/run`` on two cores (README, Set-up).
+A phases run takes about 48 s of one core with the 100 ps step, against about 80 s with 50 ps. Its 27 runs take a large share of the spec check, which took 1361 s in a run of ``.ci/run`` on two cores (README, Set-up).
 
 The planted fault ``one_sided_chopper`` (``tests/faults/one_sided_chopper.patch``) ties input a of ``xnand2`` to vss in the schematic and the layout, which holds ph2 low and ph2b high. On a copy with the patch applied, drc and lvs of ``clkgen`` and ``chopper`` passed, and ``signoff sim`` of the phases bench at tt on the extracted netlists stopped with "ph2 never switches through vdd/2". The block's layout takes the clock generator with the patch, and the fault copy of ``signoff run`` read ``gain_ph2_db`` at -60 dB at tt and ss_hot and at -28.6 dB at ff_cold on the extracted block, while ``gain_ph1_db`` read 19.962 dB to 19.967 dB, as without the patch. ``spec:gain`` therefore catches the fault.
 
@@ -664,7 +664,7 @@ The spec check of ``signoff run signoff/chopamp.toml`` read the figures below on
      - 343.0
    * - ss, 1.6 V, -40 C
      - 19.969
-     - 10.66 MHz
+     - 10.67 MHz
      - 0.49
      - 21.16
      - 322.5
@@ -676,7 +676,7 @@ The spec check of ``signoff run signoff/chopamp.toml`` read the figures below on
      - 339.2
    * - tt, 1.6 V, -40 C
      - 19.965
-     - 11.62 MHz
+     - 11.63 MHz
      - 0.99
      - 19.47
      - 325.2

@@ -101,7 +101,7 @@ The plan of the chopamp block was reviewed before any design work. The first rev
      - minor
      - A phase bundle that stays on the axis must cross ga, gb, o1a and o1b, which the first floorplan forbade.
      - The bundle may cross the centre of the pair and the load at mirrored points, each line beside its complement. A crossing is a few hundredths of a femtofarad.
-     - the symmetry check on the extracted ``chopamp``, a listed miss: the phase lines are routed as single nets, not as mirrored pairs, and couple unequally into the two sides (ga-ph2 3.28 fF against gb-ph2 0.42 fF, ``doc/chopamp.rst``, Block layout)
+     - the symmetry check on the extracted ``chopamp``, a listed miss: the phase lines are routed as single nets, not as mirrored pairs, and couple unequally into the two sides (ga-ph1 0.42 fF against gb-ph1 1.10 fF, ``doc/chopamp.rst``, Block layout)
    * - F5
      - serious
      - A split stage-1 load with cross-coupled halves gave A1 near 30 dB, A0 near 54 dB against the 67 dB floor, a gain of 19.81 dB and a residual offset near 580 uV in a schematic probe at tt with 30 mismatch samples.

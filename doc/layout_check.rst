@@ -230,10 +230,10 @@ The largest couple of ``chopamp``, outn to xota_cctb, was compared with a hand c
      - sum of the four terms
    * - Extracted figure
      - 65.79 fF
-     - symmetry check on ``build/extracted/chopamp.spice``
+     - symmetry check on ``build/extracted/chopamp.spice``, the same routing
 
 Magic spreads the fringe of an edge over the 8 um side halo and gives metal at a distance d from the edge the share ``0.6366 * atan(1.68 * d)``, with d in um and 1.68 being 0.02 times the area value of 84.03. The 0.14 um of metal 3 beyond three sides of each plate therefore takes 15 % of the 70.52 aF/um, and the 0.425 um via2 tab on the fourth side takes 39 %. Most of the metal 4 sidewall is the xota_cctb track below the lower row of the array, which runs 29.0 um beside an outn wire at 1.10 um. The metal 3 sidewall comes from the top and bottom trunks of ``cb``, which run side by side for 3.2 um at 0.40 um.
 
 Metal 4 over metal 3 inside the capm makes up 91 % of the couple. The tech file orders the capm plane after all the metals (``planeorder cap1 12``, line 4912), so Magic does not let capm shield metal 3 from metal 4, although the top plate lies between them in the process. The extracted netlist therefore carries about 60 fF on each Miller capacitor beyond its four units, which is about 4 % of their 1.46 pF. Both twins carry the same term, so the symmetry check is not affected by it.
 
-The extracted figure is 1.001 times the hand figure, and it was made by ``signoff extract signoff/chopamp.toml chopamp`` followed by ``python3 -m tutbrick.check.symmetry --netlist build/extracted/chopamp.spice --cell chopamp --list design/symmetry.toml``.
+The extracted figure is 1.001 times the hand figure, and it was made by ``signoff extract signoff/chopamp.toml chopamp`` followed by ``python3 -m tutbrick.check.symmetry --netlist build/extracted/chopamp.spice --cell chopamp --list design/symmetry.toml``. The shapes were measured on an earlier routing of the block, with the tail below the input pair. The present routing reads 65.72 fF for the couple in the symmetry check of ``make test``, 1.000 times the hand figure.

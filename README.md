@@ -14,11 +14,11 @@ You need a machine with the sky130A kit under `$PDK_ROOT`, and Magic, xschem, ng
 | `make lut` | sweeps every transistor flavour of the sizing code at its gate lengths and seven operating points with ngspice, and writes the device tables (gm/Id look-up tables) and the res_high_po and MIM tables into `build/lut/` |
 | `make sizing` | sizes the block from the tables and the specification, and writes `build/sizing/chopamp.toml` and the report `build/sizing/report.txt` |
 | `make resize` | copies `build/sizing/chopamp.toml` over the committed `design/chopamp.toml`, which `signoff run` requires to equal the built one |
-| `make test` | runs the unit tests, extracts the pairs with `signoff extract` and runs the symmetry check on them, holds the gain, bandwidth, noise, stability and open-loop rows on the schematics (`make schematic-rows`), then runs `signoff run signoff/chopamp.toml` on what `make` built, and fails when any of these fails |
+| `make test` | runs the unit tests, extracts the pairs and the block with `signoff extract` and runs the symmetry check on them, holds the gain, bandwidth and noise rows on the schematics as well (`make schematic-rows`), then runs `signoff run signoff/chopamp.toml` on what `make` built, and fails when any of these fails |
 
 `signoff` is a tool that the project needs. It runs the kit's DRC decks, LVS and extraction on every cell listed in `signoff/chopamp.toml`, holds the testbench figures against the specification in `signoff/chopamp.limits.toml`, and plants the listed faults. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row.
 
-CI runs `.ci/run` on a fresh clone with an empty HOME. It runs `make` and `make test`, and prints `signoff/pending`. A run of `.ci/run` on a fresh clone of this release, pinned to two cores with `taskset -c 0,1`, took 1200 s. Of that, `make lut` took 135 s for its 126 ngspice sweeps, the unit tests 155 s, `make schematic-rows` 27 simulations (the gain, ac and noise benches at nine points), and the spec check of `signoff run` 686 s for 162 simulations: 27 runs each of the phases and ron benches, 9 of the stability bench, and 99 of the ota_loop bench, 90 of them mismatch samples. The planted faults took 113 s.
+CI runs `.ci/run` on a fresh clone with an empty HOME. It runs `make` and `make test`, and prints `signoff/pending`. A run of `.ci/run` on a fresh clone of this release, pinned to two cores with `taskset -c 0,1`, took 2385 s, close to the 40 minutes that the plan gives the chopamp in CI. Of that, `make lut` took 121 s for its 126 ngspice sweeps, the unit tests 190 s, `make schematic-rows` 27 simulations (the gain, ac and noise benches at nine points on the schematics), and the spec check of `signoff run` 1361 s for 189 simulations: 27 runs each of the phases and ron benches, 9 each of the gain, ac, noise and stability benches on the extracted block, and 99 of the ota_loop bench, 90 of them mismatch samples. The planted faults took 563 s, most of it in the two copies that rebuild and route the block and rerun the gain row.
 
 ## Cells
 
