@@ -7,7 +7,7 @@ from ..geometry import Rect, Shapes, square
 from ..primitives.base import ParameterError
 from .assembly import Cell
 from .chopamp import PINS, chopamp, loops_block
-from .ota_layout import Group, groups_of, place
+from .ota_layout import Group, groups_of, label_inner, label_terminals, place
 from .route import WIRE, Pin, Router, reach_all
 
 MARGIN = 4000  # routing room above and below the rows
@@ -320,17 +320,10 @@ def route(design, log=None):
     ports["vdd"] = ("metal4", vdd_rects[0])
     ports["vss"] = ("metal4", bottom)
     ports.update(returns)
-    for net in LABELLED:
-        terminals = router.nets[net].terminals
-        _, i, j = terminals[0]
-        x, y = router.point(i, j)
-        shapes.label(net, "metal4", Rect(x - 150, y - 150, x + 150, y + 150), port=False)
+    label_terminals(shapes, router, LABELLED)
 
     # the bias mirror's inner nodes, for the layout check
-    for key, group in groups.items():
-        dx, dy = positions[key]
-        for text, layer, rect in group.inner_labels:
-            shapes.label(text, layer, rect.moved(dx, dy), port=False)
+    label_inner(shapes, groups, positions)
 
     # routed length of each net, its wires and jogs end to end
     lengths = {}

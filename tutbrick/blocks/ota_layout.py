@@ -2,7 +2,7 @@
 
 from .. import design as designs, tech
 from .assembly import Cell, ladder_in_ring, mirror_in_ring, pair_in_ring
-from ..geometry import Rect, Shapes
+from ..geometry import Rect, Shapes, square
 from ..primitives.base import ParameterError
 from ..primitives.diffpair import RING_GAP, RING_WIDTH, DiffPair
 from ..primitives.guardring import RING_WELL_WIDTH_MIN, GuardRing
@@ -11,7 +11,7 @@ from ..primitives.mimcap import MimCap
 from ..primitives.mirror import Mirror
 from ..primitives.mosfet import Mosfet
 from .ota import ota as ota_schematic
-from .route import Pin, Router, reach_all
+from .route import WIRE, Pin, Router, reach_all
 from .rows import mirrored
 
 GAP = 2000  # between rings: two N-wells at least 1.27 um apart (nwell.2a), each 0.18 um past its ring
@@ -206,6 +206,22 @@ def place(groups, rows=ROWS, row_gap=None):
     return positions
 
 
+def label_terminals(shapes, router, nets):
+    """Label each net, not as a port, on metal 4 at its first routed terminal."""
+    for net in nets:
+        _, i, j = router.nets[net].terminals[0]
+        x, y = router.point(i, j)
+        shapes.label(net, "metal4", square(x, y, WIRE), port=False)
+
+
+def label_inner(shapes, groups, positions):
+    """Label the nets inside the groups that the own checks name, where the groups stand."""
+    for key, group in groups.items():
+        dx, dy = positions[key]
+        for text, layer, rect in group.inner_labels:
+            shapes.label(text, layer, rect.moved(dx, dy), port=False)
+
+
 _drawn = {}
 
 
@@ -269,14 +285,7 @@ def draw(design, log=None):
         x, y = router.point(i, j)
         shapes.label(net, "metal4", Rect(x - 150, y - 150, x + 150, y + 150))
     # internal nets that the own checks name
-    for net in LABELLED:
-        terminals = router.nets[net].terminals
-        _, i, j = terminals[0]
-        x, y = router.point(i, j)
-        shapes.label(net, "metal4", Rect(x - 150, y - 150, x + 150, y + 150), port=False)
-    for key, group in groups.items():
-        dx, dy = positions[key]
-        for text, layer, rect in group.inner_labels:
-            shapes.label(text, layer, rect.moved(dx, dy), port=False)
+    label_terminals(shapes, router, LABELLED)
+    label_inner(shapes, groups, positions)
     primitives = block.primitives
     return Cell("ota", block.pins, shapes, blocks=block.blocks, primitives=primitives)
