@@ -39,7 +39,7 @@ TOOLS = magic xschem ngspice netgen klayout signoff
 
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all setup test-setup views layouts netlists benches check pictures symmetry schematic-rows lut sizing resize test clean
+.PHONY: all setup test-setup views layouts netlists benches check pictures symmetry lut sizing resize test clean
 all: sizing layouts netlists benches check pictures
 
 # set-up: the package where it is missing, and the folder xschem needs
@@ -97,17 +97,6 @@ build/check/%.symmetry.txt: build/extracted/%.spice design/symmetry.toml
 	@mkdir -p build/check
 	$(PYTHON) -m tutbrick.check.symmetry --netlist $< --cell $* --list design/symmetry.toml --out $@
 
-# rows on the schematic, in place of the ROW/schematic items that signoff run does not make
-# (see signoff/pending); drop this once the block is drawn
-SCHEMATIC_BENCHES = gain ac noise
-schematic-rows: build/check/schematic_rows.txt
-build/check/schematic_rows.txt: $(BENCHES) $(NETLISTS) signoff/chopamp.toml signoff/chopamp.limits.toml
-	@mkdir -p build/check build/log
-	signoff sim signoff/chopamp.toml $(SCHEMATIC_BENCHES) --schematic -j 2 --out build/schematic \
-		> build/log/schematic_rows.log 2>&1 || { tail -20 build/log/schematic_rows.log; exit 1; }
-	$(PYTHON) -m tutbrick.check.schematic_rows --config signoff/chopamp.toml --output build/log/schematic_rows.log \
-		--benches $(SCHEMATIC_BENCHES) --out $@
-
 # device and passives tables of the sizing code, one ngspice run a job
 LUT_JOBS ?= 2
 lut: build/lut/index.toml
@@ -123,10 +112,10 @@ build/sizing/chopamp.toml: build/lut/index.toml $(wildcard tutbrick/sizing/*.py)
 resize: build/sizing/chopamp.toml
 	cp $< design/chopamp.toml
 
-# unit tests, own checks on the extracted pairs, the rows on the schematic, then sign-off on what was built
+# unit tests, own checks on the extracted pairs, then sign-off on what was built
 test: all test-setup
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) symmetry schematic-rows
+	$(MAKE) symmetry
 	signoff run signoff/chopamp.toml
 
 clean:

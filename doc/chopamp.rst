@@ -579,19 +579,6 @@ The testbenches live in ``xschem/tb/``, and ``make`` netlists each into a plain 
 
 The four block benches feed ``chopamp`` (``chopamp_loops`` for ``stability``) from ``{vdd}``, hold ``vcm`` at vdd/2, push 10 uA from the supply into ``ibias`` and load the outputs with 2 pF between ``outp`` and ``outn``. ``signoff run`` simulates them on the extracted block, whose 13,000 wire resistors make each operating point take about 20 s of one core. The gain bench therefore reads the supply current at the first point of its transient, and the noise bench prints none, so that each run finds the operating point once. ngspice's KLU solver found it several times faster at tt, but at ff_cold it failed gmin and source stepping, fell back to a transient operating point that took up to 22 minutes in one run, and it returned no noise data, so every bench keeps ngspice's default solver.
 
-Schematic rows
-~~~~~~~~~~~~~~
-
-Before the block was drawn, ``signoff run`` had no extracted netlist for these benches, and ``make test`` held their rows on the schematics in place of the ROW/schematic items with this stand-in, which it still runs:
-
-.. code-block:: text
-
-   signoff sim signoff/chopamp.toml gain ac noise --schematic -j 2 --out build/schematic
-   python3 -m tutbrick.check.schematic_rows --config signoff/chopamp.toml \
-       --output build/log/schematic_rows.log --benches gain ac noise
-
-``signoff sim`` judges each row and prints ``row NAME, met on the schematic`` or ``missed on the schematic``. The check reads those lines and fails when a row that names one of the benches is missed, not printed, printed twice or unreadable, and it cannot run (exit code 2) when the config or the output cannot be read. It writes ``build/check/schematic_rows.txt``. The rows now hold on the extracted block in ``signoff run``, and their pending rows are removed.
-
 Gain, bandwidth and noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -964,4 +951,4 @@ The lowest A0, 73.6 dB at ff, 1.6 V, 125 C, is 6.6 dB above its floor, and the l
 
 A0 was checked against two other benches at tt. The ``gain`` bench's closed-loop gain of 19.9928 dB is 10 / (1 + 11 / A0) with A0 = 82.45 dB, and the ``stability`` bench's differential loop gain T0 of 61.91 dB plus 20 x log10(11) = 20.83 dB for the feedback factor gives 82.74 dB. The first agrees with the 82.74 dB of ``ota_loop`` within 0.3 dB, which is about the resolution of the printed gain, and the second exactly. The ``a0_db`` of the ``stability`` bench (86.1 dB at tt) is not this figure. It is taken with the loop closed, where the current in Rf follows the injected signal rather than the output, so it reads the gain with the outputs unloaded by Rf. A copy of the ``ota_loop`` deck at tt with 1 GH between each output and its Rf, which takes Rf off the outputs at 0.1 Hz, read 86.12 dB. The ``a1_db`` of the two benches agrees (62.3 dB).
 
-The bench takes about 0.3 s a run. Its nine points without samples took 2.3 s on two cores, and with the 90 samples of the offset rows 18.7 s, so ``make schematic-rows`` runs it with its samples. The five benches of that target then took 44 s on two cores.
+The bench takes about 0.3 s a run. Its nine points without samples took 2.3 s on two cores, and with the 90 samples of the offset rows 18.7 s.

@@ -14,7 +14,7 @@ You need a machine with the sky130A kit under `$PDK_ROOT`, and Magic, xschem, ng
 | `make lut` | sweeps every transistor flavour of the sizing code at its gate lengths and seven operating points with ngspice, and writes the device tables (gm/Id look-up tables) and the res_high_po and MIM tables into `build/lut/` |
 | `make sizing` | sizes the block from the tables and the specification, and writes `build/sizing/chopamp.toml` and the report `build/sizing/report.txt` |
 | `make resize` | copies `build/sizing/chopamp.toml` over the committed `design/chopamp.toml`, which `signoff run` requires to equal the built one |
-| `make test` | runs the unit tests, extracts the pairs and the block with `signoff extract` and runs the symmetry check on them, holds the gain, bandwidth and noise rows on the schematics as well (`make schematic-rows`), then runs `signoff run signoff/chopamp.toml` on what `make` built, and fails when any of these fails |
+| `make test` | runs the unit tests, extracts the pairs and the block with `signoff extract` and runs the symmetry check on them, then runs `signoff run signoff/chopamp.toml` on what `make` built, and fails when any of these fails |
 
 `signoff` is a tool that the project needs. It runs the kit's DRC decks, LVS and extraction on every cell listed in `signoff/chopamp.toml`, holds the testbench figures against the specification in `signoff/chopamp.limits.toml`, and plants the listed faults. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row.
 
@@ -82,7 +82,7 @@ The testbenches are xschem schematics in `xschem/tb/`. `make` netlists each into
 
 The phases bench runs at 27 points, about 48 s of one core each, and takes most of the time of `signoff run`.
 
-The gain, ac and noise benches run on the extracted `chopamp`, with wire resistance, and the stability bench on the extracted `chopamp_loops`, the same layout with its loops open at the bench's cuts. `make test` still holds the gain, ac and noise rows on the schematics as well (`make schematic-rows`, with `signoff sim ... --schematic` and the own check `python3 -m tutbrick.check.schematic_rows`), the stand-in from before the block was drawn. `doc/chopamp.rst` gives every figure at every corner and crossing.
+The gain, ac and noise benches run on the extracted `chopamp`, with wire resistance, and the stability bench on the extracted `chopamp_loops`, the same layout with its loops open at the bench's cuts. `doc/chopamp.rst` gives every figure at every corner and crossing.
 
 ## Layout pictures
 
