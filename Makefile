@@ -42,11 +42,11 @@ TOOLS = magic xschem ngspice netgen klayout signoff
 .PHONY: all setup test-setup views layouts netlists benches check pictures symmetry schematic-rows lut sizing resize test clean
 all: sizing layouts netlists benches check pictures
 
-# set-up: the package where it is missing, and the folder xschem needs
+# set-up: the package where python does not import it from this checkout, and the folder xschem needs
+# The check runs as a script, so that the working directory is not on its path.
 setup:
 	@for tool in $(TOOLS); do command -v $$tool > /dev/null || { echo "$$tool is not on the path"; exit 1; }; done
-	@$(PYTHON) -c "import importlib.metadata as meta; meta.version('tutbrick'); import klayout.db" 2> /dev/null \
-		|| { echo "installing tutbrick"; $(PIP) -e .; }
+	@$(PYTHON) scripts/check_install.py || { $(PIP) -e . && $(PYTHON) scripts/check_install.py --after-install; }
 	@mkdir -p "$(HOME)/.xschem"
 
 # test set-up: the test tools too
