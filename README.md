@@ -6,7 +6,7 @@ This release contains the common-centroid differential pair, the guard ring, the
 
 ## Set-up
 
-You need a machine with the sky130A kit under `$PDK_ROOT`, and Magic, xschem, ngspice, Netgen, KLayout and the sign-off command `signoff` on the path, with Python 3.11 or newer as `python3`. The two commands below do the rest of the set-up themselves. `make` stops with a message when one of those tools is missing, installs the package with `python3 -m pip install -e .` when it is not installed, and creates `$HOME/.xschem`, without which xschem writes no netlist. `make test` also installs the test tools (`pytest`) when they are missing.
+You need a machine with the sky130A kit under `$PDK_ROOT`, and Magic, xschem, ngspice, Netgen, KLayout and the sign-off command `signoff` on the path, with Python 3.11 or newer as `python3`. The two commands below do the rest of the set-up themselves. `make` stops with a message when one of those tools is missing, installs the package with `python3 -m pip install -e .` unless `python3` already imports it from this checkout, and creates `$HOME/.xschem`, without which xschem writes no netlist. An install from another clone, or from a clone that has since been deleted, is replaced by one from this checkout. You can run the check yourself with `python3 scripts/check_install.py`, which prints where `tutbrick` comes from and exits with 1 when `make` would install it. When a `tutbrick` of another tree stays first on your `PYTHONPATH`, the install cannot help, and `make` stops with a message. `make test` also installs the test tools (`pytest`) when they are missing.
 
 | Command | What it does |
 | --- | --- |
@@ -133,6 +133,7 @@ The 126 runs (119 device tables and 7 passives runs) took 115 s in the `make lut
 | tutbrick/primitives/ | the primitives, each with its pins as `Pin` records |
 | tutbrick/cells.py | the signed-off cells and their sizes |
 | tutbrick/blocks/ | the assembly of primitives into cells (`assembly.py` for rings and a primitive on its own, `chopper.py` for the chopper row, `rows.py` for routed logic rows and the clock generator's row), and the schematics of the OTA and the block |
+| scripts/ | the set-up's check of the installed package |
 | xschem/ | the project's xschemrc, and testbenches in xschem/tb/ |
 | design/ | device sizes of the block (chopamp.toml), and matched groups, guard rings and mirrored nets for the own checks |
 | signoff/ | chopamp.toml, the copied specification, pending |
