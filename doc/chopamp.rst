@@ -313,7 +313,7 @@ The closed input switch sits in series between the summing node and the OTA inpu
 
 The ``ron`` bench (``xschem/tb/ron.sch``) holds one chopper in phase 1 and one in phase 2, with the gates tied to the rails. It puts 10 mV across each closed switch, centred on vdd/2, and prints each switch's on-resistance in kOhm as ``ron_s1_kohm`` to ``ron_s4_kohm``. It also prints all four under the one name ``ron_kohm``, and signoff judges every value printed under a name, so the row holds the worst switch. The chopper is extracted with wire resistance (``parasitics = "rc"`` in ``signoff/chopamp.toml``), because the wiring is part of each switch's path.
 
-The row also holds at the two crossings of the supply and temperature ranges, ss at 1.6 V and -40 C and ff at 1.6 V and 125 C. Its ``at`` table sets the temperature to -40 C, 27 C and 125 C and the supply to 1.6 V, 1.8 V and 1.95 V. signoff runs every combination at each corner, in place of the corner's own temperature and supply, so these three values of each are the fewest that keep the corners' own points and reach both crossings. That makes 27 runs, and the ss crossing keeps the high passives of ss_hot and the ff crossing the low passives of ff_cold. The spec check of ``signoff run signoff/chopamp.toml`` read the figures below on the extracted netlist, and ``signoff sim signoff/chopamp.toml ron --schematic`` read the schematic column.
+The row holds at the three corners, and its twin ``chopper_ron_crossings`` holds the same limit with ``at = {temp = [-40, 125], vdd = 1.6}``, which runs every corner at 1.6 V and both temperature extremes. That reaches both crossings of the supply and temperature ranges, ss at 1.6 V and -40 C with the high passives of ss_hot and ff at 1.6 V and 125 C with the low passives of ff_cold, in nine runs. The row used to carry one ``at`` table of every combination of -40 C, 27 C and 125 C with 1.6 V, 1.8 V and 1.95 V, 27 runs. In the last run of ``.ci/run`` on that table, the worst switch of all 27 runs read 2.337 kOhm at ss, 1.6 V, -40 C, one of the nine points kept. The spec check of ``signoff run signoff/chopamp.toml`` read the figures below on the extracted netlist, and ``signoff sim signoff/chopamp.toml ron --schematic`` read the schematic column.
 
 .. list-table:: On-resistance in kOhm
    :header-rows: 1
@@ -355,7 +355,7 @@ The row also holds at the two crossings of the supply and temperature ranges, ss
      - 0.520
      - 0.495
 
-The worst switch, S4 at ss, 1.6 V and -40 C, is 22 % inside the limit and costs about 4.1 degrees at the crossover. None of the other 22 combinations reads higher. The wiring adds about 0.12 kOhm there. S4 reads 8 Ohm more than the others, because its path to the ``oa`` port, which is labelled on S1's track, runs through the metal-3 step where ``oa`` crosses ``ob``.
+The worst switch, S4 at ss, 1.6 V and -40 C, is 22 % inside the limit and costs about 4.1 degrees at the crossover. None of the other points of the former 27-point table read higher. The wiring adds about 0.12 kOhm there. S4 reads 8 Ohm more than the others, because its path to the ``oa`` port, which is labelled on S1's track, runs through the metal-3 step where ``oa`` crosses ``ob``.
 
 The cold crossing sets the size. There the nfet works close to its threshold at mid-rail, and the kit's models give it a conductance per um that rises steeply with the finger width. An ngspice run of single devices with the models of that point read 0.026 mS per um for a 1.25 um nfet finger, 0.047 mS per um for a 3.75 um finger, and 0.015 mS to 0.017 mS per um for pfet fingers of 1 um to 5 um. For each um2 of gate, the wide nfet then conducts nearly seven times as much as the pfet, so the nfet was widened and the pfet kept. The sizing runs with ``signoff sim signoff/chopamp.toml ron --corner ss_hot --at temp=-40`` read these switches at that point:
 
@@ -505,7 +505,7 @@ The 2.5 um gates of the delay inverters set the gap. In the sizing runs on the s
 Measuring the gap and the balance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``phases`` bench (``xschem/tb/phases.sch``) loads ``clkgen`` with two chopper instances whose signal nodes sit at vdd/2. It drives ``clk`` at 625 kHz with 0.1 ns edges and a pulse width of half the period minus one edge, so the clock is high for exactly 800 ns through vdd/2. The transient settles for one period and then records two whole periods with a 100 ps maximum step, and the deck writes the clock, the four phases and vdd to ``phases.txt`` in its run folder. The step was checked against finer ones on the extracted netlists, outside CI, with ``signoff sim signoff/chopamp.toml phases``. At the 27 points of the rows' ``at`` table, the 100 ps step read every gap within 0.3 % and every balance within 0.0014 % of the period of a 50 ps run. At tt, 1.8 V and 27 C, a 10 ps run read a gap of 6.601 ns and a balance of 0.0089 %, against 6.595 ns and 0.0099 % with the 100 ps step. A 200 ps step moved the balance by up to 0.011 % of the period and a 500 ps step turned its sign at some points, so 100 ps is the coarsest step kept.
+The ``phases`` bench (``xschem/tb/phases.sch``) loads ``clkgen`` with two chopper instances whose signal nodes sit at vdd/2. It drives ``clk`` at 625 kHz with 0.1 ns edges and a pulse width of half the period minus one edge, so the clock is high for exactly 800 ns through vdd/2. The transient settles for one period and then records two whole periods with a 100 ps maximum step, and the deck writes the clock, the four phases and vdd to ``phases.txt`` in its run folder. The step was checked against finer ones on the extracted netlists, outside CI, with ``signoff sim signoff/chopamp.toml phases``. At the 27 points of the rows' former ``at`` table, the 100 ps step read every gap within 0.3 % and every balance within 0.0014 % of the period of a 50 ps run. At tt, 1.8 V and 27 C, a 10 ps run read a gap of 6.601 ns and a balance of 0.0089 %, against 6.595 ns and 0.0099 % with the 100 ps step. A 200 ps step moved the balance by up to 0.011 % of the period and a 500 ps step turned its sign at some points, so 100 ps is the coarsest step kept.
 
 The post script ``python3 -m tutbrick.bench.phases`` reads that file and finds every crossing of vdd/2 by linear interpolation between samples. For each transition it takes the moment one switch is fully off, the later of its ph falling and its phb rising, and the moment the other switch starts to conduct, the earlier of its ph rising and its phb falling. The gap runs from the first to the second, and an overlap gives a negative gap. The script stops with a message and a non-zero exit on a missing, empty, garbled or truncated file, on fewer than two whole periods, and on a phase that never switches.
 
@@ -566,9 +566,9 @@ The 20 ns ceiling is 2.5 % of each half period. The balance limit is 0.1 % of th
      - +0.0097
      - 6.585
 
-The three rows carry the ``at`` table of the on-resistance row, so they hold at the corners and at both crossings. The first three columns come from the spec check of ``signoff run signoff/chopamp.toml`` on the extracted netlists, and the last from ``signoff sim signoff/chopamp.toml phases --schematic``. ``high_diff_pct`` is the magnitude of ``high_diff_signed_pct``. Over all 27 runs of the spec check, the gap ran from 4.295 ns at ff_cold to 10.830 ns at ss_hot, and ph1 was the longer phase at every point, by 0.0055 % to 0.0160 % of the period. The wiring of the extracted cells lengthens the gap by about 20 %. The gap is 2.3 ns above its floor at ff_cold and 9.2 ns below its ceiling at ss_hot, and the balance is six times inside its limit.
+The three rows hold at the corners, and their ``_crossings`` twins at 1.6 V and both temperature extremes of every corner, as the on-resistance row does. The first three columns come from the spec check of ``signoff run signoff/chopamp.toml`` on the extracted netlists, and the last from ``signoff sim signoff/chopamp.toml phases --schematic``. ``high_diff_pct`` is the magnitude of ``high_diff_signed_pct``. In the last run of ``.ci/run`` on the former table of 27 points, the gap ran from 4.295 ns at ff_cold to 10.800 ns at ss_hot, the largest gap was 10.830 ns at ss_hot, and ph1 was the longer phase at every point, by 0.0055 % to 0.0160 % of the period, so every row's worst figure lies at one of the nine points now run. The wiring of the extracted cells lengthens the gap by about 20 %. The gap is 2.3 ns above its floor at ff_cold and 9.2 ns below its ceiling at ss_hot, and the balance is six times inside its limit.
 
-A phases run takes about 48 s of one core with the 100 ps step, against about 80 s with 50 ps. Its 27 runs take a large share of the spec check, which took 1361 s in a run of ``.ci/run`` on two cores (README, Set-up).
+A phases run takes about 48 s of one core with the 100 ps step, against about 80 s with 50 ps. With 27 runs it took most of the spec check, 1361 s in a run of ``.ci/run`` on two cores, and its nine runs now take about 7 minutes of one core.
 
 The planted fault ``one_sided_chopper`` (``tests/faults/one_sided_chopper.patch``) ties input a of ``xnand2`` to vss in the schematic and the layout, which holds ph2 low and ph2b high. On a copy with the patch applied, drc and lvs of ``clkgen`` and ``chopper`` passed, and ``signoff sim`` of the phases bench at tt on the extracted netlists stopped with "ph2 never switches through vdd/2". The block's layout takes the clock generator with the patch, and the fault copy of ``signoff run`` read ``gain_ph2_db`` at -60 dB at tt and ss_hot and at -28.6 dB at ff_cold on the extracted block, while ``gain_ph1_db`` read 19.962 dB to 19.967 dB, as without the patch. ``spec:gain`` therefore catches the fault.
 

@@ -129,3 +129,29 @@ The plan of the chopamp block was reviewed before any design work. The first rev
      - the sizing code's headroom table (tail node 0.19 V and tail margin 2.1 at ss, 1.6 V, -40 C)
 
 Two points of the plan were checked in the first review and held. A short across one Rf unit of one side moves the gain by -0.45 dB to -0.47 dB, below 19.8 dB at every corner, and the chopper polarity is the same in both phases once R1 is fixed.
+
+Review of the built project
+---------------------------
+
+A review of the project at commit 4467e30, on a clean clone with an empty HOME, found five faults in the build and its own checks (B1 to B5). Each was repaired, and the last column names the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - The six ROW/schematic rows of ``signoff/pending`` said that ``signoff run`` makes no ROW/schematic items. With ``layout = ""`` for ``chopamp`` in a copy of the config, ``signoff run --only spec`` made all six and each passed, so the 'tool:' reason was not true, and the own stand-in (``make schematic-rows``) repeated a check that signoff makes.
+     - The block is drawn, so its rows run on the extracted netlist and the six rows went with the layout. The stand-in (``tutbrick/check/schematic_rows.py``, ``make schematic-rows`` and their tests) is removed.
+     - the gain, bandwidth and noise rows and their crossing twins on the extracted ``chopamp`` in ``signoff run`` (``.ci/run``)
+   * - B4
+     - ``tutbrick`` had no ``__init__.py``, so it was a namespace package, and ``make``'s set-up skipped the install when any ``tutbrick`` was installed. After an editable install from a clone that was later deleted, a script run from outside the checkout failed with ``No module named 'tutbrick.geometry'``.
+     - ``tutbrick`` and ``tutbrick.primitives`` are regular packages. ``make setup`` runs ``scripts/check_install.py``, which imports the package as a script run from elsewhere would and installs it again when it does not come from this checkout, with the reason printed.
+     - ``tests/test_install.py``: a stand-in ``tutbrick`` of another tree first on the path (regular, namespace and broken) makes the check install, no package at all makes it install, and the tests import this checkout's modules
+   * - B5
+     - The phases and ron rows carried ``at = {temp = [-40, 27, 125], vdd = [1.6, 1.8, 1.95]}``, 27 runs of each bench where nine reach the corners and both crossings. The phases runs took most of the spec check.
+     - The four clock and switch rows hold at the corners, and ``_crossings`` twins hold them at ``at = {temp = [-40, 125], vdd = 1.6}``, as the gain rows do. The worst figure of each row over the former 27 runs lies at one of the nine points kept (WORSTPOINTS).
+     - the four rows and their twins in ``signoff run`` (``.ci/run``, RUNTIME)

@@ -56,14 +56,16 @@ The chopper's switch size and the ladder's unit size also come from `design/chop
 
 ## Testbenches and rows
 
-The testbenches are xschem schematics in `xschem/tb/`. `make` netlists each into a plain ngspice deck in `build/bench/`, and `signoff run` simulates each bench that a row names on the extracted netlists, at tt, ss_hot and ff_cold and at the two crossings ss at 1.6 V and -40 C and ff at 1.6 V and 125 C. The rows' `at` table runs every combination of -40 C, 27 C and 125 C with 1.6 V, 1.8 V and 1.95 V at each corner, 27 runs of each bench, which covers those five points. The figures below come from the spec check of `signoff run signoff/chopamp.toml` on the extracted cells of this release, in the run of `.ci/run` whose time is given under Set-up, and `doc/chopamp.rst` gives them at every corner and crossing.
+The testbenches are xschem schematics in `xschem/tb/`. `make` netlists each into a plain ngspice deck in `build/bench/`, and `signoff run` simulates each bench that a row names on the extracted netlists, at tt, ss_hot and ff_cold and at the two crossings ss at 1.6 V and -40 C and ff at 1.6 V and 125 C. A row whose figure moves with temperature or supply has a `_crossings` twin whose `at` table runs every corner at 1.6 V and at -40 C and 125 C, so each such bench runs nine points, which cover those five. The figures below come from the spec check of `signoff run signoff/chopamp.toml` on the extracted cells of this release, in the run of `.ci/run` whose time is given under Set-up, and `doc/chopamp.rst` gives them at every corner and crossing.
 
 | Bench | What it does | Row | Limit | Worst figure |
 | --- | --- | --- | --- | --- |
 | phases | runs `clkgen` with two choppers as its load and a 625 kHz clock of exact 50 % duty, and measures the phases with the post script `python3 -m tutbrick.bench.phases`, which also prints the balance with its sign (ph1 minus ph2) as `high_diff_signed_pct` | clkgen_gap | 2 ns to 20 ns | 4.295 ns at ff_cold |
 | | | clkgen_gap_max | at most 20 ns | 10.830 ns at ss_hot |
 | | | clkgen_balance | at most 0.1 % of the period | 0.0160 % at ss_hot |
-| ron | holds two choppers in static phases and puts 10 mV across each closed switch at vdd/2 | chopper_ron | at most 3 kOhm | 2.337 kOhm at ss, 1.6 V, -40 C |
+| | | the three rows with `_crossings` | the same at the six crossing points | 7.909 ns at ff, 1.6 V, 125 C, 10.830 ns and 0.0160 % at ss, 1.6 V, 125 C |
+| ron | holds two choppers in static phases and puts 10 mV across each closed switch at vdd/2 | chopper_ron | at most 3 kOhm | 1.038 kOhm at ss_hot |
+| | | chopper_ron_crossings | the same at the six crossing points | 2.337 kOhm at ss, 1.6 V, -40 C |
 | gain | steps the block's differential input by 10 mV in each static clk phase, phase 2 after clk rises, and prints the phase farthest from 20 dB (review case S1) | gain | 19.8 dB to 20.2 dB | 19.962 dB at ff_cold |
 | | | gain_crossings | the same at the six crossing points | 19.950 dB at ff, 1.6 V, 125 C |
 | ac | the block's closed-loop response from 1 kHz to 1 GHz with clk low | bandwidth | at least 6.25 MHz | 7.64 MHz at ss_hot |
@@ -80,7 +82,7 @@ The testbenches are xschem schematics in `xschem/tb/`. `make` netlists each into
 | | | the four rows with `_crossings` | the same at the six crossing points (the offset rows at tt with 1.6 V, -40 C and 125 C) | 73.5 dB and 55.9 dB at ff, 1.6 V, 125 C, -4.213 mV (missed) at tt, 1.6 V, -40 C, and 17.7 uV at tt, 1.6 V, 125 C (extracted) |
 | injection | measures the charge that each device of one chopper switch puts into the summing node at turn-off and turn-on. No row names it, so `signoff run` leaves it out, and `signoff sim signoff/chopamp.toml injection --corner tt` runs it | none | none | -5.13 fC (nfet) and +2.69 fC (pfet) at turn-off, at tt |
 
-The phases bench runs at 27 points, about 48 s of one core each, and takes most of the time of `signoff run`.
+The phases bench runs at nine points, about 48 s of one core each.
 
 The gain, ac and noise benches run on the extracted `chopamp`, with wire resistance, and the stability bench on the extracted `chopamp_loops`, the same layout with its loops open at the bench's cuts. `doc/chopamp.rst` gives every figure at every corner and crossing.
 
