@@ -310,7 +310,34 @@ GARBLED_LISTS = {
     "nets_text": ('[[group]]\ncell = "pair_abba"\nname = "p"\nnets = "ga gb"\n', "list of net names"),
     "twice": ('[[group]]\ncell = "pair_abba"\nname = "p"\nnets = ["ga", "gb"]\n' * 2, "listed twice"),
     "group_kind": ('[[group]]\ncell = "pair_abba"\nname = "p"\nnets = ["ga", "gb"]\nkind = "diode"\n',
-                   "kind 'diode' is not one of gate, channel, resistor, mim"),
+                   "kind 'diode' is not one of gate, channel, resistor, mim, mirrored"),
+    "no_members": ('[[group]]\ncell = "pair_abba"\nname = "p"\n', "missing key nets, or the terminals"),
+    "nets_and_gate": ('[[group]]\ncell = "pair_abba"\nname = "p"\nnets = ["ga", "gb"]\ngate = "ga"\n',
+                      "give 'nets' or the terminals (gate), not both"),
+    "gate_and_gates": ('[[group]]\ncell = "pair_abba"\nname = "p"\ngate = "ga"\ngates = ["ga", "gb"]\n'
+                       'drain = "d"\n', "give 'gate' or 'gates', not both"),
+    "no_drain": ('[[group]]\ncell = "pair_abba"\nname = "p"\ngates = ["ga", "gb"]\n',
+                 "needs 'drain' or 'drains'"),
+    "no_gate": ('[[group]]\ncell = "pair_abba"\nname = "p"\ndrains = ["da", "db"]\n',
+                "needs 'gate' or 'gates'"),
+    "no_terminal_list": ('[[group]]\ncell = "pair_abba"\nname = "p"\ngate = "ga"\ndrain = "da"\n',
+                         "needs 'gates' or 'drains' as a list"),
+    "terminal_lengths": ('[[group]]\ncell = "pair_abba"\nname = "p"\ngates = ["ga", "gb"]\n'
+                         'drains = ["da", "db", "dc"]\n', "must name as many nets as each other"),
+    "one_member": ('[[group]]\ncell = "pair_abba"\nname = "p"\ngate = "ga"\ndrains = ["da"]\n',
+                   "at least two members"),
+    "drains_twice": ('[[group]]\ncell = "pair_abba"\nname = "p"\ngate = "ga"\ndrains = ["da", "da"]\n',
+                     "'drains' names a net twice"),
+    "gate_number": ('[[group]]\ncell = "pair_abba"\nname = "p"\ngate = 1\ndrains = ["da", "db"]\n',
+                    "'gate' must be a non-empty string"),
+    "drains_text": ('[[group]]\ncell = "pair_abba"\nname = "p"\ngate = "ga"\ndrains = "da db"\n',
+                    "'drains' must be a list of net names"),
+    "terminal_kind": ('[[group]]\ncell = "pair_abba"\nname = "p"\nkind = "gate"\ngate = "ga"\n'
+                      'drains = ["da", "db"]\n', "takes kind channel or mirrored, not 'gate'"),
+    "mirrored_three": ('[[group]]\ncell = "pair_abba"\nname = "p"\nkind = "mirrored"\n'
+                       'nets = ["ga", "gb", "gc"]\n', "exactly two members"),
+    "mirrored_ratio": ('[[group]]\ncell = "pair_abba"\nname = "p"\nkind = "mirrored"\n'
+                       'nets = ["ga", "gb"]\nratio = [1, 1]\n', "'ratio' does not apply to a mirrored group"),
     "ratio_length": ('[[group]]\ncell = "pair_abba"\nname = "p"\nnets = ["ga", "gb"]\nratio = [1]\n',
                      "'ratio' must be a list of 2 positive whole numbers"),
     "ratio_zero": ('[[group]]\ncell = "pair_abba"\nname = "p"\nnets = ["ga", "gb"]\nratio = [1, 0]\n',
@@ -626,3 +653,175 @@ def test_mim_without_capm_errors(tmp_path):
     # Without capm every via3 lands on metal 3, so the plates short first
     assert "short ca~cb one net FAIL" in caught.value.report.lines
     expect_error(gds, "mim", CHECK_LIST, "net ca has no MIM top plate (89/44)")
+
+
+# Resistor bodies
+
+def test_resistor_body_keeps_its_ends_apart(tmp_path):
+    gds = cases.resistor(tmp_path / "resistor.gds")
+    nets = CellNets(gds, "resistor_ends")
+    ids = {name: nets.net_ids(name) for name in ("rb", "rt")}
+    print(f"net ids {ids}")
+    assert len(ids["rb"]) == 1 and len(ids["rt"]) == 1
+    assert not ids["rb"] & ids["rt"]
+
+    # Either end finds the one body
+    for name in ("rb", "rt"):
+        assert nets.resistors(name).count() == 1
+    assert (nets.resistors("rb") ^ nets.resistors("rt")).is_empty()
+
+    # Listed by both ends, the body would match itself, so the group fails
+    report = run(gds, "resistor_ends")
+    assert not any(line.startswith("short") for line in report.lines)
+    assert "shared ends rb~rt 1.4560 um2 FAIL" in report.lines
+    assert report.exit_code == 1
+
+
+def test_poly_strap_across_body_joins_ends(tmp_path):
+    gds = cases.resistor(tmp_path / "strap.gds", strap=True)
+    nets = CellNets(gds, "resistor_ends")
+    assert nets.net_ids("rb") == nets.net_ids("rt")
+    report = run(gds, "resistor_ends")
+    assert "short rb~rt one net FAIL" in report.lines
+    assert report.exit_code == 1
+
+
+def test_resistor_walk_stops_at_labelled_link(tmp_path):
+    gds = cases.ladder(tmp_path / "links.gds", cell_name="ladder_labelled_links", link_labels=True)
+    report = run(gds, "ladder_labelled_links")
+
+    # Each end finds only its first unit: rf_a unit 1 and rf_b unit 2, one pitch apart
+    assert "resistors feedback rf_a_p 1 regions 1.4560 um2" in report.lines
+    assert "resistors feedback rf_b_p 1 regions 1.4560 um2" in report.lines
+    assert only_centroid(report).offset_nm == pytest.approx(cases.RES_PITCH, abs=1e-9)
+    assert report.exit_code == 1
+
+
+# Groups named by terminals
+
+TERMINAL_ROWS = ("DABBAD", "DAABBD")
+TERMINAL_AXIS = cases.row_axis(len(TERMINAL_ROWS[0]), cases.MOS_PITCH)
+CHANNEL_UM2 = cases.FINGER_LENGTH * cases.FINGER_WIDTH / 1e6
+
+
+def terminals(path, cell_name, moves=None, centred=True):
+    """Load row under cascode row, both centred on x = 0 unless told otherwise."""
+    gds = cases.mirror(path, cell_name=cell_name, rows=TERMINAL_ROWS, moves=moves)
+    return cases.shifted(gds, cell_name, -TERMINAL_AXIS) if centred else gds
+
+
+def test_terminal_groups_pass(tmp_path):
+    report = run(terminals(tmp_path / "terminals.gds", "terminals"), "terminals")
+    assert "channels loads gm/iref_x 2 regions 0.3000 um2" in report.lines
+    assert "centroid loads gm/iref_x~gm/out1_x offset 0.000 nm ok" in report.lines
+    assert "mirror cascodes gc/iref~gc/out1 offset 0.000 nm unmatched 0.0000 um2 ok" in report.lines
+    assert report.worst_group == "loads"
+    assert report.passed
+
+
+def test_drain_nets_count_the_cascodes(tmp_path):
+    report = run(terminals(tmp_path / "nets.gds", "terminals_by_nets"), "terminals_by_nets")
+
+    # iref_x holds loads 1, 4 and cascodes 1, 2; out1_x loads 2, 3 and cascodes 3, 4
+    assert "channels loads iref_x 4 regions 0.6000 um2" in report.lines
+    centroid = only_centroid(report)
+    assert (centroid.dx_nm, centroid.dy_nm) == (cases.MOS_PITCH, 0.0)
+    assert report.exit_code == 1
+
+
+def test_members_named_by_gates(tmp_path):
+    report = run(terminals(tmp_path / "gates.gds", "terminals_gates"), "terminals_gates")
+
+    # From the loads of iref (row 0, units 1 and 4) to its cascodes (row 1, units 1 and 2)
+    assert "channels branch gc/iref_x 2 regions 0.3000 um2" in report.lines
+    centroid = only_centroid(report)
+    assert (centroid.dx_nm, centroid.dy_nm) == (-cases.MOS_PITCH, cases.MIRROR_ROWS[1])
+    assert report.exit_code == 1
+
+
+@pytest.mark.parametrize("cell", ["terminals", "terminals_reversed"])
+@pytest.mark.parametrize("move", [cases.GRID, 1])
+def test_terminal_device_moved_fails(tmp_path, cell, move):
+    report = run(terminals(tmp_path / "moved.gds", cell, moves={(0, 1): move}), cell)
+    assert not centroid_of(report, "loads").ok
+    assert centroid_of(report, "loads").offset_nm == pytest.approx(move / 2, abs=1e-9)
+    assert report.mirror_result("cascodes").ok
+    assert report.exit_code == 1
+
+
+def test_unknown_terminal_net_errors(tmp_path):
+    gds = terminals(tmp_path / "unknown.gds", "terminals_unknown")
+    expect_error(gds, "terminals_unknown", CHECK_LIST, "net gx has no label")
+
+
+def test_terminals_without_channel_error(tmp_path):
+    gds = terminals(tmp_path / "unjoined.gds", "terminals_unjoined")
+    expect_error(gds, "terminals_unjoined", CHECK_LIST, "no channel of gate gm beside drain iref")
+
+
+def test_members_sharing_channels_fail(tmp_path):
+    report = run(terminals(tmp_path / "shared.gds", "terminals_shared"), "terminals_shared")
+
+    # Both members are the two iref cascodes, so centroid and ratio alone would pass
+    assert "shared cascode_a gc/iref_x~gc/iref 0.3000 um2 FAIL" in report.lines
+    assert only_centroid(report).ok and report.ratio_result("cascode_a").ok
+    assert report.exit_code == 1
+
+
+# Mirrored groups
+
+@pytest.mark.parametrize("cell", ["terminals", "terminals_reversed"])
+@pytest.mark.parametrize("unit", [1, 4])
+@pytest.mark.parametrize("move", [cases.GRID, 1])
+def test_mirrored_device_moved_fails(tmp_path, cell, unit, move):
+    report = run(terminals(tmp_path / "moved.gds", cell, moves={(1, unit): move}), cell)
+    result = report.mirror_result("cascodes")
+    unmatched = 2 * move * cases.FINGER_WIDTH / 1e6
+    print(f"expected offset {move / 2} nm, unmatched {unmatched} um2")
+
+    # Either order of the members reads the same figures
+    assert not result.ok
+    assert result.offset_nm == pytest.approx(move / 2, abs=1e-9)
+    assert result.unmatched_um2 == pytest.approx(unmatched, abs=1e-12)
+    assert centroid_of(report, "loads").ok
+
+    # The worst centroid offset counts the centroid groups alone
+    assert (report.worst_group, report.worst_offset_nm) == ("loads", 0.0)
+    assert report.exit_code == 1
+
+
+@pytest.mark.parametrize("cell", ["terminals", "terminals_reversed"])
+def test_mirror_about_another_axis_fails(tmp_path, cell):
+    report = run(terminals(tmp_path / "off_axis.gds", cell, centred=False), cell)
+    result = report.mirror_result("cascodes")
+    assert not result.ok
+    assert result.offset_nm == pytest.approx(2 * TERMINAL_AXIS, abs=1e-9)
+    assert result.unmatched_um2 == pytest.approx(4 * CHANNEL_UM2, abs=1e-12)
+    assert centroid_of(report, "loads").ok
+    assert report.exit_code == 1
+
+
+@pytest.mark.parametrize("cell", ["pair_mirrored", "pair_mirrored_reversed"])
+@pytest.mark.parametrize("moves", [{}, {1: cases.GRID}, {4: 1}])
+def test_mirrored_gates(tmp_path, cell, moves):
+    gds = cases.pair(tmp_path / "pair.gds", cell_name=cell, pattern="DAABBD", moves=moves)
+    gds = cases.shifted(gds, cell, -cases.row_axis(6, cases.PITCH))
+    report = run(gds, cell)
+    result = report.mirror_result("pair")
+    move = sum(moves.values())
+    assert "gates pair ga 2 regions 0.3000 um2" in report.lines
+    assert result.ok == (not moves)
+    assert result.offset_nm == pytest.approx(move / 2, abs=1e-9)
+    assert "worst centroid offset none (no centroid group listed)" in report.lines
+    assert report.exit_code == (0 if not moves else 1)
+
+
+def test_mirrored_listed_miss(tmp_path):
+    gds = terminals(tmp_path / "miss.gds", "terminals_miss", moves={(1, 1): cases.GRID})
+    report = run(gds, "terminals_miss")
+    assert "mirror cascodes gc/iref~gc/out1 offset 2.500 nm unmatched 0.0100 um2 FAIL" in report.lines
+    assert report.status == "MISS" and report.exit_code == 0
+
+    report = run(terminals(tmp_path / "stale.gds", "terminals_miss"), "terminals_miss")
+    assert "group cascodes is listed as a miss but passes; remove its miss FAIL" in report.lines
+    assert report.exit_code == 1

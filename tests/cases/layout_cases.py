@@ -24,6 +24,7 @@ LAYERS = {
     "met1_label": (68, 5),
     "via": (68, 44),
     "met2": (69, 20),
+    "met2_label": (69, 5),
     "via2": (69, 44),
     "met3": (70, 20),
     "met3_label": (70, 5),
@@ -319,10 +320,12 @@ def _drop(canvas, unit, side, track, via):
     return centre_y
 
 
-def ladder(path, cell_name="ladder", pattern="DABBAD", moves=None, polyres=True, ring_left=None):
+def ladder(path, cell_name="ladder", pattern="DABBAD", moves=None, polyres=True, ring_left=None,
+           link_labels=False):
     """Units of rf_a (A), rf_b (B) and dummies (D) in a row, each group in series, in a P+ ring.
 
-    moves maps a unit index to its (dx, dy) in nm.
+    moves maps a unit index to its (dx, dy) in nm. With link_labels each link
+    between two units carries a plain label, {group}_link{step}.
     """
     moves = moves or {}
     canvas = Canvas(cell_name)
@@ -342,6 +345,8 @@ def ladder(path, cell_name="ladder", pattern="DABBAD", moves=None, polyres=True,
                 _drop(canvas, unit, side, track, via=True)
             y = _track_y(0, side, track)
             canvas.box("met2", first[0] - 150, y - 150, second[0] + 150, y + 150)
+            if link_labels:
+                canvas.label("met2_label", f"{group}_link{step}", first[0], y)
 
         # Label the free heads at the two ends
         last_side = "top" if len(chain) % 2 else "bottom"
@@ -489,6 +494,43 @@ def mim(path, cell_name="mim", rows=("AB", "BA"), moves=None, capm=True):
     canvas.label("met4_label", "ca", -1600, top // 2)
     canvas.square("met4_pin", right + 2600, top // 2, 150)
     canvas.label("met4_pin", "cb", right + 2600, top // 2)
+
+    draw_ring(canvas, RingSpec())
+    return canvas.write(path)
+
+
+def shifted(path, cell_name, dx):
+    """Move everything in a written cell by dx nm, to put its axis where a test wants it."""
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.cell(cell_name).transform(db.Trans(db.Vector(dx, 0)))
+    layout.write(str(path))
+    return path
+
+
+def row_axis(length, pitch, finger=FINGER_LENGTH):
+    """x of the middle of a row of length fingers drawn from x = 0."""
+    return ((length - 1) * pitch + finger) // 2
+
+
+def resistor(path, cell_name="resistor_ends", strap=False):
+    """One res_high_po unit between rb (bottom head) and rt (top head), in a P+ ring.
+
+    With strap a poly wire runs from head to head beside the body.
+    """
+    canvas = Canvas(cell_name)
+    draw_resistor(canvas, 0, 0)
+    centre = RES_WIDTH // 2
+    for side, net in (("bottom", "rb"), ("top", "rt")):
+        y = _drop(canvas, (centre, 0), side, 0, via=False)
+        canvas.label("met1_label", net, centre, y)
+
+    # Join the heads around the body, clear of the marker
+    if strap:
+        left, right = RES_WIDTH + 300, RES_WIDTH + 500
+        canvas.box("poly", RES_WIDTH, -RES_HEAD, right, -RES_HEAD + 300)
+        canvas.box("poly", left, -RES_HEAD, right, RES_BODY + RES_HEAD)
+        canvas.box("poly", RES_WIDTH, RES_BODY + RES_HEAD - 300, right, RES_BODY + RES_HEAD)
 
     draw_ring(canvas, RingSpec())
     return canvas.write(path)

@@ -219,3 +219,105 @@ name = "mim_ring"
 net = "vss"
 kind = "ptap"
 encloses = ["ca", "cb"]
+
+# One resistor, listed by both of its ends
+[[group]]
+cell = "resistor_ends"
+name = "ends"
+kind = "resistor"
+nets = ["rb", "rt"]
+
+# Ladder whose links carry labels of their own
+[[group]]
+cell = "ladder_labelled_links"
+name = "feedback"
+kind = "resistor"
+nets = ["rf_a_p", "rf_b_p"]
+
+# Load row DABBAD under cascode row DAABBD, both centred on x = 0. The loads
+# are named by gate and drain, the cascodes held as mirror images.
+[[group]]
+cell = "terminals"
+name = "loads"
+gate = "gm"
+drains = ["iref_x", "out1_x"]
+
+[[group]]
+cell = "terminals"
+name = "cascodes"
+kind = "mirrored"
+gate = "gc"
+drains = ["iref", "out1"]
+
+# The same, each group listed in the other order
+[[group]]
+cell = "terminals_reversed"
+name = "loads"
+kind = "channel"
+gate = "gm"
+drains = ["out1_x", "iref_x"]
+
+[[group]]
+cell = "terminals_reversed"
+name = "cascodes"
+kind = "mirrored"
+gate = "gc"
+drains = ["out1", "iref"]
+
+# Load and cascode of one branch, named by their gates beside one node
+[[group]]
+cell = "terminals_gates"
+name = "branch"
+gates = ["gm", "gc"]
+drain = "iref_x"
+
+# Loads listed by their drain nets, which also count the cascodes
+[[group]]
+cell = "terminals_by_nets"
+name = "loads"
+kind = "channel"
+nets = ["iref_x", "out1_x"]
+
+# Gate net that is not in the layout
+[[group]]
+cell = "terminals_unknown"
+name = "loads"
+gate = "gx"
+drains = ["iref_x", "out1_x"]
+
+# Gate and drain that no channel joins
+[[group]]
+cell = "terminals_unjoined"
+name = "cascodes"
+kind = "mirrored"
+gate = "gm"
+drains = ["iref", "out1"]
+
+# Two members that select the same cascode channels
+[[group]]
+cell = "terminals_shared"
+name = "cascode_a"
+gate = "gc"
+drains = ["iref_x", "iref"]
+
+# Cascodes listed as a known miss
+[[group]]
+cell = "terminals_miss"
+name = "cascodes"
+kind = "mirrored"
+gate = "gc"
+drains = ["iref", "out1"]
+miss = "iref cascode drawn one grid step off"
+
+# Pair DAABBD centred on x = 0, gates held as mirror images, in both orders
+[[group]]
+cell = "pair_mirrored"
+name = "pair"
+kind = "mirrored"
+nets = ["ga", "gb"]
+
+[[group]]
+cell = "pair_mirrored_reversed"
+name = "pair"
+kind = "mirrored"
+nets = ["gb", "ga"]

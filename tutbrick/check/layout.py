@@ -22,8 +22,8 @@ NSDM = (93, 44)
 PSDM = (94, 20)
 
 # Magic writes port boxes on xx/16; they conduct like the drawing layer.
-# Diffusion conducts only as source and drain, cut at the gates, and via3 is
-# split at the MIM top plates (see CellNets).
+# Diffusion conducts only as source and drain, cut at the gates, poly is cut
+# at the resistor bodies, and via3 is split at the MIM top plates (see CellNets).
 CONDUCTORS = {
     "diff": [(65, 20)],
     "tap": [(65, 44)],
@@ -78,27 +78,54 @@ KINDS = {
     "mim": ("plates", "MIM top plate (89/44)"),
 }
 
+# A mirrored group holds two members as mirror images about x = 0, not to one centroid.
+MIRRORED = "mirrored"
+GROUP_KINDS = (*KINDS, MIRRORED)
+TERMINAL_KINDS = ("channel", MIRRORED)
+
 RING_LAYERS = ("tap", "li", "met1")
 RING_IMPLANTS = {"ptap": "psdm", "ntap": "nsdm"}
-GROUP_KEYS = {"cell", "name", "nets"}
-GROUP_OPTIONAL_KEYS = {"kind", "ratio", "miss"}
+GROUP_KEYS = {"cell", "name"}
+TERMINAL_KEYS = {"gate", "gates", "drain", "drains"}
+GROUP_OPTIONAL_KEYS = {"nets", "kind", "ratio", "miss"} | TERMINAL_KEYS
 RING_KEYS = {"cell", "name", "net", "kind", "encloses"}
 
 
 # List entries
 
 @dataclass(frozen=True)
+class Member:
+    """One device of a group: a net, or the channels of a gate net beside a drain net."""
+
+    net: str = None
+    gate: str = None
+    drain: str = None
+
+    @property
+    def name(self):
+        return self.net or f"{self.gate}/{self.drain}"
+
+    @property
+    def labels(self):
+        return (self.net,) if self.net else (self.gate, self.drain)
+
+
+@dataclass(frozen=True)
 class Group:
     cell: str
     name: str
-    nets: tuple
+    members: tuple
     kind: str = "gate"
     ratio: tuple = None
     miss: str = ""
 
     @property
+    def nets(self):
+        return tuple(member.name for member in self.members)
+
+    @property
     def weights(self):
-        return self.ratio or (1,) * len(self.nets)
+        return self.ratio or (1,) * len(self.members)
 
 
 @dataclass(frozen=True)
@@ -141,26 +168,70 @@ def _names(entry, key, where):
     return tuple(value)
 
 
-def _ratio(entry, nets, where):
+def _ratio(entry, members, where):
     value = entry["ratio"]
-    if (not isinstance(value, list) or len(value) != len(nets)
+    if (not isinstance(value, list) or len(value) != len(members)
             or not all(isinstance(item, int) and not isinstance(item, bool) and item > 0 for item in value)):
-        raise CheckError(f"{where}: 'ratio' must be a list of {len(nets)} positive whole numbers, one per net")
+        raise CheckError(f"{where}: 'ratio' must be a list of {len(members)} positive whole numbers, one per member")
     return tuple(value)
 
 
+def _terminal(entry, single, plural, where):
+    """One net for every member (a text) or one net each (a list), as the entry gives it."""
+    if single in entry and plural in entry:
+        raise CheckError(f"{where}: give '{single}' or '{plural}', not both")
+    if single in entry:
+        return _text(entry, single, where)
+    if plural in entry:
+        return _names(entry, plural, where)
+    raise CheckError(f"{where}: a group named by terminals needs '{single}' or '{plural}'")
+
+
+def _members(entry, where):
+    terminals = sorted(TERMINAL_KEYS & set(entry))
+    if "nets" in entry and terminals:
+        raise CheckError(f"{where}: give 'nets' or the terminals ({', '.join(terminals)}), not both")
+    if "nets" in entry:
+        nets = _names(entry, "nets", where)
+        if len(nets) < 2:
+            raise CheckError(f"{where}: a group needs at least two nets")
+        return tuple(Member(net=net) for net in nets), False
+    if not terminals:
+        raise CheckError(f"{where}: missing key nets, or the terminals gate or gates and drain or drains")
+
+    # Pair gates with drains
+    gates = _terminal(entry, "gate", "gates", where)
+    drains = _terminal(entry, "drain", "drains", where)
+    lists = [value for value in (gates, drains) if isinstance(value, tuple)]
+    if not lists:
+        raise CheckError(f"{where}: a group named by terminals needs 'gates' or 'drains' as a list")
+    count = len(lists[0])
+    if any(len(value) != count for value in lists):
+        raise CheckError(f"{where}: 'gates' and 'drains' must name as many nets as each other")
+    if count < 2:
+        raise CheckError(f"{where}: a group needs at least two members")
+    gates = gates if isinstance(gates, tuple) else (gates,) * count
+    drains = drains if isinstance(drains, tuple) else (drains,) * count
+    return tuple(Member(gate=gate, drain=drain) for gate, drain in zip(gates, drains)), True
+
+
 def _group(entry, where):
-    nets = _names(entry, "nets", where)
-    if len(nets) < 2:
-        raise CheckError(f"{where}: a group needs at least two nets")
-    kind = entry.get("kind", "gate")
-    if kind not in KINDS:
-        raise CheckError(f"{where}: kind {kind!r} is not one of {', '.join(KINDS)}")
-    ratio = _ratio(entry, nets, where) if "ratio" in entry else None
+    members, by_terminals = _members(entry, where)
+    kind = entry.get("kind", "channel" if by_terminals else "gate")
+    if kind not in GROUP_KINDS:
+        raise CheckError(f"{where}: kind {kind!r} is not one of {', '.join(GROUP_KINDS)}")
+    if by_terminals and kind not in TERMINAL_KINDS:
+        raise CheckError(f"{where}: a group named by terminals takes kind {' or '.join(TERMINAL_KINDS)}, "
+                         f"not {kind!r}")
+    if kind == MIRRORED and len(members) != 2:
+        raise CheckError(f"{where}: a mirrored group holds exactly two members")
+    if kind == MIRRORED and "ratio" in entry:
+        raise CheckError(f"{where}: 'ratio' does not apply to a mirrored group")
+    ratio = _ratio(entry, members, where) if "ratio" in entry else None
     miss = entry.get("miss", "")
     if "miss" in entry and (not isinstance(miss, str) or not miss.strip()):
         raise CheckError(f"{where}: 'miss' must give the reason as text")
-    return Group(_text(entry, "cell", where), _text(entry, "name", where), nets, kind, ratio, miss)
+    return Group(_text(entry, "cell", where), _text(entry, "name", where), members, kind, ratio, miss)
 
 
 def _entries(data, kind, keys, path, optional=frozenset()):
@@ -297,6 +368,11 @@ class CellNets:
         self.l2n.register(source_drain, "source_drain")
         self.layers["diff"] = [source_drain]
 
+        # Cut poly at the resistor bodies, so that each head is on its terminal's net
+        heads = poly - self.l2n.make_polygon_layer(layout.layer(*POLYRES), "polyres")
+        self.l2n.register(heads, "poly_heads")
+        self.layers["poly"] = [heads]
+
         # Split via3 into top-plate contacts and metal 3 vias
         via3, capm = self.layers.pop("via3")[0], self.layers["capm"][0]
         self.layers["via3_top"] = [via3.interacting(capm)]
@@ -329,11 +405,12 @@ class CellNets:
         self.nets_by_label = {}
         self.net_count = 0
         circuit = self.l2n.netlist().circuit_by_name(cell_name)
-        if circuit is not None:
-            for net in circuit.each_net():
-                self.net_count += 1
-                for label in self._labels_of(net):
-                    self.nets_by_label.setdefault(label, []).append(net)
+        every_net = list(circuit.each_net()) if circuit is not None else []
+        for net in every_net:
+            self.net_count += 1
+            for label in self._labels_of(net):
+                self.nets_by_label.setdefault(label, []).append(net)
+        self.labelled_ids = {net.cluster_id for nets in self.nets_by_label.values() for net in nets}
 
         # Collect unconnected layers
         self.diff = self._flat(layout, cell, DIFF)
@@ -341,6 +418,23 @@ class CellNets:
         self.polyres = self._flat(layout, cell, POLYRES)
         self.nwell = self._flat(layout, cell, NWELL)
         self.implants = {"nsdm": self._flat(layout, cell, NSDM), "psdm": self._flat(layout, cell, PSDM)}
+
+        # Find the nets at the heads of each resistor body
+        drawn_poly = db.Region()
+        for spec in CONDUCTORS["poly"]:
+            drawn_poly += self._flat(layout, cell, spec)
+        self.bodies = list((drawn_poly & self.polyres).merged().each())
+        body_edges = [db.Region(body).edges() for body in self.bodies]
+        self.body_nets = [set() for _ in self.bodies]
+        self.bodies_of = {}
+        for net in every_net:
+            edges = self.l2n.shapes_of_net(net, heads, True).merged().edges()
+            if edges.is_empty():
+                continue
+            for index, outline in enumerate(body_edges):
+                if not (outline & edges).is_empty():
+                    self.body_nets[index].add(net.cluster_id)
+                    self.bodies_of.setdefault(net.cluster_id, []).append(index)
 
     @staticmethod
     def _flat(layout, cell, spec):
@@ -376,7 +470,28 @@ class CellNets:
         return self.gate_area.interacting(self.shapes(label, "diff"))
 
     def resistors(self, label):
-        return (self.polyres & self.shapes(label, "poly")).merged()
+        """Bodies reached from the net through resistor bodies and unlabelled links.
+
+        A label at either end of a series group thus finds the whole group, and
+        the walk stops at every other labelled net.
+        """
+        seen = set(self.net_ids(label))
+        waiting, found = list(seen), set()
+        while waiting:
+            for index in self.bodies_of.get(waiting.pop(), ()):
+                found.add(index)
+                for other in self.body_nets[index] - seen:
+                    seen.add(other)
+                    if other not in self.labelled_ids:
+                        waiting.append(other)
+        region = db.Region()
+        for index in found:
+            region.insert(self.bodies[index])
+        return region.merged()
+
+    def terminal_channels(self, gate, drain):
+        """Channels whose gate is on one net and whose source or drain is on the other."""
+        return self.gates(gate).interacting(self.shapes(drain, "diff")).merged()
 
     def plates(self, label):
         return self.shapes(label, "capm")
@@ -384,6 +499,13 @@ class CellNets:
     def devices(self, label, kind):
         finders = {"gate": self.gates, "channel": self.channels, "resistor": self.resistors, "mim": self.plates}
         return finders[kind](label)
+
+    def member_devices(self, member, kind):
+        """Device region of one member of a group, and its report noun."""
+        if member.net is None:
+            return self.terminal_channels(member.gate, member.drain), "channels"
+        kind = "gate" if kind == MIRRORED else kind
+        return self.devices(member.net, kind), KINDS[kind][0]
 
     def all_devices(self, label):
         """Every device region a ring can enclose, counted by kind."""
@@ -404,6 +526,12 @@ def format_nm(value):
     return f"{value:.3f}"
 
 
+def format_um2(value):
+    if value != 0 and abs(value) < 0.00005:
+        return f"{value:.3g}"
+    return f"{value:.4f}"
+
+
 @dataclass
 class CentroidResult:
     group: str
@@ -412,6 +540,18 @@ class CentroidResult:
     dx_nm: float
     dy_nm: float
     offset_nm: float
+    ok: bool
+
+
+@dataclass
+class MirrorResult:
+    group: str
+    first: str
+    second: str
+    dx_nm: float
+    dy_nm: float
+    offset_nm: float
+    unmatched_um2: float
     ok: bool
 
 
@@ -435,6 +575,7 @@ class RingResult:
 @dataclass
 class Report(reporting.Report):
     centroids: list = field(default_factory=list)
+    mirrors: list = field(default_factory=list)
     ratios: list = field(default_factory=list)
     rings: list = field(default_factory=list)
     excused: list = field(default_factory=list)
@@ -453,6 +594,12 @@ class Report(reporting.Report):
     @property
     def exit_code(self):
         return {"PASS": 0, "MISS": 0, "FAIL": 1, "ERROR": 2}[self.status]
+
+    def mirror_result(self, group):
+        for result in self.mirrors:
+            if result.group == group:
+                return result
+        return None
 
     def ratio_result(self, group):
         for result in self.ratios:
@@ -475,16 +622,49 @@ def _check_shorts(report, nets, names):
             report.verdict(f"short {first}~{second} one net", False)
 
 
-def _check_group(report, nets, group):
-    noun, lack = KINDS[group.kind]
-    moments = {}
-    for net in group.nets:
-        devices = nets.devices(net, group.kind)
+def _um2(nets, area):
+    return float(Fraction(area) * (nets.nm_per_dbu / 1000) ** 2)
+
+
+def _member_regions(report, nets, group):
+    """Device region of every member, in list order; a member with none cannot be checked."""
+    regions = {}
+    for member in group.members:
+        devices, noun = nets.member_devices(member, group.kind)
         if devices.is_empty():
-            raise CheckError(f"group {group.name}: net {net} has no {lack}")
-        moments[net] = area_moments(devices)
-        area_um2 = float(Fraction(moments[net].area) * (nets.nm_per_dbu / 1000) ** 2)
-        report.say(f"{noun} {group.name} {net} {devices.count()} regions {area_um2:.4f} um2")
+            if member.net is None:
+                raise CheckError(f"group {group.name}: no channel of gate {member.gate} beside drain {member.drain}")
+            lack = KINDS["gate" if group.kind == MIRRORED else group.kind][1]
+            raise CheckError(f"group {group.name}: net {member.net} has no {lack}")
+        regions[member.name] = devices
+        report.say(f"{noun} {group.name} {member.name} {devices.count()} regions "
+                   f"{_um2(nets, area_moments(devices).area):.4f} um2")
+
+    # A device counted for two members would pass as matched with itself.
+    for first, second in itertools.combinations(group.nets, 2):
+        shared = (regions[first] & regions[second]).merged()
+        if not shared.is_empty():
+            area = format_um2(_um2(nets, area_moments(shared).area))
+            report.verdict(f"shared {group.name} {first}~{second} {area} um2", False)
+    return regions
+
+
+def _check_mirrored(report, nets, group):
+    regions = _member_regions(report, nets, group)
+    first, second = group.nets
+    image = regions[first].transformed(db.Trans(db.Trans.M90))
+    difference = (image ^ regions[second]).merged()
+    ok = difference.is_empty()
+    unmatched = _um2(nets, area_moments(difference).area)
+    dx, dy, offset = centroid_shift(area_moments(image), area_moments(regions[second]), nets.nm_per_dbu)
+    report.mirrors.append(MirrorResult(group.name, first, second, dx, dy, offset, unmatched, ok))
+    report.verdict(f"mirror {group.name} {first}~{second} offset {format_nm(offset)} nm "
+                   f"unmatched {format_um2(unmatched)} um2", ok)
+
+
+def _check_group(report, nets, group):
+    regions = _member_regions(report, nets, group)
+    moments = {name: area_moments(region) for name, region in regions.items()}
 
     worst = 0.0
     for first, second in itertools.combinations(group.nets, 2):
@@ -588,7 +768,8 @@ def run_checks(report, gds_path, cell, list_path):
     # Resolve listed nets first
     names = []
     for group in checks.groups:
-        names.extend(group.nets)
+        for member in group.members:
+            names.extend(member.labels)
     for ring in checks.rings:
         names.append(ring.net)
         names.extend(ring.encloses)
@@ -602,9 +783,12 @@ def run_checks(report, gds_path, cell, list_path):
 
     for group in checks.groups:
         start = len(report.failures)
-        offset = _check_group(report, nets, group)
-        if report.worst_group is None or offset > report.worst_offset_nm:
-            report.worst_offset_nm, report.worst_group = offset, group.name
+        if group.kind == MIRRORED:
+            _check_mirrored(report, nets, group)
+        else:
+            offset = _check_group(report, nets, group)
+            if report.worst_group is None or offset > report.worst_offset_nm:
+                report.worst_offset_nm, report.worst_group = offset, group.name
 
         # Hold a listed miss to the list
         failed = report.failures[start:]
@@ -619,7 +803,7 @@ def run_checks(report, gds_path, cell, list_path):
 
     # Close the report
     if report.worst_group is None:
-        report.say("worst centroid offset none (no group listed)")
+        report.say("worst centroid offset none (no centroid group listed)")
     else:
         report.say(f"worst centroid offset {format_nm(report.worst_offset_nm)} nm (group {report.worst_group})")
     report.close()
