@@ -183,7 +183,7 @@ The layout differs from the Floorplan section of the plan in these points, each 
 
 The OTA's wiring cost the differential loop about 4 degrees, and its margin at ff_cold was 2.2 degrees above the 45 degree floor.
 
-The layout check holds the input pair and the stage-2 pair to one centroid, the bias mirror's branches to their 2:2:1 ratio, and the rings of the input pair, the pfet load, the sinks and the bias mirror closed around their devices. The load halves (pa, pb) are a listed miss, with centroids 1.558 um apart, because their channels include the pfet cascodes'. The Miller capacitors, the sinks and the CMFB pair are not listed, because the check traces poly through the res_high_po bodies of Rz and of the output sense resistors and would see their nets joined. The symmetry check on the extracted OTA is a listed miss: the routing is not mirrored, and 59 couples differ by more than their limit, the worst g2a-pa against g2b-pb by 96 %.
+The layout check holds the input pair, the stage-2 pair, the load halves, the Miller capacitors, the sinks and the CMFB2 pair to one centroid, the bias mirror's branches to their 2:2:1 ratio, and the rings of the input pair, the pfet load, the sinks and the bias mirror closed around their devices. The load halves are named by their gate cm1i and drains pa and pb, because the channels beside pa and pb also include the pfet cascodes', and the sinks by their gate cm2i and drains outp and outn. The pfet and nfet cascodes are held as exact mirror images about the axis. The CMFB1 sense devices are a listed miss: they stand side by side in their own ring left of the stage-2 pair, mirror images about x = -13.31 um, so about the axis they are 26.62 um apart. The symmetry check on the extracted OTA is a listed miss: the routing is not mirrored, and 59 couples differ by more than their limit, the worst g2a-pa against g2b-pb by 96 %.
 
 Block layout
 ------------
@@ -268,7 +268,7 @@ The nets are routed on the OTA's grid of metal 3 and metal 4, in this order: ga 
 
 ``signoff run signoff/chopamp.toml`` passes ``chopamp`` and ``chopamp_loops`` in drc (latch-up rules included), lvs (flat, pins and device sizes, 143 devices) and pex. ``chopamp`` is extracted with wire resistance (``parasitics = "rc"``), which keeps the resistance of the chopper paths, the summing nodes and the Rf returns. ``chopamp_loops`` is extracted with capacitance alone, because its stability runs take about 4 minutes of one core each with wire resistance and a few seconds without it. On an earlier routing of the block, with the tail below the input pair, ``signoff sim signoff/chopamp.toml stability --corner tt`` read higher margins with resistance than without (differential 52.3 against 51.8 degrees, output common mode 78.5 against 75.9 degrees), so there the capacitance-only figures were the lower ones. The other points, and the present routing, were not run with resistance.
 
-The layout check holds the input pair and the stage-2 pair to one centroid, the bias mirror's branches to their 2:2:1 ratio, the bias mirror's ring and both rings of the clock generator closed around their devices, and (on ``chopamp_loops``, where the load's and the sinks' gates are nets of their own) the rings of the pfet load and the sinks. The rings of the choppers, the input pair and the ladder are not listed, since every net inside them also reaches devices outside, and the check asks for all of a net's devices inside its ring. The symmetry check on the extracted block is a listed miss, with the reason in ``design/symmetry.toml``. ``doc/layout_check.rst`` compares its largest couple with a hand calculation.
+The layout check holds the input pair, the stage-2 pair and the sinks (by their joined gate net cm2) to one centroid, the bias mirror's branches to their 2:2:1 ratio, the bias mirror's ring and both rings of the clock generator closed around their devices, and (on ``chopamp_loops``, where the load's and the sinks' gates are nets of their own) the rings of the pfet load and the sinks. The rings of the choppers, the input pair and the ladder are not listed, since every net inside them also reaches devices outside, and the check asks for all of a net's devices inside its ring. The CMFB1 sense devices are the same listed miss as in the OTA. The block labels none of the OTA's inner nets, so its load halves, Miller capacitors, CMFB2 pair and cascodes cannot be named. The symmetry check on the extracted block is a listed miss, with the reason in ``design/symmetry.toml``. ``doc/layout_check.rst`` compares its largest couple with a hand calculation.
 
 The layout differs from the Floorplan section of the plan in these points, each a known miss:
 

@@ -6,7 +6,7 @@ The layout check proves properties that DRC and LVS do not: that matched devices
 Three rules of the tracing matter when you read a report:
 
 * Diffusion conducts only as source and drain. The check cuts it at every gate, so the two sides of a channel are two nets.
-* Poly conducts through a res_high_po body. A label at either end of a series group of resistors therefore finds the whole group.
+* A resistor body is a device, not a wire. The check cuts out of the poly every region under the poly resistor marker (66/13), which Magic writes for res_high_po and the other poly resistors, so each head belongs to the net of its terminal and the two ends of a resistor are two nets. A poly strap drawn around the body, outside the marker, joins the two ends, as it would on the wafer. The markers rpm (86/20) and urpm (79/20) cover the heads as well, so they are not read.
 * A via3 cut over capm joins the top plate to metal 4 and nothing else. A via3 cut away from capm joins metal 3 to metal 4. A top plate is therefore never traced onto the metal 3 plate beneath it.
 
 What it checks comes from ``design/layout_check.toml``:
@@ -35,7 +35,7 @@ What it checks comes from ``design/layout_check.toml``:
 Groups
 ------
 
-A group names a cell, a name unique within the cell, and at least two nets. Each net stands for one device, made of the regions that the group's ``kind`` finds on it.
+A group names a cell, a name unique within the cell, and at least two members. A member stands for one device, made of the regions that the group's ``kind`` finds for it. You name the members either by nets (``nets``) or by the terminals of their transistors (``gate`` or ``gates`` with ``drain`` or ``drains``), never both in one group.
 
 .. list-table::
    :header-rows: 1
@@ -48,12 +48,18 @@ A group names a cell, a name unique within the cell, and at least two nets. Each
      - required
    * - ``nets``
      - list of at least two net labels
-     - required
+     - required, unless the group is named by terminals
+   * - ``gate`` or ``gates``
+     - one gate net for every member, or a list with one gate net per member
+     - required in a group named by terminals
+   * - ``drain`` or ``drains``
+     - one drain net for every member, or a list with one drain net per member
+     - required in a group named by terminals
    * - ``kind``
-     - ``gate``, ``channel``, ``resistor`` or ``mim``
-     - ``gate``
+     - ``gate``, ``channel``, ``resistor``, ``mim`` or ``mirrored``
+     - ``gate``, or ``channel`` in a group named by terminals
    * - ``ratio``
-     - list of positive whole numbers, one per net
+     - list of positive whole numbers, one per member
      - all ones
    * - ``miss``
      - the reason, as non-empty text
@@ -72,15 +78,44 @@ A group names a cell, a name unique within the cell, and at least two nets. Each
      - every gate region (poly over diffusion) that touches a source or drain of the net
      - a drain or source node, for example ``iref_x`` or ``out1``
    * - ``resistor``
-     - the res_high_po body marker (66/13) on the poly of the net
+     - the resistor bodies (poly under 66/13) reached from the net, as described below
      - either end of a series group, for example ``rf_a_p``
    * - ``mim``
      - the MIM top plate (capm, 89/44) of the net
      - the metal 4 net of the top plates, for example ``ca``
+   * - ``mirrored``
+     - poly of the net over diffusion, as for ``gate``, held as the mirror image of the other member
+     - the gate net, for example ``o1a``
 
-A ``channel`` net counts every channel beside it, whatever its gate. A dummy that shares a diffusion strip with the net is counted, and an internal node of a cascode counts the mirror device below it and the cascode device above it together. Label the output instead of the internal node when you want the cascode devices alone.
+A ``channel`` net counts every channel beside it, whatever its gate. A dummy that shares a diffusion strip with the net is counted, and an internal node of a cascode counts the mirror device below it and the cascode device above it together. Label the output instead of the internal node when you want the cascode devices alone, or name the devices by their terminals as described below.
 
-A ``resistor`` region includes the 80 nm by which Magic grows 66/13 into each head. A series group must be joined through its links, because a unit cut off from its group is on another net and shows up as a difference in area.
+A ``resistor`` region is found by a walk. From the listed net the check takes every body with a head on that net, crosses each body to the net on its other head, and goes on from there, but only through nets that carry no label. A label at either end of a series group therefore finds the whole group, and the walk stops at the label of the other end. Where one group ends and the next begins, label the node between them, or the walk runs on into the next group. The region includes the 80 nm by which Magic grows 66/13 into each head. A series group must be joined through its links, because a unit cut off from its group is not reached and shows up as a difference in area.
+
+Groups named by terminals
+-------------------------
+
+A net names too much when other devices share it. The channels beside the drains pa and pb of the OTA's stage-1 load, for example, also include the pfet cascodes above the load. A member named by terminals is the set of channels whose gate poly is on the gate net and whose source or drain touches the drain net, so you can name the load halves alone:
+
+.. code-block:: toml
+
+   [[group]]
+   cell = "ota"
+   name = "ota_load_halves"
+   gate = "cm1i"
+   drains = ["pa", "pb"]
+
+The singular key gives one net for every member and the plural key one net for each member, in the order of the members. At least one of the two must be a list, and two lists must be of the same length, so ``gates = ["o1a", "o1b"]`` with ``drain = "cs"`` names two sense devices that share a drain. The check does not tell source from drain, so you can name a member by its source as well. The report names each member as gate/drain, for example ``centroid ota_load_halves cm1i/pa~cm1i/pb offset 0.000 nm ok``. A group named by terminals takes kind ``channel``, the default, or ``mirrored``.
+
+Mirrored groups
+---------------
+
+Some pairs are drawn as mirror images of each other instead of about one centroid, for example the OTA's cascodes, one on each side of the axis. A group of kind ``mirrored`` holds exactly two members, and it passes only when the region of the second member is exactly the image of the first, mirrored about the vertical line x = 0 of the cell. The OTA and the block are drawn about that line. A pair that is mirrored about a line of its own, away from x = 0, fails. Named by terminals, a member is its channels, and named by a net, the net's gate region. The report gives the offset from the mirrored first member to the second, and the area that the two do not share:
+
+.. code-block:: text
+
+   mirror ota_pcascodes vcp/o1a~vcp/o1b offset 0.000 nm unmatched 0.0000 um2 ok
+
+There is no tolerance, so one finger moved by one database unit fails, and the order of the two members does not change the figures or the verdict. A mirrored group takes no ``ratio``, and its offset is not counted in the worst centroid offset.
 
 Centroids and ratio
 -------------------
@@ -102,7 +137,7 @@ The ring's net is traced from its label. On each of tap, li and metal 1 the net 
 What it does not prove
 ----------------------
 
-The check compares drawn areas and centroids. It does not compare widths, lengths, finger counts, resistor head contacts or the wiring resistance and capacitance between devices. Two devices with the same area and centroid but different shapes pass. It does not check that the devices of a group are of one flavour or one model, and it does not replace DRC or LVS. The parasitic symmetry check below covers wiring capacitance for the pairs.
+The check compares drawn areas and centroids. It does not compare widths, lengths, finger counts, resistor head contacts or the wiring resistance and capacitance between devices. Two devices with the same area and centroid but different shapes pass. It does not check that the devices of a group are of one flavour or one model, and it does not replace DRC or LVS. Only poly resistor bodies are cut out of the tracing, so a diffusion resistor (65/13) still joins the nets at its two ends. The parasitic symmetry check below covers wiring capacitance for the pairs.
 
 Running it
 ----------
@@ -124,9 +159,9 @@ Running it
    * - 1
      - a check failed (``LAYOUT CHECK FAIL``), for example ``ring input_pair_ring met1 open FAIL``
    * - 2
-     - the check could not run (``LAYOUT CHECK ERROR``): a missing or unreadable GDS, a missing cell, a missing or garbled list, a cell with nothing listed, a listed net without a label, or a listed net on which its kind finds nothing, such as a resistor net without 66/13 or a MIM net without capm
+     - the check could not run (``LAYOUT CHECK ERROR``): a missing or unreadable GDS, a missing cell, a missing or garbled list, a cell with nothing listed, a listed net or terminal without a label, a listed net on which its kind finds nothing, such as a resistor net without 66/13 or a MIM net without capm, or a gate and drain that share no channel
 
-Two listed nets that trace to one net fail, and so does a label found on two unconnected pieces, because either would hide a short or an open.
+Two listed nets that trace to one net fail, and so does a label found on two unconnected pieces, because either would hide a short or an open. Two members of one group that find a common device region fail as well (``shared ends rb~rt 1.4560 um2 FAIL``), because the group would otherwise match a device with itself. This happens, for example, when a ``resistor`` group names both ends of one resistor, or when the walk from two nets runs through an unlabelled node to the same bodies.
 
 Parasitic symmetry
 ------------------

@@ -98,7 +98,7 @@ The whole cell is fitted into the given width (1200 px by default) and at most a
 
 ## Layout check
 
-The layout check reads a cell's GDS with KLayout and traces its nets from the labels. It checks that the device regions of every matched group in `design/layout_check.toml` (gates, channels, res_high_po bodies or MIM top plates) share one centroid and stand in the listed ratio of area, compared exactly as integer area moments in database units, and that every listed guard ring is one closed loop on tap, li and metal 1 that encloses the listed devices. You can run it on one cell:
+The layout check reads a cell's GDS with KLayout and traces its nets from the labels. It checks that the device regions of every matched group in `design/layout_check.toml` (gates, channels, res_high_po bodies or MIM top plates) share one centroid and stand in the listed ratio of area, compared exactly as integer area moments in database units, that every pair listed as mirrored is an exact mirror image about the cell's axis, and that every listed guard ring is one closed loop on tap, li and metal 1 that encloses the listed devices. You can run it on one cell:
 
 ```
 python3 -m tutbrick.check.layout --gds build/gds/input_pair.gds --cell input_pair --list design/layout_check.toml
