@@ -183,7 +183,7 @@ The layout differs from the Floorplan section of the plan in these points, each 
 
 The OTA's wiring cost the differential loop about 4 degrees, and its margin at ff_cold was 2.2 degrees above the 45 degree floor.
 
-The layout check holds the input pair, the stage-2 pair, the load halves, the Miller capacitors, the sinks and the CMFB2 pair to one centroid, the bias mirror's branches to their 2:2:1 ratio, and the rings of the input pair, the pfet load, the sinks and the bias mirror closed around their devices. The load halves are named by their gate cm1i and drains pa and pb, because the channels beside pa and pb also include the pfet cascodes', and the sinks by their gate cm2i and drains outp and outn. The pfet and nfet cascodes are held as exact mirror images about the axis. The CMFB1 sense devices are a listed miss: they stand side by side in their own ring left of the stage-2 pair, mirror images about x = -13.31 um, so about the axis they are 26.62 um apart. The symmetry check on the extracted OTA is a listed miss: the routing is not mirrored, and 59 couples differ by more than their limit, the worst g2a-pa against g2b-pb by 96 %.
+The layout check holds the input pair, the stage-2 pair, the load halves, the Miller capacitors and their zero resistors, the output sense resistors, the sinks and the CMFB2 pair to one centroid, the bias mirror's branches to their 2:2:1 ratio, and the rings of the input pair, the pfet load, the sinks and the bias mirror closed around their devices. The load halves are named by their gate cm1i and drains pa and pb, because the channels beside pa and pb also include the pfet cascodes', and the sinks by their gate cm2i and drains outp and outn. The pfet and nfet cascodes are held as exact mirror images about the axis. The CMFB1 sense devices are a listed miss: they stand side by side in their own ring left of the stage-2 pair, mirror images about x = -13.31 um, so about the axis they are 26.62 um apart. The symmetry check on the extracted OTA is a listed miss: the routing is not mirrored, and 59 couples differ by more than their limit, the worst g2a-pa against g2b-pb by 96 %.
 
 Block layout
 ------------

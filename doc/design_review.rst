@@ -147,11 +147,19 @@ A review of the project at commit 4467e30, on a clean clone with an empty HOME, 
      - The six ROW/schematic rows of ``signoff/pending`` said that ``signoff run`` makes no ROW/schematic items. With ``layout = ""`` for ``chopamp`` in a copy of the config, ``signoff run --only spec`` made all six and each passed, so the 'tool:' reason was not true, and the own stand-in (``make schematic-rows``) repeated a check that signoff makes.
      - The block is drawn, so its rows run on the extracted netlist and the six rows went with the layout. The stand-in (``tutbrick/check/schematic_rows.py``, ``make schematic-rows`` and their tests) is removed.
      - the gain, bandwidth and noise rows and their crossing twins on the extracted ``chopamp`` in ``signoff run`` (``.ci/run``)
+   * - B2
+     - The layout check traced poly through the res_high_po bodies of Rz and of the output sense resistors, so it saw g2a joined to ccta, and outp to outn and cms, and the OTA's Miller capacitors, stage-2 pair, sinks and CMFB pair could not be listed.
+     - Poly under the resistor marker (66/13) is a device, not a wire, so each head belongs to the net of its terminal. The ``resistor`` kind walks from a listed net through each body to the far head, and on through unlabelled nets only. The OTA's Miller capacitors, zero resistors, sense resistors, stage-2 pair, sinks and CMFB2 pair are listed, and each shares one centroid (offset 0.000 nm, ``make check``).
+     - ``tests/test_layout_check.py``: a res_high_po between two labelled nets leaves two nets, and a poly strap across its body joins them; ``make check`` on ``ota`` and ``chopamp``
+   * - B3
+     - ``ota_load_halves`` was a listed miss with centroids 1.558 um apart, because the channels beside pa and pb also hold the pfet cascodes (gate vcp, 20 um2 a side at x = -4.05 um and +4.05 um). The cascodes and the CMFB1 sense devices are drawn as mirror images, not interleaved, and no kind of group could hold them.
+     - A group can name its members by gate net and drain net, and the load halves (gate cm1i, drains pa and pb, 84 um2 each) share one centroid exactly. A ``mirrored`` kind holds two members as exact mirror images about the cell's axis and lists the pfet and nfet cascodes, which pass, and the CMFB1 sense devices, which stand as a listed miss, because they are drawn as mirror images about x = -13.31 um in a ring of their own beside the stage-2 pair, 26.62 um from the image about the axis.
+     - ``tests/test_layout_check.py``: a device moved by one grid step fails the terminal and mirrored kinds in both orders of the members, and an unknown terminal net, or a gate and drain that share no channel, stops the check; ``make check`` on ``ota``
    * - B4
      - ``tutbrick`` had no ``__init__.py``, so it was a namespace package, and ``make``'s set-up skipped the install when any ``tutbrick`` was installed. After an editable install from a clone that was later deleted, a script run from outside the checkout failed with ``No module named 'tutbrick.geometry'``.
      - ``tutbrick`` and ``tutbrick.primitives`` are regular packages. ``make setup`` runs ``scripts/check_install.py``, which imports the package as a script run from elsewhere would and installs it again when it does not come from this checkout, with the reason printed.
      - ``tests/test_install.py``: a stand-in ``tutbrick`` of another tree first on the path (regular, namespace and broken) makes the check install, no package at all makes it install, and the tests import this checkout's modules
    * - B5
      - The phases and ron rows carried ``at = {temp = [-40, 27, 125], vdd = [1.6, 1.8, 1.95]}``, 27 runs of each bench where nine reach the corners and both crossings. The phases runs took most of the spec check.
-     - The four clock and switch rows hold at the corners, and ``_crossings`` twins hold them at ``at = {temp = [-40, 125], vdd = 1.6}``, as the gain rows do. The worst figure of each row over the former 27 runs lies at one of the nine points kept (WORSTPOINTS).
+     - The four clock and switch rows hold at the corners, and ``_crossings`` twins hold them at ``at = {temp = [-40, 125], vdd = 1.6}``, as the gain rows do. The worst figure of each row over the former 27 runs lies at one of the nine points kept (4.295 ns and 10.830 ns of gap at ff_cold and ss_hot, 0.0160 % of balance at ss_hot, 2.337 kOhm at ss, 1.6 V, -40 C, in the last run of ``.ci/run`` on the former table).
      - the four rows and their twins in ``signoff run`` (``.ci/run``, RUNTIME)
