@@ -64,7 +64,7 @@ layouts: $(GDS)
 build/gds/%.gds: build/views.stamp
 	@mkdir -p build/gds build/log
 	cd build/mag && $(MAGIC) $*.tcl > ../log/magic_$*.log 2>&1
-	@test -s $@ || { echo "magic wrote no $@, see build/log/magic_$*.log"; exit 1; }
+	@$(PYTHON) -m tutbrick.build gds --file $@ --cell $* > /dev/null || { echo "see build/log/magic_$*.log"; rm -f $@; exit 1; }
 
 # netlists
 netlists: $(NETLISTS)

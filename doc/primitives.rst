@@ -8,7 +8,7 @@ The rules the primitives draw to are named constants in ``tutbrick/tech.py``, ea
 Names and refused parameters
 ----------------------------
 
-Every primitive takes a ``name``, which becomes the name of its Magic cell, its xschem symbol and its subcircuit. That name, a net that you give (the guard ring's ``net``) and every group name must be one or more ASCII letters, digits and underscores, not starting with a digit, so ``rä``, ``r-a`` and ``9a`` are refused. LVS compares names without case, so two group names of one primitive that differ only in case, such as ``ra`` and ``RA``, are refused as well. A list parameter (the ladder's ``groups`` and ``twins``, the MIM array's ``groups`` and the mirror's ``ratios``) must not be empty.
+Every primitive takes a ``name``, which becomes the name of its Magic cell, its xschem symbol and its subcircuit. That name, a net that you give (the guard ring's ``net``) and every group name must be 1 to 64 ASCII letters, digits and underscores, not starting with a digit, so ``rä``, ``r-a`` and ``9a`` are refused. LVS compares names without case, so two group names of one primitive that differ only in case, such as ``ra`` and ``RA``, are refused as well. A list parameter (the ladder's ``groups`` and ``twins``, the MIM array's ``groups`` and the mirror's ``ratios``) must not be empty.
 
 A refused parameter raises ``ParameterError``. The message names the parameter, quotes the value as you gave it and states the legal form or range. A length is quoted in whole nanometres exactly as given, so ``w=10**30`` is reported as ``w = 1000000000000000000000000000000 nm is out of range``, followed by the legal range in micrometres. A value of the wrong type is quoted with its type, for example ``w = 1e+30 (float)``. ``tests/test_names.py`` holds a case just past each of these limits for every primitive that takes the parameter, and a legal case just inside it.
 
@@ -88,7 +88,7 @@ Guard ring
      - ``ptap`` or ``ntap``
    * - ``inner``
      - clear box inside the ring
-     - a ``Rect`` or ``(x0, y0, x1, y1)`` in nm, at least 0.54 um on each side, at most 2001.23 um wide and 303.8 um high
+     - a ``Rect`` or ``(x0, y0, x1, y1)`` in nm, each corner within 10 mm of the origin, at least 0.54 um on each side, at most 2001.23 um wide and 303.8 um high
    * - ``width``
      - ring width
      - 0.41 um to 5 um
@@ -96,14 +96,14 @@ Guard ring
      - net name
      - ASCII letters, digits and underscores, not starting with a digit, other than ``gnd`` in any case, which ngspice joins to its ground even as a subcircuit's port
 
-A ring is drawn 0.6 um clear of the primitive inside it, so the box is held to the largest that a legal primitive needs with that gap on both sides. The widest is a pair row at the 2 mm row limit, which is 2000.03 um wide with its bus ends. The tallest is a MIM array of eight rows of 30 um units, 302.6 um high. It was found by drawing every legal list of group counts (5416 lists) with 30 um units, once outside CI. A larger box is refused.
+A ring is drawn 0.6 um clear of the primitive inside it, so the box is held to the largest that a legal primitive needs with that gap on both sides. The widest is a pair row at the 2 mm row limit, which is 2000.03 um wide with its bus ends. The tallest is a MIM array of eight rows of 30 um units, 302.6 um high. It was found by drawing every legal list of group counts (5416 lists) with 30 um units, once outside CI. A larger box is refused, and so is a box with a corner more than 10 mm from the origin. Magic printed "Box out of bounds" and wrote an empty top cell for a ring at 1e30 nm, and wrote an empty file near 2^31 nm. ``make`` also fails on a GDS whose top cell is missing or draws nothing (``python3 -m tutbrick.build gds --file GDS --cell CELL``).
 
 A ring of any legal width is drawn on the grid. Where the width leaves an odd number of grid steps beside the contacts, the contacts sit half a grid step nearer the outer edge (``ptap_ring`` is drawn 0.415 um wide to hold this case).
 
 Pair and ring cells
 -------------------
 
-``pair_in_ring`` in ``tutbrick/blocks/assembly.py`` places a pair inside its ring with a 0.6 um gap, and ties the dummy gate pads to the ring in metal 1. ``device_in_ring`` places a single MOSFET in a ring in the same way (see Single MOSFET below). Every cell that ``all_cells()`` in ``tutbrick/cells.py`` returns is drawn by ``make``, listed in ``signoff/chopamp.toml``, and signed off on its own.
+``pair_in_ring`` in ``tutbrick/blocks/assembly.py`` places a pair inside its ring with a 0.6 um gap, and ties the dummy gate pads to the ring in metal 1. The ring's kind must tie the devices' bulk, ``ptap`` around nfets and ``ntap`` around pfets, and ``pair_in_ring`` and ``mirror_in_ring`` refuse the other kind, which would put nfets in an N-well or leave pfets without one. ``device_in_ring`` places a single MOSFET in a ring in the same way (see Single MOSFET below). Every cell that ``all_cells()`` in ``tutbrick/cells.py`` returns is drawn by ``make``, listed in ``signoff/chopamp.toml``, and signed off on its own.
 
 Pair example
 ------------
@@ -166,7 +166,7 @@ The device has no tap and no well of its own. It is meant to sit inside a guard 
 A refused parameter raises ``ParameterError`` with the parameter's name, the value as you gave it and its legal range. ``name`` must be a cell name of letters, digits and underscores. Two limits depend on more than one parameter:
 
 * The row must be at most 2 mm long, for the same reason as the pair's rows.
-* The finger width is limited by latch-up. The device's only taps are the ring that ``device_in_ring`` draws 0.6 um outside it. The row is reached from both long sides of the ring, across the gate bar, whose outer edge is 0.61 um below the row, and across the 0.13 um gate endcaps above, which gives 27.65 um in a ring of the smallest width (``w_max()``). A wider ring sets its contacts further out, so ``device_in_ring`` refuses a finger wider than ``w_max(ring_width)`` for the ring it draws, for example 27.64 um in a ring 0.415 um wide.
+* The finger width is limited by latch-up. The device's only taps are the ring that ``device_in_ring`` draws 0.6 um outside it. The row is reached from both long sides of the ring, across the gate bar, whose outer edge is 0.61 um below the row, and across the 0.13 um gate endcaps above, which gives 27.65 um in a ring of the smallest width (``w_max()``). A wider ring sets its contacts further out, so ``device_in_ring`` refuses a ``ring_width`` for which the finger is wider than ``w_max(ring_width)``, and names the widest ring that the device allows. A finger of 27.65 um allows only the narrowest ring, 0.41 um. ``ring_width`` itself must lie between 0.41 um and 5 um.
 
 The schematic holds one device ``M1`` with W the total width and nf the finger count. LVS merges the drawn fingers into it.
 

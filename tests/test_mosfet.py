@@ -128,7 +128,7 @@ def test_ring_refuses_fingers_past_its_reach():
     with pytest.raises(ParameterError) as caught:
         device_in_ring("edge", mosfet(w=widest + tech.GRID), ring_width=415)
     print(caught.value)
-    for word in (f"w = {widest + tech.GRID} nm", "ring 0.415 um wide", f"up to {widest / 1000:.3f} um",
+    for word in ("ring_width = 415 nm is too wide", f"w = {widest + tech.GRID} nm", "legal: 0.410 um to 0.410 um",
                  "LU.2"):
         assert word in str(caught.value)
 

@@ -82,3 +82,27 @@ def run(script_path, workdir, log_path):
                                 stdin=subprocess.DEVNULL, timeout=600)
     if result.returncode != 0:
         raise RuntimeError(f"magic failed on {script_path}, see {log_path}")
+
+
+class GdsError(RuntimeError):
+    """A GDS that Magic wrote without the cell's shapes."""
+
+
+def check_gds(path, cell):
+    """Refuse a GDS that is missing, unreadable, or whose top cell draws nothing."""
+    import klayout.db as db
+
+    if not os.path.isfile(path) or os.path.getsize(path) == 0:
+        raise GdsError(f"{path}: Magic wrote no GDS for {cell}")
+
+    # read it, then look for the cell and its shapes
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise GdsError(f"{path}: KLayout cannot read it ({error})") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise GdsError(f"{path}: no cell {cell}; cells: {', '.join(c.name for c in layout.each_cell()) or 'none'}")
+    if top.bbox().empty():
+        raise GdsError(f"{path}: the top cell {cell} is empty; see Magic's log for a box out of bounds")

@@ -5,9 +5,9 @@ from dataclasses import dataclass, field
 from .. import tech, xschem
 from ..geometry import Rect, Shapes, square
 from ..primitives import mosfet
-from ..primitives.base import ParameterError
+from ..primitives.base import ParameterError, check_length, shown
 from ..primitives.diffpair import LATCHUP_RULE, RING_GAP, RING_WIDTH
-from ..primitives.guardring import GuardRing
+from ..primitives.guardring import WIDTH_MAX as RING_WIDTH_MAX, WIDTH_MIN as RING_WIDTH_MIN, GuardRing
 
 
 @dataclass
@@ -72,8 +72,25 @@ def in_ring(name, primitive, kind, gap=RING_GAP, dropped=(), width=RING_WIDTH):
     return shapes, ring, inner
 
 
+RING_KINDS = {"n": "ptap", "p": "ntap"}
+
+
+def check_ring_kind(kind, primitive):
+    """Refuse a ring whose taps do not tie the devices' bulk.
+
+    An ntap ring around nfets puts them in its N-well, and a ptap ring around
+    pfets leaves them without one.
+    """
+    legal = RING_KINDS[primitive.polarity]
+    if kind != legal:
+        raise ParameterError(
+            f"kind = {shown(kind)} is not legal for the {primitive.flavour} devices of {primitive.name}; "
+            f"legal: {legal!r}, the ring that ties their bulk")
+
+
 def pair_in_ring(name, pair, kind):
     """A differential pair inside its guard ring, dummy gates tied to the ring."""
+    check_ring_kind(kind, pair)
     shapes, ring, _ = in_ring(name, pair, kind)
     pins = ("da", "db", "ga", "gb", "s", ring.net)
     nets = {pin: pin for pin in pair.pins}
@@ -83,15 +100,18 @@ def pair_in_ring(name, pair, kind):
 
 def device_in_ring(name, device, ring_width=RING_WIDTH):
     """One MOSFET inside a guard ring of its polarity, its bulk on the ring's net."""
-    # A wider ring sets its contacts further out, so it lowers the widest finger.
-    widest = mosfet.w_max(ring_width)
-    if device.w > widest:
-        raise ParameterError(
-            f"w = {device.w} nm of {device.name} is too wide for a ring {ring_width / 1000:.3f} um wide; "
-            f"legal: up to {widest / 1000:.3f} um, so that the ring's taps reach every diffusion point within "
-            f"15 um ({LATCHUP_RULE[device.polarity]})")
+    check_length("ring_width", ring_width, RING_WIDTH_MIN, RING_WIDTH_MAX)
 
-    kind = "ptap" if device.polarity == "n" else "ntap"
+    # A wider ring sets its contacts further out, so it lowers the widest finger.
+    if device.w > mosfet.w_max(ring_width):
+        widths = range(RING_WIDTH_MIN, RING_WIDTH_MAX + 1, tech.GRID)
+        widest = max(width for width in widths if mosfet.w_max(width) >= device.w)
+        raise ParameterError(
+            f"ring_width = {ring_width} nm is too wide for w = {device.w} nm of {device.name}; legal: "
+            f"{RING_WIDTH_MIN / 1000:.3f} um to {widest / 1000:.3f} um for this device, so that the ring's taps "
+            f"reach every diffusion point within 15 um ({LATCHUP_RULE[device.polarity]})")
+
+    kind = RING_KINDS[device.polarity]
     shapes, ring, _ = in_ring(name, device, kind, width=ring_width)
     pins = ("d", "g", "s", ring.net)
     nets = {"d": "d", "g": "g", "s": "s", "b": ring.net}
@@ -100,6 +120,7 @@ def device_in_ring(name, device, ring_width=RING_WIDTH):
 
 def mirror_in_ring(name, mirror, kind):
     """A cascoded mirror inside its guard ring, with rail, bulk and dummy gates on the ring."""
+    check_ring_kind(kind, mirror)
     shapes, ring, inner = in_ring(name, mirror, kind, dropped=("rail", "b"))
 
     # run the rail bus out to both sides of the ring in metal 2

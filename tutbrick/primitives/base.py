@@ -9,6 +9,10 @@ from ..geometry import Rect
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 IDENTIFIER_FORM = "one or more ASCII letters, digits and underscores, not starting with a digit"
 
+# A cell's name becomes file names with suffixes (NAME_ring.mag, NAME.symmetry.txt),
+# and a 300-character name failed as "File name too long".
+NAME_MAX = 64
+
 
 class ParameterError(ValueError):
     """A primitive parameter outside the kit's or the generator's range."""
@@ -41,6 +45,9 @@ def check_name(name, value, pattern=IDENTIFIER, form=IDENTIFIER_FORM):
     """A cell, net or group name, matched whole against pattern."""
     if not isinstance(value, str) or not pattern.fullmatch(value):
         raise ParameterError(f"{name} = {shown(value)} is not legal; legal: {form}")
+    if len(value) > NAME_MAX:
+        raise ParameterError(f"{name} = {value[:20]!r}... is {len(value)} characters long; legal: {form}, "
+                             f"at most {NAME_MAX} characters")
 
 
 def check_unlike(name, value, others):
@@ -73,13 +80,20 @@ def check_count(name, value, low, high, step=1, what=""):
         raise ParameterError(f"{name} = {value} is not legal; {legal}")
 
 
+# Corners far from the origin are refused: Magic printed "Box out of bounds"
+# and wrote an empty top cell at 1e30 nm, and wrote an empty file or crashed
+# near 2^31 nm. Magic drew a ring correctly at 100 mm.
+COORDINATE_MAX = 10_000_000
+
+
 def check_box(name, value, low, high):
     """A box given as a Rect or as (x0, y0, x1, y1) in nm, each side at least low.
 
     high is the largest (width, height).
     """
-    legal = (f"legal: (x0, y0, x1, y1) in whole nanometres on the {tech.GRID} nm grid, each side at least "
-             f"{low / 1000:.3f} um, at most {high[0] / 1000:.3f} um wide and {high[1] / 1000:.3f} um high")
+    legal = (f"legal: (x0, y0, x1, y1) in whole nanometres on the {tech.GRID} nm grid, each corner within "
+             f"{COORDINATE_MAX / 1e6:.0f} mm of the origin, each side at least {low / 1000:.3f} um, at most "
+             f"{high[0] / 1000:.3f} um wide and {high[1] / 1000:.3f} um high")
     corners = (value.x0, value.y0, value.x1, value.y1) if isinstance(value, Rect) else value
     if not isinstance(corners, (tuple, list)) or len(corners) != 4:
         raise ParameterError(f"{name} = {shown(value)} is not legal; {legal}")
@@ -92,6 +106,9 @@ def check_box(name, value, low, high):
     width, height = x1 - x0, y1 - y0
     if not (low <= width <= high[0] and low <= height <= high[1]):
         raise ParameterError(f"{name} = {value!r} is not legal: the box is {width} nm x {height} nm; {legal}")
+    for corner in corners:
+        if abs(corner) > COORDINATE_MAX:
+            raise ParameterError(f"{name} = {value!r} is not legal: {corner} nm is too far from the origin; {legal}")
     return Rect(x0, y0, x1, y1)
 
 
