@@ -163,3 +163,37 @@ A review of the project at commit 4467e30, on a clean clone with an empty HOME, 
      - The phases and ron rows carried ``at = {temp = [-40, 27, 125], vdd = [1.6, 1.8, 1.95]}``, 27 runs of each bench where nine reach the corners and both crossings. The phases runs took most of the spec check.
      - The four clock and switch rows hold at the corners, and ``_crossings`` twins hold them at ``at = {temp = [-40, 125], vdd = 1.6}``, as the gain rows do. The worst figure of each row over the former 27 runs lies at one of the nine points kept (4.295 ns and 10.830 ns of gap at ff_cold and ss_hot, 0.0160 % of balance at ss_hot, 2.337 kOhm at ss, 1.6 V, -40 C, in the last run of ``.ci/run`` on the former table).
      - the four rows and their twins in ``signoff run`` (``.ci/run``, RUNTIME)
+
+Survivors of the size sweep
+---------------------------
+
+A random size sweep of every primitive (seed 20261223) drew 64 legal parameter sets, each wrapped as a cell, through ``signoff run --only drc,lvs``, and tried 60 illegal sets. Five kinds of survivor were left (V1 to V5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - ``Ladder(w=5730, l=1000, groups=(("ra", 4, 2), ("rb", 4, 2)), twins=(("ra", "rb"),), dummies=1)`` in its ring gave 5 markers of m1.3ab in KLayout and 46 of met1.3b in Magic. A head's metal 1 that reached a link on the third metal-2 track was at least 3 um tall, so it was wide metal, and the next head was 0.21 um away. One-string groups of 2, 2, 4, 4, 8 and 8 units failed the same way.
+     - LADDERFIX
+     - LADDERCOVER
+   * - V2
+     - A ``GuardRing`` with its inner box at x0 = 1e30 nm or y0 = -1e30 nm made Magic print "Box out of bounds" and write a GDS with an empty top cell, and at x0 = 2,147,483,650 nm Magic wrote an empty file with no error.
+     - A box with a corner more than 10 mm from the origin is refused (Magic drew a ring correctly at 100 mm). ``make`` checks every GDS that Magic writes and fails on one whose top cell is missing or empty (``python3 -m tutbrick.build gds``).
+     - ``tests/test_survivors.py``: rings at 1e30 nm, at -1e30 nm, at 2,147,483,650 nm and one grid step past the bound are refused, rings at the bound are drawn, and an empty top cell, a missing, empty or garbled file and a GDS without the cell each fail the check
+   * - V3
+     - A ``Mosfet`` name of 300 characters was accepted, and writing its symbol then failed with "File name too long".
+     - Every name (cell, net and group) is at most 64 characters.
+     - ``tests/test_survivors.py``: 64 characters are accepted, 65 and 300 are refused, for a cell name and a ring's net
+   * - V4
+     - ``pair_in_ring`` accepted an nfet pair in an ntap ring, which put the nfets in an N-well (252 markers of diff/tap.9 in Magic).
+     - ``pair_in_ring`` and ``mirror_in_ring`` refuse a ring kind that does not tie the devices' bulk, and name the kind that does.
+     - ``tests/test_survivors.py``: an nfet pair in an ntap ring, a pfet pair in a ptap ring and both mirrors in the wrong ring are refused, and both pairs in their own rings are accepted
+   * - V5
+     - ``device_in_ring(..., ring_width=10**30)`` answered "w = 1000 nm of bad_fet is too wide for a ring ... legal: up to -1000000000000000013287555072.000 um", and ``ring_width=5005`` was refused as the ring's ``width``.
+     - ``device_in_ring`` checks ``ring_width`` first against the ring's own range, 0.41 um to 5 um, and refuses a ring too wide for the device's finger by naming ``ring_width`` and the widest ring that the device allows.
+     - ``tests/test_survivors.py`` and ``tests/test_mosfet.py``: ``ring_width`` of 1e30, -1e30 and one grid step past each end of its range, and one step past the widest ring of a wide device, are refused with ``ring_width`` named

@@ -544,15 +544,8 @@ class CentroidResult:
 
 
 @dataclass
-class MirrorResult:
-    group: str
-    first: str
-    second: str
-    dx_nm: float
-    dy_nm: float
-    offset_nm: float
-    unmatched_um2: float
-    ok: bool
+class MirrorResult(CentroidResult):
+    unmatched_um2: float = 0.0
 
 
 @dataclass
@@ -657,7 +650,7 @@ def _check_mirrored(report, nets, group):
     ok = difference.is_empty()
     unmatched = _um2(nets, area_moments(difference).area)
     dx, dy, offset = centroid_shift(area_moments(image), area_moments(regions[second]), nets.nm_per_dbu)
-    report.mirrors.append(MirrorResult(group.name, first, second, dx, dy, offset, unmatched, ok))
+    report.mirrors.append(MirrorResult(group.name, first, second, dx, dy, offset, ok, unmatched_um2=unmatched))
     report.verdict(f"mirror {group.name} {first}~{second} offset {format_nm(offset)} nm "
                    f"unmatched {format_um2(unmatched)} um2", ok)
 
