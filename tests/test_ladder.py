@@ -9,6 +9,7 @@ import pytest
 from tutbrick import tech
 from tutbrick.cells import ladder_cells
 from tutbrick.design import Design
+from tutbrick.geometry import Rect
 from tutbrick.primitives import ladder
 from tutbrick.primitives.ladder import Ladder
 
@@ -229,6 +230,82 @@ def test_each_unit_has_its_own_heads_with_metal():
                 if body in active:
                     others = [other for other in heads if other != head and any(touching(rect, other) for rect in covering)]
                     assert others == []
+
+
+def covered(square, pieces):
+    """True when the rectangles together cover the square."""
+    inside = [Rect(max(r.x0, square.x0), max(r.y0, square.y0), min(r.x1, square.x1), min(r.y1, square.y1))
+              for r in pieces if r.x0 < square.x1 and square.x0 < r.x1 and r.y0 < square.y1 and square.y0 < r.y1]
+    xs = sorted({square.x0, square.x1} | {r.x0 for r in inside} | {r.x1 for r in inside})
+    ys = sorted({square.y0, square.y1} | {r.y0 for r in inside} | {r.y1 for r in inside})
+    return all(any(r.x0 <= x0 and x1 <= r.x1 and r.y0 <= y0 and y1 <= r.y1 for r in inside)
+               for x0, x1 in zip(xs, xs[1:]) for y0, y1 in zip(ys, ys[1:]))
+
+
+def holds_wide_square(pieces):
+    """True when the rectangles hold a square wider than the wide-metal threshold.
+
+    A square that fits can slide left and down until it meets a left and a
+    bottom edge, so those edges are the only corners to try.
+    """
+    side = tech.M1_WIDE + tech.GRID
+    return any(covered(Rect(x, y, x + side, y + side), pieces)
+               for x in {r.x0 for r in pieces} for y in {r.y0 for r in pieces})
+
+
+def gap(a, b):
+    dx = max(0, a.x0 - b.x1, b.x0 - a.x1)
+    dy = max(0, a.y0 - b.y1, b.y0 - a.y1)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def metal1_pieces(dut):
+    """The ladder's metal 1 as lists of touching rectangles."""
+    metal = [rect for layer, rect in dut.shapes.paints if layer == "metal1"]
+    pieces = []
+    for rect in metal:
+        joined = [piece for piece in pieces if any(touching(rect, other) for other in piece)]
+        pieces = [piece for piece in pieces if piece not in joined] + [[rect] + [r for piece in joined for r in piece]]
+    return pieces
+
+
+def test_wide_square_edges():
+    head = Rect(0, 0, 5730, 2160)
+    for neck, wide in ((ladder.NECK, False), (tech.M1_WIDE, False), (tech.M1_WIDE + 2 * tech.GRID, True)):
+        rise = Rect(2865 - neck // 2, 0, 2865 + neck // 2, 3720)
+        print(f"neck {neck} nm on a 5730 nm head: wide {holds_wide_square([head, rise])}")
+        assert holds_wide_square([head, rise]) == wide
+    assert holds_wide_square([head, Rect(0, 2160, 5730, 3320)])
+    assert not holds_wide_square([head, Rect(0, 2165, 5730, 3320)])
+
+
+# The issue's set takes four metal-2 tracks a side, and a head that reaches
+# the third rises more than 3 um. On 5.73 um units such heads were wide metal
+# 0.21 um from the next head; on 2.85 um units they are narrower than that.
+WIDE_SETS = [
+    dict(name="lad", w=5730, l=1000, dummies=1, groups=(("ra", 4, 2), ("rb", 4, 2)), twins=(("ra", "rb"),)),
+    dict(name="lad", w=2850, l=1000, dummies=1, groups=(("ra", 4, 2), ("rb", 4, 2)), twins=(("ra", "rb"),)),
+    dict(name="lad", w=5730, l=1000, dummies=4,
+         groups=(("ra", 2), ("rb", 2), ("rc", 4), ("rd", 4), ("re", 8), ("rf", 8)),
+         twins=(("ra", "rb"), ("rc", "rd"), ("re", "rf"))),
+]
+
+
+@pytest.mark.parametrize("values", WIDE_SETS, ids=["issue_5p73", "issue_2p85", "single_5p73"])
+def test_wide_metal1_keeps_its_space(values):
+    dut = Ladder(**values)
+    metal = [rect for layer, rect in dut.shapes.paints if layer == "metal1"]
+    tallest = max(rect.height for rect in metal)
+    pieces = metal1_pieces(dut)
+    wide = [piece for piece in pieces if holds_wide_square(piece)]
+    print(f"w = {dut.w}: {len(pieces)} pieces of metal 1, tallest {tallest} nm, {len(wide)} wide")
+    assert tallest > tech.M1_WIDE
+
+    # check met1.3b beside every wide piece
+    for piece in wide:
+        nearest = min(gap(rect, other) for rect in piece for other in metal if other not in piece)
+        print(f"wide piece at {piece[0]}: nearest other metal 1 {nearest:.0f} nm")
+        assert nearest >= tech.M1_WIDE_SPACE
 
 
 def test_devices_follow_the_groups():

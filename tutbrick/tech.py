@@ -40,6 +40,8 @@ MCON = 170  # ct.1
 MCON_SPACE = 190  # ct.2
 M1_WIDTH = 140  # m1.1
 M1_SPACE = 140  # m1.2
+M1_WIDE = 3000  # met1.3b, metal 1 that holds a square this wide is wide metal
+M1_WIDE_SPACE = 280  # met1.3b, beside wide metal 1
 M1_ENCLOSE_MCON = 30  # m1.4 in Magic's rules
 M1_ENCLOSE_MCON_END = 60  # m1.5
 

@@ -23,6 +23,12 @@ TRACK = tech.VIA + 2 * tech.M2_ENCLOSE_VIA
 TRACK_PITCH = TRACK + tech.M2_SPACE
 TRACK_OFFSET = TRACK_PITCH // 2  # head edge to the first track's centre
 
+# A head wider than this rises to its track through a neck of this width.
+# Metal 1 that rose at full width from a 5.73 um head past the second track
+# would hold a 3 um square, and wide metal needs 0.28 um beside it, more than
+# the 0.21 um between heads (met1.3b).
+NECK = tech.snap_down((tech.M1_WIDE - tech.GRID) // 2) * 2
+
 
 def model(w):
     return tech.RES_MODELS[w]
@@ -278,7 +284,7 @@ class Ladder(Primitive):
                     paint("via1", square(centre, y, tech.VIA))
                     reach[(column, side)] = y
 
-        # stretch the head metal to its link's track
+        # stretch the head metal to its link's track, through a neck on a wide head
         for index, group in enumerate(self.columns):
             if group is None:
                 continue
@@ -286,10 +292,16 @@ class Ladder(Primitive):
                 y = reach.get((index, side))
                 if y is None:
                     paint("metal1", head)
-                elif side == "top":
-                    paint("metal1", Rect(head.x0, head.y0, head.x1, y + tech.VIA // 2 + tech.M1_ENCLOSE_VIA_END))
+                    continue
+                x0, x1 = head.x0, head.x1
+                if w > NECK:
+                    paint("metal1", head)
+                    centre = head.x0 + w // 2
+                    x0, x1 = centre - NECK // 2, centre + NECK // 2
+                if side == "top":
+                    paint("metal1", Rect(x0, head.y0, x1, y + tech.VIA // 2 + tech.M1_ENCLOSE_VIA_END))
                 else:
-                    paint("metal1", Rect(head.x0, y - tech.VIA // 2 - tech.M1_ENCLOSE_VIA_END, head.x1, head.y1))
+                    paint("metal1", Rect(x0, y - tech.VIA // 2 - tech.M1_ENCLOSE_VIA_END, x1, head.y1))
 
         # label the group ends on their heads
         for name, ((first, first_side), (last, last_side)) in ends.items():
