@@ -311,7 +311,7 @@ Resistor ladder
 
 ``Ladder`` draws named groups of ``res_high_po`` units in one row. Every unit has the same width and body length, so the units match. A group is one string of units in series, or several equal strings in parallel, so that a group can hold an even number of units and still equal a single unit (two strings of two). You pair the groups as twins, and twins share a centroid.
 
-Each unit is a body of P+ poly (Magic's ``xhrpoly``) between its own two contact heads (``xpolycontact``). Magic cuts the licon slots in the heads and writes the poly, POLYRES, RPM, NPC and PSDM layers. The bodies run vertically at the 0.21 um spacing that the kit allows between precision resistors. Every head is covered in li and metal 1, and no head is shared between units. A metal-1 strap that you draw across the two heads of one unit therefore shorts that unit and no other. The series links run on metal-2 tracks above and below the row, reached through metal 1 that rises from each head. In a group of several strings, one metal-2 track joins the first ends of all strings into the group's ``p`` end, and another joins their last ends into its ``m`` end. Each string keeps its own internal nodes.
+Each unit is a body of P+ poly (Magic's ``xhrpoly``) between its own two contact heads (``xpolycontact``). Magic cuts the licon slots in the heads and writes the poly, POLYRES, RPM, NPC and PSDM layers. The bodies run vertically at the 0.21 um spacing that the kit allows between precision resistors. Every head is covered in li and metal 1, and no head is shared between units. A metal-1 strap that you draw across the two heads of one unit therefore shorts that unit and no other. The series links run on metal-2 tracks above and below the row, reached through metal 1 that rises from each head. Above a 5.73 um head that metal narrows to 2.99 um, centred on the unit. Metal 1 that rose at full width past the second track would be wide metal, which needs 0.28 um to the next head (met1.3b), and the heads stand only 0.21 um apart. In a group of several strings, one metal-2 track joins the first ends of all strings into the group's ``p`` end, and another joins their last ends into its ``m`` end. Each string keeps its own internal nodes.
 
 The row is a mirror image about its centre. Twins with equal even counts alternate on both halves, so each group's centroid lies at the centre of the row, and every even group shares that centroid exactly, whatever its strings. The first pair in ``twins`` is innermost. A group's units are cut into strings from the left end of the row. With an even number of strings, the strings of the right half run from the row's end inward and mirror those of the left half. Each link takes the same track as its mirror image, so a ladder whose groups each have one string or an even number of strings is drawn as its own mirror image, wiring included. With an odd number of strings above one, the joins of a group's two ends are each other's mirror images and overlap, so they take two tracks and the wiring is not mirrored. Two separate equal bodies never share a centre, so a pair of twins of one unit each cannot share a centroid. Such a pair is placed side by side at the centre of the row, one pitch apart, and only one such pair is accepted. Dummy units close both ends of the row with both heads on the body pin ``b``, and LVS drops them as shorted.
 
@@ -337,7 +337,7 @@ The row is a mirror image about its centre. Twins with equal even counts alterna
      - dummy units at each row end
      - 1 to 4
 
-The shortest body is 0.35 um, the minimum width of ``xhrpoly`` in Magic's rules. The kit's own minimum of 0.5 um applies to the model's L, which is 0.16 um longer than the body. An array holds at most 256 units, dummies included. The largest array that was tried, 256 units of 5.73 um by 100 um, passed DRC, LVS and PEX in a ``signoff run --only drc,lvs,pex`` of that one array, run once outside CI. ``ladder`` and ``ladder_min`` pass DRC, LVS and PEX in ``signoff run signoff/chopamp.toml``, which ``make test`` runs.
+The shortest body is 0.35 um, the minimum width of ``xhrpoly`` in Magic's rules. The kit's own minimum of 0.5 um applies to the model's L, which is 0.16 um longer than the body. An array holds at most 256 units, dummies included. The largest array that was tried, 256 units of 5.73 um by 100 um, passed DRC, LVS and PEX in a ``signoff run --only drc,lvs,pex`` of that one array, run once outside CI. ``ladder`` and ``ladder_min`` pass DRC, LVS and PEX in ``signoff run signoff/chopamp.toml``, which ``make test`` runs. ``scripts/ladder_sweep.py`` draws thirteen ladders in their rings: the set of issue 24 (two strings of four units a twin) and one string each of 2, 2, 4, 4, 8 and 8 units at every legal width, a set whose links take twelve metal-2 tracks a side at 0.35 um and at 5.73 um, and odd strings beside a pair of one unit at 5.73 um. All thirteen passed ``signoff run tests/cases/ladder_sweep.toml --only drc,lvs``, run by hand outside CI. Before the neck, the 5.73 um cells of that sweep failed m1.3ab in KLayout and met1.3b in Magic.
 
 A refused parameter raises ``ParameterError`` with the parameter's name, the value as you gave it and its legal range. ``w`` and ``l`` must be ``int`` nanometres and counts and strings must be ``int``, so ``1410.0``, ``"2"`` or ``True`` are refused with their type named. A group of four units accepts 1, 2 or 4 strings, and a group of six accepts 1, 2, 3 or 6. Two group names that differ only in case are refused, and so is the group name ``dummy`` in any case, because the dummy units' devices are named ``R_dummy_1``, ``R_dummy_2`` and so on.
 
