@@ -179,8 +179,8 @@ A random size sweep of every primitive (seed 20261223) drew 64 legal parameter s
      - Covered by
    * - V1
      - ``Ladder(w=5730, l=1000, groups=(("ra", 4, 2), ("rb", 4, 2)), twins=(("ra", "rb"),), dummies=1)`` in its ring gave 5 markers of m1.3ab in KLayout and 46 of met1.3b in Magic. A head's metal 1 that reached a link on the third metal-2 track was at least 3 um tall, so it was wide metal, and the next head was 0.21 um away. One-string groups of 2, 2, 4, 4, 8 and 8 units failed the same way.
-     - LADDERFIX
-     - LADDERCOVER
+     - Above a head wider than 2.99 um, the rise to the track is a 2.99 um strip centred on the unit's via, so no metal 1 of the row is wide and the 0.21 um pitch holds. Ladders of narrower units are drawn as before, and the project's own cells are unchanged (their Magic scripts are byte-identical).
+     - the cell ``ladder_wide`` (the failing set at 5.73 um), DRC clean in Magic and KLayout and LVS clean in ``signoff run``; ``tests/test_ladder.py``, which finds any metal 1 holding a square wider than 3 um and asks 0.28 um from it to other metal 1, on that set, on the one-string set at 5.73 um and on the set at 2.85 um; thirteen ladders of ``scripts/ladder_sweep.py`` (every legal width), clean in ``signoff run tests/cases/ladder_sweep.toml --only drc,lvs``, run once outside CI
    * - V2
      - A ``GuardRing`` with its inner box at x0 = 1e30 nm or y0 = -1e30 nm made Magic print "Box out of bounds" and write a GDS with an empty top cell, and at x0 = 2,147,483,650 nm Magic wrote an empty file with no error.
      - A box with a corner more than 10 mm from the origin is refused (Magic drew a ring correctly at 100 mm). ``make`` checks every GDS that Magic writes and fails on one whose top cell is missing or empty (``python3 -m tutbrick.build gds``).

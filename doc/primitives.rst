@@ -337,7 +337,7 @@ The row is a mirror image about its centre. Twins with equal even counts alterna
      - dummy units at each row end
      - 1 to 4
 
-The shortest body is 0.35 um, the minimum width of ``xhrpoly`` in Magic's rules. The kit's own minimum of 0.5 um applies to the model's L, which is 0.16 um longer than the body. An array holds at most 256 units, dummies included. The largest array that was tried, 256 units of 5.73 um by 100 um, passed DRC, LVS and PEX in a ``signoff run --only drc,lvs,pex`` of that one array, run once outside CI. ``ladder`` and ``ladder_min`` pass DRC, LVS and PEX in ``signoff run signoff/chopamp.toml``, which ``make test`` runs. ``scripts/ladder_sweep.py`` draws thirteen ladders in their rings: the set of issue 24 (two strings of four units a twin) and one string each of 2, 2, 4, 4, 8 and 8 units at every legal width, a set whose links take twelve metal-2 tracks a side at 0.35 um and at 5.73 um, and odd strings beside a pair of one unit at 5.73 um. All thirteen passed ``signoff run tests/cases/ladder_sweep.toml --only drc,lvs``, run by hand outside CI. Before the neck, the 5.73 um cells of that sweep failed m1.3ab in KLayout and met1.3b in Magic.
+The shortest body is 0.35 um, the minimum width of ``xhrpoly`` in Magic's rules. The kit's own minimum of 0.5 um applies to the model's L, which is 0.16 um longer than the body. An array holds at most 256 units, dummies included. The largest array that was tried, 256 units of 5.73 um by 100 um, passed DRC, LVS and PEX in a ``signoff run --only drc,lvs,pex`` of that one array, run once outside CI. ``ladder``, ``ladder_min`` and ``ladder_wide`` (that set at 5.73 um) pass DRC, LVS and PEX in ``signoff run signoff/chopamp.toml``, which ``make test`` runs. ``scripts/ladder_sweep.py`` draws thirteen ladders in their rings: the smallest failing set of the size sweep (two strings of four units a twin) and one string each of 2, 2, 4, 4, 8 and 8 units at every legal width, a set whose links take twelve metal-2 tracks a side at 0.35 um and at 5.73 um, and odd strings beside a pair of one unit at 5.73 um. All thirteen passed ``signoff run tests/cases/ladder_sweep.toml --only drc,lvs``, run by hand outside CI. Before the neck, the 5.73 um cells of that sweep failed m1.3ab in KLayout and met1.3b in Magic.
 
 A refused parameter raises ``ParameterError`` with the parameter's name, the value as you gave it and its legal range. ``w`` and ``l`` must be ``int`` nanometres and counts and strings must be ``int``, so ``1410.0``, ``"2"`` or ``True`` are refused with their type named. A group of four units accepts 1, 2 or 4 strings, and a group of six accepts 1, 2, 3 or 6. Two group names that differ only in case are refused, and so is the group name ``dummy`` in any case, because the dummy units' devices are named ``R_dummy_1``, ``R_dummy_2`` and so on.
 
@@ -378,6 +378,10 @@ Ladder cells
    * - ``ladder_min``
      - 0.35 um by 0.35 um
      - ``ra`` and ``rb`` of one unit
+     - 1 at each end
+   * - ``ladder_wide``
+     - 5.73 um by 1 um
+     - ``ra`` and ``rb`` of four units as two strings of two
      - 1 at each end
 
 The row of ``ladder`` is two dummies, rf_a and rf_b alternating five times, then rin_a and rin_b alternating twice, and the mirror image of all that. The unit width of ``ladder`` is provisional until the sizing code sets it. Its body length comes from an ngspice operating point of the kit's model at tt and 27 C. ``tests/test_ladder.py`` compares that operating point with the value from the model's sheet and end resistance, and checks in ngspice that the four units of rin_a read the value of one unit.

@@ -23,11 +23,11 @@ CONFIG = os.path.join(ROOT, "tests", "cases", "ladder_sweep.toml")
 OUT = os.path.join(ROOT, "build", "study", "ladder")
 RCFILE = os.path.join(ROOT, "xschem", "xschemrc")
 
-# The issue's set, one string each of 2, 2, 4, 4, 8 and 8 units, the twelve
+# The size sweep's smallest failing set, one string each of 2, 2, 4, 4, 8 and 8 units, the twelve
 # tracks a side of the busiest of 400 random sets, and odd strings beside a
 # one-unit pair.
 SETS = {
-    "issue": dict(l=1000, dummies=1, groups=(("ra", 4, 2), ("rb", 4, 2)), twins=(("ra", "rb"),)),
+    "twostring": dict(l=1000, dummies=1, groups=(("ra", 4, 2), ("rb", 4, 2)), twins=(("ra", "rb"),)),
     "single": dict(l=1000, dummies=1,
                    groups=(("ra", 2), ("rb", 2), ("rc", 4), ("rd", 4), ("re", 8), ("rf", 8)),
                    twins=(("ra", "rb"), ("rc", "rd"), ("re", "rf"))),
@@ -37,7 +37,7 @@ SETS = {
     "odd": dict(l=1000, dummies=4, groups=(("ra", 1), ("rb", 1), ("rc", 6, 3), ("rd", 6, 3)),
                 twins=(("ra", "rb"), ("rc", "rd"))),
 }
-WIDTHS = {"issue": tuple(tech.RES_MODELS), "single": tuple(tech.RES_MODELS), "tracks": (350, 5730), "odd": (5730,)}
+WIDTHS = {"twostring": tuple(tech.RES_MODELS), "single": tuple(tech.RES_MODELS), "tracks": (350, 5730), "odd": (5730,)}
 
 
 def cases():

@@ -279,7 +279,7 @@ def test_wide_square_edges():
     assert not holds_wide_square([head, Rect(0, 2165, 5730, 3320)])
 
 
-# The issue's set takes four metal-2 tracks a side, and a head that reaches
+# The size sweep's smallest failing set takes four metal-2 tracks a side, and a head that reaches
 # the third rises more than 3 um. On 5.73 um units such heads were wide metal
 # 0.21 um from the next head; on 2.85 um units they are narrower than that.
 WIDE_SETS = [
@@ -291,7 +291,7 @@ WIDE_SETS = [
 ]
 
 
-@pytest.mark.parametrize("values", WIDE_SETS, ids=["issue_5p73", "issue_2p85", "single_5p73"])
+@pytest.mark.parametrize("values", WIDE_SETS, ids=["twostring_5p73", "twostring_2p85", "single_5p73"])
 def test_wide_metal1_keeps_its_space(values):
     dut = Ladder(**values)
     metal = [rect for layer, rect in dut.shapes.paints if layer == "metal1"]
@@ -498,7 +498,7 @@ def test_drawn_wiring_follows_the_devices():
 def test_ladder_cells():
     cells = {cell.name: cell for cell in ladder_cells()}
     print(f"cells: {sorted(cells)}")
-    assert sorted(cells) == ["ladder", "ladder_min"]
+    assert sorted(cells) == ["ladder", "ladder_min", "ladder_wide"]
     for cell in cells.values():
         texts = [label.text for label in cell.shapes.labels]
         assert "b" not in texts and "vss" in texts

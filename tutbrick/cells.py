@@ -40,10 +40,14 @@ def gain_ladder(design=None):
 
 
 def ladder_cells(design=None):
-    """The gain ladder and the ladder at its smallest legal sizes."""
+    """The gain ladder, the ladder at its smallest legal sizes, and one of the widest units."""
     smallest = Ladder(name="ladder_min_units", w=350, l=350,
                       groups=(("ra", 1), ("rb", 1)), twins=(("ra", "rb"),), dummies=1)
-    return [gain_ladder(design), ladder_in_ring("ladder_min", smallest)]
+
+    # the size sweep's smallest case of wide metal-1 heads (met1.3b)
+    wide = Ladder(name="ladder_wide_units", w=5730, l=1000,
+                  groups=(("ra", 4, 2), ("rb", 4, 2)), twins=(("ra", "rb"),), dummies=1)
+    return [gain_ladder(design), ladder_in_ring("ladder_min", smallest), ladder_in_ring("ladder_wide", wide)]
 
 
 def mimcap_cells(design=None):

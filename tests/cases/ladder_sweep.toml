@@ -9,7 +9,7 @@ kit = "sky130"
 
 [library]
 cells = [
-  "sweep_issue_0p35", "sweep_issue_0p69", "sweep_issue_1p41", "sweep_issue_2p85", "sweep_issue_5p73",
+  "sweep_twostring_0p35", "sweep_twostring_0p69", "sweep_twostring_1p41", "sweep_twostring_2p85", "sweep_twostring_5p73",
   "sweep_single_0p35", "sweep_single_0p69", "sweep_single_1p41", "sweep_single_2p85", "sweep_single_5p73",
   "sweep_tracks_0p35", "sweep_tracks_5p73", "sweep_odd_5p73",
 ]

@@ -37,6 +37,7 @@ CI runs `.ci/run` on a fresh clone with an empty HOME. It runs `make` and `make 
 | mirror_min | mirror at the generator's smallest sizes: pfet_01v8, 0.42 um x 0.15 um fingers for both devices, ratios 1, 1 (each branch drawn as two units, since a centroid order holds only one odd count), one dummy, in an N+ ring | iref, out1, gm, gc, vdd |
 | ladder | the gain ladder: res_high_po units of 1.41 um x 42.055 um (10 kOhm at tt, the unit that `design/chopamp.toml` gives), rin_a and rin_b of four units as two strings of two (one unit's value), rf_a and rf_b of ten units in series, all four about one centroid, two dummies at each end, in a P+ ring | rin_a_p, rin_a_m, rin_b_p, rin_b_m, rf_a_p, rf_a_m, rf_b_p, rf_b_m, vss |
 | ladder_min | ladder at the generator's smallest sizes: two res_high_po units of 0.35 um x 0.35 um, one dummy at each end, in a P+ ring | ra_p, ra_m, rb_p, rb_m, vss |
+| ladder_wide | ladder of the widest units, 5.73 um x 1 um, ra and rb of two strings of two, one dummy at each end, in a P+ ring; the smallest case of wide metal-1 heads in the size sweep | ra_p, ra_m, rb_p, rb_m, vss |
 | mimcap | the OTA's Miller capacitors at the size of `design/chopamp.toml`: ca and cb of 1.457 pF at tt, each four cap_mim_m3_1 units of 13.33 um x 13.33 um, AB over BA | ca_top, ca_bot, cb_top, cb_bot |
 | mimcap_min | MIM array at the generator's smallest sizes: one 2 um x 2 um unit in each of ca and cb | ca_top, ca_bot, cb_top, cb_bot |
 | tgate | a one-finger trial of the transmission gate: nfet_01v8_lvt 1 um x 0.15 um and pfet_01v8_lvt 2 um x 0.35 um, as a tapped cell with the vss rail at the bottom and the vdd rail at the top. It is not the chopper's switch, which needs two fingers or more | a, b, g, gb, vdd, vss |
