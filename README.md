@@ -18,7 +18,7 @@ You need a machine with the sky130A kit under `$PDK_ROOT`, and Magic, xschem, ng
 
 `signoff` is a tool that the project needs. It runs the kit's DRC decks, LVS and extraction on every cell listed in `signoff/chopamp.toml`, holds the testbench figures against the specification in `signoff/chopamp.limits.toml`, and plants the listed faults. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row.
 
-CI runs `.ci/run` on a fresh clone with an empty HOME. It runs `make` and `make test`, and prints `signoff/pending`. A run of `.ci/run` on a fresh clone of this release, pinned to two cores with `taskset -c 0,1`, took 2385 s, close to the 40 minutes that the plan gives the chopamp in CI. Of that, `make lut` took 121 s for its 126 ngspice sweeps, the unit tests 190 s, `make schematic-rows` 27 simulations (the gain, ac and noise benches at nine points on the schematics), and the spec check of `signoff run` 1361 s for 189 simulations: 27 runs each of the phases and ron benches, 9 each of the gain, ac, noise and stability benches on the extracted block, and 99 of the ota_loop bench, 90 of them mismatch samples. The planted faults took 563 s, most of it in the two copies that rebuild and route the block and rerun the gain row.
+CI runs `.ci/run` on a fresh clone with an empty HOME. It runs `make` and `make test`, and prints `signoff/pending`. A run of `.ci/run` on a fresh clone of commit 044ad57, pinned to two cores with `taskset -c 0,1`, took 1915 s, inside the 40 minutes that the plan gives the chopamp in CI. Of that, `make lut` took 119 s for its 126 ngspice sweeps, the unit tests 178 s, and the spec check of `signoff run` 917 s for 153 simulations: 9 runs each of the phases and ron benches, 9 each of the gain, ac, noise and stability benches on the extracted block, and 99 of the ota_loop bench, 90 of them mismatch samples. The planted faults took 547 s, most of it in the two copies that rebuild and route the block and rerun the gain row. The run before the clock and switch rows moved from 27 points to 9 took 2385 s, with 1361 s in the spec check.
 
 ## Cells
 
