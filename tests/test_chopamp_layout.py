@@ -5,7 +5,7 @@ import pytest
 from tutbrick import design as designs
 from tutbrick.blocks import chopamp_layout as layout
 from tutbrick.blocks.chopamp import LOOP_PINS, PINS, loops_block
-from tutbrick.cells import chopamp_cell, chopamp_loops_cell, chopper_cell, clkgen_cell
+from tutbrick.cells import chopamp_c_cell, chopamp_cell, chopamp_loops_cell, chopper_cell, clkgen_cell
 from tutbrick.geometry import Rect, Shapes
 from tutbrick.primitives.base import ParameterError
 
@@ -34,6 +34,14 @@ def test_closed_and_open_cells_differ_only_by_their_links(drawn):
     assert closed.pins == PINS and opened.pins == PINS + LOOP_PINS
     ports = {label.text for label in opened.shapes.labels if label.port}
     assert ports == set(PINS + LOOP_PINS)
+
+
+def test_capacitance_twin_is_the_same_layout(drawn):
+    block, twin = chopamp_cell(), chopamp_c_cell()
+    print(f"{block.name}: {len(block.shapes.paints)} shapes, {twin.name}: {len(twin.shapes.paints)} shapes")
+    assert twin.name == "chopamp_c"
+    assert twin.shapes.paints == block.shapes.paints and twin.shapes.labels == block.shapes.labels
+    assert twin.pins == block.pins and twin.blocks == block.blocks
 
 
 def test_every_cut_of_the_testbench_has_a_link(drawn):

@@ -276,7 +276,7 @@ def test_cells_build():
                          "pair_abba_wmax", "pair_quad_wmax", "pair_odd_grid"]
     added = mirror_cells() + ladder_cells() + mimcap_cells() + tgate_cells() + logic_cells() + [clkgen_cell()] + [
         logic_abutment_cell(), logic_abutment_lvt_cell(), logic_corner_cell()]
-    assert names[9:] == [cell.name for cell in added] + ["ota", "chopamp", "chopamp_loops"]
+    assert names[9:] == [cell.name for cell in added] + ["ota", "chopamp", "chopamp_c", "chopamp_loops"]
     assert {"mimcap", "mimcap_min"} <= set(names)
 
 

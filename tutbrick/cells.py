@@ -171,6 +171,12 @@ def chopamp_cell(design=None):
     return draw(design)
 
 
+def chopamp_c_cell(design=None):
+    """The same layout under its own name, which signoff extracts without wire resistance."""
+    from .blocks.chopamp_layout import chopamp_cell as draw
+    return draw(design, name="chopamp_c")
+
+
 def chopamp_loops_cell(design=None):
     """The same layout with its loop links left out, for the stability testbench."""
     from .blocks.chopamp_layout import chopamp_loops_cell as draw
@@ -178,7 +184,8 @@ def chopamp_loops_cell(design=None):
 
 
 # blocks drawn from the design file, slow to route, so that a listing can name them without drawing
-DRAWN_BLOCKS = (("ota", ota_cell), ("chopamp", chopamp_cell), ("chopamp_loops", chopamp_loops_cell))
+DRAWN_BLOCKS = (("ota", ota_cell), ("chopamp", chopamp_cell), ("chopamp_c", chopamp_c_cell),
+                ("chopamp_loops", chopamp_loops_cell))
 
 
 def all_cells(design=None, blocks=True):

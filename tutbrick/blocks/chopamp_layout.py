@@ -352,7 +352,7 @@ def routed(design=None, log=None):
     return _routed[key]
 
 
-def chopamp_cell(design=None, log=None):
+def chopamp_cell(design=None, log=None, name="chopamp"):
     """The block with every loop closed by its link."""
     design = design or designs.load()
     drawn = routed(design, log)
@@ -366,7 +366,7 @@ def chopamp_cell(design=None, log=None):
         layer, rect = drawn.ports[net]
         shapes.label(net, layer, rect)
     block = chopamp(design)
-    return Cell("chopamp", PINS, shapes, blocks=block.blocks)
+    return Cell(name, PINS, shapes, blocks=block.blocks)
 
 
 def chopamp_loops_cell(design=None, log=None):
