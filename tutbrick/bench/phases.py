@@ -1,18 +1,15 @@
 # Clock phase figures
 
-import math
 import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from tutbrick.bench.waveform import WaveformError, crossings, read
+
 WAVEFORM = "phases.txt"
 SIGNALS = ("v(clk)", "v(ph1)", "v(ph1b)", "v(ph2)", "v(ph2b)", "v(vdd)")
 MIN_PERIODS = 2
-
-
-class WaveformError(Exception):
-    pass
 
 
 @dataclass
@@ -24,64 +21,6 @@ class Figures:
     periods: int
     gaps_ns: dict
     high_ns: dict
-
-
-def read(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise WaveformError(f"no waveform at {path}")
-    text = path.read_text(errors="replace")
-    lines = text.splitlines()
-    if not lines or not lines[0].strip():
-        raise WaveformError(f"{path} is empty")
-    if not text.endswith("\n"):
-        raise WaveformError(f"{path}: the last row is cut short; the waveform is truncated")
-
-    # check the header
-    names = lines[0].split()
-    if names[0] != "time":
-        raise WaveformError(f"{path}: garbled header, it starts with {names[0]!r} and not 'time'")
-    missing = [name for name in SIGNALS if name not in names]
-    if missing:
-        raise WaveformError(f"{path}: the header lacks {', '.join(missing)}")
-
-    # read the rows
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(names):
-            raise WaveformError(f"{path}:{number}: {len(fields)} fields where the header has {len(names)}; "
-                                "the waveform is truncated or garbled")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise WaveformError(f"{path}:{number}: garbled row {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise WaveformError(f"{path}:{number}: a value is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-
-    time = columns["time"]
-    if len(time) < 2:
-        raise WaveformError(f"{path}: {len(time)} samples, too few for a waveform")
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise WaveformError(f"{path}: time does not rise from row to row")
-    return columns
-
-
-def crossings(time, values, level):
-    """Rising and falling times through level, by linear interpolation."""
-    rising, falling = [], []
-    for index in range(1, len(time)):
-        before, after = values[index - 1] - level, values[index] - level
-        if (before < 0) == (after < 0):
-            continue
-        moment = time[index - 1] + (time[index] - time[index - 1]) * before / (before - after)
-        (rising if after >= 0 else falling).append(moment)
-    return rising, falling
 
 
 def first_after(edges, start, stop):
@@ -150,7 +89,7 @@ def main(argv=None):
     path = Path(argv[0] if argv else Path(folder) / WAVEFORM)
     print(f"reading {path}")
     try:
-        figures = measure(read(path))
+        figures = measure(read(path, SIGNALS))
     except WaveformError as error:
         print(f"phases: {error}", file=sys.stderr)
         return 1
