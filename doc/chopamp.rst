@@ -688,6 +688,57 @@ The settling time, the time step and the frequency grid were checked with ``sign
 * 1000 points a decade in place of 100 moved ``bw_hz`` by at most 0.004 % and ``peaking_db`` by at most 0.0006 dB. 20 points a decade were still within 0.07 % on ``bw_hz``.
 * With the ``one_sided_chopper`` patch applied to a copy, the gain bench read ``gain_ph2_db = -60`` and ``gain_db = -60`` at all five points, while ``gain_ph1_db`` stayed within 0.01 dB of its clean value, and the run ended without a simulator error. A second copy that held ph1 low read -60 dB in phase 1 and 19.98 dB to 19.99 dB in phase 2, and ``gain_db`` again took the phase at -60 dB.
 
+Offset, supply current and THD
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The chop and fft benches are not built yet, but their post scripts are, so each bench needs only its deck and a ``post`` line in its ``[[bench]]`` entry of ``signoff/chopamp.toml``, which names neither script yet. Both scripts read the run folder through ``tutbrick/bench/waveform.py``, the wrdata reader that the phases script also uses. They stop with a message and a non-zero exit, and print no figure, on a missing, empty, garbled or truncated file, a missing column, a value that is not finite and a time that does not rise.
+
+``python3 -m tutbrick.bench.chop`` reads ``chop.txt``, which the deck writes with ``wrdata chop.txt v(clk) v(outp) v(outn) i(vdd)`` after ``set wr_singlescale`` and ``set wr_vecnames``. The record starts where a rising clock edge starts and holds whole clock periods plus a quarter. The script finds the rising crossings of ``clk`` through half its maximum and takes the window from the first to the last. The window must hold at least two periods, each within 1 % of their mean. The script averages ``outp - outn`` and the supply current ``-i(vdd)`` over the window by the trapezoidal rule on the simulator's own steps, with the values at the window's ends interpolated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Row and limit
+   * - periods
+     - whole clock periods in the window
+     - none
+   * - vout_mean_mv
+     - mean of ``outp - outn``
+     - none
+   * - offset_uv
+     - the mean output referred to the input with the nominal gain of ten
+     - ``offset``, -100 uV to 100 uV at 3 sigma over 30 mismatch samples
+   * - idd_ua
+     - mean current from the supply, reference included
+     - ``supply_current``, at most 600 uA
+
+``python3 -m tutbrick.bench.fft`` reads ``fft.txt``, written the same way with ``v(clk) v(inp) v(inn) v(outp) v(outn)`` after ``linearize``, so that its steps are uniform. A step more than 1e-6 from the mean step stops the script. ngspice writes 9 significant digits unless the deck sets ``numdgt``, which keeps a 50 ns step exact, but a step that is not a short decimal needs ``set numdgt=15``. In the bench the record is 200 us at a 50 ns step, two periods of the 10 kHz input and 125 of the 625 kHz clock. The script measures these counts rather than assuming them. It takes the input's period from the zero crossings of ``inp - inn`` and the clock's from its rising crossings through half its maximum. The input's rising crossings are used, or its falling ones when the record holds only one rising crossing, as a record that starts on a rising zero crossing can. The record must span a whole number of input periods, at least two, and a whole number of clock periods, each within a tenth of a step. A record one sample short or long is refused as not coherent.
+
+The script transforms the first N of the N + 1 samples of ``outp - outn`` and of ``inp - inn`` with a rectangular window. With k input periods in the record, the fundamental is bin k and harmonic h is bin h k, for h from 2 to 9, and bin 9k must lie below N/2. In the bench the harmonics fall on the even bins 4 to 18 and the chopping products on odd bins (odd multiples of 125, plus or minus even bins of the signal), so the two do not mix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Row and limit
+   * - signal_periods, clock_periods
+     - whole periods of the input and of the clock in the record
+     - none
+   * - h2_dbc to h9_dbc
+     - each harmonic of ``outp - outn`` against its fundamental
+     - none
+   * - thd_dbc
+     - the power of harmonics 2 to 9 against the fundamental
+     - ``thd``, at most -70 dBc
+   * - chopped_gain_db
+     - the fundamental of ``outp - outn`` against that of ``inp - inn``
+     - none
+
+``tests/test_chop.py`` and ``tests/test_fft.py`` check the scripts on synthetic waveforms. The chop test puts a square wave of plus and minus 40 mV at 49.5 % duty on a DC of +0.5 mV and of -0.5 mV, on uneven steps, and the offset must read 10 uV and -90 uV. Its supply current of 300 uA, plus 50 uA while ``clk`` is high, must read 324.75 uA. The fft test puts harmonics of known levels and a chopping component at 625 kHz on a 10 kHz sine, and requires each level and the THD within 0.01 dB. Both tests hold every limit on its two sides, and also run each script as signoff does, as a subprocess with ``SIGNOFF_DIR`` set. Outside the tests, each script was run once on the output of a small ngspice deck of ideal sources, to check the file format. Neither has run on a waveform of the block.
+
 Stability
 ~~~~~~~~~
 
