@@ -57,9 +57,9 @@ C {code_shown.sym} 0 300 0 0 {name=control only_toplevel=true value="
 set num_threads=1
 option klu
 
-* Tighten reltol: a linear chopped stand-in of the block read harmonics near
-* -83 dBc with the default 1e-3, and below -100 dBc with 1e-4.
-option reltol=1e-4
+* Tighten reltol: a linear chopped stand-in of the block read -83 dBc with the
+* default 1e-3, -95 dBc with 1e-4 and -104 dBc with 1e-5.
+option reltol=1e-5
 
 * record the window on a uniform grid
 save v(clk) v(inp) v(inn) v(outp) v(outn)
@@ -68,13 +68,5 @@ linearize v(clk) v(inp) v(inn) v(outp) v(outn)
 set wr_singlescale
 set wr_vecnames
 wrdata fft.txt v(clk) v(inp) v(inn) v(outp) v(outn)
-
-* Take ngspice's own Fourier series beside the post script's figure. The
-* record is one period of 5 kHz, so the signal is its second harmonic and
-* the signal's harmonics are its even harmonics 4 to 18.
-let vout = v(outp) - v(outn)
-set nfreqs = 19
-set fourgridsize = 4000
-fourier 5k vout
 .endc
 "}
