@@ -575,7 +575,7 @@ The planted fault ``one_sided_chopper`` (``tests/faults/one_sided_chopper.patch`
 Testbenches
 -----------
 
-The testbenches live in ``xschem/tb/``, and ``make`` netlists each into a plain ngspice deck in ``build/bench/``, which ``signoff run`` simulates on the extracted netlists at every corner when a row names it. The ``phases``, ``ron`` and ``injection`` benches above are built, and ``injection`` runs only with ``signoff sim``, since no row names it. The block's ``gain``, ``ac``, ``noise`` and ``stability`` benches below are built too. The fft, chop, psrr and cmrr benches are not, and their rows stand in ``signoff/pending``. The chop bench must drive ``clk`` at 49.5 % duty, the edge of the port's range, so that the offset row includes the clock's share (review case S2).
+The testbenches live in ``xschem/tb/``, and ``make`` netlists each into a plain ngspice deck in ``build/bench/``, which ``signoff run`` simulates on the extracted netlists at every corner when a row names it. The ``phases``, ``ron`` and ``injection`` benches above are built, and ``injection`` runs only with ``signoff sim``, since no row names it. The block's ``gain``, ``ac``, ``noise``, ``chop``, ``fft`` and ``stability`` benches below are built too. The psrr and cmrr benches are not, and their stretch rows are printed as not measured.
 
 The four block benches feed ``chopamp`` (``chopamp_loops`` for ``stability``) from ``{vdd}``, hold ``vcm`` at vdd/2, push 10 uA from the supply into ``ibias`` and load the outputs with 2 pF between ``outp`` and ``outn``. ``signoff run`` simulates them on the extracted block, whose 13,000 wire resistors make each operating point take about 20 s of one core. The gain bench therefore reads the supply current at the first point of its transient, and the noise bench prints none, so that each run finds the operating point once. ngspice's KLU solver found it several times faster at tt, but at ff_cold it failed gmin and source stepping, fell back to a transient operating point that took up to 22 minutes in one run, and it returned no noise data, so every bench keeps ngspice's default solver.
 
@@ -688,10 +688,138 @@ The settling time, the time step and the frequency grid were checked with ``sign
 * 1000 points a decade in place of 100 moved ``bw_hz`` by at most 0.004 % and ``peaking_db`` by at most 0.0006 dB. 20 points a decade were still within 0.07 % on ``bw_hz``.
 * With the ``one_sided_chopper`` patch applied to a copy, the gain bench read ``gain_ph2_db = -60`` and ``gain_db = -60`` at all five points, while ``gain_ph1_db`` stayed within 0.01 dB of its clean value, and the run ended without a simulator error. A second copy that held ph1 low read -60 dB in phase 1 and 19.98 dB to 19.99 dB in phase 2, and ``gain_db`` again took the phase at -60 dB.
 
-Offset, supply current and THD
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Chopped benches
+~~~~~~~~~~~~~~~
 
-The chop and fft benches are not built yet, but their post scripts are, so each bench needs only its deck and a ``post`` line in its ``[[bench]]`` entry of ``signoff/chopamp.toml``, which names neither script yet. Both scripts read the run folder through ``tutbrick/bench/waveform.py``, the wrdata reader that the phases script also uses. They stop with a message and a non-zero exit, and print no figure, on a missing, empty, garbled or truncated file, a missing column, a value that is not finite and a time that does not rise.
+The ``chop`` bench (``xschem/tb/chop.sch``) holds both inputs at vcm and drives ``clk`` at 625 kHz with 1 ns edges and a high time of 49.5 % of the period through vdd/2, the edge of the clk port's range, so that the offset includes the clock's share (review case S2). The block starts from its operating point with ``clk`` low, and the first rising edge comes at 0.4 us. Three chopping periods settle it, and the record then holds two more periods and a quarter. The post script averages the differential output over the two periods between rising clock edges and refers it to the input through the nominal gain of ten (review case R11). It prints ``offset_uv`` and ``idd_ua``, the mean supply current with the 10 uA reference included. The ``offset`` row runs 30 mismatch samples at tt, and ``supply_current`` and its twin ``supply_current_crossings`` run at the corners and at 1.6 V and both temperature extremes of every corner.
+
+The ``fft`` bench (``xschem/tb/fft.sch``) drives 40 mVpp differential at 10 kHz about vcm and ``clk`` at 625 kHz and 50 % duty. The block settles for ten chopping periods (16 us), and the record holds two signal periods, 200 us or exactly 125 chopping periods, which ngspice's ``linearize`` puts on a uniform grid of 4000 steps of 50 ns. The post script sums harmonics 2 to 9 into ``thd_dbc`` and prints the chopped gain. The ``thd`` row runs at the three corners.
+
+Both benches let the pulse source set breakpoints at the clock edges, use ngspice's KLU solver, and record only their window. They instantiate ``chopamp_c``, the block's layout under its own name, which ``signoff/chopamp.toml`` extracts with wire capacitance alone. A ``chop`` run on the extracted ``chopamp``, with wire resistance, took 29 s of one core at tt and about 230 s at ff_cold, where both solvers needed gmin stepping or a transient operating point, against 12 s and 6 s on ``chopamp_c``. The 30 offset samples, nine supply-current runs and three fft runs took 614 s of CPU and 379 s on two cores in ``signoff sim signoff/chopamp.toml chop fft -j 2``, and with wire resistance they would not fit the chopamp's 40 minutes of CI. The gain, ac and noise rows keep wire resistance. At tt the two extractions read an offset of -0.34 uV with resistance and +1.51 uV without, and a supply current of 337.1 uA and 334.1 uA (``chop_rc``, below).
+
+Run length, step and tolerance
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Each setting was checked once at tt against a run with a ten times finer step or a longer settling, with ``signoff sim signoff/chopped_study.toml BENCH --corner tt --samples 0``. ``python3 scripts/chopped_study.py`` writes the variant decks from the built benches, and CI runs neither.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Change
+     - Figure
+     - Bench as built
+   * - chop_fine
+     - maximum step 2 ns in place of 20 ns
+     - offset +1.335 uV, 334.09 uA
+     - +1.505 uV, 334.08 uA
+   * - chop_long
+     - ten settling periods in place of three
+     - offset +1.545 uV, 334.08 uA
+     - +1.505 uV, 334.08 uA
+   * - chop_rc
+     - the extracted ``chopamp``, with wire resistance
+     - offset -0.336 uV, 337.09 uA
+     - +1.505 uV, 334.08 uA
+   * - fft_fine
+     - step 5 ns in place of 50 ns
+     - THD -117.3 dBc, gain 19.990 dB
+     - -110.1 dBc, 19.990 dB
+   * - fft_long
+     - thirty settling periods in place of ten
+     - THD -110.8 dBc, gain 19.990 dB
+     - -110.1 dBc, 19.990 dB
+
+The tolerances were set on a linear stand-in of the block, ``tests/cases/linear_chopamp.spice``: ideal choppers around a gain of ten with one pole at 7 MHz, whose chopping sign follows ``clk`` through its edges. ``tests/test_chopped_reference.py`` runs both built decks on it. In the fft bench it read -83 dBc with ngspice's default reltol of 1e-3, -95 dBc with 1e-4 and -104 dBc with 1e-5, so the bench sets 1e-5, and the test holds it below -100 dBc. In the chop bench it reads 0.000 uV with no offset. With an offset of plus or minus 4 mV after the input chopper, the output chopper makes a square wave of plus or minus 44 mV, and phase 1 lasts 50.5 % of the period, so the hand value is 0.011 x 4 mV = 44.0 uV. The post script read +44.000 uV and -44.000 uV, and ngspice's ``meas avg`` over the same window +44.006 uV and -44.006 uV, and the test holds each within 1 uV.
+
+The block's harmonics lie below what the bench resolves. With the 50 ns grid, the block read -110.1 dBc at tt, the stand-in -104 dBc, and the 5 ns run -117.3 dBc, so every THD figure below is an upper bound set by the simulation, at least 27 dB inside the -70 dBc limit.
+
+Figures
+^^^^^^^
+
+The figures come from ``signoff sim signoff/chopamp.toml chop fft -j 2``, which runs the rows as ``signoff run`` does, and the crossings of the offset and THD rows from the two runs named below the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - offset_uv, no mismatch
+     - idd_ua
+     - thd_dbc
+     - chopped gain (dB)
+   * - tt (1.8 V, 27 C)
+     - +1.51
+     - 334.1
+     - -110.1
+     - 19.990
+   * - ss_hot (ss, 1.6 V, 125 C)
+     - +5.54
+     - 327.7
+     - -101.6
+     - 19.985
+   * - ff_cold (ff, 1.95 V, -40 C)
+     - +3.36
+     - 340.2
+     - -109.3
+     - 19.992
+   * - tt, 1.6 V, -40 C
+     - +3.07
+     - 321.8
+     -
+     -
+   * - tt, 1.6 V, 125 C
+     - -1.68
+     - 331.9
+     -
+     -
+   * - ss, 1.6 V, -40 C
+     - +6.04
+     - 318.8
+     - -108.2
+     - 19.991
+   * - ff, 1.6 V, -40 C
+     - +1.88
+     - 324.8
+     - -109.9
+     - 19.990
+   * - ff, 1.6 V, 125 C
+     - -1.98
+     - 337.6
+     - -97.5
+     - 19.973
+
+The THD at the crossings comes from ``signoff sim signoff/chopamp.toml fft --corner ss_hot,ff_cold --at temp=-40,125 --at vdd=1.6 --samples 0``, four runs outside CI, because six fft runs of one to three minutes each do not fit the chopamp's share of CI. The worst, -97.5 dBc at ff, 1.6 V, 125 C, is 27.5 dB inside the limit.
+
+Over the 30 mismatch samples at tt the offset ran from -33.0 uV to +22.4 uV, with a mean of -1.2 uV and a sigma of 12.9 uV, so the ``3sigma`` statistic reads -40.0 uV to +37.6 uV against the limit of plus or minus 100 uV. The same samples at tt, 1.6 V, -40 C and at tt, 1.6 V, 125 C, run once outside CI with ``signoff sim signoff/chopamp.toml chop --corner tt --at temp=-40,125 --at vdd=1.6 --samples 30 -j 2``, read a sigma of 13.4 uV and 14.6 uV and a worst 3-sigma bound of -45.1 uV at 125 C. Sixty sample runs do not fit the share of CI, so the offset row has no crossing twin. The supply current over the samples at tt ran from 304 uA to 363 uA, within the 600 uA limit.
+
+The offset budget of the sizing code (``doc/sizing.rst``) sets three terms beside the measured figure:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - 3 sigma at tt
+     - Source
+   * - clock asymmetry, 0.011 x Vos1 at 49.5 % duty
+     - 44.3 uV
+     - Vos1 of 4.03 mV at 3 sigma, ``ota_vos1`` on the extracted OTA
+   * - stage 2, 1.1 x Vos2 / A1
+     - 12.4 uV
+     - ``ota_vos2_term`` on the extracted OTA
+   * - charge injection
+     - at most 6.0 uV
+     - the sizing code's prediction
+   * - root sum of the three
+     - 46.4 uV
+     -
+   * - measured, chop bench
+     - 38.8 uV about a mean of -1.2 uV
+     - the ``offset`` row, 30 samples
+
+The measured spread lies 16 % below the root sum, within the 13 % accuracy of a 30-sample estimate of sigma on each side. The clock term dominates it, so the offset follows the duty error of the ``clk`` source and the stage-1 offset.
+
+Post scripts
+^^^^^^^^^^^^
 
 ``python3 -m tutbrick.bench.chop`` reads ``chop.txt``, which the deck writes with ``wrdata chop.txt v(clk) v(outp) v(outn) i(vdd)`` after ``set wr_singlescale`` and ``set wr_vecnames``. The record starts where a rising clock edge starts and holds whole clock periods plus a quarter. The script finds the rising crossings of ``clk`` through half its maximum and takes the window from the first to the last. The window must hold at least two periods, each within 1 % of their mean. The script averages ``outp - outn`` and the supply current ``-i(vdd)`` over the window by the trapezoidal rule on the simulator's own steps, with the values at the window's ends interpolated.
 
@@ -737,7 +865,7 @@ The script transforms the first N of the N + 1 samples of ``outp - outn`` and of
      - the fundamental of ``outp - outn`` against that of ``inp - inn``
      - none
 
-``tests/test_chop.py`` and ``tests/test_fft.py`` check the scripts on synthetic waveforms. The chop test puts a square wave of plus and minus 40 mV at 49.5 % duty on a DC of +0.5 mV and of -0.5 mV, on uneven steps, and the offset must read 10 uV and -90 uV. Its supply current of 300 uA, plus 50 uA while ``clk`` is high, must read 324.75 uA. The fft test puts harmonics of known levels and a chopping component at 625 kHz on a 10 kHz sine, and requires each level and the THD within 0.01 dB. Both tests hold every limit on its two sides, and also run each script as signoff does, as a subprocess with ``SIGNOFF_DIR`` set. Outside the tests, each script was run once on the output of a small ngspice deck of ideal sources, to check the file format. Neither has run on a waveform of the block.
+``tests/test_chop.py`` and ``tests/test_fft.py`` check the scripts on synthetic waveforms. The chop test puts a square wave of plus and minus 40 mV at 49.5 % duty on a DC of +0.5 mV and of -0.5 mV, on uneven steps, and the offset must read 10 uV and -90 uV. Its supply current of 300 uA, plus 50 uA while ``clk`` is high, must read 324.75 uA. The fft test puts harmonics of known levels and a chopping component at 625 kHz on a 10 kHz sine, and requires each level and the THD within 0.01 dB. Both tests hold every limit on its two sides, and also run each script as signoff does, as a subprocess with ``SIGNOFF_DIR`` set.
 
 Stability
 ~~~~~~~~~

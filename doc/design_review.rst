@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the chopamp block was reviewed before any design work. The first review (R1 to R12) worked concrete cases through the plan at the worst corners and recomputed its budgets. The second review (S1 and S2) read the plan and the specification again, without simulation. A later review of the floorplan and the gain network (F1 to F4) measured the built chopper at the crossings and read the ladder and the floorplan, and a review of the telescopic first stage (F5 to F9) probed it in a schematic of its own. Every case below held, and the fix is part of the plan or of ``doc/chopamp.rst``. Where the part is not built yet, the last column names the planned test and the row of ``signoff/pending`` that holds it open.
+The plan of the chopamp block was reviewed before any design work. The first review (R1 to R12) worked concrete cases through the plan at the worst corners and recomputed its budgets. The second review (S1 and S2) read the plan and the specification again, without simulation. A later review of the floorplan and the gain network (F1 to F4) measured the built chopper at the crossings and read the ladder and the floorplan, and a review of the telescopic first stage (F5 to F9) probed it in a schematic of its own. Every case below held, and the fix is part of the plan or of ``doc/chopamp.rst``. Where the part is not built yet, the last column names the planned test.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan of the chopamp block was reviewed before any design work. The first rev
      - serious
      - An LVT stage 2 driven from a regular-Vt load runs at gm/Id near 3 /V, puts the second pole near 8 MHz against 4 pF per half circuit, and draws about 800 uA at ff_cold.
      - Stage 2 has the load's flavour and length, so its current is a width ratio. The second pole is placed against 4 pF per half circuit.
-     - the ``stability_dm`` and ``bandwidth`` rows on the extracted block (at least 46.5 degrees and 7.64 MHz at every corner and crossing); planned: the supply-current row; pending ``chopamp:spec:supply_current``
+     - the ``stability_dm`` and ``bandwidth`` rows on the extracted block (at least 46.5 degrees and 7.64 MHz at every corner and crossing); the ``supply_current`` rows (``chop`` bench, at most 340.2 uA at every corner and crossing)
    * - R4
      - serious
      - With ph2 stuck low, the open phase acts as a linear track-and-hold whose products miss the harmonic bins, so the thd row would not catch the planted fault.
@@ -41,7 +41,7 @@ The plan of the chopamp block was reviewed before any design work. The first rev
      - serious
      - The stage-2 offset is never chopped and reaches the input as 1.1 x Vos2 / A1. With A1 near 40 dB and 13.9 mV um for pfet_01v8_lvt, its 3 sigma alone is 100 to 200 uV.
      - The offset budget is the root sum of the stage-2, clock-asymmetry and injection terms. The sizing code sets floors on A1 and on the stage-2 area, and cascodes the stage-1 load where A1 falls short.
-     - planned: the offset row over 30 mismatch samples and the sizing code's offset table; pending ``chopamp:spec:offset``
+     - the ``offset`` row over 30 mismatch samples at 49.5 % duty (``chop`` bench, 3 sigma bounds -40.0 uV and +37.6 uV at tt), the ``ota_vos2_term`` rows (12.4 uV at tt) and the sizing code's offset table
    * - R7
      - serious
      - The CI budget left out the fault copies, the supply row's corner transients and the 60 mismatch ac runs, and with 500 us fft records sign-off alone came to about 60 minutes on 2 cores.
@@ -66,7 +66,7 @@ The plan of the chopamp block was reviewed before any design work. The first rev
      - minor
      - The chop bench has zero input, so there is no measured gain to refer its offset through.
      - The offset is referred through the nominal gain of ten, which the gain row holds within 2.3 %.
-     - planned: the chop bench; pending ``chopamp:spec:offset``
+     - the ``chop`` bench, which refers the mean output through the nominal gain of ten, and ``tests/test_chopped_reference.py``, where a linear stand-in with a known offset reads the hand value of 44.0 uV
    * - R12
      - minor
      - Ladder units of 1.41 um by 43 um mismatch by about 0.5 %, which limits the unchopped CMRR to about 60 dB in the worst of 30 samples against the 80 dB stretch row.
@@ -81,7 +81,7 @@ The plan of the chopamp block was reviewed before any design work. The first rev
      - serious
      - The port table asked only for 50 % duty, and the phases follow clk. A 45 % clock gives phases that differ by 10 % of the period, which leaves 1.1 x Vos1 x 0.1 = 0.11 x Vos1 of offset at the input (F2), about 1 mV for a stage-1 offset of 9 mV, and alone breaks the 100 uV limit. The chop bench drove an exact 50 % clock, so the offset row never saw this term.
      - The clk port is specified at 49.5 % to 50.5 % duty (``doc/chopamp.rst``), which keeps the phases within 1 % of the period, and the chop bench drives clk at 49.5 %.
-     - the ``clkgen_balance`` row, which holds the phase widths of ``clkgen`` within 0.1 % of the period for an exact 50 % clock at every corner (``phases`` bench); planned: the chop bench at 49.5 % duty; pending ``chopamp:spec:offset``
+     - the ``clkgen_balance`` row, which holds the phase widths of ``clkgen`` within 0.1 % of the period for an exact 50 % clock at every corner (``phases`` bench); the ``offset`` row, whose ``chop`` bench drives ``clk`` at 49.5 % duty
    * - F1
      - serious
      - ``chopper_ron`` was held only at tt, ss_hot and ff_cold. At ss, 1.6 V, -40 C the built switch read 6.89 kOhm and 7.40 kOhm in two runs on the extracted chopper, against the 3 kOhm row, because the nfet is below threshold at mid-rail there and the on-resistance rises as the temperature falls.
@@ -91,7 +91,7 @@ The plan of the chopamp block was reviewed before any design work. The first rev
      - serious
      - The clock-asymmetry term was taken as 12 uV for each 1 % of the period between the phase widths. The closed loop settles each phase to plus or minus 11 x Vos1, so the term is 1.1 x Vos1 x (T1 - T2)/T, or 0.011 x Vos1 at 49.5 % duty, and a 9 mV stage-1 offset alone gives about 100 uV.
      - ``doc/chopamp.rst`` gives the term and the stage-1 offset ceiling that the 49.5 % edge implies (9.1 mV at 3 sigma at the limit, 4.5 mV within the 50 uV target). The sizing code sets that ceiling.
-     - the sizing code's offset table (``build/sizing/report.txt``, ``doc/sizing.rst``), which sets the ceiling at 4.13 mV from the 50 uV target with the clock generator's 0.1 % included, and predicts Vos1 of 3.3 mV to 3.5 mV and a clock term of 40 uV to 43 uV at every point; planned: the offset row over 30 mismatch samples at 49.5 % duty; pending ``chopamp:spec:offset``
+     - the sizing code's offset table (``build/sizing/report.txt``, ``doc/sizing.rst``), which sets the ceiling at 4.13 mV from the 50 uV target with the clock generator's 0.1 % included, and predicts Vos1 of 3.3 mV to 3.5 mV and a clock term of 40 uV to 43 uV at every point; the ``offset`` row over 30 mismatch samples at 49.5 % duty, which read a 3 sigma of 38.8 uV at tt (``doc/chopamp.rst``, Chopped benches)
    * - F3
      - minor
      - With every ladder group drawn as its own mirror image, rf_a takes the outer columns on both halves, so sa and outp do not mirror sb and outn, and the symmetry check would fail on the ladder's end nets.

@@ -260,7 +260,7 @@ Limitations
 * The tables hold for 5 um fingers, and other finger widths carry an error of up to about 13 % in output conductance (see Device tables).
 * The differential phase margin is predicted at 60.5 degrees at tt, and the schematic reads 56.5 degrees, below the 60 degrees that the sizing aims for. The floor of 45 degrees (the ``stability_dm`` row) is met at every point.
 * The stage-1 common-mode loop has no sign check in the model. In the ``stability`` bench it reads a negative sign at DC at ss_hot and at -40 C with 1.6 V, since the cut also opens a second common-mode path through Rf (``doc/chopamp.rst``, Stability).
-* The offset prediction is a 3-sigma figure from the kit's mismatch coefficients. The ``ota_loop`` bench compares Vos1 and Vos2 with it on the schematic (see Predictions and simulation), but the chop bench, which holds the residual offset row with chopping, is not built yet, so the clock and injection terms have no simulation.
+* The offset prediction is a 3-sigma figure from the kit's mismatch coefficients. The ``ota_loop`` bench compares Vos1 and Vos2 with it on the schematic (see Predictions and simulation), and the chop bench holds the residual offset with chopping on the extracted block. It read a 3 sigma of 38.8 uV at tt against the root sum of 46.4 uV of the three terms (``doc/chopamp.rst``, Chopped benches). The injection term has no simulation of its own.
 * The model holds no layout: wiring capacitance and resistance are fixed estimates (50 fF at each stage-1 output, 100 fF at each output).
 
 Tests

@@ -51,6 +51,7 @@ CI runs `.ci/run` on a fresh clone with an empty HOME. It runs `make` and `make 
 | logic_corners | eight gates at the corners of the logic primitive's range, every other one mirrored | in, out, vdd, vss |
 | ota | the two-stage Miller OTA: telescopic first stage with its CMFB, pfet_01v8_lvt second stage, MIM Miller capacitors with res_high_po zero resistors, stage-2 CMFB and bias, each group at the size of its table in `design/chopamp.toml`. The break points of both common-mode loops are ports, drawn in nine rows of rings about one axis and routed on metal 3 and metal 4 (`doc/chopamp.rst`, OTA layout; picture in `doc/images/ota.png`) | ga, gb, o1a, o1b, g2a, g2b, outp, outn, vcm, ibias, cm1o, cm1i, cm2o, cm2i, vdd, vss |
 | chopamp | the block: the OTA's groups, an input and an output `chopper`, `clkgen` in a P+ and an N+ ring, and the gain `ladder`, in eleven rows about one axis, with vdd and vss straps on metal 4 across the top, the bottom and both sides, the Rf returns down the sides on metal 3, and cm1o joined to cm1i and cm2o to cm2i by metal-2 links; 131.2 um x 235.8 um (`doc/chopamp.rst`, Block layout; picture in `doc/images/chopamp.png`) | inp, inn, outp, outn, vcm, ibias, clk, vdd, vss |
+| chopamp_c | the same layout as chopamp under its own name, extracted with wire capacitance alone, for the chop and fft testbenches | the ports of chopamp |
 | chopamp_loops | the same layout with its four links left out, for the stability testbench | the ports of chopamp, and fbp, fbn, cm1o, cm1i, cm2o, cm2i |
 
 The chopper's switch size and the ladder's unit size also come from `design/chopamp.toml`. The cells and their sizes are listed in `tutbrick/cells.py`, which builds them with the assembly code in `tutbrick/blocks/`, and the OTA and the block are defined in `tutbrick/blocks/` too. The primitives are described in `doc/primitives.rst`, the layout check in `doc/layout_check.rst`, the block in `doc/chopamp.rst`, and the review of the plan in `doc/design_review.rst`.
@@ -81,11 +82,15 @@ The testbenches are xschem schematics in `xschem/tb/`. `make` netlists each into
 | | | ota_vos1 | within 4.13 mV at 3 sigma of 30 samples, at tt | -4.151 mV at tt (extracted), missed, in `signoff/pending` |
 | | | ota_vos2_term | 1.1 x Vos2 / A1 within 80 uV at 3 sigma of 30 samples, at tt | 12.4 uV at tt (extracted) |
 | | | the four rows with `_crossings` | the same at the six crossing points (the offset rows at tt with 1.6 V, -40 C and 125 C) | 73.5 dB and 55.9 dB at ff, 1.6 V, 125 C, -4.213 mV (missed) at tt, 1.6 V, -40 C, and 17.7 uV at tt, 1.6 V, 125 C (extracted) |
+| chop | runs `chopamp_c` (the block extracted with wire capacitance alone) with zero input and clk at 625 kHz and 49.5 % duty, and averages the output over two chopping periods with the post script `python3 -m tutbrick.bench.chop` | offset | within 100 uV at 3 sigma of 30 samples, at tt | -40.0 uV to +37.6 uV at tt |
+| | | supply_current | at most 600 uA | 340.2 uA at ff_cold |
+| | | supply_current_crossings | the same at the six crossing points | 337.6 uA at ff, 1.6 V, 125 C |
+| fft | runs `chopamp_c` with 40 mVpp at 10 kHz and clk at 625 kHz over a record coherent for both, and sums harmonics 2 to 9 with the post script `python3 -m tutbrick.bench.fft` | thd | at most -70 dBc | -101.6 dBc at ss_hot, at the bench's numerical floor |
 | injection | measures the charge that each device of one chopper switch puts into the summing node at turn-off and turn-on. No row names it, so `signoff run` leaves it out, and `signoff sim signoff/chopamp.toml injection --corner tt` runs it | none | none | -5.13 fC (nfet) and +2.69 fC (pfet) at turn-off, at tt |
 
 The phases bench runs at nine points, about 48 s of one core each.
 
-The gain, ac and noise benches run on the extracted `chopamp`, with wire resistance, and the stability bench on the extracted `chopamp_loops`, the same layout with its loops open at the bench's cuts. `doc/chopamp.rst` gives every figure at every corner and crossing.
+The gain, ac and noise benches run on the extracted `chopamp`, with wire resistance, and the stability bench on the extracted `chopamp_loops`, the same layout with its loops open at the bench's cuts. The chop and fft benches run on `chopamp_c`, the same layout extracted with wire capacitance alone, because with wire resistance one chop run took up to 230 s of one core and the 30 offset samples would not fit the chopamp's share of CI. The offset and THD rows hold at the corners only, and their crossings were run once outside CI. `doc/chopamp.rst` gives every figure at every corner and crossing.
 
 ## Layout pictures
 
