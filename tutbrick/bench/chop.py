@@ -1,13 +1,11 @@
 # Chopped offset figures
 
-import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy
 
-from tutbrick.bench.waveform import WaveformError, crossings, read
+from tutbrick.bench.waveform import WaveformError, crossings, measured
 
 WAVEFORM = "chop.txt"
 SIGNALS = ("v(clk)", "v(outp)", "v(outn)", "i(vdd)")
@@ -74,13 +72,8 @@ def measure(columns):
 
 
 def main(argv=None):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = Path(argv[0] if argv else Path(folder) / WAVEFORM)
-    print(f"reading {path}")
-    try:
-        figures = measure(read(path, SIGNALS))
-    except WaveformError as error:
-        print(f"chop: {error}", file=sys.stderr)
+    figures = measured(argv, "chop", WAVEFORM, SIGNALS, measure)
+    if figures is None:
         return 1
 
     # print the details, then the figures

@@ -1,13 +1,11 @@
 # Coherent FFT figures
 
-import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy
 
-from tutbrick.bench.waveform import WaveformError, crossings, read
+from tutbrick.bench.waveform import WaveformError, crossings, measured
 
 WAVEFORM = "fft.txt"
 SIGNALS = ("v(clk)", "v(inp)", "v(inn)", "v(outp)", "v(outn)")
@@ -137,13 +135,8 @@ def measure(columns):
 
 
 def main(argv=None):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = Path(argv[0] if argv else Path(folder) / WAVEFORM)
-    print(f"reading {path}")
-    try:
-        figures = measure(read(path, SIGNALS))
-    except WaveformError as error:
-        print(f"fft: {error}", file=sys.stderr)
+    figures = measured(argv, "fft", WAVEFORM, SIGNALS, measure)
+    if figures is None:
         return 1
 
     # print the details, then the figures

@@ -1,11 +1,9 @@
 # Clock phase figures
 
-import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
-from tutbrick.bench.waveform import WaveformError, crossings, read
+from tutbrick.bench.waveform import WaveformError, crossings, measured
 
 WAVEFORM = "phases.txt"
 SIGNALS = ("v(clk)", "v(ph1)", "v(ph1b)", "v(ph2)", "v(ph2b)", "v(vdd)")
@@ -85,13 +83,8 @@ def measure(columns):
 
 
 def main(argv=None):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = Path(argv[0] if argv else Path(folder) / WAVEFORM)
-    print(f"reading {path}")
-    try:
-        figures = measure(read(path, SIGNALS))
-    except WaveformError as error:
-        print(f"phases: {error}", file=sys.stderr)
+    figures = measured(argv, "phases", WAVEFORM, SIGNALS, measure)
+    if figures is None:
         return 1
 
     # print the details, then the figures

@@ -1,6 +1,8 @@
 # Waveform reader
 
 import math
+import os
+import sys
 from pathlib import Path
 
 
@@ -64,3 +66,15 @@ def crossings(time, values, level):
         moment = time[index - 1] + (time[index] - time[index - 1]) * before / (before - after)
         (rising if after >= 0 else falling).append(moment)
     return rising, falling
+
+
+def measured(argv, bench, waveform, signals, measure):
+    """Measure the waveform of a run folder (SIGNOFF_DIR) or of the file in argv, or print why not and return None."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = Path(argv[0] if argv else Path(folder) / waveform)
+    print(f"reading {path}")
+    try:
+        return measure(read(path, signals))
+    except WaveformError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return None
