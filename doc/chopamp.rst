@@ -695,7 +695,7 @@ The ``chop`` bench (``xschem/tb/chop.sch``) holds both inputs at vcm and drives 
 
 The ``fft`` bench (``xschem/tb/fft.sch``) drives 40 mVpp differential at 10 kHz about vcm and ``clk`` at 625 kHz and 50 % duty. The block settles for ten chopping periods (16 us), and the record holds two signal periods, 200 us or exactly 125 chopping periods, which ngspice's ``linearize`` puts on a uniform grid of 4000 steps of 50 ns. The post script sums harmonics 2 to 9 into ``thd_dbc`` and prints the chopped gain. The ``thd`` row runs at the three corners.
 
-Both benches let the pulse source set breakpoints at the clock edges, use ngspice's KLU solver, and record only their window. They instantiate ``chopamp_c``, the block's layout under its own name, which ``signoff/chopamp.toml`` extracts with wire capacitance alone. A ``chop`` run on the extracted ``chopamp``, with wire resistance, took 29 s of one core at tt and about 230 s at ff_cold, where both solvers needed gmin stepping or a transient operating point, against 12 s and 6 s on ``chopamp_c``. The 30 offset samples, nine supply-current runs and three fft runs took 614 s of CPU and 379 s on two cores in ``signoff sim signoff/chopamp.toml chop fft -j 2``, and with wire resistance they would not fit the chopamp's 40 minutes of CI. The gain, ac and noise rows keep wire resistance. At tt the two extractions read an offset of -0.34 uV with resistance and +1.51 uV without, and a supply current of 337.1 uA and 334.1 uA (``chop_rc``, below).
+Both benches let the pulse source set breakpoints at the clock edges, use ngspice's KLU solver, and record only their window. They instantiate ``chopamp_c``, the block's layout under its own name, which ``signoff/chopamp.toml`` extracts with wire capacitance alone. A ``chop`` run on the extracted ``chopamp``, with wire resistance, took 29 s of one core at tt and about 230 s at ff_cold, where both solvers needed gmin stepping or a transient operating point, against 12 s and 6 s on ``chopamp_c``. The 30 offset samples, nine supply-current runs and three fft runs took 614 s of CPU and 379 s on two cores in ``signoff sim signoff/chopamp.toml chop fft -j 2``, and with wire resistance they would not fit the chopamp's 40 minutes of CI. The gain, ac and noise rows keep wire resistance. At tt the two extractions read an offset of -0.34 uV with resistance and +1.51 uV without, and a supply current of 337.1 uA and 334.1 uA (``chop_rc``, below). The fft bench on the extracted ``chopamp`` (``fft_rc``) was started once at tt and stopped unfinished after about 15 minutes of one core, so the THD has no comparison between the two extractions.
 
 Run length, step and tolerance
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -732,7 +732,7 @@ Each setting was checked once at tt against a run with a ten times finer step or
 
 The tolerances were set on a linear stand-in of the block, ``tests/cases/linear_chopamp.spice``: ideal choppers around a gain of ten with one pole at 7 MHz, whose chopping sign follows ``clk`` through its edges. ``tests/test_chopped_reference.py`` runs both built decks on it. In the fft bench it read -83 dBc with ngspice's default reltol of 1e-3, -95 dBc with 1e-4 and -104 dBc with 1e-5, so the bench sets 1e-5, and the test holds it below -100 dBc. In the chop bench it reads 0.000 uV with no offset. With an offset of plus or minus 4 mV after the input chopper, the output chopper makes a square wave of plus or minus 44 mV, and phase 1 lasts 50.5 % of the period, so the hand value is 0.011 x 4 mV = 44.0 uV. The post script read +44.000 uV and -44.000 uV, and ngspice's ``meas avg`` over the same window +44.006 uV and -44.006 uV, and the test holds each within 1 uV.
 
-The block's harmonics lie below what the bench resolves. With the 50 ns grid, the block read -110.1 dBc at tt, the stand-in -104 dBc, and the 5 ns run -117.3 dBc, so every THD figure below is an upper bound set by the simulation, at least 27 dB inside the -70 dBc limit.
+The THD was compared once with ngspice's own ``fourier`` on a real run. The variant ``fft_fourier`` adds ``fourier 5k`` over the same record with a grid of 4000 points, so that the record is one period of the fundamental and the signal's harmonics are its even harmonics 4 to 18. At tt it read each harmonic within 0.01 dB of the post script, and a THD of -110.12 dBc against -110.12 dBc. The block's harmonics lie below what the bench resolves. With the 50 ns grid, the block read -110.1 dBc at tt, the stand-in -104 dBc, and the 5 ns run -117.3 dBc, so every THD figure below is an upper bound set by the simulation, at least 27 dB inside the -70 dBc limit.
 
 Figures
 ^^^^^^^
