@@ -74,14 +74,33 @@ def script(cell, shapes, generator, mag_dir, gds_path=None):
     return "\n".join(lines) + "\n"
 
 
-def run(script_path, workdir, log_path):
-    """Run a script in batch Magic with the kit's rc file."""
+class MagicError(RuntimeError):
+    """A Magic run that did not finish its script."""
+
+
+def run(script_path, workdir, log_path, timeout=600):
+    """Run a script in batch Magic with the kit's rc file.
+
+    Magic exits with 0 when a Tcl command of the script fails and skips the rest
+    of it, so the log is read for Tcl's "Error parsing" line too.
+    """
     command = ["magic", "-dnull", "-noconsole", "-rcfile", tech.magic_rc(), script_path]
-    with open(log_path, "w") as log:
-        result = subprocess.run(command, cwd=workdir, stdout=log, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL, timeout=600)
+    try:
+        with open(log_path, "w") as log:
+            result = subprocess.run(command, cwd=workdir, stdout=log, stderr=subprocess.STDOUT,
+                                    stdin=subprocess.DEVNULL, timeout=timeout)
+    except FileNotFoundError:
+        raise MagicError("magic is not on the path") from None
+    except subprocess.TimeoutExpired:
+        raise MagicError(f"magic ran longer than {timeout} s on {script_path}, see {log_path}") from None
     if result.returncode != 0:
-        raise RuntimeError(f"magic failed on {script_path}, see {log_path}")
+        raise MagicError(f"magic ended with code {result.returncode} on {script_path}, see {log_path}")
+
+    # look for a failed Tcl command
+    with open(log_path, errors="replace") as log:
+        failed = [line.strip() for line in log if line.startswith("Error parsing")]
+    if failed:
+        raise MagicError(f"magic stopped on {script_path}: {failed[0]}; see {log_path}")
 
 
 class GdsError(RuntimeError):

@@ -152,18 +152,46 @@ def testbench(title, note, sources, blocks, control, generator):
     return "\n".join(lines) + "\n"
 
 
-def run(schematic_path, out_dir, rcfile, log_path, subcircuit):
-    """Netlist NAME.sch into out_dir/NAME.spice with xschem in batch, as a subcircuit or a top level."""
+class XschemError(RuntimeError):
+    """An xschem run that wrote no netlist, or one with a missing symbol."""
+
+
+def run(schematic_path, out_dir, rcfile, log_path, subcircuit, timeout=300):
+    """Netlist NAME.sch into out_dir/NAME.spice with xschem in batch, as a subcircuit or a top level.
+
+    xschem exits with 0 and writes "IS MISSING" into the netlist for an instance whose
+    symbol it cannot find, so the netlist is read for that line.
+    """
     name = os.path.splitext(os.path.basename(schematic_path))[0]
+    target = os.path.join(out_dir, f"{name}.spice")
+
+    # remove the last netlist, so that a failed run leaves none
     os.makedirs(out_dir, exist_ok=True)
+    if os.path.exists(target):
+        os.remove(target)
     command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", rcfile,
                "--tcl", f"set undo_type memory; set top_is_subckt {int(subcircuit)}",
                "-o", out_dir, "-N", f"{name}.spice", schematic_path]
-    with open(log_path, "w") as log:
-        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=300)
-    target = os.path.join(out_dir, f"{name}.spice")
+    try:
+        with open(log_path, "w") as log:
+            result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                    timeout=timeout)
+    except FileNotFoundError:
+        raise XschemError("xschem is not on the path") from None
+    except subprocess.TimeoutExpired:
+        raise XschemError(f"xschem ran longer than {timeout} s on {schematic_path}, see {log_path}") from None
     if result.returncode != 0 or not os.path.exists(target):
-        raise RuntimeError(f"xschem wrote no netlist for {schematic_path}, see {log_path}")
+        if os.path.exists(target):
+            os.remove(target)
+        raise XschemError(f"xschem wrote no netlist for {schematic_path}, see {log_path}")
+
+    # refuse a netlist with an instance whose symbol xschem did not find
+    with open(target) as handle:
+        missing = [line.strip("* \n") for line in handle if "IS MISSING" in line]
+    if missing:
+        os.remove(target)
+        raise XschemError(f"xschem found no symbol for an instance of {schematic_path} ({missing[0]}); "
+                          f"check the symbol path of {rcfile}")
     return target
 
 
