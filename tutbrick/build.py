@@ -5,7 +5,7 @@ import os
 import sys
 import tomllib
 
-from . import design as designs, magic
+from . import design as designs, magic, views as drawing
 from .blocks.chopamp import blocks
 from .cells import DRAWN_BLOCKS, all_cells
 
@@ -17,24 +17,15 @@ def write(path, text):
 
 
 def views(out):
-    """Write every cell's Magic Tcl, symbol and schematic, and its primitives' views.
+    """Write every cell's Magic Tcl, symbol and schematic, and the views of its parts.
 
-    The schematic-only cells get a schematic and a symbol, and so do their parts.
+    The cells go through the same writer as a user's cells. The schematic-only
+    cells get a schematic and a symbol, and so do their parts.
     """
     design = designs.load()
-    written = set()
-    for cell in all_cells(design):
-        print(f"views: {cell.name}", flush=True)
-        write(os.path.join(out, "mag", f"{cell.name}.tcl"),
-              magic.script(cell.name, cell.shapes, "tutbrick.build", ".", f"../gds/{cell.name}.gds"))
-        write(os.path.join(out, "xschem", f"{cell.name}.sch"), cell.schematic())
-        write(os.path.join(out, "xschem", f"{cell.name}.sym"), cell.symbol())
-        written.add(cell.name)
-        for primitive in cell.primitives:
-            write(os.path.join(out, "xschem", f"{primitive.name}.sch"), primitive.schematic())
-            write(os.path.join(out, "xschem", f"{primitive.name}.sym"), primitive.symbol())
-            write(os.path.join(out, "primitives", f"{primitive.name}.tcl"), primitive.magic_tcl("."))
-            written.add(primitive.name)
+    cells = all_cells(design)
+    drawing.write(cells, out, generator="tutbrick.build")
+    written = {cell.name for cell in cells} | {part.name for cell in cells for part in drawing.parts(cell)}
 
     for block in blocks(design):
         print(f"views: {block.name}, schematic only", flush=True)
