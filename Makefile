@@ -1,7 +1,6 @@
 # Tutbrick build
 
 PYTHON ?= python3
-MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SOURCES := $(shell find tutbrick -name '*.py')
 CELLS := $(shell $(PYTHON) -m tutbrick.build list)
 ifeq ($(strip $(CELLS)),)
@@ -53,30 +52,26 @@ setup:
 test-setup: setup
 	@$(PYTHON) -c "import pytest" 2> /dev/null || { echo "installing the test tools"; $(PIP) -e ".[test]"; }
 
-# views: Magic Tcl, symbols and schematics
+# views: Magic Tcl, symbols and schematics, written as python3 -m tutbrick writes a user's cells
 views: build/views.stamp
 build/views.stamp: $(SOURCES) design/chopamp.toml | setup
 	$(PYTHON) -m tutbrick.build views --out build
 	@touch $@
 
-# layouts
+# layouts, each drawn with Magic and its top cell checked with KLayout
 layouts: $(GDS)
-build/gds/%.gds: build/views.stamp
-	@mkdir -p build/gds build/log
-	cd build/mag && $(MAGIC) $*.tcl > ../log/magic_$*.log 2>&1
-	@$(PYTHON) -m tutbrick.build gds --file $@ --cell $* > /dev/null || { echo "see build/log/magic_$*.log"; rm -f $@; exit 1; }
+build/gds/%.gds: build/views.stamp | setup
+	$(PYTHON) -m tutbrick layout $* --out build
 
 # netlists
 netlists: $(NETLISTS)
 build/netlist/%.spice: build/views.stamp xschem/xschemrc | setup
-	@mkdir -p build/netlist build/log
-	$(PYTHON) -c "from tutbrick import xschem; xschem.netlist('build/xschem/$*.sch', 'build/netlist', 'xschem/xschemrc', 'build/log/xschem_$*.log')"
+	$(PYTHON) -m tutbrick netlist $* --out build --rcfile xschem/xschemrc
 
 # testbench decks, netlisted as top levels against the cells' symbols
 benches: $(BENCHES)
 build/bench/%.spice: xschem/tb/%.sch build/views.stamp xschem/xschemrc | setup
-	@mkdir -p build/bench build/log
-	$(PYTHON) -c "from tutbrick import xschem; xschem.bench('$<', 'build/bench', 'xschem/xschemrc', 'build/log/xschem_tb_$*.log')"
+	$(PYTHON) -m tutbrick bench $< --out build --rcfile xschem/xschemrc
 
 # own layout check
 check: $(CHECKS)

@@ -1,1 +1,5 @@
 # Tutbrick
+
+from .views import DrawError, draw, write
+
+__all__ = ["DrawError", "draw", "write"]
