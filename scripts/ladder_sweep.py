@@ -14,7 +14,7 @@ import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
-from tutbrick import magic, tech, xschem
+from tutbrick import tech, views
 from tutbrick.blocks.assembly import ladder_in_ring
 from tutbrick.primitives.ladder import Ladder
 
@@ -59,18 +59,7 @@ def write(path, text):
 def draw(name, values):
     """Write one cell's views, then its GDS with Magic and its netlist with xschem."""
     cell = ladder_in_ring(name, Ladder(**values))
-    script = os.path.join(OUT, "mag", f"{name}.tcl")
-    write(script, magic.script(name, cell.shapes, "scripts/ladder_sweep.py", ".", f"../gds/{name}.gds"))
-    for part in [cell] + cell.primitives:
-        write(os.path.join(OUT, "xschem", f"{part.name}.sch"), part.schematic())
-        write(os.path.join(OUT, "xschem", f"{part.name}.sym"), part.symbol())
-
-    # draw, then netlist
-    magic.run(script, os.path.join(OUT, "mag"), os.path.join(OUT, "log", f"magic_{name}.log"))
-    if not os.path.exists(os.path.join(OUT, "gds", f"{name}.gds")):
-        raise RuntimeError(f"magic wrote no GDS for {name}, see {OUT}/log/magic_{name}.log")
-    xschem.netlist(os.path.join(OUT, "xschem", f"{name}.sch"), os.path.join(OUT, "netlist"),
-                   os.path.join(OUT, "xschemrc"), os.path.join(OUT, "log", f"xschem_{name}.log"))
+    views.draw(cell, OUT, rcfile=os.path.join(OUT, "xschemrc"), report=lambda line: None)
     return name
 
 
