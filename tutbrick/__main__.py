@@ -17,9 +17,10 @@ def called(target):
         raise DrawError(f"{target!r} is not MODULE:FUNCTION; name a module and a function in it, "
                         "as in my_cells:cells for the function cells() of my_cells.py")
 
-    # import the module
     if module_name.endswith(".py"):
         raise DrawError(f"{target!r} names a file; name its module without .py, as in {module_name[:-3]}:{function_name}")
+
+    # import the module
     try:
         module = importlib.import_module(module_name)
     except ModuleNotFoundError as error:
@@ -33,12 +34,12 @@ def called(target):
     # find the function and call it
     function = getattr(module, function_name, None)
     if function is None:
-        functions = sorted(name for name, value in vars(module).items()
-                           if callable(value) and not name.startswith("_") and getattr(value, "__module__", None) == module.__name__)
+        functions = sorted(name for name, value in vars(module).items() if callable(value)
+                           and not name.startswith("_") and getattr(value, "__module__", None) == module.__name__)
         raise DrawError(f"module {module_name} ({module.__file__}) has no function {function_name}; "
                         f"its functions: {', '.join(functions) or 'none'}")
     if not callable(function):
-        raise DrawError(f"{target} is a {type(function).__name__}, not a function")
+        raise DrawError(f"{target} is {views.described(function)}, not a function")
     try:
         return function()
     except Exception as error:

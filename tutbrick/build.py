@@ -16,14 +16,15 @@ def write(path, text):
         handle.write(text)
 
 
-def views(out):
+def views(out, cells=None):
     """Write every cell's Magic Tcl, symbol and schematic, and the views of its parts.
 
     The cells go through the same writer as a user's cells. The schematic-only
-    cells get a schematic and a symbol, and so do their parts.
+    cells get a schematic and a symbol, and so do their parts. A test may give
+    its own cells in place of the signed-off ones.
     """
     design = designs.load()
-    cells = all_cells(design)
+    cells = all_cells(design) if cells is None else cells
     drawing.write(cells, out, generator="tutbrick.build")
     written = {cell.name for cell in cells} | {part.name for cell in cells for part in drawing.parts(cell)}
 
