@@ -20,6 +20,84 @@ You need a machine with the sky130A kit under `$PDK_ROOT`, and Magic, xschem, ng
 
 CI runs `.ci/run` on a fresh clone with an empty HOME. It runs `make` and `make test`, and prints `signoff/pending`. A run of `.ci/run` on a fresh clone of commit 044ad57, pinned to two cores with `taskset -c 0,1`, took 1915 s, inside the 40 minutes that the plan gives the chopamp in CI. Of that, `make lut` took 119 s for its 126 ngspice sweeps, the unit tests 178 s, and the spec check of `signoff run` 917 s for 153 simulations: 9 runs each of the phases and ron benches, 9 each of the gain, ac, noise and stability benches on the extracted block, and 99 of the ota_loop bench, 90 of them mismatch samples. The planted faults took 547 s, most of it in the two copies that rebuild and route the block and rerun the gain row. The run before the clock and switch rows moved from 27 points to 9 took 2385 s, with 1361 s in the spec check.
 
+## Quick start
+
+You can draw a cell of your own to a GDS, an xschem symbol and a netlist without the Makefile. You need `PDK_ROOT`, Magic, xschem and KLayout's Python module as above, and `python3` must import `tutbrick` from this checkout, which it does after `make` or with the checkout on your `PYTHONPATH`.
+
+In a folder of your own, save these lines as `my_cells.py`. They size a differential pair and a res_high_po ladder from `doc/primitives.rst` and place each in its guard ring:
+
+```python
+# My first cells
+
+from tutbrick.blocks.assembly import ladder_in_ring, pair_in_ring
+from tutbrick.primitives.diffpair import DiffPair
+from tutbrick.primitives.ladder import Ladder
+
+
+def cells():
+    pair = DiffPair(name="my_pair_dp", flavour="nfet_01v8_lvt", w=3000, l=500, fingers=8, pattern="abba")
+    ladder = Ladder(name="my_ladder_units", w=690, l=5000, groups=(("ra", 2), ("rb", 2)), twins=(("ra", "rb"),))
+    return [pair_in_ring("my_pair", pair, "ptap"), ladder_in_ring("my_ladder", ladder)]
+```
+
+Then draw both cells into the folder `out`, and write an `xschemrc` that finds their symbols:
+
+```sh
+python3 -m tutbrick draw my_cells:cells --out out
+python3 -m tutbrick xschemrc --out out > xschemrc
+```
+
+The function may return one cell or a list of cells, each a cell that `tutbrick/blocks/` builds (such as `pair_in_ring()` returns) or a bare primitive. `draw` reports each step as it runs and writes, for each cell:
+
+| File | Contents |
+| --- | --- |
+| out/gds/CELL.gds | the layout, whose top cell KLayout has found drawn |
+| out/mag/CELL.tcl, out/mag/CELL.mag | the Magic script and the cell that Magic saved |
+| out/xschem/CELL.sym, out/xschem/CELL.sch | the symbol and the schematic, and beside them those of the cell's primitives |
+| out/netlist/CELL.spice | the netlist, with the cell as a subcircuit |
+| out/log/ | the Magic and xschem logs |
+
+`draw` stops with a message and exits with 1 when it cannot find the module or the function, when the function returns something that is not a cell or two cells of one name, when the folder cannot be written, when Magic, xschem, KLayout's module or `PDK_ROOT` is missing, and when a Magic or xschem run ends with an error. It then leaves no GDS or netlist of the failing cell in the folder.
+
+You can open a layout in KLayout, or in Magic with the kit's start-up file:
+
+```
+klayout out/gds/my_pair.gds
+cd out/mag && magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc my_pair
+```
+
+The lines that `xschemrc` prints source the kit's xschemrc and put `out/xschem` on xschem's symbol path after the kit's. If you keep an xschemrc already, you append them to it with `>>`. xschem reads the xschemrc of the folder that you start it in, so you can insert `my_pair.sym` into a schematic of your own there and netlist it. These lines write a schematic `top.sch` that places the pair, and netlist it in batch:
+
+```sh
+cat > top.sch <<'EOF'
+v {xschem version=3.4.5 file_version=1.2}
+C {my_pair.sym} 0 0 0 0 {name=x1}
+EOF
+xschem -n -s -q -x --rcfile xschemrc -o out/netlist -N top.spice top.sch
+```
+
+`out/netlist/top.spice` then holds the line `x1 net1 net2 net3 net4 net5 net6 my_pair`, since the pins are not wired, and the subcircuits of the pair and of its devices.
+
+From Python, `write(cells, folder)` in `tutbrick` writes the Magic Tcl, symbols and schematics of one cell or a list of cells, and `draw(cells, folder)` also draws each GDS and netlist and returns where the files are. Both raise `tutbrick.DrawError` with the same messages as the command:
+
+```
+from tutbrick import draw
+from my_cells import cells
+
+for files in draw(cells(), "out"):
+    print(files.gds, files.netlist)
+```
+
+`make` draws its own cells through the same code. Its views go through `write`, and each of its layouts, netlists and testbench decks is one of the steps below, which `draw` runs too:
+
+| Command | What it does |
+| --- | --- |
+| `python3 -m tutbrick layout CELL --out DIR` | draws DIR/gds/CELL.gds from DIR/mag/CELL.tcl with Magic, and fails on a GDS whose top cell is missing or empty |
+| `python3 -m tutbrick netlist CELL --out DIR --rcfile RC` | writes DIR/netlist/CELL.spice from DIR/xschem/CELL.sch |
+| `python3 -m tutbrick bench SCHEMATIC --out DIR --rcfile RC` | writes DIR/bench/NAME.spice from a testbench schematic, as a top level |
+
+`tests/test_draw.py` runs the shell lines of this quick start in an empty folder with an empty HOME, checks the files above and the netlist of `top.sch`, and compares both GDS files layer by layer with KLayout against the same cells drawn by the Makefile's rules in a copy of the project.
+
 ## Cells
 
 | Cell | Contents | Ports |
@@ -137,7 +215,7 @@ The 126 runs (119 device tables and 7 passives runs) took 115 s in the `make lut
 
 | Path | Contents |
 | --- | --- |
-| tutbrick/ | kit rules, geometry, Magic and xschem writers, the sizing code and its tables, layout check, the benches' post scripts |
+| tutbrick/ | the `python3 -m tutbrick` command and its writer of cells (`views.py`), kit rules, geometry, Magic and xschem writers, the sizing code and its tables, layout check, the benches' post scripts |
 | tutbrick/primitives/ | the primitives, each with its pins as `Pin` records |
 | tutbrick/cells.py | the signed-off cells and their sizes |
 | tutbrick/blocks/ | the assembly of primitives into cells (`assembly.py` for rings and a primitive on its own, `chopper.py` for the chopper row, `rows.py` for routed logic rows and the clock generator's row), and the schematics of the OTA and the block |
