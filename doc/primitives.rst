@@ -96,7 +96,7 @@ Guard ring
      - net name
      - ASCII letters, digits and underscores, not starting with a digit, other than ``gnd`` in any case, which ngspice joins to its ground even as a subcircuit's port
 
-A ring is drawn 0.6 um clear of the primitive inside it, so the box is held to the largest that a legal primitive needs with that gap on both sides. The widest is a pair row at the 2 mm row limit, which is 2000.03 um wide with its bus ends. The tallest is a MIM array of eight rows of 30 um units, 302.6 um high. It was found by drawing every legal list of group counts (5416 lists) with 30 um units, once outside CI. A larger box is refused, and so is a box with a corner more than 10 mm from the origin. Magic printed "Box out of bounds" and wrote an empty top cell for a ring at 1e30 nm, and wrote an empty file near 2^31 nm. ``make`` also fails on a GDS whose top cell is missing or draws nothing (``python3 -m tutbrick.build gds --file GDS --cell CELL``).
+A ring is drawn 0.6 um clear of the primitive inside it, so the box is held to the largest that a legal primitive needs with that gap on both sides. The widest is a pair row at the 2 mm row limit, which is 2000.03 um wide with its bus ends. The tallest is a MIM array of eight rows of 30 um units, 302.6 um high. It was found by drawing every legal list of group counts (5416 lists) with 30 um units, once outside CI. A larger box is refused, and so is a box with a corner more than 10 mm from the origin. Magic printed "Box out of bounds" and wrote an empty top cell for a ring at 1e30 nm, and wrote an empty file near 2^31 nm. ``make`` and ``python3 -m tutbrick draw`` also fail on a GDS whose top cell is missing or draws nothing (``python3 -m tutbrick.build gds --file GDS --cell CELL`` runs the same check on one file).
 
 A ring of any legal width is drawn on the grid. Where the width leaves an odd number of grid steps beside the contacts, the contacts sit half a grid step nearer the outer edge (``ptap_ring`` is drawn 0.415 um wide to hold this case).
 
@@ -117,6 +117,8 @@ Pair example
                    fingers=24, pattern="quad")
    cell = pair_in_ring("my_pair", pair, "ptap")
    print(cell.schematic())
+
+To draw such a cell to a GDS, an xschem symbol and a netlist, you give it to ``tutbrick.draw(cell, folder)``, or return it from a function of your own and run ``python3 -m tutbrick draw MODULE:FUNCTION --out DIR``. The quick start in the README shows both.
 
 Single MOSFET
 -------------

@@ -96,7 +96,7 @@ for files in draw(cells(), "out"):
 | `python3 -m tutbrick netlist CELL --out DIR --rcfile RC` | writes DIR/netlist/CELL.spice from DIR/xschem/CELL.sch |
 | `python3 -m tutbrick bench SCHEMATIC --out DIR --rcfile RC` | writes DIR/bench/NAME.spice from a testbench schematic, as a top level |
 
-`tests/test_draw.py` runs the shell lines of this quick start in an empty folder with an empty HOME, checks the files above and the netlist of `top.sch`, and compares both GDS files layer by layer with KLayout against the same cells drawn by the Makefile's rules in a copy of the project.
+`tests/test_draw.py` runs the shell lines of this quick start in an empty folder with an empty HOME, checks the files above and the netlist of `top.sch`, and compares both GDS files layer by layer with KLayout against the same cells drawn by the Makefile's rules in a copy of the project. It leaves out the two commands above that open a window.
 
 ## Cells
 
