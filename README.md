@@ -22,7 +22,7 @@ CI runs `.ci/run` on a fresh clone with an empty HOME. It runs `make` and `make 
 
 ## Quick start
 
-You can draw a cell of your own to a GDS, an xschem symbol and a netlist without the Makefile. You need `PDK_ROOT`, Magic, xschem and KLayout's Python module as above, and `python3` must import `tutbrick` from this checkout, which it does after `make` or with the checkout on your `PYTHONPATH`.
+You can draw a cell of your own to a GDS, an xschem symbol and a netlist without the Makefile. You need `PDK_ROOT`, Magic, xschem and KLayout's Python module as above, and `python3` must import `tutbrick` from this checkout, which it does once `make` has installed it, or with the checkout on your `PYTHONPATH`.
 
 In a folder of your own, save these lines as `my_cells.py`. They size a differential pair and a res_high_po ladder from `doc/primitives.rst` and place each in its guard ring:
 
@@ -78,7 +78,7 @@ xschem -n -s -q -x --rcfile xschemrc -o out/netlist -N top.spice top.sch
 
 `out/netlist/top.spice` then holds the line `x1 net1 net2 net3 net4 net5 net6 my_pair`, since the pins are not wired, and the subcircuits of the pair and of its devices.
 
-From Python, `write(cells, folder)` in `tutbrick` writes the Magic Tcl, symbols and schematics of one cell or a list of cells, and `draw(cells, folder)` also draws each GDS and netlist and returns where the files are. Both raise `tutbrick.DrawError` with the same messages as the command:
+From Python, `write(cells, folder)` in `tutbrick` writes the Magic Tcl, symbols and schematics of one cell or a list of cells, and `draw(cells, folder)` also draws each GDS and netlist and returns where the files are. Both raise `tutbrick.DrawError` with the same messages as the command, and `python3 -m tutbrick write MODULE:FUNCTION --out DIR` writes the views alone:
 
 ```
 from tutbrick import draw
