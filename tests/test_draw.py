@@ -176,7 +176,9 @@ BAD = {
     "not a cell in a list": ("bad_cells:mixed", "int 42 as item 2 of 2, which is not a cell"),
     "empty list": ("bad_cells:empty", "returned an empty list"),
     "two cells of one name": ("bad_cells:twins", "two cells named 'my_fet' (items 1 and 2)"),
-    "two parts of one name": ("bad_cells:clashing", "two different parts named 'shared_m'"),
+    "two parts of one name": ("bad_cells:clashing", "second and first hold two different parts named 'shared_m'"),
+    "two parts of one name in a cell": ("bad_cells:clashing_inside", "both holds two different parts named 'shared_m'"),
+    "a part named as a cell": ("bad_cells:shadowing", "first holds a part named 'first_m' that differs from the cell first_m"),
     "refused parameter": ("bad_cells:refused", "raised ParameterError: w = 10 nm"),
 }
 

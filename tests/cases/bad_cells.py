@@ -29,3 +29,14 @@ def clashing():
 
 
 not_a_function = 7
+
+
+def clashing_inside():
+    first, second = Mosfet(name="shared_m", w=1000), Mosfet(name="shared_m", w=2000)
+    cell = alone("both", first)
+    cell.primitives.append(second)
+    return cell
+
+
+def shadowing():
+    return [alone("first", Mosfet(name="first_m", w=1000)), alone("first_m", Mosfet(name="other_m", w=2000))]
