@@ -158,7 +158,8 @@ def planned(cells, folder, generator):
                 views[os.path.join(folder, "primitives", f"{part.name}.tcl")] = part.magic_tcl(".")
             for path, text in views.items():
                 if path in files and files[path] != text:
-                    holders = f"{cell.name} holds" if owners[path] == cell.name else f"{cell.name} and {owners[path]} hold"
+                    other = owners[path]
+                    holders = f"{cell.name} holds" if other == cell.name else f"{cell.name} and {other} hold"
                     raise DrawError(f"{holders} two different parts named {part.name!r}, which would share "
                                     f"{path}; give each part a name of its own")
                 files[path] = text
