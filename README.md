@@ -2,7 +2,7 @@
 
 Tutbrick is a Python library of analog layout primitives for the SkyWater 130 nm process (sky130A). Each primitive paints its own geometry as a Magic Tcl script from the kit's rules, and writes an xschem symbol and a schematic built from the kit's sky130_fd_pr 1.8 V device symbols. The first block built from the primitives is `chopamp`, the gain-of-ten chopper-stabilised stage of the sensor PGA in "Design of High Accuracy Power Scalable MEMS Sensor Interface" (chapter 4).
 
-This release contains the common-centroid differential pair, the guard ring, the single MOSFET, the cascoded current mirror, the matched res_high_po ladder, the cap_mim_m3_1 array, the transmission gate and the logic gates (inverter and NAND2), twenty-seven cells built from them for sign-off, among them the chopper, the non-overlapping clock generator, the two-stage OTA (`ota`) and the block itself (`chopamp`), their testbenches, and the project's own layout check. The sizing code sizes the two-stage OTA, the chopper switch and the gain ladder from device tables that it sweeps with ngspice, and writes the sizes and its predicted figures to `design/chopamp.toml`. The block is drawn and routed whole from the primitives at those sizes, and its gain, bandwidth, noise and stability rows hold on its extracted netlist at every corner. The testbenches of the offset, THD and supply-current rows are not written yet, and those rows, with the rest of what is open, are listed in `signoff/pending`.
+This release contains the common-centroid differential pair, the guard ring, the single MOSFET, the cascoded current mirror, the matched res_high_po ladder, the cap_mim_m3_1 array, the transmission gate and the logic gates (inverter and NAND2), twenty-nine cells built from them for sign-off, among them the chopper, the non-overlapping clock generator, the two-stage OTA (`ota`) and the block itself (`chopamp`), their testbenches, and the project's own layout check. The sizing code sizes the two-stage OTA, the chopper switch and the gain ladder from device tables that it sweeps with ngspice, and writes the sizes and its predicted figures to `design/chopamp.toml`. The block is drawn and routed whole from the primitives at those sizes, and its gain, bandwidth, noise, stability, offset, THD and supply-current rows hold on its extracted netlist at every corner. The OTA's stage-1 offset row misses its ceiling, and it is listed in `signoff/pending` with the rest of what is open.
 
 ## Set-up
 
@@ -219,9 +219,9 @@ The 126 runs (119 device tables and 7 passives runs) took 115 s in the `make lut
 | tutbrick/primitives/ | the primitives, each with its pins as `Pin` records |
 | tutbrick/cells.py | the signed-off cells and their sizes |
 | tutbrick/blocks/ | the assembly of primitives into cells (`assembly.py` for rings and a primitive on its own, `chopper.py` for the chopper row, `rows.py` for routed logic rows and the clock generator's row), and the schematics of the OTA and the block |
-| scripts/ | the set-up's check of the installed package |
+| scripts/ | the set-up's check of the installed package, the ladder size sweep, and the writer of the chopped benches' study decks |
 | xschem/ | the project's xschemrc, and testbenches in xschem/tb/ |
 | design/ | device sizes of the block (chopamp.toml), and matched groups, guard rings and mirrored nets for the own checks |
-| signoff/ | chopamp.toml, the copied specification, pending |
+| signoff/ | chopamp.toml, the copied specification, pending, and the study configurations that CI does not run (chopped_study.toml) |
 | tests/ | unit tests, tests/cases/ for inputs the project writes, tests/fixtures/ for files taken from elsewhere, tests/faults/ for planted faults |
 | doc/ | the user guides and the review table, and in doc/images/ the layout pictures that `make` draws |
