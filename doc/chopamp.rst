@@ -598,7 +598,7 @@ Gain, bandwidth and noise
      - ``clk`` low, one source ``vd`` driving ``inp`` and ``inn`` about ``vcm`` through two noiseless controlled sources of gain 0.5 and -0.5
      - ``vn_nv`` at 100 kHz, and ``vn_10khz_nv`` and ``vn_1mhz_nv``, in nV/rtHz referred to ``vd``
 
-The gain and ac benches also print the supply current at the operating point, reference included, as ``idd_ua``.
+The gain bench also prints the supply current at its operating point, reference included, as ``idd_ua``. The ac bench leaves it out, because a separate operating point nearly doubled the time of its runs on the extracted block. Its nine runs took about 80 s of one core each in the run of ``.ci/run`` on commit 0459fdd, and one run at tt took 39 s without it.
 
 The gain bench measures phase 2 from a step (review case S1). A phase whose switches never close holds its output, so a static input would still read 20 dB in that phase. The bench starts from the operating point with ``clk`` low and -5 mV at the input, and runs one transient through these events, each followed by 1 us of settling.
 
@@ -620,7 +620,7 @@ Each phase's gain is the change of ``outp - outn`` over the change of ``inp - in
 
 The rows ``gain_crossings``, ``bandwidth_crossings`` and ``noise_crossings`` hold the limits of the locked ``gain``, ``bandwidth`` and ``noise`` rows at the crossings, which the three corners do not reach. Their ``at`` table runs each corner at 1.6 V and at -40 C and 125 C, six points in all, among them ss at 1.6 V and -40 C and ff at 1.6 V and 125 C.
 
-The spec check of ``signoff run signoff/chopamp.toml`` read the figures below on the extracted block, in the run of ``.ci/run`` whose time the README gives. The supply current is the ``ac`` bench's.
+The spec check of ``signoff run signoff/chopamp.toml`` read the figures below on the extracted block, in the run of ``.ci/run`` whose time the README gives. The supply current is the ``gain`` bench's, at its operating point. In the run of commit 0459fdd, where the ``ac`` bench still printed its own, the two agreed within 0.03 uA at every point.
 
 .. list-table:: Gain, bandwidth, noise and supply current, extracted block
    :header-rows: 1

@@ -42,11 +42,6 @@ C {code_shown.sym} 0 300 0 0 {name=control only_toplevel=true value="
 .control
 set num_threads=1
 
-* read the supply current at the op point, reference included
-op
-let idd_ua = -i(vdd) * 1e6
-echo idd_ua = $&idd_ua
-
 * sweep the differential response
 save v(outp) v(outn)
 ac dec 100 1k 1g
