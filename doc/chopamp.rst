@@ -568,7 +568,7 @@ The 20 ns ceiling is 2.5 % of each half period. The balance limit is 0.1 % of th
 
 The three rows hold at the corners, and their ``_crossings`` twins at 1.6 V and both temperature extremes of every corner, as the on-resistance row does. The first three columns come from the spec check of ``signoff run signoff/chopamp.toml`` on the extracted netlists, and the last from ``signoff sim signoff/chopamp.toml phases --schematic``. ``high_diff_pct`` is the magnitude of ``high_diff_signed_pct``. In the last run of ``.ci/run`` on the former table of 27 points, the gap ran from 4.295 ns at ff_cold to 10.800 ns at ss_hot, the largest gap was 10.830 ns at ss_hot, and ph1 was the longer phase at every point, by 0.0055 % to 0.0160 % of the period, so every row's worst figure lies at one of the nine points now run. The wiring of the extracted cells lengthens the gap by about 20 %. The gap is 2.3 ns above its floor at ff_cold and 9.2 ns below its ceiling at ss_hot, and the balance is six times inside its limit.
 
-A phases run takes about 48 s of one core with the 100 ps step, against about 80 s with 50 ps. With 27 runs it took most of the spec check, 1361 s in a run of ``.ci/run`` on two cores. With nine runs the spec check took 917 s in the run of ``.ci/run`` given in the README.
+A phases run takes about 48 s of one core with the 100 ps step, against about 80 s with 50 ps. With 27 runs it took most of the spec check, 1361 s in a run of ``.ci/run`` on two cores. With nine runs the spec check took 917 s in a run of ``.ci/run`` on commit 044ad57, before the chop and fft benches were added.
 
 The planted fault ``one_sided_chopper`` (``tests/faults/one_sided_chopper.patch``) ties input a of ``xnand2`` to vss in the schematic and the layout, which holds ph2 low and ph2b high. On a copy with the patch applied, drc and lvs of ``clkgen`` and ``chopper`` passed, and ``signoff sim`` of the phases bench at tt on the extracted netlists stopped with "ph2 never switches through vdd/2". The block's layout takes the clock generator with the patch, and the fault copy of ``signoff run`` read ``gain_ph2_db`` at -60 dB at tt and ss_hot and at -28.6 dB at ff_cold on the extracted block, while ``gain_ph1_db`` read 19.962 dB to 19.967 dB, as without the patch. ``spec:gain`` therefore catches the fault.
 

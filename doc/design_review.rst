@@ -162,7 +162,7 @@ A review of the project at commit 4467e30, on a clean clone with an empty HOME, 
    * - B5
      - The phases and ron rows carried ``at = {temp = [-40, 27, 125], vdd = [1.6, 1.8, 1.95]}``, 27 runs of each bench where nine reach the corners and both crossings. The phases runs took most of the spec check.
      - The four clock and switch rows hold at the corners, and ``_crossings`` twins hold them at ``at = {temp = [-40, 125], vdd = 1.6}``, as the gain rows do. The worst figure of each row over the former 27 runs lies at one of the nine points kept (4.295 ns and 10.830 ns of gap at ff_cold and ss_hot, 0.0160 % of balance at ss_hot, 2.337 kOhm at ss, 1.6 V, -40 C, in the last run of ``.ci/run`` on the former table).
-     - the four rows and their twins in ``signoff run`` (``.ci/run`` on two cores took 1915 s with the spec check at 917 s, against 2385 s and 1361 s before)
+     - the four rows and their twins in ``signoff run`` (``.ci/run`` on commit 044ad57 took 1915 s on two cores with the spec check at 917 s, against 2385 s and 1361 s before)
 
 Survivors of the size sweep
 ---------------------------

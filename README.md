@@ -18,7 +18,7 @@ You need a machine with the sky130A kit under `$PDK_ROOT`, and Magic, xschem, ng
 
 `signoff` is a tool that the project needs. It runs the kit's DRC decks, LVS and extraction on every cell listed in `signoff/chopamp.toml`, holds the testbench figures against the specification in `signoff/chopamp.limits.toml`, and plants the listed faults. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row.
 
-CI runs `.ci/run` on a fresh clone with an empty HOME. It runs `make` and `make test`, and prints `signoff/pending`. A run of `.ci/run` on a fresh clone of commit 044ad57, pinned to two cores with `taskset -c 0,1`, took 1915 s, inside the 40 minutes that the plan gives the chopamp in CI. Of that, `make lut` took 119 s for its 126 ngspice sweeps, the unit tests 178 s, and the spec check of `signoff run` 917 s for 153 simulations: 9 runs each of the phases and ron benches, 9 each of the gain, ac, noise and stability benches on the extracted block, and 99 of the ota_loop bench, 90 of them mismatch samples. The planted faults took 547 s, most of it in the two copies that rebuild and route the block and rerun the gain row. The run before the clock and switch rows moved from 27 points to 9 took 2385 s, with 1361 s in the spec check.
+CI runs `.ci/run` on a fresh clone with an empty HOME. It runs `make` and `make test`, and prints `signoff/pending`. A run of `.ci/run` on a fresh clone of commit 0459fdd, pinned to two cores with `taskset -c 0,1`, took 2269 s, inside the 40 minutes that the plan gives the chopamp in CI. Of that, `make lut` took 118 s for its 126 ngspice sweeps, the unit tests 202 s, and the spec check of `signoff run` 1249 s for 195 simulations: 9 runs each of the phases and ron benches, 9 each of the gain, ac, noise and stability benches on the extracted block, 99 of the ota_loop bench (90 of them mismatch samples), 39 of the chop bench (30 of them mismatch samples) and 3 of the fft bench. The planted faults took 533 s, most of it in the two copies that rebuild and route the block and rerun the gain row. Other work ran on the machine's other cores during that run. The ac bench's separate operating point, dropped after that run, took about half of its 9 runs. Before the clock and switch rows moved from 27 points to 9, a run took 2385 s, with 1361 s in the spec check.
 
 ## Quick start
 
