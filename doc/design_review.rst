@@ -183,8 +183,8 @@ A random size sweep of every primitive (seed 20261223) drew 64 legal parameter s
      - the cell ``ladder_wide`` (the failing set at 5.73 um), DRC clean in Magic and KLayout and LVS clean in ``signoff run``; ``tests/test_ladder.py``, which finds any metal 1 holding a square wider than 3 um and asks 0.28 um from it to other metal 1, on that set, on the one-string set at 5.73 um and on the set at 2.85 um; thirteen ladders of ``scripts/ladder_sweep.py`` (every legal width), clean in ``signoff run tests/cases/ladder_sweep.toml --only drc,lvs``, run once outside CI
    * - V2
      - A ``GuardRing`` with its inner box at x0 = 1e30 nm or y0 = -1e30 nm made Magic print "Box out of bounds" and write a GDS with an empty top cell, and at x0 = 2,147,483,650 nm Magic wrote an empty file with no error.
-     - A box with a corner more than 10 mm from the origin is refused (Magic drew a ring correctly at 100 mm). ``make`` checks every GDS that Magic writes and fails on one whose top cell is missing or empty (``python3 -m tutbrick.build gds``).
-     - ``tests/test_survivors.py``: rings at 1e30 nm, at -1e30 nm, at 2,147,483,650 nm and one grid step past the bound are refused, rings at the bound are drawn, and an empty top cell, a missing, empty or garbled file and a GDS without the cell each fail the check
+     - A box with a corner more than 10 mm from the origin is refused (Magic drew a ring correctly at 100 mm). ``make`` checks every GDS that Magic writes and fails on one whose top cell is missing or empty (``python3 -m tutbrick layout``).
+     - ``tests/test_survivors.py``: rings at 1e30 nm, at -1e30 nm, at 2,147,483,650 nm and one grid step past the bound are refused, rings at the bound are drawn, and an empty top cell, a missing, empty or garbled file and a GDS without the cell each fail the check, as does the layout step on a Magic script that draws nothing
    * - V3
      - A ``Mosfet`` name of 300 characters was accepted, and writing its symbol then failed with "File name too long".
      - Every name (cell, net and group) is at most 64 characters.

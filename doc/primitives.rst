@@ -96,7 +96,7 @@ Guard ring
      - net name
      - ASCII letters, digits and underscores, not starting with a digit, other than ``gnd`` in any case, which ngspice joins to its ground even as a subcircuit's port
 
-A ring is drawn 0.6 um clear of the primitive inside it, so the box is held to the largest that a legal primitive needs with that gap on both sides. The widest is a pair row at the 2 mm row limit, which is 2000.03 um wide with its bus ends. The tallest is a MIM array of eight rows of 30 um units, 302.6 um high. It was found by drawing every legal list of group counts (5416 lists) with 30 um units, once outside CI. A larger box is refused, and so is a box with a corner more than 10 mm from the origin. Magic printed "Box out of bounds" and wrote an empty top cell for a ring at 1e30 nm, and wrote an empty file near 2^31 nm. ``make`` and ``python3 -m tutbrick draw`` also fail on a GDS whose top cell is missing or draws nothing (``python3 -m tutbrick.build gds --file GDS --cell CELL`` runs the same check on one file).
+A ring is drawn 0.6 um clear of the primitive inside it, so the box is held to the largest that a legal primitive needs with that gap on both sides. The widest is a pair row at the 2 mm row limit, which is 2000.03 um wide with its bus ends. The tallest is a MIM array of eight rows of 30 um units, 302.6 um high. It was found by drawing every legal list of group counts (5416 lists) with 30 um units, once outside CI. A larger box is refused, and so is a box with a corner more than 10 mm from the origin. Magic printed "Box out of bounds" and wrote an empty top cell for a ring at 1e30 nm, and wrote an empty file near 2^31 nm. ``make`` and ``python3 -m tutbrick draw`` also fail on a GDS whose top cell is missing or draws nothing, since both draw each layout with ``python3 -m tutbrick layout``, which checks it.
 
 A ring of any legal width is drawn on the grid. Where the width leaves an odd number of grid steps beside the contacts, the contacts sit half a grid step nearer the outer edge (``ptap_ring`` is drawn 0.415 um wide to hold this case).
 
@@ -339,7 +339,7 @@ The row is a mirror image about its centre. Twins with equal even counts alterna
      - dummy units at each row end
      - 1 to 4
 
-The shortest body is 0.35 um, the minimum width of ``xhrpoly`` in Magic's rules. The kit's own minimum of 0.5 um applies to the model's L, which is 0.16 um longer than the body. An array holds at most 256 units, dummies included. The largest array that was tried, 256 units of 5.73 um by 100 um, passed DRC, LVS and PEX in a ``signoff run --only drc,lvs,pex`` of that one array, run once outside CI. ``ladder``, ``ladder_min`` and ``ladder_wide`` (that set at 5.73 um) pass DRC, LVS and PEX in ``signoff run signoff/chopamp.toml``, which ``make test`` runs. ``scripts/ladder_sweep.py`` draws thirteen ladders in their rings: the smallest failing set of the size sweep (two strings of four units a twin) and one string each of 2, 2, 4, 4, 8 and 8 units at every legal width, a set whose links take twelve metal-2 tracks a side at 0.35 um and at 5.73 um, and odd strings beside a pair of one unit at 5.73 um. All thirteen passed ``signoff run tests/cases/ladder_sweep.toml --only drc,lvs``, run by hand outside CI. Before the neck, the 5.73 um cells of that sweep failed m1.3ab in KLayout and met1.3b in Magic.
+The shortest body is 0.35 um, the minimum width of ``xhrpoly`` in Magic's rules. The kit's own minimum of 0.5 um applies to the model's L, which is 0.16 um longer than the body. An array holds at most 256 units, dummies included. The largest array that was tried, 256 units of 5.73 um by 100 um, passed DRC, LVS and PEX in a ``signoff run --only drc,lvs,pex`` of that one array, run once outside CI. ``ladder``, ``ladder_min`` and ``ladder_wide`` (that set at 5.73 um) pass DRC, LVS and PEX in ``signoff run signoff/chopamp.toml``, which ``make test`` runs. ``scripts/ladder_sweep.py`` draws thirteen ladders in their rings: the smallest failing set of the size sweep (two strings of four units a twin) and one string each of 2, 2, 4, 4, 8 and 8 units at every legal width, a set whose links take twelve metal-2 tracks a side at 0.35 um and at 5.73 um, and odd strings beside a pair of one unit at 5.73 um. All thirteen passed ``signoff run tests/cases/ladder_sweep.toml --only drc,lvs``, run once outside CI. Before the neck, the 5.73 um cells of that sweep failed m1.3ab in KLayout and met1.3b in Magic.
 
 A refused parameter raises ``ParameterError`` with the parameter's name, the value as you gave it and its legal range. ``w`` and ``l`` must be ``int`` nanometres and counts and strings must be ``int``, so ``1410.0``, ``"2"`` or ``True`` are refused with their type named. A group of four units accepts 1, 2 or 4 strings, and a group of six accepts 1, 2, 3 or 6. Two group names that differ only in case are refused, and so is the group name ``dummy`` in any case, because the dummy units' devices are named ``R_dummy_1``, ``R_dummy_2`` and so on.
 

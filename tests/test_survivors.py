@@ -1,10 +1,14 @@
 # Survivors of the size sweep
 
+import subprocess
+import sys
+
 import klayout.db as db
 import pytest
 
-from tutbrick import build, magic, tech
+from tutbrick import magic, tech
 from tutbrick.blocks.assembly import device_in_ring, mirror_in_ring, pair_in_ring
+from tutbrick.geometry import Shapes
 from tutbrick.primitives import mosfet as mosfet_module
 from tutbrick.primitives.base import COORDINATE_MAX, NAME_MAX, ParameterError
 from tutbrick.primitives.diffpair import DiffPair
@@ -136,10 +140,13 @@ def test_gds_without_the_cell_fails(tmp_path, case, words):
     print(caught.value)
 
 
-def test_build_gds_action_exits_non_zero(tmp_path, capsys):
-    path = tmp_path / "cell.gds"
-    write_gds(path, "cell", shapes=False)
-    assert build.main(["gds", "--file", str(path), "--cell", "cell"]) == 1
-    write_gds(path, "cell")
-    assert build.main(["gds", "--file", str(path), "--cell", "cell"]) == 0
-    print(capsys.readouterr())
+def test_layout_step_fails_on_an_empty_top_cell(tmp_path):
+    # a Magic script that draws nothing writes a GDS whose top cell is empty
+    (tmp_path / "mag").mkdir()
+    (tmp_path / "mag" / "empty.tcl").write_text(magic.script("empty", Shapes(), "tests", ".", "../gds/empty.gds"))
+    result = subprocess.run([sys.executable, "-m", "tutbrick", "layout", "empty", "--out", str(tmp_path)],
+                            capture_output=True, text=True, timeout=120)
+    print(result.stdout + result.stderr)
+    assert result.returncode != 0
+    assert "the top cell empty is empty" in result.stderr
+    assert not (tmp_path / "gds" / "empty.gds").exists()

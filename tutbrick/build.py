@@ -5,7 +5,7 @@ import os
 import sys
 import tomllib
 
-from . import design as designs, magic, views as drawing
+from . import design as designs, views as drawing
 from .blocks.chopamp import blocks
 from .cells import DRAWN_BLOCKS, all_cells
 
@@ -51,21 +51,10 @@ def listed(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tutbrick.build")
-    parser.add_argument("action", choices=["views", "list", "schematics", "listed", "gds"])
+    parser.add_argument("action", choices=["views", "list", "schematics", "listed"])
     parser.add_argument("--out", default="build")
-    parser.add_argument("--file", help="with listed: the own check's list; with gds: the GDS to check")
-    parser.add_argument("--cell", help="with gds: the top cell that the GDS must draw")
+    parser.add_argument("--file", help="with listed: the own check's list")
     args = parser.parse_args(argv)
-    if args.action == "gds":
-        if not args.file or not args.cell:
-            parser.error("gds needs --file and --cell")
-        try:
-            magic.check_gds(args.file, args.cell)
-        except magic.GdsError as error:
-            print(error, file=sys.stderr)
-            return 1
-        print(f"{args.file}: {args.cell} drawn")
-        return 0
     if args.action == "list":
         print(" ".join([cell.name for cell in all_cells(blocks=False)] + [name for name, _ in DRAWN_BLOCKS]))
     elif args.action == "schematics":

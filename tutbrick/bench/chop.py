@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy
 
-from tutbrick.bench.waveform import WaveformError, crossings, measured
+from tutbrick.bench.waveform import WaveformError, clock_rising, measured
 
 WAVEFORM = "chop.txt"
 SIGNALS = ("v(clk)", "v(outp)", "v(outn)", "i(vdd)")
@@ -39,13 +39,9 @@ def average(time, values, start, stop):
 
 def measure(columns):
     time = numpy.array(columns["time"])
-    clock = numpy.array(columns["v(clk)"])
 
     # find the rising clock edges through half the clock's maximum
-    level = clock.max() / 2
-    if level <= 0 or clock.min() >= level:
-        raise WaveformError(f"clk never switches; it stays between {clock.min():.4g} V and {clock.max():.4g} V")
-    rising, _ = crossings(columns["time"], columns["v(clk)"], level)
+    rising, level = clock_rising(columns["time"], columns["v(clk)"])
     if not rising:
         raise WaveformError(f"clk never rises through half its maximum, {level:.4g} V")
 

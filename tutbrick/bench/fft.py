@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy
 
-from tutbrick.bench.waveform import WaveformError, crossings, measured
+from tutbrick.bench.waveform import WaveformError, clock_rising, crossings, measured
 
 WAVEFORM = "fft.txt"
 SIGNALS = ("v(clk)", "v(inp)", "v(inn)", "v(outp)", "v(outn)")
@@ -54,10 +54,7 @@ def signal_period(time, vin):
 
 def clock_period(time, clock):
     """Period of clk from its rising crossings through half its maximum."""
-    level = max(clock) / 2
-    if level <= 0 or min(clock) >= level:
-        raise WaveformError(f"clk never switches; it stays between {min(clock):.4g} V and {max(clock):.4g} V")
-    rising, _ = crossings(time, clock, level)
+    rising, level = clock_rising(time, clock)
     if len(rising) < 2:
         raise WaveformError(f"clk rises {len(rising)} times through {level:.4g} V, at least 2 needed")
     return (rising[-1] - rising[0]) / (len(rising) - 1)

@@ -68,6 +68,15 @@ def crossings(time, values, level):
     return rising, falling
 
 
+def clock_rising(time, clock):
+    """Rising crossings of a clock through half its maximum, or an error when it never switches."""
+    level = max(clock) / 2
+    if level <= 0 or min(clock) >= level:
+        raise WaveformError(f"clk never switches; it stays between {min(clock):.4g} V and {max(clock):.4g} V")
+    rising, _ = crossings(time, clock, level)
+    return rising, level
+
+
 def measured(argv, bench, waveform, signals, measure):
     """Measure the waveform of a run folder (SIGNOFF_DIR) or of the file in argv, or print why not and return None."""
     folder = os.environ.get("SIGNOFF_DIR", ".")
