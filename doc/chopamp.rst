@@ -3,7 +3,7 @@ The chopamp block
 
 ``chopamp`` is an inverting, fully differential amplifier with a resistive gain of ten around a two-stage Miller OTA, chopped at 625 kHz. The input chopper sits between the summing nodes and the OTA gates. The output chopper sits between the first and the second stage, so the second stage and its Miller capacitor filter the chopping ripple (thesis section 2.2.3). Rf returns from the opposite output (outn to sa, outp to sb), which keeps the loop negative in both phases. The block gain (outp - outn)/(inp - inn) is +10.
 
-The block is drawn whole (``chopamp``, see Block layout) from the OTA's device groups, the input and output choppers (``chopper``), the clock generator (``clkgen``) and the gain ladder (``ladder``), at the sizes that the sizing code writes into ``design/chopamp.toml`` (see ``doc/sizing.rst``). The OTA (``ota``), the chopper, the clock generator, the ladder, the bias mirror (``mirror``) and the Miller capacitors (``mimcap``) are also drawn as cells of their own, and the chopper, the clock generator and the OTA have their own testbenches and rows. ``signoff run`` holds the block's gain, bandwidth, noise and stability rows on its extracted netlist at every corner and at the crossings of the supply and temperature ranges. The testbenches of the offset, THD and supply-current rows are not written yet, and those rows stand in ``signoff/pending`` with their reasons.
+The block is drawn whole (``chopamp``, see Block layout) from the OTA's device groups, the input and output choppers (``chopper``), the clock generator (``clkgen``) and the gain ladder (``ladder``), at the sizes that the sizing code writes into ``design/chopamp.toml`` (see ``doc/sizing.rst``). The OTA (``ota``), the chopper, the clock generator, the ladder, the bias mirror (``mirror``) and the Miller capacitors (``mimcap``) are also drawn as cells of their own, and the chopper, the clock generator and the OTA have their own testbenches and rows. ``signoff run`` holds the block's gain, bandwidth, noise and stability rows on its extracted netlist at every corner and at the crossings of the supply and temperature ranges. The chop and fft benches hold the offset row at tt over 30 mismatch samples, the supply-current row at the corners and crossings, and the THD row at the three corners, on the block extracted with wire capacitance alone (see Chopped benches).
 
 Ports
 -----
@@ -272,7 +272,7 @@ The layout check holds the input pair, the stage-2 pair and the sinks (by their 
 
 The layout differs from the Floorplan section of the plan in these points, each a known miss:
 
-* The routing is not mirrored, as in the OTA. The phase lines are routed as single nets, not as a bundle of mirrored pairs beside their complements, and they pass sides a and b at different places: the extracted block reads 0.42 fF from ga to ph1 against 1.10 fF from gb to ph1, and 1.36 fF from ga to ph2b against 0.63 fF from gb to ph2b. Coupling of this size into the gates puts unequal charge on them at each clock edge, which the offset row must show once its chop bench exists.
+* The routing is not mirrored, as in the OTA. The phase lines are routed as single nets, not as a bundle of mirrored pairs beside their complements, and they pass sides a and b at different places: the extracted block reads 0.42 fF from ga to ph1 against 1.10 fF from gb to ph1, and 1.36 fF from ga to ph2b against 0.63 fF from gb to ph2b. Coupling of this size into the gates puts unequal charge on them at each clock edge. The offset row's chop bench includes this charge: its extraction holds these four couplings.
 * The OTA is drawn from its groups inside the block, not placed as the routed ``ota`` cell, because the input chopper must stand between the ladder and the input pair and the output chopper between the load and the pair. The ``ota_loop`` rows hold the ``ota`` cell.
 * The tail sits beside the input chopper, not below the input pair. With the tail below the pair, gb could not be shorter than about 29 um.
 * The Miller capacitors are one array on the axis below the clock generator, not two arrays beside stage 2, so the phase lines from the clock generator must run round the array.

@@ -286,7 +286,7 @@ Mirror cells
      - Mirror
      - Pins
    * - ``mirror``
-     - the block's bias mirror, ``nfet_01v8`` in a ``ptap`` ring, ratios (1, 2, 4), mirror 2.2 um / 2 um and cascode 0.9 um / 1 um per finger, one dummy. These sizes are provisional. The reference device runs at 0.206 V overdrive at 10 uA, tt and 27 C, in the ngspice operating point of ``tests/test_mirror.py::test_bias_mirror_overdrive``.
+     - the OTA's bias mirror at the size of the ``[ota.bias_mirror]`` table of ``design/chopamp.toml``, ``nfet_01v8`` in a ``ptap`` ring: ratios (2, 2, 1), so 10 uA into ``iref`` gives 10 uA at ``out1`` and 5 uA at ``out2``, mirror fingers 1 um x 2 um and cascode fingers 2 um x 0.5 um, two fingers a unit, one dummy at each row end
      - ``iref``, ``out1``, ``out2``, ``gm``, ``gc``, ``vss``
    * - ``mirror_min``
      - the smallest legal sizes, ``pfet_01v8`` in an ``ntap`` ring, 0.42 um / 0.15 um for both devices, ratios (1, 1), one dummy
@@ -470,13 +470,13 @@ Capacitor cells
      - Units
      - Capacitance per group at tt
    * - ``mimcap``
-     - ``ca`` and ``cb``, four 11 um x 11 um units each, AB over BA
-     - 0.99697 pF
+     - ``ca`` and ``cb``, four 13.33 um x 13.33 um units each, AB over BA, at the size of the ``[ota.cc]`` table of ``design/chopamp.toml``
+     - 1.457 pF
    * - ``mimcap_min``
      - ``ca`` and ``cb``, one 2 um x 2 um unit each
      - 9.302 fF
 
-For ``mimcap``, the capacitance is the model's tt value (camimc 2.00 fF/um², cpmimc 0.19 fF/um, m3_dw -0.025 um, so 249.24 fF for each unit). ngspice 45 ran an AC analysis at 1 MHz, in batch with one thread, on the kit's ``sky130.lib.spice`` section ``tt``. It gave 996.97 fF for ``ca`` and for ``cb``, which matches the hand value. ``tests/test_mimcap.py`` repeats this run, together with an 8 um x 20 um unit, and fails if ngspice is missing. The same run on one 2 um x 2 um unit gave 9.302 fF, which is also the hand value. That run is not part of the tests.
+For ``mimcap``, the capacitance is the model's tt value (camimc 2.00 fF/um², cpmimc 0.19 fF/um, m3_dw -0.025 um), 364.16 fF for each 13.33 um unit and 1456.63 fF for each group. ``tests/test_mimcap.py`` runs an AC analysis at 1 MHz in ngspice 45, in batch with one thread, on the kit's ``sky130.lib.spice`` section ``tt``, on the cell's units and on an 8 um x 20 um unit, and fails if ngspice is missing. Its run of 2026-12-23 read 1456.63 fF for ``ca`` and for ``cb``, the hand value. It holds each of the cell's groups to the hand value of four 13.33 um units within 2 %. The hand value of 249.24 fF a unit and the ngspice figure of 996.97 fF a group are for 11 um x 11 um units, not for the ``mimcap`` cell. An ngspice run of the same kind on one 2 um x 2 um unit gave 9.302 fF, which is also the hand value. That run is not part of the tests.
 
 Both cells pass DRC, LVS and PEX in ``signoff run signoff/chopamp.toml``, which ``make test`` runs. The extracted netlist of ``mimcap`` (parasitics ``"c"``) holds 160 fF of wiring capacitance. About 45 fF of that lies between each group's top and bottom, because Magic counts the metal 4 over metal 3 across each capm and does not treat the capm as a shield between them. About 18 fF lies from each bottom to the substrate. Between the twins, the coupling is 10 fF from top to top and 8.4 fF from bottom to bottom.
 

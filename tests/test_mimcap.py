@@ -303,8 +303,11 @@ def test_ngspice_matches_hand_calculation(simulated):
         assert value == pytest.approx(expected, rel=0.01)
 
 
-def test_miller_capacitors_near_one_picofarad(simulated):
+def test_miller_capacitors_are_four_shipped_units(simulated):
+    # the shipped cell: four 13.33 um x 13.33 um units a group, 1.457 pF at tt
     _, values = simulated
-    print(f"ca {values['ca_top'] * 1e12:.4f} pF, cb {values['cb_top'] * 1e12:.4f} pF")
-    assert values["ca_top"] == pytest.approx(1e-12, rel=0.02)
-    assert values["ca_top"] == pytest.approx(values["cb_top"], rel=1e-6)
+    expected = 4 * hand_capacitance(13330, 13330)
+    print(f"ca {values['ca_top'] * 1e12:.4f} pF, cb {values['cb_top'] * 1e12:.4f} pF, by hand {expected * 1e12:.4f} pF")
+    # approx allows 1e-12 absolute unless told otherwise, a whole picofarad here
+    assert values["ca_top"] == pytest.approx(expected, rel=0.02, abs=0)
+    assert values["ca_top"] == pytest.approx(values["cb_top"], rel=1e-6, abs=0)
